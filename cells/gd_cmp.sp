@@ -1,0 +1,87 @@
+* gd_cmp: current comparator of the limit, source and sink halves sharing the DAC.
+* Source half: the comparison node XS takes the sensed current ISRC and the DAC's floor
+* I_F (2 uA) in, and the DAC's preload I_PRE out; the diode MN1 carries
+* I_SRC - I_PRE + I_F, so near the limit it never starts from zero (R1). A 1:10 mirror,
+* of which 9 parts lag through an RC (pole 0.5 MHz), gives G = 10 at DC and 1 above
+* (R1); the 10 I_F it also copies is taken back by a mirror of the DAC's reference FRS.
+* What remains, G (I_SRC - I_PRE), is drawn through the one-way diode MPO, whose node Z is
+* clamped within about 0.1 V of conduction below the limit, and copied 1:1 into GP
+* (PULLP) to pull it up. The sink half is the mirror image and pulls GN down (PULLN).
+* FLAGS / FLAGK go high when the pull exceeds 17 uA: the loop's steady pull (the input
+* stage's 12 uA) plus G times half a trim step at the 20 mA code (R4). TESTA (3.3 V,
+* high in test mode) cuts both pulls and keeps the flags.
+* Ports: VDD, VSS; XS, XK (comparison nodes: sense, preload and floor currents meet
+* here); FRS (the DAC sinks 2 uA from it), FRK (the DAC sources 2 uA into it); PULLP (to
+* GP), PULLN (to GN); TESTA; FLAGS, FLAGK (3.3 V outputs); VBN, VBP.
+* Operating point (typical, below the limit): 2 x 20 uA through the clamps, 2 x 2 uA of
+* reference, no pull; about 45 uA.
+.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
+* ===== source half =====
+* W 4u L 1u: comparison diode, I_F + excess (2 to 4 uA in limit); pole above 50 MHz
+XMN1 XS XS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+* W 4u L 1u: the direct 1x of G (the high-frequency gain)
+XMN2A zs XS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+* rppd 160 kOhm and 2 pF cap_cmim: lag pole at 0.5 MHz for the 9x part of G (R1)
+XRLS XS xsf VSS rppd w=0.5u l=308u
+XCLS xsf VSS cap_cmim w=36.5u l=36.5u
+* W 36u L 1u: the lagged 9x of G
+XMN2B zs xsf VSS VSS sg13_hv_nmos w=36u l=1u ng=9
+* W 4u L 2u: diode of the DAC's floor reference (2 uA)
+XMPF FRS FRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+* W 40u L 2u: 10 x 2 uA back into zs, cancelling the copied floor
+XMPC zs FRS VDD VDD sg13_hv_pmos w=40u l=2u ng=10
+* W 10u L 0.5u: one-way diode on the gain side; 12 uA in steady limit, mA in a hard short
+XMPO zs zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* W 10u L 0.5u: 1:1 copy into GP
+XMPP pds zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* W 4u L 0.5u: pull switch, off while TESTA is high
+XMSWS PULLP TESTA pds VDD sg13_hv_pmos w=4u l=0.5u ng=1
+* clamp of zs: conducts the surplus 10 I_F once zs is about 0.1 V short of turning MPO
+* on; its gate sits at VDD - Vsg(MPO copy) - Vsg(clamp copy) at 0.33 uA
+* W 8u L 0.5u: 4x the copy below, so 20 uA needs about 0.1 V more than 0.33 uA there
+XMCLS VSS vcls zs VDD sg13_hv_pmos w=8u l=0.5u ng=1
+XMRS1 r1s r1s VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+XMRS2 vcls vcls r1s VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* W 1u L 6u: 0.33 uA reference sink
+XMRS3 vcls VBN VSS VSS sg13_hv_nmos w=1u l=6u ng=1
+* flag: a copy of the pull against 17 uA
+XMFS fls zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* W 17u L 2u: 17 uA threshold at the NMOS unit density
+XMFTS fls VBN VSS VSS sg13_hv_nmos w=17u l=2u ng=2
+* two inverters (W 2u/1u): clean 3.3 V flag
+XMI1P flsb fls VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMI1N flsb fls VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMI2P FLAGS flsb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMI2N FLAGS flsb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* ===== sink half (mirror image) =====
+* W 8u L 1u: comparison diode (PMOS, twice the NMOS width for a like Vsg)
+XMP1 XK XK VDD VDD sg13_hv_pmos w=8u l=1u ng=1
+XMP2A zk XK VDD VDD sg13_hv_pmos w=8u l=1u ng=1
+XRLK XK xkf VSS rppd w=0.5u l=308u
+XCLK xkf VDD cap_cmim w=36.5u l=36.5u
+XMP2B zk xkf VDD VDD sg13_hv_pmos w=72u l=1u ng=18
+* W 2u L 2u: diode of the DAC's floor reference (2 uA)
+XMNF FRK FRK VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+* W 20u L 2u: 10 x 2 uA out of zk
+XMNC zk FRK VSS VSS sg13_hv_nmos w=20u l=2u ng=4
+* W 5u L 0.6u: one-way diode
+XMNO zk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMNP pdk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+* W 2u L 0.6u: pull switch, off while TESTA is high (gate on its complement)
+XMSWK PULLN testab pdk VSS sg13_hv_nmos w=2u l=0.6u ng=1
+* clamp of zk, mirror image of the source half's
+XMCLK VDD vclk zk VSS sg13_hv_nmos w=4u l=0.6u ng=1
+XMRK1 r1k r1k VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMRK2 vclk vclk r1k VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* W 2u L 6u: 0.33 uA reference source
+XMRK3 vclk VBP VDD VDD sg13_hv_pmos w=2u l=6u ng=1
+* flag: a copy of the pull against 17 uA
+XMFK flk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+* W 34u L 2u: 17 uA at the PMOS unit density
+XMFTK flk VBP VDD VDD sg13_hv_pmos w=34u l=2u ng=4
+XMI3P FLAGK flk VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMI3N FLAGK flk VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* TESTA complement for the sink switch
+XMI4P testab TESTA VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMI4N testab TESTA VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+.ends gd_cmp

@@ -1,0 +1,39 @@
+* gd_input: input stage. PMOS pair with split tails and degeneration between the tail
+* sources (no DC drop), folded into NMOS cascoded sinks; a cascoded PMOS mirror on top.
+* The right (output) branch ends on GP (top) and GN (bottom), with the class-AB pair of
+* gd_classab between them; the left branch carries gd_classab's balancing floating
+* source between FA (top) and FB (bottom).
+* Ports: VDD, VSS; INP, INN (inputs, VSS-0.1 V to 1.9 V at 3.0 V); GP, GN (gain nodes,
+* outputs); FA, FB (left summing branch); VBN, VBP, VCN, VCP (bias from gd_bias).
+* Operating point (typical): tails 2 x 6 uA, folding sinks 2 x 14 uA, summing branches
+* 2 x 8 uA; gm1 about 60 uS after degeneration; 40 uA in all.
+.subckt gd_input VDD VSS INP INN GP GN FA FB VBN VBP VCN VCP
+* --- split tails: 6 uA each ---
+* W 12u L 2u: 6 uA at the PMOS unit density; long for output resistance
+XMT1 s1 VBP VDD VDD sg13_hv_pmos w=12u l=2u ng=2
+XMT2 s2 VBP VDD VDD sg13_hv_pmos w=12u l=2u ng=2
+* --- input pair, n-well on the common source (centre of the degeneration) ---
+* W 80u L 1u: weak inversion for a low Vsg (CM top 1.9 V at 3.0 V, slow, -40 C) and
+* sigma(Vt) 0.5 mV (Avt 4.5 mV.um); gm about 180 uS each at 6 uA
+XM1 d1 INN s1 cs sg13_hv_pmos w=80u l=1u ng=8
+XM2 d2 INP s2 cs sg13_hv_pmos w=80u l=1u ng=8
+* rppd 2 x 11 kOhm between the tail sources: gm1 = gm/(1 + gm R/2) about 60 uS, which
+* sets GBW 0.7 MHz with Cc 14 pF (R6); the DC current through them is zero at balance
+XRD1 s1 cs VSS rppd w=0.5u l=21u
+XRD2 cs s2 VSS rppd w=0.5u l=21u
+* --- folding sinks: 14 uA each, cascoded ---
+* W 14u L 2u: 14 uA at the NMOS unit density; above the 12 uA of both tails, so no branch
+* starves at full slew
+XM9 d1 VBN VSS VSS sg13_hv_nmos w=14u l=2u ng=2
+XM10 d2 VBN VSS VSS sg13_hv_nmos w=14u l=2u ng=2
+* W 10u L 1u: NMOS cascodes, 8 uA, low Vgs to leave the sinks in saturation
+XM11 FB VCN d1 VSS sg13_hv_nmos w=10u l=1u ng=2
+XM12 GN VCN d2 VSS sg13_hv_nmos w=10u l=1u ng=2
+* --- PMOS summing mirror, cascoded; its input is the left branch (FA) ---
+* W 16u L 2u: 8 uA at the PMOS unit density
+XM5 a5 FA VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+XM6 a6 FA VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+* W 16u L 1u: PMOS cascodes, 8 uA
+XM7 FA VCP a5 VDD sg13_hv_pmos w=16u l=1u ng=2
+XM8 GP VCP a6 VDD sg13_hv_pmos w=16u l=1u ng=2
+.ends gd_input

@@ -1,0 +1,41 @@
+* gd_sense_src: source-current sense. Two of the 20 output slices' PMOS drive OUT; a
+* replica of 1/20 of that pair (one 4u finger of the same unit, gate GP, source VDD)
+* carries I_P/200. A regulated cascode holds the replica drain RDS at V(OUT), so the
+* replica sees the slices' Vds, and its drain current leaves through ISRC.
+* Ports: VDD, VSS; GP (PMOS gate); OUT; ISRC (out: sources I_P/200 into the comparator
+* node, which sits near 0.8 V in limit); RDS (replica drain) and BIN (booster input): joined
+* at the level above, kept apart so that a bench can break the cascode loop; VBN, VBP.
+* Operating point (typical): replica 2.5 uA at quiescent, 100 uA at the 20 mA limit;
+* booster 2 uA; standing bias 1 uA; 4 uA from the bias in all.
+* Range: RDS follows OUT from about 1.0 V to VDD-0.2 V (booster NMOS pair); below, the
+* cascode gate reaches its floor and the replica under-reads, never over-reads.
+.subckt gd_sense_src VDD VSS GP OUT ISRC RDS BIN VBN VBP
+* --- two output slices' PMOS, one device (one mismatch draw for the pair's total) ---
+* W 80u L 0.5u, 20 fingers of 4u: identical to two gd_slice PMOS
+XMPS OUT GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=20
+* --- replica: 1/20 of the pair, separate instance so that it mismatches on its own ---
+* W 4u L 0.5u, one finger of the slices' unit: sigma(dI/I) about 1% at the 20 mA limit
+XMPR RDS GP VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+* --- standing bias (R7): 1 uA keeps the cascode alive at the class-AB minimum ---
+* W 2u L 2u: 1 uA at the PMOS unit density, into the replica drain
+XMSB RDS VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+* W 1u L 2u: 1 uA at the NMOS unit density, taken back out of ISRC (cancels XMSB)
+XMSC ISRC VBN VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+* --- regulated cascode ---
+* W 100u L 0.5u, n-well on its source (no body effect): wide so that its Vsg stays near 0.85 V at 100 uA, leaving the cascode
+* gate above VSS with OUT at 1.0 V
+XMC ISRC VGC RDS RDS sg13_hv_pmos w=100u l=0.5u ng=20
+* booster: NMOS pair (BIN = replica drain, OUT), PMOS mirror load, output VGC on the BIN
+* side (RDS up -> VGC down -> more cascode current -> RDS down)
+* W 10u L 1u: pair at 1 uA each in weak inversion, gm about 28 uS
+XMA1 VGC BIN tb VSS sg13_hv_nmos w=10u l=1u ng=2
+XMA2 ma OUT tb VSS sg13_hv_nmos w=10u l=1u ng=2
+* W 4u L 1u: mirror load
+XMA3 VGC ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMA4 ma ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+* W 2u L 2u: 2 uA tail at the NMOS unit density
+XMAT tb VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+* 1 pF cap_cmim on the cascode gate: dominant pole, booster loop crossing near 4 MHz,
+* below the replica-drain pole (12 MHz at the 1 uA minimum)
+XCB VGC VSS cap_cmim w=26u l=26u
+.ends gd_sense_src

@@ -1,0 +1,78 @@
+* guepard_drive: top of the IP (not a leaf; benches .include this file).
+* A rail-to-rail class-AB output buffer with an indirectly sensed, programmable and
+* trimmed source and sink current limit. Two partitions, each a subcircuit here:
+*   gd_amp   - bias, folded-cascode input, class-AB control, Miller compensation and 18 of
+*              the 20 output slices;
+*   gd_limit - the two sense mirrors (each with the other 2 slices of its side), the DAC,
+*              the comparator, the level shifters and the power-on detector.
+* The top joins them; the pull and the sense-loop nodes are ports of the partitions so
+* that a bench can break the limit loop or a regulated-cascode loop on the same netlist.
+* Ports: VDD, VSS (3.0-3.6 V); VDDD (1.2 V logic supply); INP, INN; OUT; IBIAS (10 uA
+* sunk); LIM2..0, TRIM4..0, TEST (1.2 V register outputs of gd_trim_ctrl); FLAG_SRC,
+* FLAG_SNK (1.2 V outputs).
+* Estimated wire loads (schematic only; a drawn block gets its extracted ones): the
+* capacitors named CW* below, from the routing lengths of the floorplan sketch.
+
+.subckt gd_amp VDD VSS INP INN OUT IBIAS GP GN VBN VBP IDAC IPOR
+XB VDD VSS IBIAS VBN VBP vcn vcp IDAC IPOR gd_bias
+XI VDD VSS INP INN GP GN fa fb VBN VBP vcn vcp gd_input
+XC VDD VSS GP GN fa fb VBN VBP gd_classab
+XM GP GN OUT gd_miller
+XS1 VDD VSS GP GN OUT gd_slice
+XS2 VDD VSS GP GN OUT gd_slice
+XS3 VDD VSS GP GN OUT gd_slice
+XS4 VDD VSS GP GN OUT gd_slice
+XS5 VDD VSS GP GN OUT gd_slice
+XS6 VDD VSS GP GN OUT gd_slice
+XS7 VDD VSS GP GN OUT gd_slice
+XS8 VDD VSS GP GN OUT gd_slice
+XS9 VDD VSS GP GN OUT gd_slice
+XS10 VDD VSS GP GN OUT gd_slice
+XS11 VDD VSS GP GN OUT gd_slice
+XS12 VDD VSS GP GN OUT gd_slice
+XS13 VDD VSS GP GN OUT gd_slice
+XS14 VDD VSS GP GN OUT gd_slice
+XS15 VDD VSS GP GN OUT gd_slice
+XS16 VDD VSS GP GN OUT gd_slice
+XS17 VDD VSS GP GN OUT gd_slice
+XS18 VDD VSS GP GN OUT gd_slice
+* gate lines along the 20 slices (about 1 mm of metal each) and the output bus
+CWGP GP VSS 0.3p
+CWGN GN VSS 0.3p
+CWOUT OUT VSS 1p
+.ends gd_amp
+
+.subckt gd_limit VDD VSS VDDD OUT GP GN VBN VBP IDAC IPOR LIM2 LIM1 LIM0 TRIM4 TRIM3
++ TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN RDSS BINS RDSK BINK
+XSS VDD VSS GP OUT xs RDSS BINS VBN VBP gd_sense_src
+XSK VDD VSS GN OUT xk RDSK BINK VBN VBP gd_sense_snk
+XD VDD VSS IDAC lim2h lim1h lim0h trim4h trim3h trim2h trim1h trim0h xs xk xs xk frs frk
++ gd_dac
+XK VDD VSS xs xk frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
+* 1.2 V register bits up to 3.3 V; until VDDD is valid the detector forces LIM = 0,
+* TRIM = 16 and TEST = 0 (R5)
+XP VDD VSS VDDD IPOR por gd_por
+XU0 VDD VSS VDDD LIM2 lim2h por VSS gd_lsup
+XU1 VDD VSS VDDD LIM1 lim1h por VSS gd_lsup
+XU2 VDD VSS VDDD LIM0 lim0h por VSS gd_lsup
+XU3 VDD VSS VDDD TRIM4 trim4h VSS por gd_lsup
+XU4 VDD VSS VDDD TRIM3 trim3h por VSS gd_lsup
+XU5 VDD VSS VDDD TRIM2 trim2h por VSS gd_lsup
+XU6 VDD VSS VDDD TRIM1 trim1h por VSS gd_lsup
+XU7 VDD VSS VDDD TRIM0 trim0h por VSS gd_lsup
+XU8 VDD VSS VDDD TEST testa por VSS gd_lsup
+XL0 VDD VSS VDDD flags FLAG_SRC gd_lsdn
+XL1 VDD VSS VDDD flagk FLAG_SNK gd_lsdn
+* sense-to-comparator wires (about 150 um) and the pull lines back to the gain nodes
+CWXS xs VSS 50f
+CWXK xk VSS 50f
+CWPP PULLP VSS 50f
+CWPN PULLN VSS 50f
+.ends gd_limit
+
+.subckt guepard_drive VDD VSS VDDD INP INN OUT IBIAS LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1
++ TRIM0 TEST FLAG_SRC FLAG_SNK
+XA VDD VSS INP INN OUT IBIAS gp gn vbn vbp idac ipor gd_amp
+XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1
++ TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk gd_limit
+.ends guepard_drive
