@@ -1,20 +1,365 @@
-blk_dac probe
+blk_dac: block bench of gd_dac (trim and limit codes, PRE matching, compliance, floors, supply, settling)
+* Figures (name = number): currents in uA, errors in %, times in ns, DNL and steps in LSB.
+* ratio_err_*: PRE_SRC/PRE_SNK - 1. lim_lin_*: worst |I(LIM)/((LIM+1) I(0)) - 1|. *_comp_*: change of
+* the output current over its compliance range (PRE_SRC 0.7 V..VDD-0.5 V, PRE_SNK 0.5 V..VDD-0.7 V)
+* at LIM 3 and 7. idd_ua: DUT supply current less the currents it sources out of its pins (PRE_SNK,
+* FLR_SRC, FRF_SNK), IREF included; idd_max_ua at LIM 7, TRIM 31. settle_*: last time after the code
+* edge that the current is more than 0.5 % off its value 3.9 us later. rec_*: the same, 1 % band,
+* after a 0.5 us output collapse is released (10 ns edge).
+* The IREF current is 10 uA plus VDD-1.05 V over 10 MOhm (about 10.2 uA): every current reads
+* about 2 % above its nominal for that reason.
 .include cells/gd_dac.sp
-X1 vdd 0 iref 0 0 0 0 0 0 0 0 a b c d e f gd_dac
+
+* codes: a before the edge at tsw, b after it (op uses a)
+.param lima=3 limb=3 trima=16 trimb=16 tsw=100n
+* series bench sources on the PRE outputs: compliance sweeps (dc) and collapse/recovery (tran)
+.param vcs=0 vck=0 tcol=100n trel=600n
+.func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
+
 Vdd vdd 0 {vdd}
+* DUT supply through an ammeter
+Vdut vdd vdut 0
+* IREF: the bias block's 10 uA sink, 10 MOhm in parallel
 Ii iref 0 10u
-Ra a 0 1k
-Rb b 0 1k
-Rc c 0 1k
-Rd d 0 1k
-Re e 0 1k
-Rf f 0 1k
-M1 g g 0 0 sg13_hv_nmos w=1u l=1u
-Rg g vdd 100k
+Rir iref 0 10meg
+
+* logic inputs: VDD levels, 10 ns edge, 1 kOhm source resistance
+VL2 l2s 0 PWL(0 {vdd*bit(lima,2)} {tsw} {vdd*bit(lima,2)} {tsw+10n} {vdd*bit(limb,2)})
+VL1 l1s 0 PWL(0 {vdd*bit(lima,1)} {tsw} {vdd*bit(lima,1)} {tsw+10n} {vdd*bit(limb,1)})
+VL0 l0s 0 PWL(0 {vdd*bit(lima,0)} {tsw} {vdd*bit(lima,0)} {tsw+10n} {vdd*bit(limb,0)})
+VT4 t4s 0 PWL(0 {vdd*bit(trima,4)} {tsw} {vdd*bit(trima,4)} {tsw+10n} {vdd*bit(trimb,4)})
+VT3 t3s 0 PWL(0 {vdd*bit(trima,3)} {tsw} {vdd*bit(trima,3)} {tsw+10n} {vdd*bit(trimb,3)})
+VT2 t2s 0 PWL(0 {vdd*bit(trima,2)} {tsw} {vdd*bit(trima,2)} {tsw+10n} {vdd*bit(trimb,2)})
+VT1 t1s 0 PWL(0 {vdd*bit(trima,1)} {tsw} {vdd*bit(trima,1)} {tsw+10n} {vdd*bit(trimb,1)})
+VT0 t0s 0 PWL(0 {vdd*bit(trima,0)} {tsw} {vdd*bit(trima,0)} {tsw+10n} {vdd*bit(trimb,0)})
+RL2 l2s lim2 1k
+RL1 l1s lim1 1k
+RL0 l0s lim0 1k
+RT4 t4s trim4 1k
+RT3 t3s trim3 1k
+RT2 t2s trim2 1k
+RT1 t1s trim1 1k
+RT0 t0s trim0 1k
+
+Xdut vdut 0 iref lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk gd_dac
+
+* PRE_SRC load: NMOS diode 20u/1u, fed by a 260 uA bench source standing for the sense
+* current (above the largest preload, 230 uA), so the node sits at 0.8-1.1 V.
+* Vms: ammeter (positive = sunk by the DUT) and series source, v(psrc) = v(psl) - Vms.
+XLS psl psl 0 0 sg13_hv_nmos w=20u l=1u
+ILS vdd psl 260u
+Vms psl psrc dc 0 PWL(0 0 {tcol} 0 {tcol+10n} {vcs} {trel} {vcs} {trel+10n} 0)
+* PRE_SNK load: PMOS diode 20u/1u from VDD, drained by a 260 uA bench sink (node near VDD-1 V).
+* Vmk: ammeter (positive = sourced by the DUT), v(psnk) = v(pkl) + Vmk.
+XLK pkl pkl vdd vdd sg13_hv_pmos w=20u l=1u
+ILK pkl 0 260u
+Vmk psnk pkl dc 0 PWL(0 0 {tcol} 0 {tcol+10n} {vck} {trel} {vck} {trel+10n} 0)
+* floors into small diodes, each through an ammeter/series source (positive = DUT's direction)
+XLF1 f1l f1l 0 0 sg13_hv_nmos w=2u l=4u
+Vf1 flrsrc f1l 0
+XLF2 f2l f2l vdd vdd sg13_hv_pmos w=2u l=4u
+Vf2 f2l flrsnk 0
+XLF3 f3l f3l vdd vdd sg13_hv_pmos w=2u l=4u
+Vf3 f3l frfsrc 0
+XLF4 f4l f4l 0 0 sg13_hv_nmos w=2u l=4u
+Vf4 frfsnk f4l 0
+
 .option num_threads=1
+
 .control
+* ---------- 1. operating point at LIM 3, TRIM 16 ----------
 op
-let x = v(g)
-echo "vg = $&x"
+let isrc = i(vms)*1e6
+let isnk = i(vmk)*1e6
+let rerr = (isrc/isnk - 1)*100
+let iflr1 = i(vf1)*1e6
+let iflr2 = i(vf2)*1e6
+let ifrf1 = i(vf3)*1e6
+let ifrf2 = i(vf4)*1e6
+let fm1 = (iflr1/ifrf1 - 1)*100
+let fm2 = (iflr2/ifrf2 - 1)*100
+let idd = i(vdut)*1e6 - isnk - iflr1 - ifrf2
+let vps = v(psrc)
+let vpk = v(psnk)
+echo "pre_src_l3_ua = $&isrc"
+echo "pre_snk_l3_ua = $&isnk"
+echo "ratio_err_l3_pct = $&rerr"
+echo "flr_src_ua = $&iflr1"
+echo "flr_snk_ua = $&iflr2"
+echo "frf_src_ua = $&ifrf1"
+echo "frf_snk_ua = $&ifrf2"
+echo "flr_match_src_pct = $&fm1"
+echo "flr_match_snk_pct = $&fm2"
+echo "idd_ua = $&idd"
+echo "v_pre_src_l3 = $&vps"
+echo "v_pre_snk_l3 = $&vpk"
+
+* ---------- 2. LIM sweep at TRIM 16 ----------
+setplot const
+let lsrc = vector(8)
+let lsnk = vector(8)
+let kk = 0
+while kk < 8
+  alterparam lima = $&kk
+  alterparam limb = $&kk
+  reset
+  op
+  let const.lsrc[kk] = i(vms)*1e6
+  let const.lsnk[kk] = i(vmk)*1e6
+  let kk = kk + 1
+end
+setplot const
+let lin = abs(lsrc/(lsrc[0]*(vector(8)+1)) - 1)*100
+let linmax = vecmax(lin)
+let link = abs(lsnk/(lsnk[0]*(vector(8)+1)) - 1)*100
+let linkmax = vecmax(link)
+let lrat = abs(lsrc/lsnk - 1)*100
+let lratmax = vecmax(lrat)
+let s0 = lsrc[0]
+let s7 = lsrc[7]
+let k0 = lsnk[0]
+let k7 = lsnk[7]
+let r0 = (lsrc[0]/lsnk[0] - 1)*100
+let r7 = (lsrc[7]/lsnk[7] - 1)*100
+echo "pre_src_l0_ua = $&s0"
+echo "pre_src_l7_ua = $&s7"
+echo "pre_snk_l0_ua = $&k0"
+echo "pre_snk_l7_ua = $&k7"
+echo "ratio_err_l0_pct = $&r0"
+echo "ratio_err_l7_pct = $&r7"
+echo "ratio_err_max_pct = $&lratmax"
+echo "lim_lin_src_pct = $&linmax"
+echo "lim_lin_snk_pct = $&linkmax"
+
+
+* ---------- 3. TRIM sweep at LIM 0 (one unit = I_U) ----------
+setplot const
+let tsrc = vector(32)
+let tsnk = vector(32)
+alterparam lima = 0
+alterparam limb = 0
+let kk = 0
+while kk < 32
+  alterparam trima = $&kk
+  alterparam trimb = $&kk
+  reset
+  op
+  let const.tsrc[kk] = i(vms)*1e6
+  let const.tsnk[kk] = i(vmk)*1e6
+  let kk = kk + 1
+end
+setplot const
+let lsb_s = (tsrc[31] - tsrc[0])/31
+let lsb_k = (tsnk[31] - tsnk[0])/31
+let dsrc = (tsrc[1,31] - tsrc[0,30])/lsb_s - 1
+let dsnk = (tsnk[1,31] - tsnk[0,30])/lsb_k - 1
+let dnls = vecmax(abs(dsrc))
+let dnlk = vecmax(abs(dsnk))
+let stepmin = vecmin(dsrc) + 1
+let stepmink = vecmin(dsnk) + 1
+let iu0 = tsrc[0]
+let iu16 = tsrc[16]
+let iu31 = tsrc[31]
+let lsbn = lsb_s
+echo "iu_t0_ua = $&iu0"
+echo "iu_t16_ua = $&iu16"
+echo "iu_t31_ua = $&iu31"
+echo "iu_lsb_ua = $&lsbn"
+echo "dnl_src_lsb = $&dnls"
+echo "dnl_snk_lsb = $&dnlk"
+echo "step_min_src_lsb = $&stepmin"
+echo "step_min_snk_lsb = $&stepmink"
+
+* ---------- 4. supply at the largest code (LIM 7, TRIM 31) ----------
+alterparam lima = 7
+alterparam limb = 7
+alterparam trima = 31
+alterparam trimb = 31
+reset
+op
+let iddmax = i(vdut)*1e6 - i(vmk)*1e6 - i(vf1)*1e6 - i(vf4)*1e6
+echo "idd_max_ua = $&iddmax"
+
+* ---------- 5. compliance sweeps (series source), TRIM 16 ----------
+alterparam trima = 16
+alterparam trimb = 16
+alterparam lima = 3
+alterparam limb = 3
+reset
+op
+let inoms = i(vms)
+let inomk = i(vmk)
+let vhs = v(vdd) - 0.5
+let vhk = v(vdd) - 0.7
+set inoms = "$&inoms"
+set inomk = "$&inomk"
+set vhs = "$&vhs"
+set vhk = "$&vhk"
+dc Vms -3.0 0.7 0.01
+meas dc i_src_lo_l3_a find i(vms) when v(psrc)=0.7
+meas dc i_src_hi_l3_a find i(vms) when v(psrc)=$vhs
+let cps = (i_src_hi_l3_a - i_src_lo_l3_a)/$inoms*100
+echo "pre_src_comp_l3_pct = $&cps"
+dc Vmk -3.0 0.9 0.01
+meas dc i_snk_lo_l3_a find i(vmk) when v(psnk)=0.5
+meas dc i_snk_hi_l3_a find i(vmk) when v(psnk)=$vhk
+let cpk = (i_snk_lo_l3_a - i_snk_hi_l3_a)/$inomk*100
+echo "pre_snk_comp_l3_pct = $&cpk"
+alterparam lima = 7
+alterparam limb = 7
+reset
+op
+let inoms = i(vms)
+let inomk = i(vmk)
+let vhs = v(vdd) - 0.5
+let vhk = v(vdd) - 0.7
+set inoms = "$&inoms"
+set inomk = "$&inomk"
+set vhs = "$&vhs"
+set vhk = "$&vhk"
+dc Vms -3.0 0.7 0.01
+meas dc i_src_lo_l7_a find i(vms) when v(psrc)=0.7
+meas dc i_src_hi_l7_a find i(vms) when v(psrc)=$vhs
+let cps = (i_src_hi_l7_a - i_src_lo_l7_a)/$inoms*100
+echo "pre_src_comp_l7_pct = $&cps"
+dc Vmk -3.0 0.9 0.01
+meas dc i_snk_lo_l7_a find i(vmk) when v(psnk)=0.5
+meas dc i_snk_hi_l7_a find i(vmk) when v(psnk)=$vhk
+let cpk = (i_snk_lo_l7_a - i_snk_hi_l7_a)/$inomk*100
+echo "pre_snk_comp_l7_pct = $&cpk"
+
+* ---------- 6. code-change settling (edge at tsw = 100 ns), error band 0.5 % of the final value ----------
+alterparam lima = 0
+alterparam limb = 7
+alterparam trima = 16
+alterparam trimb = 16
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_lim_up_src_ns = $&ts"
+echo "settle_lim_up_snk_ns = $&tk"
+alterparam lima = 7
+alterparam limb = 0
+alterparam trima = 16
+alterparam trimb = 16
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_lim_dn_src_ns = $&ts"
+echo "settle_lim_dn_snk_ns = $&tk"
+alterparam lima = 3
+alterparam limb = 4
+alterparam trima = 16
+alterparam trimb = 16
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_lim_34_src_ns = $&ts"
+echo "settle_lim_34_snk_ns = $&tk"
+alterparam lima = 3
+alterparam limb = 3
+alterparam trima = 0
+alterparam trimb = 31
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_trim_up_src_ns = $&ts"
+echo "settle_trim_up_snk_ns = $&tk"
+alterparam lima = 3
+alterparam limb = 3
+alterparam trima = 31
+alterparam trimb = 0
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_trim_dn_src_ns = $&ts"
+echo "settle_trim_dn_snk_ns = $&tk"
+alterparam lima = 3
+alterparam limb = 3
+alterparam trima = 15
+alterparam trimb = 16
+reset
+tran 2n 4u
+let n = length(time)
+let is = i(vms)
+let ik = i(vmk)
+let fs = is[n-1]
+let fk = ik[n-1]
+let bs = (abs(is/fs - 1) gt 0.005) * time
+let bk = (abs(ik/fk - 1) gt 0.005) * time
+let ts = (vecmax(bs) - 100e-9)*1e9
+let tk = (vecmax(bk) - 100e-9)*1e9
+echo "settle_trim_1516_src_ns = $&ts"
+echo "settle_trim_1516_snk_ns = $&tk"
+
+* ---------- 7. recovery after an output collapse (LIM 3, TRIM 16): held from 100 ns to 600 ns, band 1 % ----------
+alterparam lima = 3
+alterparam limb = 3
+alterparam trima = 16
+alterparam trimb = 16
+alterparam vcs = 0.85
+alterparam vck = 0
+reset
+tran 2n 2u
+let n = length(time)
+let is = i(vms)
+let fs = is[n-1]
+let bs = (abs(is/fs - 1) gt 0.01) * time
+let ts = (vecmax(bs) - 610e-9)*1e9
+let vmin = vecmin(v(psrc))
+echo "v_pre_src_collapsed = $&vmin"
+echo "rec_pre_src_ns = $&ts"
+alterparam vcs = 0
+alterparam vck = 1.2
+reset
+tran 2n 2u
+let n = length(time)
+let ik = i(vmk)
+let fk = ik[n-1]
+let bk = (abs(ik/fk - 1) gt 0.01) * time
+let tk = (vecmax(bk) - 610e-9)*1e9
+let vmax = vecmax(v(psnk))
+echo "v_pre_snk_collapsed = $&vmax"
+echo "rec_pre_snk_ns = $&tk"
 .endc
 .end

@@ -209,6 +209,27 @@ def loop_pm(f, T):
     return float(pm), float(fc)
 
 
+def middlebrook(Tv, Ti):
+    """Return ratio from Middlebrook's two injections at one break point.
+
+    Tv = -v_y / v_x with a voltage source in series at the break (v_y on the
+    driving side, v_x on the driven side); Ti = -i_y / i_x with a current
+    injected into the break node (i_y from the driver, i_x into the load).
+    T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the two sides'
+    impedances (Middlebrook 1975; Hurst and Lewis 1995).
+    """
+    Tv = np.asarray(Tv, dtype=complex)
+    Ti = np.asarray(Ti, dtype=complex)
+    if Tv.shape != Ti.shape or Tv.ndim != 1 or Tv.size == 0:
+        raise MeasError("Tv and Ti must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(Tv)) and np.all(np.isfinite(Ti))):
+        raise MeasError("NaN or inf in Tv or Ti")
+    den = Tv + Ti + 2
+    if np.any(den == 0):
+        raise MeasError("Tv + Ti + 2 is zero at some frequency")
+    return (Tv * Ti - 1) / den
+
+
 def interp_at(x, y, x0, log=False):
     """y at x0 by linear interpolation in x (in log10 x if log). x must be
     strictly monotonic, increasing or decreasing; y may be complex."""

@@ -346,3 +346,47 @@ def test_sar_errors():
         sar(lambda c: None)
     with pytest.raises(MeasError, match="bits"):
         sar(lambda c: True, 0)
+
+
+# ---------------------------------------------------------------- middlebrook
+
+def _two_sided(T, z_ratio):
+    """Injection ratios of a loop T whose driver/load impedance ratio is
+    z_ratio = Z_driver / Z_load (voltage-mode: Tv = T(1+r)+r ... written from
+    Middlebrook's relations Tv = T + (T+1) r, Ti = T + (T+1)/r)."""
+    r = z_ratio
+    return T + (T + 1) * r, T + (T + 1) / r
+
+
+def test_middlebrook_recovers_T_for_any_impedance_ratio():
+    from meas.wave import middlebrook
+    f = np.logspace(0, 8, 200)
+    T = 1e4 / (1 + 1j * f / 10) / (1 + 1j * f / 3e6)
+    for r in (1e-3, 0.5, 2.0, 30.0):
+        Tv, Ti = _two_sided(T, r)
+        assert np.allclose(middlebrook(Tv, Ti), T, rtol=1e-9)
+
+
+def test_middlebrook_is_not_either_injection_alone():
+    from meas.wave import middlebrook, loop_pm
+    f = np.logspace(0, 9, 400)
+    T = 1e4 / (1 + 1j * f / 10) / (1 + 1j * f / 3e6)
+    Tv, Ti = _two_sided(T, 1.0)
+    pm_true, _ = loop_pm(f, T)
+    pm_v, _ = loop_pm(f, Tv)
+    assert abs(loop_pm(f, middlebrook(Tv, Ti))[0] - pm_true) < 0.01
+    assert abs(pm_v - pm_true) > 1.0
+    # swapping the two injections changes nothing (the formula is symmetric)
+    assert np.allclose(middlebrook(Ti, Tv), T)
+
+
+def test_middlebrook_rejects_garbled_input():
+    from meas.wave import middlebrook, MeasError
+    with pytest.raises(MeasError):
+        middlebrook(np.ones(3), np.ones(4))
+    with pytest.raises(MeasError):
+        middlebrook(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(MeasError):
+        middlebrook(np.array([]), np.array([]))
+    with pytest.raises(MeasError):
+        middlebrook(np.array([-1.0]), np.array([-1.0]))

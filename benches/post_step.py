@@ -1,0 +1,66 @@
+"""Figures of the step bench, from the files that benches/step.sp writes.
+
+settle_us   worst over cases a-f of the settling time, from the step on:
+            a, b, d, e (10 Ohm and 1.05 x the limit): last time the output current is
+            more than 20 % off its own final value (its mean over the last 1 us of the
+            hold); c, f (1 Ohm): last time it is more than 20 % off the DC limit found
+            at the same corner and code (step_dc_src.txt, step_dc_snk.txt).
+ripple_pct  worst over cases a-f of peak-to-peak over the last 2 us of the hold, over
+            the mean there.
+lim34_dip_ma  how far the output current falls below its value before the LIM 3 -> 4
+            change (mean over 1 us before) within 2 us after it, in a 10 Ohm overload.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas import wave  # noqa: E402
+
+# (name, step time, release time, reference: "final" or index into step_dc.txt)
+CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"), ("c", 32e-6, 42e-6, 0),
+         ("d", 50e-6, 60e-6, "final"), ("e", 65e-6, 75e-6, "final"), ("f", 80e-6, 90e-6, 1)]
+T_LIM, T_LIM_END = 101e-6, 106e-6
+
+
+def case_figures(t, i, t_on, t_off, reference):
+    """Settling time (s) and ripple (%) of one overload case."""
+    m = (t >= t_on) & (t <= t_off)
+    tc, ic = t[m], i[m]
+    final = wave.window_mean(tc, ic, t_off - 1e-6, t_off)
+    target = final if reference is None else reference
+    settle = wave.settle_time(tc, ic, target, 0.2 * abs(target), t_on)
+    ripple = wave.ripple_pct(tc, ic, t_off - 2e-6, t_off)
+    return settle, ripple
+
+
+def figures(run_dir):
+    t, (i,) = wave.read_wrdata(Path(run_dir) / "step_wave.txt", nvec=1)
+    dc = []
+    for side in ("src", "snk"):
+        _, (v,) = wave.read_wrdata(Path(run_dir) / f"step_dc_{side}.txt", nvec=1)
+        if len(v) != 1:
+            raise wave.MeasError(f"step_dc_{side}.txt: expected one operating point")
+        dc.append(v[0])
+    out = {}
+    settles, ripples = [], []
+    for name, t_on, t_off, ref in CASES:
+        s, r = case_figures(t, i, t_on, t_off, None if ref == "final" else dc[ref])
+        out[f"settle_{name}_us"] = s * 1e6
+        out[f"ripple_{name}_pct"] = r
+        settles.append(s)
+        ripples.append(r)
+    out["settle_us"] = wave.worst_max(settles) * 1e6
+    out["ripple_pct"] = wave.worst_max(ripples)
+    before = wave.window_mean(t, i, T_LIM - 1e-6, T_LIM)
+    m = (t >= T_LIM) & (t <= T_LIM + 2e-6)
+    out["lim34_dip_ma"] = (before - i[m].min()) * 1e3
+    out["lim34_after_ma"] = wave.window_mean(t, i, T_LIM_END - 1e-6, T_LIM_END) * 1e3
+    out["ilim_dc_src_ma"] = dc[0] * 1e3
+    out["ilim_dc_snk_ma"] = dc[1] * 1e3
+    return out
+
+
+if __name__ == "__main__":
+    for k, v in figures(os.environ.get("SIGNOFF_DIR", ".")).items():
+        print(f"{k} = {v:.6g}")

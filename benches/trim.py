@@ -1,0 +1,413 @@
+# trim: figures, one definition each
+# code        : trim code (0..31) left by the 5-bit SAR of the production test, at 27 C,
+#               VDD 3.3 V, VDDD 1.2 V on the run's process and mismatch seed: TEST = 1,
+#               LIM = 3, follower at VDD/2, 20 mA sunk from OUT (1 nF on OUT); bits from the
+#               MSB, each kept when FLAG_SRC > VDDD/2 after the settling wait
+# fail        : 1 when the code is 0 or 31 or FLAG_SRC gave the same answer on all 5 trials
+# sar_runs    : number of ngspice trials the SAR ran (5)
+# src_err_pct : source limit with TRIM = code at the corner's VDD and temperature, TEST = 0,
+#               LIM = 3, follower at VDD/2 + 0.25 V, load swept by DC from 1 kOhm to 1 Ohm
+#               to VDD/2; 100 (I - 20 mA) / 20 mA of the IP's output current at 1 Ohm and at
+#               R = 0.25 V / 22 mA (the load drawing 1.1 x the limit); the one of larger
+#               magnitude, sign kept
+# snk_err_pct : as src_err_pct for the sink: follower at VDD/2 - 0.25 V, current into OUT
+# src_pre_pct : as src_err_pct with TRIM = 16 (untrimmed)
+# snk_pre_pct : as snk_err_pct with TRIM = 16 (untrimmed)
+"""trim: production trim of the current limit, then the trimmed limit at the corner.
+
+A command bench: run by signoff from the project's root with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VDDD (and
+SIGNOFF_CORNER, _PROCESS, _SEED for the log). It writes every deck, log and data file in
+SIGNOFF_DIR, runs `ngspice -b` there one deck at a time, and prints `name = number`.
+
+Exit status 1, and no figure printed, when any simulation or measurement fails.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas.wave import (MeasError, err_pct, interp_at, read_wrdata,  # noqa: E402
+                       sar_trace, worst_abs)
+
+TOP = ROOT / "cells" / "guepard_drive.sp"
+
+I_LIM = 20e-3            # A, the limit at LIM = 3
+LIM_CODE = 3             # LIM2..0 = 011
+TRIM_MID = 16            # untrimmed code, the power-on value
+BITS = 5
+DV_FOLLOW = 0.25         # V, follower offset from VDD/2 in the measurement
+OVERLOAD = 1.1           # second read point: the load that would draw 1.1 x the limit
+R_MIN = 1.0              # Ohm, end of the load sweep (first read point)
+
+# production-trim conditions (the tester's, whatever the corner)
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TRIM_VDDD = 1.2
+
+# SAR trial transient: the pins hold the previous code, the trial code is set at T_SET with
+# 10 ns edges, FLAG_SRC is read at T_END and must not cross VDDD/2 in [T_END - T_HOLD, T_END].
+# Settling seen at typical (TRIM 8 -> 9 across the flag's threshold and 0 -> 8, 40 us
+# runs): FLAG_SRC switches within 2 us of the edge; the comparison node XS then creeps on
+# (the DAC's long-channel mirrors), 2 % of one trim step still to go 7 us after the edge and
+# 0.4 % after 11 us. The wait is 15 us; a flag that still moves in the last 4 us fails.
+T_SET = 1e-6
+T_EDGE = 10e-9
+T_END = 16e-6
+T_HOLD = 4e-6
+T_STEP = 50e-9           # print step (and largest time step) of the transient
+
+# load sweep: one DC sweep of the bench source Vk over the integers K_MAX, ..., 1, 0; the
+# bench load is R = 10^(S_LOG u) Ohm, u = k up to K_FINE and COARSE more per step of k
+# beyond. S_LOG puts k = K_OVL on the 1.1 x read point (0.25 V / 22 mA) and k = 0 on 1 Ohm,
+# so both reads fall on swept points (no interpolation across the limit's knee). Steps of
+# 2.3 % of R from 31 Ohm down, 7 % above, 1.04 kOhm at the start: 202 points, each solved
+# from the last (continuation); a sweep in two resistor segments would start its second
+# one from a fresh operating point.
+K_OVL = 106
+K_FINE = 150
+COARSE = 3
+OVERLOAD_R = DV_FOLLOW / (OVERLOAD * I_LIM)
+S_LOG = float(np.log10(OVERLOAD_R)) / K_OVL
+K_MAX = K_FINE + int(np.ceil((3.0 / S_LOG - K_FINE) / COARSE))
+
+SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
+
+
+class RunError(RuntimeError):
+    """An ngspice run that failed (exit status, error in its log, missing output)."""
+
+
+# ----------------------------------------------------------------- pure helpers
+
+def _u(k):
+    return min(k, K_FINE) + COARSE * max(k - K_FINE, 0)
+
+
+def r_overload(i_lim=I_LIM, dv=DV_FOLLOW, factor=OVERLOAD):
+    """Load (Ohm) that draws factor x i_lim at dv across it: dv / (factor i_lim)."""
+    if not (i_lim > 0 and dv > 0 and factor > 0):
+        raise MeasError(f"r_overload needs positive arguments, got {i_lim}, {dv}, {factor}")
+    return dv / (factor * i_lim)
+
+
+def code_bits(code, bits=BITS):
+    """The bits of code, MSB first, as 0/1 integers."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < (1 << bits)):
+        raise MeasError(f"code {code!r} outside 0..{(1 << bits) - 1}")
+    return [(int(code) >> b) & 1 for b in reversed(range(bits))]
+
+
+def flag_level(t, v, vddd, t_end=T_END, t_hold=T_HOLD):
+    """Logic value of a flag waveform: v > vddd/2 at t_end. MeasError when the data end
+    before t_end or the flag crosses vddd/2 within [t_end - t_hold, t_end] (not settled)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasError("flag: time and value must be 1-D of equal length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasError("flag: NaN or inf in the data")
+    if not vddd > 0:
+        raise MeasError(f"flag: VDDD must be positive, got {vddd}")
+    tol = 1e-3 * t_end
+    if t[-1] < t_end - tol:
+        raise MeasError(f"flag: data end at {t[-1]:g} s, before the read time {t_end:g} s")
+    win = t >= t_end - t_hold
+    if win.sum() < 3:
+        raise MeasError(f"flag: {int(win.sum())} samples in the hold window, need 3")
+    high = v[win] > vddd / 2
+    if high.any() and not high.all():
+        raise MeasError(f"flag: crosses VDDD/2 within {t_hold:g} s of the read "
+                        "(not settled)")
+    return bool(high[-1])
+
+
+def read_flag(path, vddd, vdd=None, t_end=T_END, t_hold=T_HOLD):
+    """Flag of a trial from its wrdata file (columns: v(flag_src), and v(vdd) when vdd is
+    given, which must equal vdd within 1 mV)."""
+    t, ys = read_wrdata(path, nvec=1 if vdd is None else 2)
+    if vdd is not None:
+        _check_supply(ys[1], vdd, path)
+    return flag_level(t, ys[0], vddd, t_end, t_hold)
+
+
+def _check_supply(v, want, what):
+    dev = float(np.max(np.abs(np.asarray(v) - want)))
+    if dev > 1e-3:
+        raise MeasError(f"{what}: supply off by {dev:.4g} V from {want:g} V")
+
+
+def load_r(k):
+    """Load resistance (Ohm) at the sweep's points k (integers; see K_FINE, COARSE,
+    S_LOG). MeasError unless k are integers and R strictly decreases along the sweep."""
+    k = np.asarray(k, dtype=float)
+    if k.ndim != 1 or k.size < 2 or not np.all(np.isfinite(k)):
+        raise MeasError("load sweep: need at least 2 finite points")
+    n = np.round(k)
+    if np.any(np.abs(k - n) > 1e-6):
+        raise MeasError("load sweep: the swept source is not on integers")
+    u = np.minimum(n, K_FINE) + COARSE * np.maximum(n - K_FINE, 0)
+    r = 10.0 ** (S_LOG * u)
+    if not np.all(np.diff(r) < 0):
+        raise MeasError("load sweep: R is not strictly decreasing")
+    return r
+
+
+def limit_errors(r, i, i_lim=I_LIM, r_min=R_MIN, r_ovl=None):
+    """(err at r_min, err at r_ovl, worse of the two) in percent of i_lim, from the
+    output current i against load r. r must reach r_min and r_ovl."""
+    if r_ovl is None:
+        r_ovl = r_overload(i_lim)
+    e_short = err_pct(interp_at(r, i, r_min), i_lim)
+    e_ovl = err_pct(interp_at(r, i, r_ovl), i_lim)
+    return e_short, e_ovl, worst_abs([e_short, e_ovl])
+
+
+def format_figures(fig):
+    """Lines `name = number` in a fixed order."""
+    order = ("src_err_pct", "snk_err_pct", "src_pre_pct", "snk_pre_pct",
+             "code", "fail", "sar_runs")
+    out = []
+    for k in order:
+        v = fig[k]
+        if isinstance(v, (bool, np.bool_, int, np.integer)):
+            out.append(f"{k} = {int(v)}")
+        else:
+            v = float(v)
+            if not np.isfinite(v):
+                raise MeasError(f"{k} is not finite")
+            out.append(f"{k} = {v:.4f}")
+    return out
+
+
+# ----------------------------------------------------------------- decks
+
+def _pin_sources(levels_from, levels_to, vddd_expr, t_set=T_SET, t_edge=T_EDGE):
+    """Bench sources for the 1.2 V pins, each through 1 kOhm. levels_*: dict pin -> 0/1;
+    a pin whose level changes steps at t_set with a t_edge ramp."""
+    lines = ["* 1.2 V pins: a source each through 1 kOhm (register output), 10 ns edges"]
+    for pin in levels_to:
+        a, b = levels_from[pin], levels_to[pin]
+        va = f"{{{vddd_expr}}}" if a else "0"
+        vb = f"{{{vddd_expr}}}" if b else "0"
+        if a == b:
+            src = f"dc {va}"
+        else:
+            src = f"pwl(0 {va} {t_set:g} {va} {t_set + t_edge:g} {vb})"
+        lines.append(f"V{pin} {pin}_s 0 {src}")
+        lines.append(f"R{pin} {pin}_s {pin} 1k")
+    return lines
+
+
+def _levels(lim, trim, test):
+    d = dict(zip(("lim2", "lim1", "lim0"), code_bits(lim, 3)))
+    d.update(zip(("trim4", "trim3", "trim2", "trim1", "trim0"), code_bits(trim)))
+    d["test"] = int(test)
+    return d
+
+
+def _common(title, header, netlist, override):
+    lines = [f"* {title}", f".include {header}"]
+    lines += override
+    lines += [f".include {netlist}", f".include {TOP}", SPICE_OPTIONS,
+              "Vdd vdd 0 {vdd}",
+              "Vddd vddd 0 {vddd}",
+              "* IBIAS: 10 uA from VDD into the pin; 10 MOhm and 1 pF across the source",
+              "Ib vdd ibias 10u",
+              "Rib vdd ibias 10meg",
+              "Cib vdd ibias 1p",
+              "* flag pins: a register input each",
+              "Cfs flag_src 0 50f",
+              "Cfk flag_snk 0 50f",
+              "* follower: INN tied to OUT; INP from a bench source through 1 kOhm",
+              "Rin vin inp 1k",
+              "X1 vdd 0 vddd inp out out ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 "
+              "trim0 test flag_src flag_snk guepard_drive"]
+    return lines
+
+
+def trial_deck(prev, trial, header, netlist, data):
+    """Deck of one SAR trial: TEST = 1, LIM = 3, pins at code prev, trial at T_SET;
+    27 C, 3.3 V, 1.2 V set after the header."""
+    over = ["* production-test conditions, after the header so that they win",
+            f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD:g}", f".param vddd={TRIM_VDDD:g}"]
+    lines = _common(f"trim trial: TRIM {prev} -> {trial}, TEST = 1, LIM = {LIM_CODE}",
+                    header, netlist, over)
+    lines += ["Vin vin 0 {vdd/2}",
+              "* tester: 20 mA out of OUT (the IP sources it), 1 nF on OUT",
+              f"Itest out 0 {I_LIM:g}",
+              "Cout out 0 1n"]
+    lines += _pin_sources(_levels(LIM_CODE, prev, 1), _levels(LIM_CODE, trial, 1), "vddd")
+    lines += [".control",
+              f"tran {T_STEP:g} {T_END:g}",
+              f"wrdata {data} v(flag_src) v(vdd)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_deck(side, trim, header, netlist, data):
+    """Deck of the limit measurement at the header's corner: TEST = 0, LIM = 3, TRIM =
+    trim; side 'src' (follower at VDD/2 + 0.25 V) or 'snk' (- 0.25 V); load from OUT
+    through the ammeter Vam to VDD/2, R swept by DC through Vk (see K_FINE)."""
+    if side not in ("src", "snk"):
+        raise MeasError(f"side must be src or snk, got {side!r}")
+    sign = "+" if side == "src" else "-"
+    lines = _common(f"limit measurement: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}",
+                    header, netlist, [])
+    lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
+              "* load: OUT -> ammeter (the IP's own output current) -> load -> VDD/2; the",
+              f"* load is a bench resistance R = 10^({S_LOG:.6g} u) Ohm, u = k to {K_FINE}, "
+              f"{COARSE} per k beyond;",
+              f"* k from the swept source Vk, {K_MAX} ({10 ** (S_LOG * _u(K_MAX)):.0f} Ohm) "
+              f"down to 0 (1 Ohm); k = {K_OVL}: {OVERLOAD_R:.4f} Ohm",
+              "Vam out ld 0",
+              f"Vk k 0 {K_MAX}",
+              f"Bload ld mid I = v(ld,mid) * exp(-{np.log(10) * S_LOG:.15g} * "
+              f"(min(v(k), {K_FINE}) + {COARSE} * max(v(k) - {K_FINE}, 0)))",
+              "Vmid mid 0 {vdd/2}"]
+    lv = _levels(LIM_CODE, trim, 0)
+    lines += _pin_sources(lv, lv, "vddd")
+    lines += [".control", f"dc Vk {K_MAX} 0 -1", f"wrdata {data} i(vam) v(vdd)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- running
+
+# a line that ends a run (gmin or source stepping notes and warnings that recover do not)
+_ERR = re.compile(r"(^\s*error\b|\berror:|fatal|timestep too small|"
+                  r"no such vector|can't find|cannot open|simulation\(s\) aborted)", re.I)
+_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def check_log(text, temp):
+    """MeasError on an error line in an ngspice log, or an analysis at another
+    temperature than temp (each analysis prints its TEMP)."""
+    for line in text.splitlines():
+        if _ERR.search(line):
+            raise MeasError(f"ngspice: {line.strip()}")
+    temps = [float(m) for m in _TEMP.findall(text)]
+    if not temps:
+        raise MeasError("ngspice log names no analysis temperature")
+    bad = [x for x in temps if abs(x - temp) > 1e-6]
+    if bad:
+        raise MeasError(f"analysis at {bad[0]:g} C, expected {temp:g} C")
+
+
+def run_deck(workdir, name, text, data_files, temp):
+    """Write name.sp in workdir, run ngspice -b on it (log name.log), check the log and
+    that every data file was written anew."""
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    for f in data_files:
+        (workdir / f).unlink(missing_ok=True)
+    deck.write_text(text)
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    out = log.read_text(errors="replace")
+    if rc != 0:
+        raise RunError(f"{deck.name}: ngspice exit status {rc} (see {log})")
+    try:
+        check_log(out, temp)
+    except MeasError as e:
+        raise RunError(f"{deck.name}: {e} (see {log})") from None
+    for f in data_files:
+        if not (workdir / f).is_file():
+            raise RunError(f"{deck.name}: no data file {f} (see {log})")
+
+
+class Config:
+    """The run's settings from the SIGNOFF_* environment."""
+
+    def __init__(self, env=os.environ):
+        need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                "SIGNOFF_TEMP", "SIGNOFF_VDDD")
+        miss = [k for k in need if not env.get(k)]
+        if miss:
+            raise MeasError(f"environment lacks {', '.join(miss)}")
+        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        for p in (self.dir, self.header, self.netlist, TOP):
+            if not p.exists():
+                raise MeasError(f"{p}: no such file or folder")
+        try:
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.vddd = float(env["SIGNOFF_VDDD"])
+        except ValueError as e:
+            raise MeasError(f"SIGNOFF_VDD/TEMP/VDDD: {e}") from None
+        self.tag = ", ".join(f"{k} {env.get('SIGNOFF_' + k.upper()) or '-'}"
+                             for k in ("corner", "process", "seed"))
+
+
+def run_sar(cfg, log=sys.stderr):
+    """The tester's SAR: one transient a trial. Returns (code, fail, trace, runs)."""
+    state = {"code": 0, "runs": 0}
+
+    def flag(trial):
+        n = state["runs"] + 1
+        name = f"sar{n}_t{trial:02d}"
+        data = f"{name}.txt"
+        deck = trial_deck(state["code"], trial, cfg.header, cfg.netlist, data)
+        run_deck(cfg.dir, name, deck, [data], TRIM_TEMP)
+        state["runs"] = n
+        ok = read_flag(cfg.dir / data, TRIM_VDDD, vdd=TRIM_VDD)
+        if ok:
+            state["code"] = trial
+        print(f"trim: SAR trial {n}: code {trial:2d} -> FLAG_SRC {int(ok)}", file=log)
+        return ok
+
+    code, fail, trace = sar_trace(flag, BITS)
+    return code, fail, trace, state["runs"]
+
+
+def measure(cfg, side, trim):
+    """Limit error (worse of 1 Ohm and 1.1 x) for one side and code, at the corner."""
+    name = f"lim_{side}_t{trim:02d}"
+    data = f"{name}.txt"
+    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data),
+             [data], cfg.temp)
+    x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
+    _check_supply(vdd, cfg.vdd, data)
+    r = load_r(x)
+    # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)
+    i = i if side == "src" else -i
+    return limit_errors(r, i)
+
+
+def main():
+    cfg = Config()
+    print(f"trim: {cfg.tag}, VDD {cfg.vdd:g} V, {cfg.temp:g} C, in {cfg.dir}", file=sys.stderr)
+    code, fail, trace, runs = run_sar(cfg)
+    fig = {"code": code, "fail": int(fail), "sar_runs": runs}
+    done = {}
+    for key, trim in (("err", code), ("pre", TRIM_MID)):
+        for side in ("src", "snk"):
+            # a code of 16 is the untrimmed one: the same deck, run once
+            if (side, trim) not in done:
+                done[side, trim] = measure(cfg, side, trim)
+            e1, e2, w = done[side, trim]
+            print(f"trim: {side} TRIM {trim}: {e1:+.3f}% at {R_MIN:g} Ohm, {e2:+.3f}% at "
+                  f"{r_overload():.3f} Ohm", file=sys.stderr)
+            fig[f"{side}_{key}_pct"] = w
+    lines = format_figures(fig)
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasError, RunError, OSError) as exc:
+        print(f"trim: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)
