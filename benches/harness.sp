@@ -7,9 +7,13 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vmid mid 0 {vdd/2}
 * IBIAS: 10 uA sunk by the IP, from a bench source with 10 MOhm and 1 pF in parallel
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Cbias vdd ibias 1p
+* (ibsrc; a deck with several copies of the IP gives each its own)
+.subckt ibsrc VDD IB
+I1 VDD IB 10u
+R1 VDD IB 10meg
+C1 VDD IB 1p
+.ends ibsrc
+XIB vdd ibias ibsrc
 * Register pins: each bit from a source with a 10 ns edge through 1 kOhm (the wiring
 * from gd_trim_ctrl's flops). LIM goes from lim to lim_b at tlc.
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}

@@ -5,7 +5,11 @@ T_v = -v_y/v_x) and, where the break is not into a gate, LOOP_i.txt (current inj
 T_i = -i_y/i_x); the return ratio is then Middlebrook's combination of the two, else T_v.
 The margin of a loop is meas.wave.loop_pm (180 + angle(T) at |T| = 1, worst crossing).
 Usage: post_loop.py FIGURE=GLOB [FIGURE=GLOB ...]: each FIGURE is printed as the worst
-(smallest) margin over the loops whose files match GLOB, with the loop that set it.
+(smallest) margin over the loops whose files match GLOB, with the loop that set it. A loop
+whose margin cannot be measured (no unity crossing: a saturated loop, or a sweep too
+narrow) leaves its FIGURE unprinted, with a comment line saying why, so that the row it
+feeds is reported as not measured; the other figures are still printed. The exit status
+is 1 when a file is missing or garbled.
 """
 import os
 import sys
@@ -15,8 +19,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import wave  # noqa: E402
 
 
-def loop_margin(run_dir, stem):
-    """(pm_deg, fc_hz) of one loop from STEM_v.txt and, if present, STEM_i.txt."""
+def loop_margins(run_dir, pattern):
+    """{stem: (pm_deg, fc_hz) or the reason it has none} for the loops matching pattern."""
+    stems = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_v.txt")})
+    if not stems:
+        raise wave.MeasError(f"no loop file matches {pattern}_v.txt in {run_dir}")
+    res = {}
+    for s in stems:
+        f, t = read_loop(run_dir, s)
+        try:
+            res[s] = wave.loop_pm(f, t)
+        except wave.MeasError as e:
+            res[s] = str(e)
+    return res
+
+
+def read_loop(run_dir, stem):
+    """(f, T) of one loop: T_v alone, or Middlebrook's combination with T_i."""
     f, (tv,) = wave.read_wrdata(Path(run_dir) / f"{stem}_v.txt", nvec=1, complex=True)
     ipath = Path(run_dir) / f"{stem}_i.txt"
     if ipath.exists():
@@ -24,17 +43,23 @@ def loop_margin(run_dir, stem):
         if len(fi) != len(f) or not (fi == f).all():
             raise wave.MeasError(f"{stem}: the two injections have different sweeps")
         tv = wave.middlebrook(tv, ti)
-    return wave.loop_pm(f, tv)
+    return f, tv
 
 
-def worst_margin(run_dir, pattern):
-    stems = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_v.txt")})
-    if not stems:
-        raise wave.MeasError(f"no loop file matches {pattern}_v.txt in {run_dir}")
-    res = {s: loop_margin(run_dir, s) for s in stems}
-    worst = wave.worst_min([pm for pm, _ in res.values()])
-    stem = next(s for s, (pm, _) in res.items() if pm == worst)
-    return worst, res[stem][1], stem, res
+def figure_lines(name, res):
+    """Comment lines for every loop, then the figure (worst margin) if every loop has one."""
+    lines = []
+    for s, r in sorted(res.items()):
+        lines.append(f"* {s}: {r[0]:.2f} deg at {r[1] / 1e3:.4g} kHz" if isinstance(r, tuple)
+                     else f"* {s}: no margin: {r}")
+    if all(isinstance(r, tuple) for r in res.values()):
+        worst = wave.worst_min([r[0] for r in res.values()])
+        fc = next(r[1] for r in res.values() if r[0] == worst)
+        lines.append(f"{name} = {worst:.4g}")
+        lines.append(f"{name.replace('_deg', '')}_fc_khz = {fc / 1e3:.4g}")
+    else:
+        lines.append(f"* {name} not printed: a loop above has no measurable margin")
+    return lines
 
 
 def main(argv):
@@ -45,11 +70,7 @@ def main(argv):
         name, _, pattern = arg.partition("=")
         if not name or not pattern:
             raise SystemExit(f"bad argument {arg!r}: FIGURE=GLOB expected")
-        pm, fc, stem, res = worst_margin(run_dir, pattern)
-        for s, (p, f) in sorted(res.items()):
-            print(f"* {s}: {p:.2f} deg at {f / 1e3:.4g} kHz")
-        print(f"{name} = {pm:.4g}")
-        print(f"{name.replace('_deg', '')}_fc_khz = {fc / 1e3:.4g}")
+        print("\n".join(figure_lines(name, loop_margins(run_dir, pattern))))
 
 
 if __name__ == "__main__":

@@ -21,6 +21,11 @@ SIGNOFF_CORNER, _PROCESS, _SEED for the log). It writes every deck, log and data
 SIGNOFF_DIR, runs `ngspice -b` there one deck at a time, and prints `name = number`.
 
 Exit status 1, and no figure printed, when any simulation or measurement fails.
+
+Run so far: `signoff sim signoff/guepard.toml trim --corner C --samples 0` at typical
+(63 s of CPU), slow_cold (88 s) and fast_hot (59 s), schematic; by hand with the mismatch
+header of typical, seed 1 at -40 C (66 s; seed 2 at 125 C with the earlier 301-point
+sweep). Not run: the 12-seed mismatch rows in full, extracted netlists.
 """
 from __future__ import annotations
 
@@ -59,7 +64,10 @@ TRIM_VDDD = 1.2
 # Settling seen at typical (TRIM 8 -> 9 across the flag's threshold and 0 -> 8, 40 us
 # runs): FLAG_SRC switches within 2 us of the edge; the comparison node XS then creeps on
 # (the DAC's long-channel mirrors), 2 % of one trim step still to go 7 us after the edge and
-# 0.4 % after 11 us. The wait is 15 us; a flag that still moves in the last 4 us fails.
+# 0.4 % after 11 us. At fast_hot's trim (ff, 27 C) the trial 0 -> 8 lay near the threshold:
+# the flag node sat at the inverter's trip point and FLAG_SRC toggled three times between
+# 4.7 and 6.2 us after the edge, then stayed low. The wait is 15 us; a flag that still moves
+# in the last 4 us fails the run.
 T_SET = 1e-6
 T_EDGE = 10e-9
 T_END = 16e-6

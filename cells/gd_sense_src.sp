@@ -6,9 +6,10 @@
 * node, which sits near 0.8 V in limit); RDS (replica drain) and BIN (booster input): joined
 * at the level above, kept apart so that a bench can break the cascode loop; VBN, VBP.
 * Operating point (typical): replica 2.5 uA at quiescent, 100 uA at the 20 mA limit;
-* booster 2 uA; standing bias 1 uA; 4 uA from the bias in all.
+* booster 4 + 5 uA; standing bias 1 uA; 11 uA in all.
 * Range: RDS follows OUT from about 1.0 V to VDD-0.2 V (booster NMOS pair); below, the
-* cascode gate reaches its floor and the replica under-reads, never over-reads.
+* cascode gate reaches its floor, RDS stays above OUT and the replica under-reads, never
+* over-reads.
 .subckt gd_sense_src VDD VSS GP OUT ISRC RDS BIN VBN VBP
 * --- two output slices' PMOS, one device (one mismatch draw for the pair's total) ---
 * W 80u L 0.5u, 20 fingers of 4u: identical to two gd_slice PMOS
@@ -22,20 +23,30 @@ XMSB RDS VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 * W 1u L 2u: 1 uA at the NMOS unit density, taken back out of ISRC (cancels XMSB)
 XMSC ISRC VBN VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 * --- regulated cascode ---
-* W 100u L 0.5u, n-well on its source (no body effect): wide so that its Vsg stays near 0.85 V at 100 uA, leaving the cascode
-* gate above VSS with OUT at 1.0 V
-XMC ISRC VGC RDS RDS sg13_hv_pmos w=100u l=0.5u ng=20
-* booster: NMOS pair (BIN = replica drain, OUT), PMOS mirror load, output VGC on the BIN
-* side (RDS up -> VGC down -> more cascode current -> RDS down)
-* W 10u L 1u: pair at 1 uA each in weak inversion, gm about 28 uS
-XMA1 VGC BIN tb VSS sg13_hv_nmos w=10u l=1u ng=2
-XMA2 ma OUT tb VSS sg13_hv_nmos w=10u l=1u ng=2
+* W 200u L 0.5u, n-well on its source (no body effect): wide so that its Vsg stays near
+* 0.8 V at 100 uA, leaving the cascode gate above the booster's floor with OUT at 1.0 V
+XMC ISRC VGC RDS RDS sg13_hv_pmos w=200u l=0.5u ng=40
+* booster, two stages so that VGC swings from about 0.2 V to VDD-0.2 V:
+* first stage: NMOS pair (BIN = replica drain, OUT), PMOS mirror with its diode on the BIN
+* side, output ba on the OUT side (RDS up -> ba up); second stage: PMOS common source
+* into VGC (ba up -> VGC down -> more cascode current -> RDS down)
+* W 10u L 1u: pair at 2 uA each in weak inversion, gm about 50 uS; CM range 1.0 V to
+* VDD-0.2 V
+XMA1 ma BIN tb VSS sg13_hv_nmos w=10u l=1u ng=2
+XMA2 ba OUT tb VSS sg13_hv_nmos w=10u l=1u ng=2
 * W 4u L 1u: mirror load
-XMA3 VGC ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMA4 ma ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-* W 2u L 2u: 2 uA tail at the NMOS unit density
-XMAT tb VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-* 1 pF cap_cmim on the cascode gate: dominant pole, booster loop crossing near 4 MHz,
-* below the replica-drain pole (12 MHz at the 1 uA minimum)
-XCB VGC VSS cap_cmim w=26u l=26u
+XMA3 ma ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMA4 ba ma VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+* W 4u L 2u: 4 uA tail at the NMOS unit density
+XMAT tb VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+* W 8u L 0.5u: second stage, 5 uA at rest
+XMB1 VGC ba VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2
+* W 5u L 2u: its 5 uA load at the NMOS unit density
+XMB2 VGC VBN VSS VSS sg13_hv_nmos w=5u l=2u ng=1
+* 2 pF cap_cmim (36.5 x 36.5 um) Miller across the second stage: booster crossing near
+* 2 MHz, below the replica-drain pole (12 MHz at the 1 uA class-AB minimum)
+XCB ba bz cap_cmim w=36.5u l=36.5u
+* rppd 15 kOhm (58 squares) in series: puts the Miller zero in the left half-plane
+* (1/gm of the second stage is about 8 kOhm at 5 uA)
+XRZ bz VGC VSS rppd w=0.5u l=29u
 .ends gd_sense_src
