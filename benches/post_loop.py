@@ -22,6 +22,11 @@ from meas import wave  # noqa: E402
 def loop_margins(run_dir, pattern):
     """{stem: (pm_deg, fc_hz) or the reason it has none} for the loops matching pattern."""
     stems = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_v.txt")})
+    # a current-injection file without its voltage one is a missing file, not a loop to skip
+    orphans = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_i.txt")} - set(stems))
+    if orphans:
+        raise wave.MeasError(f"{Path(run_dir) / orphans[0]}_v.txt: no such file "
+                             f"(its _i.txt is there)")
     if not stems:
         raise wave.MeasError(f"no loop file matches {pattern}_v.txt in {run_dir}")
     res = {}

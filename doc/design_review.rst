@@ -1,0 +1,118 @@
+Design review of guepard-drive
+==============================
+
+The plan was reviewed before any circuit, by working concrete cases through it (headroom,
+range, stability and start-up at the worst corner, the logic's sequences, the CPU time of
+the longest run). A second reading of the plan against the specification added S1 and S2.
+Each row gives the failing case in the project's terms, its severity, the fix (or the
+reason for none) and what covers it in this repository. Rows whose part is not built yet
+say so; their cover is the open list, ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - Light overload (10 Ohm, or 1.05 x the limit, 1 nF, typical): a comparator diode that
+       carries only the loop's excess has a pole below the limit loop's crossover; the
+       loop relaxes by a few percent.
+     - serious
+     - ``gd_cmp``: the comparison diode carries the DAC's 2 uA floor plus the excess, the
+       floor is cancelled after the gain, the one-way diode sits on the gain side with its
+       node clamped near conduction; G = 10 at DC, 1 above 0.5 MHz (RC lag on 9 of 10
+       parts).
+     - ``step`` bench cases b and e (1.05 x the limit), rows ``overload_settle`` and
+       ``limit_loop_stability``; ``lloop`` bench, project row ``limit_loop_pm``
+   * - R2
+     - A Miller nulling resistor of 1 kOhm flattens the limit loop's gain at high
+       frequency above 1.
+     - serious
+     - ``gd_miller`` has no series resistor (0 Ohm against the 150 Ohm ceiling); the
+       amplifier's margin comes from GBW and gm_out.
+     - ``lloop`` bench, row ``limit_loop_pm``; ``pm`` bench, row ``phase_margin``
+   * - R3
+     - A one-finger sink replica of 0.56 um^2 mismatches by about 2.5 %; with the shared
+       trim the sink row fails at about 12 % over 12 seeds.
+     - serious
+     - Replicas of one finger of the slices' unit: PMOS 4u x 0.5u, NMOS 2.5u x 0.9u; slices
+       800 um (L 0.5u) and 500 um (L 0.9u) in all.
+     - ``trim`` bench, rows ``limit_source_mismatch`` and ``limit_sink_mismatch``
+       (12 fixed seeds at -40 and 125 C)
+   * - R4
+     - A SAR that keeps a bit on FLAG = 1 returns the floor code; a stuck flag ends at
+       code 0 or 31 with no error.
+     - moderate
+     - Flag threshold at the loop's steady pull plus G x half a trim step (17 uA in
+       ``gd_cmp``); trim step 1 % (-16 to +15 %); the trim bench flags code 0, 31 or a
+       flag that never changed.
+     - ``trim`` bench (``fail``, ``code``); ``tests/test_meas.py`` (SAR, stuck flags);
+       the logic bench is not built yet
+   * - R5
+     - VDD up with VDDD absent and the output shorted: the shifters power up in any state
+       and the output delivers about 100 mA.
+     - serious
+     - ``gd_por`` holds LIM at 0 (5 mA), TRIM at 16 and TEST at 0 through the shifters'
+       force inputs until VDDD is valid; shifters sized at 3.6 V, 1.08 V, slow, -40 C.
+     - ``startup`` bench, case 2 (``ishort_noddd_ma``); ``blk_shift`` and ``blk_por``
+       benches; crossing run in ``runs/crossings.md``
+   * - R6
+     - At fast_hot and 1 nF a GBW of 1.5 MHz leaves 41 to 43 degrees.
+     - serious
+     - GBW about 0.4 MHz (gm1 60 uS after degeneration, Cc 2 x 7 pF).
+     - ``pm`` bench, row ``phase_margin`` at every corner
+   * - R7
+     - The source replica at the class-AB minimum while the sink limits: the cascode's
+       pole drops and the cascode can cut off at the far rail.
+     - moderate
+     - 1 uA standing bias in each cascode, cancelled at its output; two-stage boosters
+       whose output reaches both rails; the sense bench visits the opposite-limit point
+       and both ends of the sense range.
+     - ``sense`` bench, rows ``sense_stability_source`` and ``sense_stability_sink``
+   * - R8
+     - Follower at 1.75 V at 3.0 V, slow, -40 C: series degeneration from a common tail
+       leaves 50 mV.
+     - moderate
+     - Degeneration between split tails (no DC drop); n-well of the pair on the centre
+       of the degeneration.
+     - ``function`` and ``trim`` benches at slow_cold
+   * - R9
+     - hv devices are rated for 3.3 V only at L >= 0.6 um (NMOS) and 0.5 um (PMOS).
+     - serious
+     - Every hv device in ``cells/`` is at or above its rated length.
+     - ``tests/test_cells.py`` (rated lengths of every cell)
+   * - R10
+     - LIM 3 -> 4 during an overload: shifter skew passes through 000 and drops the
+       output out.
+     - moderate
+     - The codes reach the shifters from registers updated on one edge.
+     - ``step`` bench prints ``lim34_dip_ma``; the register logic is not built yet
+   * - R11
+     - One instance for every matched unit makes CI too slow; a replica fault inside
+       the trim range is caught by no row.
+     - serious
+     - Kit m/ng inside devices, separate instances only where groups must match; the
+       planted replica fault is two units instead of one (-50 %).
+     - ``runs/cpu.md`` (CPU time of a trim run and of CI); the fault entry is not built
+       yet
+   * - S1
+     - The overload steps to 10 Ohm and to 1.05 x the limit draw only 25 and 21 mA, and
+       settle against their own final value: a limiter that never acts, or acts in 8 us,
+       passes.
+     - serious
+     - Steps to 1 Ohm, source and sink, at both loads, settled against the DC limit found
+       at the same corner and code (20 % band); the earlier cases kept.
+     - ``step`` bench cases c and f (``settle_c_us``, ``settle_f_us``; the worst of all
+       cases is ``settle_us``)
+   * - S2
+     - LIM_PIN registered with no timing to CLK: a skewed change 011 -> 100 captured as
+       000 or 111 holds a wrong limit for a whole clock period.
+     - moderate
+     - ``gd_trim_ctrl`` shall synchronise LIM_PIN and update LIM only when two successive
+       samples of all three bits agree; its bench shall change the pins with skew around
+       the clock edge.
+     - not built yet (``signoff/pending``: trim logic)
