@@ -14,7 +14,7 @@
 .param cl=1n
 .include benches/harness.sp
 .include cells/guepard_drive.sp
-.option num_threads=1
+.option num_threads=1 reltol=1e-4
 * the top, with both pulls brought out through injection points (AC magnitudes: vs, is
 * on the source pull, vk, ik on the sink pull; all zero leaves the top as it is)
 .subckt dutl VDD VSS VDDD INP OUT IB LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST

@@ -13,7 +13,7 @@
 .param lim=7 trim=16 test=0 lim_b=7 tlc=1
 .include benches/harness.sp
 .include cells/guepard_drive.sp
-.option num_threads=1
+.option num_threads=1 reltol=1e-4
 * the top, with the source (s = 1) or sink (s = 0) cascode loop broken
 .subckt dutb VDD VSS VDDD INP OUT IB LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
 + params: s=1
