@@ -14,7 +14,7 @@
 .param cl=1n
 .include benches/harness.sp
 .include cells/guepard_drive.sp
-.option num_threads=1 reltol=1e-4
+.option num_threads=1
 * the top, with both pulls brought out through injection points (AC magnitudes: vs, is
 * on the source pull, vk, ik on the sink pull; all zero leaves the top as it is)
 .subckt dutl VDD VSS VDDD INP OUT IB LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
@@ -80,6 +80,9 @@ C6 o6 0 {cl}
 C7 o7 0 {cl}
 C8 o8 0 {cl}
 .control
+* tighter relative tolerance: the operating points of several copies in limit converge
+* with it (doc/notes/dc-operating-point.md)
+option reltol=1e-4
 op
 let r = 0.25*1/(1.05*abs(v(o1)-v(mid)))
 alterparam rs0 = $&r

@@ -5,6 +5,7 @@ settle_us   worst over cases a-f of the settling time, from the step on:
             more than 20 % off its own final value (its mean over the last 1 us of the
             hold); c, f (1 Ohm): last time it is more than 20 % off the DC limit found
             at the same corner and code (step_dc_src.txt, step_dc_snk.txt).
+settle_short_us  the worse of cases c and f alone (the hard shorts).
 ripple_pct  worst over cases a-f of peak-to-peak over the last 2 us of the hold, over
             the mean there.
 lim34_dip_ma  how far the output current falls below its value before the LIM 3 -> 4
@@ -51,6 +52,7 @@ def figures(run_dir):
         settles.append(s)
         ripples.append(r)
     out["settle_us"] = wave.worst_max(settles) * 1e6
+    out["settle_short_us"] = wave.worst_max([out["settle_c_us"], out["settle_f_us"]])
     out["ripple_pct"] = wave.worst_max(ripples)
     before = wave.window_mean(t, i, T_LIM - 1e-6, T_LIM)
     m = (t >= T_LIM) & (t <= T_LIM + 2e-6)

@@ -13,7 +13,7 @@
 .param lim=7 trim=16 test=0 lim_b=7 tlc=1
 .include benches/harness.sp
 .include cells/guepard_drive.sp
-.option num_threads=1 reltol=1e-4
+.option num_threads=1
 * the top, with the source (s = 1) or sink (s = 0) cascode loop broken
 .subckt dutb VDD VSS VDDD INP OUT IB LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
 + params: s=1
@@ -86,6 +86,9 @@ Csh osh 0 1n
 Ckl okl 0 1n
 Ckh okh 0 1n
 .control
+* tighter relative tolerance: the operating points of several copies in limit converge
+* with it (doc/notes/dc-operating-point.md)
+option reltol=1e-4
 ac dec 20 1 1g
 let t = -v(xsq.rdss)/v(xsq.bins)
 wrdata sense_src_q_v.txt t

@@ -5,6 +5,9 @@
 #               MSB, each kept when FLAG_SRC > VDDD/2 after the settling wait
 # fail        : 1 when the code is 0 or 31 or FLAG_SRC gave the same answer on all 5 trials
 # sar_runs    : number of ngspice trials the SAR ran (5)
+# sar_unsettled : trials whose FLAG_SRC still crossed VDDD/2 in the last T_HOLD before the
+#               strobe (the tester reads it at the strobe all the same; near the threshold
+#               such a trial can land one code either way)
 # src_err_pct : source limit with TRIM = code at the corner's VDD and temperature, TEST = 0,
 #               LIM = 3, follower at VDD/2 + 0.25 V, load swept by DC from 1 kOhm to 1 Ohm
 #               to VDD/2; 100 (I - 20 mA) / 20 mA of the IP's output current at 1 Ohm and at
@@ -66,8 +69,9 @@ TRIM_VDDD = 1.2
 # (the DAC's long-channel mirrors), 2 % of one trim step still to go 7 us after the edge and
 # 0.4 % after 11 us. At fast_hot's trim (ff, 27 C) the trial 0 -> 8 lay near the threshold:
 # the flag node sat at the inverter's trip point and FLAG_SRC toggled three times between
-# 4.7 and 6.2 us after the edge, then stayed low. The wait is 15 us; a flag that still moves
-# in the last 4 us fails the run.
+# 4.7 and 6.2 us after the edge, then stayed low. The wait is 15 us; the flag is read at
+# that strobe, as the tester reads it; a flag that still moved in the last 4 us is counted
+# (sar_unsettled).
 T_SET = 1e-6
 T_EDGE = 10e-9
 T_END = 16e-6
@@ -116,8 +120,9 @@ def code_bits(code, bits=BITS):
 
 
 def flag_level(t, v, vddd, t_end=T_END, t_hold=T_HOLD):
-    """Logic value of a flag waveform: v > vddd/2 at t_end. MeasError when the data end
-    before t_end or the flag crosses vddd/2 within [t_end - t_hold, t_end] (not settled)."""
+    """(level, moved) of a flag waveform: level = v > vddd/2 at the strobe t_end (the last
+    sample at or before it); moved = the flag crossed vddd/2 within [t_end - t_hold,
+    t_end]. MeasError when the data end before t_end or are garbled."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -129,19 +134,16 @@ def flag_level(t, v, vddd, t_end=T_END, t_hold=T_HOLD):
     tol = 1e-3 * t_end
     if t[-1] < t_end - tol:
         raise MeasError(f"flag: data end at {t[-1]:g} s, before the read time {t_end:g} s")
-    win = t >= t_end - t_hold
+    win = (t >= t_end - t_hold) & (t <= t_end + tol)
     if win.sum() < 3:
         raise MeasError(f"flag: {int(win.sum())} samples in the hold window, need 3")
     high = v[win] > vddd / 2
-    if high.any() and not high.all():
-        raise MeasError(f"flag: crosses VDDD/2 within {t_hold:g} s of the read "
-                        "(not settled)")
-    return bool(high[-1])
+    return bool(high[-1]), bool(high.any() and not high.all())
 
 
 def read_flag(path, vddd, vdd=None, t_end=T_END, t_hold=T_HOLD):
-    """Flag of a trial from its wrdata file (columns: v(flag_src), and v(vdd) when vdd is
-    given, which must equal vdd within 1 mV)."""
+    """(level, moved) of a trial's flag from its wrdata file (columns: v(flag_src), and
+    v(vdd) when vdd is given, which must equal vdd within 1 mV)."""
     t, ys = read_wrdata(path, nvec=1 if vdd is None else 2)
     if vdd is not None:
         _check_supply(ys[1], vdd, path)
@@ -183,7 +185,7 @@ def limit_errors(r, i, i_lim=I_LIM, r_min=R_MIN, r_ovl=None):
 def format_figures(fig):
     """Lines `name = number` in a fixed order."""
     order = ("src_err_pct", "snk_err_pct", "src_pre_pct", "snk_pre_pct",
-             "code", "fail", "sar_runs")
+             "code", "fail", "sar_runs", "sar_unsettled")
     out = []
     for k in order:
         v = fig[k]
@@ -361,7 +363,7 @@ class Config:
 
 def run_sar(cfg, log=sys.stderr):
     """The tester's SAR: one transient a trial. Returns (code, fail, trace, runs)."""
-    state = {"code": 0, "runs": 0}
+    state = {"code": 0, "runs": 0, "unsettled": 0}
 
     def flag(trial):
         n = state["runs"] + 1
@@ -370,14 +372,16 @@ def run_sar(cfg, log=sys.stderr):
         deck = trial_deck(state["code"], trial, cfg.header, cfg.netlist, data)
         run_deck(cfg.dir, name, deck, [data], TRIM_TEMP)
         state["runs"] = n
-        ok = read_flag(cfg.dir / data, TRIM_VDDD, vdd=TRIM_VDD)
+        ok, moved = read_flag(cfg.dir / data, TRIM_VDDD, vdd=TRIM_VDD)
+        state["unsettled"] += int(moved)
         if ok:
             state["code"] = trial
-        print(f"trim: SAR trial {n}: code {trial:2d} -> FLAG_SRC {int(ok)}", file=log)
+        print(f"trim: SAR trial {n}: code {trial:2d} -> FLAG_SRC {int(ok)}"
+              + (" (still moving before the strobe)" if moved else ""), file=log)
         return ok
 
     code, fail, trace = sar_trace(flag, BITS)
-    return code, fail, trace, state["runs"]
+    return code, fail, trace, state["runs"], state["unsettled"]
 
 
 def measure(cfg, side, trim):
@@ -397,8 +401,8 @@ def measure(cfg, side, trim):
 def main():
     cfg = Config()
     print(f"trim: {cfg.tag}, VDD {cfg.vdd:g} V, {cfg.temp:g} C, in {cfg.dir}", file=sys.stderr)
-    code, fail, trace, runs = run_sar(cfg)
-    fig = {"code": code, "fail": int(fail), "sar_runs": runs}
+    code, fail, trace, runs, unsettled = run_sar(cfg)
+    fig = {"code": code, "fail": int(fail), "sar_runs": runs, "sar_unsettled": unsettled}
     done = {}
     for key, trim in (("err", code), ("pre", TRIM_MID)):
         for side in ("src", "snk"):

@@ -8,7 +8,7 @@
 * clamped within about 0.1 V of conduction below the limit, and copied 1:1 into GP
 * (PULLP) to pull it up. The sink half is the mirror image and pulls GN down (PULLN).
 * FLAGS / FLAGK go high when the pull exceeds 17 uA: the loop's steady pull (the input
-* stage's 12 uA) plus G times half a trim step at the 20 mA code (R4); 2 uA of hysteresis. TESTA (3.3 V,
+* stage's 12 uA) plus G times half a trim step at the 20 mA code (R4). TESTA (3.3 V,
 * high in test mode) cuts both pulls and keeps the flags.
 * Ports: VDD, VSS; XS, XK (comparison nodes: sense, preload and floor currents meet
 * here); FRS (the DAC sinks 2 uA from it), FRK (the DAC sources 2 uA into it); PULLP (to
@@ -48,11 +48,6 @@ XMRS3 vcls VBN VSS VSS sg13_hv_nmos w=1u l=6u ng=1
 XMFS fls zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
 * W 17u L 2u: 17 uA threshold at the NMOS unit density
 XMFTS fls VBN VSS VSS sg13_hv_nmos w=17u l=2u ng=2
-* hysteresis: 2 uA more into fls while the flag is high (0.2 uA of excess, a fifth of a
-* trim step at the 20 mA code), so that a pull near the threshold cannot chatter
-* W 4u L 2u: 2 uA at the PMOS unit density; W 2u L 0.5u: its switch
-XMHS1 hs VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XMHS2 fls flsb hs VDD sg13_hv_pmos w=2u l=0.5u ng=1
 * two inverters (W 2u/1u): clean 3.3 V flag
 XMI1P flsb fls VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI1N flsb fls VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
@@ -84,10 +79,6 @@ XMRK3 vclk VBP VDD VDD sg13_hv_pmos w=2u l=6u ng=1
 XMFK flk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
 * W 34u L 2u: 17 uA at the PMOS unit density
 XMFTK flk VBP VDD VDD sg13_hv_pmos w=34u l=2u ng=4
-* hysteresis: 2 uA more out of flk while the flag is high
-* W 2u L 2u: 2 uA at the NMOS unit density; W 1u L 0.6u: its switch
-XMHK1 hk VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XMHK2 flk FLAGK hk VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMI3P FLAGK flk VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI3N FLAGK flk VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * TESTA complement for the sink switch

@@ -176,10 +176,13 @@ def loop_pm(f, T):
     """Phase margin of a negative-feedback loop from its return ratio T(f).
 
     Closed loop = A / (1 + T); T is real and positive at low frequency.
-    PM = 180 + angle(T) in degrees at |T| = 1, with the phase unwrapped from
-    the lowest frequency and the crossing interpolated linearly in log f
-    (magnitude in dB, phase in degrees). If |T| crosses 1 more than once the
-    smallest margin is returned. Returns (pm_deg, fc_hz).
+    With the phase of T unwrapped from the lowest frequency (near 0 there), the
+    margin at |T| = 1 is the phase's distance from the nearer of -180 and +180
+    degrees: PM = 180 - |angle(T)|; 180 + angle(T) for the usual lagging loop,
+    and 180 - angle(T) where another loop sharing the node makes T lead. It is
+    negative once the phase has passed either. The crossing is interpolated
+    linearly in log f (magnitude in dB, phase in degrees). If |T| crosses 1 more
+    than once the smallest margin is returned. Returns (pm_deg, fc_hz).
     """
     f, T = _arrays(f, T, "f")
     T = T.astype(complex)
@@ -203,7 +206,7 @@ def loop_pm(f, T):
     res = []
     for k in ks:
         a = m[k] / (m[k] - m[k + 1])
-        res.append((180 + ph[k] + a * (ph[k + 1] - ph[k]),
+        res.append((180 - abs(ph[k] + a * (ph[k + 1] - ph[k])),
                     10 ** (lf[k] + a * (lf[k + 1] - lf[k]))))
     pm, fc = min(res, key=lambda r: r[0])
     return float(pm), float(fc)

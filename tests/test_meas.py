@@ -390,3 +390,30 @@ def test_middlebrook_rejects_garbled_input():
         middlebrook(np.array([]), np.array([]))
     with pytest.raises(MeasError):
         middlebrook(np.array([-1.0]), np.array([-1.0]))
+
+
+def test_loop_pm_leading_phase_is_measured_from_plus_180():
+    """A loop whose phase leads at the crossing (a second loop sharing the node can do
+    that): |T| = 10 / sqrt(1 + (f/1k)^2) crosses 1 at 9.95 kHz, where the phase, rising
+    as 60 f / (f + 1k) degrees, is 54.52 deg: the margin is 125.48, not 234.52."""
+    f = np.logspace(0, 8, 801)
+    mag = 10 / np.sqrt(1 + (f / 1e3) ** 2)
+    ph = 60 * f / (f + 1e3)
+    T = mag * np.exp(1j * np.radians(ph))
+    fc_exp = 1e3 * np.sqrt(99)
+    ph_exp = 60 * fc_exp / (fc_exp + 1e3)
+    pm, fc = loop_pm(f, T)
+    assert fc == pytest.approx(fc_exp, rel=0.01)
+    assert pm == pytest.approx(180 - ph_exp, abs=0.2)
+    assert pm == pytest.approx(125.48, abs=0.2)
+    # the mirror image, lagging by as much, reads the same margin
+    pm2, _ = loop_pm(f, np.conj(T))
+    assert pm2 == pytest.approx(pm, abs=1e-9)
+
+
+def test_loop_pm_past_minus_180_is_negative():
+    f = np.logspace(0, 9, 901)
+    s = 1j * f
+    T = 1e3 / (1 + s / 1e3) / (1 + s / 1e4) / (1 + s / 2e4)
+    pm, _ = loop_pm(f, T)
+    assert pm < 0

@@ -190,6 +190,8 @@ def test_step_known_answers(tmp_path, cases, worst_settle, worst_ripple):
     assert settles[-1] - settles[-2] > 0.2 and ripples[-1] - ripples[-2] > 0.2  # unique
     assert out["settle_us"] == pytest.approx(exp[f"settle_{worst_settle}_us"], abs=1e-3)
     assert out["settle_us"] == pytest.approx(settles[-1], abs=1e-3)
+    assert out["settle_short_us"] == pytest.approx(max(exp["settle_c_us"], exp["settle_f_us"]),
+                                                   abs=1e-3)
     assert out["ripple_pct"] == pytest.approx(exp[f"ripple_{worst_ripple}_pct"], abs=1e-3)
     assert out["ripple_pct"] == pytest.approx(ripples[-1], abs=1e-3)
     assert out["ilim_dc_src_ma"] == pytest.approx(24.0, abs=1e-9)
@@ -209,6 +211,8 @@ def test_step_settle_values_by_hand(tmp_path):
     assert out["settle_c_us"] == pytest.approx(0.66677, abs=1e-3)
     # f: DC -27 mA, band 21.6-32.4 mA (magnitude): 10 ns + 0.6 us ln(20 / 7.4) = 0.60667 us
     assert out["settle_f_us"] == pytest.approx(0.60667, abs=1e-3)
+    # the hard shorts alone: the worse of c (0.66677) and f (0.60667)
+    assert out["settle_short_us"] == pytest.approx(0.66677, abs=1e-3)
     # ripple: 3 x 0.1 / 20 = 1.5 %; e (sink): 3 x 0.4 / 20.5 = 5.8537 %
     assert out["ripple_a_pct"] == pytest.approx(1.5, abs=1e-4)
     assert out["ripple_e_pct"] == pytest.approx(5.85366, abs=1e-4)

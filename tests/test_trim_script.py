@@ -111,8 +111,19 @@ CASE_READ = {"t_end": 12e-6, "t_hold": 4e-6}
 
 
 def test_flag_high_and_low():
-    assert trim.read_flag(CASES / "trim_flag_high.txt", 1.2, vdd=3.3, **CASE_READ) is True
-    assert trim.read_flag(CASES / "trim_flag_low.txt", 1.2, vdd=3.3, **CASE_READ) is False
+    assert trim.read_flag(CASES / "trim_flag_high.txt", 1.2, vdd=3.3, **CASE_READ) == (True, False)
+    assert trim.read_flag(CASES / "trim_flag_low.txt", 1.2, vdd=3.3, **CASE_READ) == (False, False)
+
+
+def test_flag_that_moves_before_the_strobe_is_read_and_counted():
+    # low until 10 us, high from 10.5 us: read high at the 12 us strobe, and counted as
+    # moved (it crossed within the 4 us before the strobe); with a 1 us hold it did not
+    assert trim.read_flag(CASES / "trim_flag_late.txt", 1.2, vdd=3.3, **CASE_READ) == (True, True)
+    assert trim.read_flag(CASES / "trim_flag_late.txt", 1.2, vdd=3.3, t_end=12e-6,
+                          t_hold=1e-6) == (True, False)
+    # strobed before the edge it reads low, and moved is about the window, not the file
+    assert trim.read_flag(CASES / "trim_flag_late.txt", 1.2, vdd=3.3, t_end=10e-6,
+                          t_hold=4e-6) == (False, False)
 
 
 def test_flag_read_time_is_the_benchs():
@@ -124,15 +135,14 @@ def test_flag_read_time_is_the_benchs():
 
 def test_flag_threshold_is_half_vddd():
     t = np.linspace(0, trim.T_END, 25)
-    assert trim.flag_level(t, np.full(25, 0.61), 1.2) is True
-    assert trim.flag_level(t, np.full(25, 0.59), 1.2) is False
-    assert trim.flag_level(t, np.full(25, 0.59), 1.08) is True
+    assert trim.flag_level(t, np.full(25, 0.61), 1.2) == (True, False)
+    assert trim.flag_level(t, np.full(25, 0.59), 1.2) == (False, False)
+    assert trim.flag_level(t, np.full(25, 0.59), 1.08) == (True, False)
 
 
 @pytest.mark.parametrize("name, kw, msg", [
     ("trim_flag_missing.txt", {}, "no such file"),
     ("trim_flag_garbled.txt", {}, "non-numeric"),
-    ("trim_flag_late.txt", {}, "not settled"),
     ("trim_flag_short.txt", {}, "before the read time"),
     ("trim_flag_vdd30.txt", {}, "supply off"),
     ("trim_flag_high.txt", {"vdd": None}, "1 expected"),
@@ -174,14 +184,15 @@ def test_check_log_bad(text, temp, msg):
 
 def _figs():
     return {"src_err_pct": 1.23456, "snk_err_pct": -4.5, "src_pre_pct": -7.0,
-            "snk_pre_pct": 3.0, "code": 17, "fail": False, "sar_runs": 5}
+            "snk_pre_pct": 3.0, "code": 17, "fail": False, "sar_runs": 5,
+            "sar_unsettled": 1}
 
 
 def test_format_figures():
     lines = trim.format_figures(_figs())
     assert lines == ["src_err_pct = 1.2346", "snk_err_pct = -4.5000",
                      "src_pre_pct = -7.0000", "snk_pre_pct = 3.0000",
-                     "code = 17", "fail = 0", "sar_runs = 5"]
+                     "code = 17", "fail = 0", "sar_runs = 5", "sar_unsettled = 1"]
 
 
 def test_format_figures_refuses_nan_and_missing():
@@ -277,8 +288,8 @@ def _fake_runner(threshold, decks):
 def test_run_sar(tmp_path, monkeypatch, threshold, code, fail):
     decks = []
     monkeypatch.setattr(trim, "run_deck", _fake_runner(threshold, decks))
-    got, f, trace, runs = trim.run_sar(_Cfg(tmp_path), log=open("/dev/null", "w"))
-    assert (got, f, runs) == (code, fail, 5)
+    got, f, trace, runs, unsettled = trim.run_sar(_Cfg(tmp_path), log=open("/dev/null", "w"))
+    assert (got, f, runs, unsettled) == (code, fail, 5, 0)
     assert [t for t, _ in trace][0] == 16
     # each trial starts from the code kept so far
     assert "TRIM 0 -> 16" in decks[0]

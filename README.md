@@ -1,0 +1,79 @@
+# guepard-drive
+
+guepard-drive is an analog output-buffer IP on IHP SG13G2 (hv MOS, rppd, cap_cmim): a
+rail-to-rail class-AB buffer for 3.0 to 3.6 V and -40 to 125 C that drives 100 pF to 1 nF
+cables with 1 kOhm to mid-supply, and holds its source and sink current to a programmable,
+trimmed limit (5 to 40 mA in 5 mA steps; 20 mA at code 3) with no series sense resistor.
+Two of its 20 output slices feed a 1/20 replica whose drain a regulated cascode holds at
+the output voltage, so the sensed current is 1/200 of the output current; a current
+comparator sets it against a preload from a trimmed current DAC and pulls on the gain node
+when the load asks for more.
+
+```
+            VDD (3.0-3.6 V)                                   VDDD (1.2 V logic)
+   INP ─┐   ┌──────────────┐  GP ┌────────────┐        LIM[2:0], TRIM[4:0], TEST (1.2 V)
+   INN ─┴──►│ gd_input     │────►│ 18 x       │──┬── OUT      │ 9 x gd_lsup (forced by
+            │ folded casc. │  GN │ gd_slice   │  │            ▼   gd_por until VDDD valid)
+            │ + gd_classab │────►│            │  │      ┌──────────┐   ┌─────────────┐
+            └──▲───────────┘     └────────────┘  │      │ gd_dac   │──►│ gd_cmp      │─► FLAG_SRC/SNK
+     gd_miller │ GP,GN ◄──── 2 x 7 pF ── OUT ◄───┤      │ preload  │   │ source and  │   (2 x gd_lsdn)
+               │                                 │      │ x trim   │   │ sink halves │
+   pull ───────┘  ┌────────────────┐ ISRC        │      └──────────┘   └──────┬──────┘
+   (GP up: source │ gd_sense_src   │────────────►│ comparison nodes          │
+    limit; GN     │ 2 slice PMOS + │ ISNK        │◄──────────────────────────┘ pull on GP / GN
+    down: sink)   │ 1/20 replica + │────────────►│
+                  │ reg. cascode   │   gd_sense_snk (2 slice NMOS + replica)
+                  └────────────────┘
+   IBIAS (10 uA in) ─► gd_bias ─► every block
+```
+
+## Results
+
+The transistor rows of the specification, from `signoff run signoff/guepard.toml` (the
+run recorded in `runs/signoff-table.md`, which names it), on the schematic with estimated
+wire loads: no block is drawn yet. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss,
+3.0 V, -40 C), fast_hot (ff, 3.6 V, 125 C).
+
+RESULTS_TABLE
+
+Open items, with their reasons, are in `signoff/pending`, which CI prints. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; this landing ends on `SIGNOFF OPEN`
+(every failure is on the open list) at best.
+
+## What you need
+
+- `signoff`, the project's sign-off command (`signoff help`); it runs the benches at the
+  corners and judges them against the locked limits in `signoff/guepard.limits.toml`.
+- ngspice 45 with the OSDI PSP models, the IHP SG13G2 kit under `PDK_ROOT` (default
+  `/opt/pdk`), GNU make, and python3 with numpy (pytest and matplotlib come from
+  `make setup`).
+
+## The two commands
+
+- `make sim`: sets up the Python packages and runs the main job, the function bench at
+  typical (the whole circuit as a follower through a 10 Ohm overload, source then sink),
+  and plots OUT and the output current to `doc/function_typical.png`.
+- `make test`: the unit tests (`tests/`) and the whole sign-off run; `.ci/run` calls it.
+
+![function bench](doc/function_typical.png)
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block (`gd_*.sp`); `guepard_drive.sp` is the top |
+| `benches/` | one ngspice deck a bench (names as in the limits), `harness.sp` (supplies, pins), post scripts, `trim.py` |
+| `meas/` | measurement code used by the benches |
+| `tests/` | pytest tests of `meas/`, the post scripts, the trim script and the cells |
+| `signoff/` | `guepard.toml`, the locked limits' copy, `pending` |
+| `doc/` | review table (`design_review.rst`), design notes (`notes/`), plots |
+| `runs/` | records of runs: sign-off table, CPU times, crossings |
+
+## Status
+
+Built: every analog block as first-cut transistors, the whole circuit, a bench for each
+transistor row, the trim search in the trim bench's own script. Not built yet (open list):
+the drawn and extracted core, the real-number model and its bench, the trim logic
+`gd_trim_ctrl` with its bench and flow, and the four planted faults.
+
+The kit rates the hv devices' gates for 3.3 V; at 3.6 V supply they see 10 % more.

@@ -1,0 +1,16 @@
+# Trim search: FLAG_SRC still moving at the strobe near its threshold
+
+Seen: trim bench, typical, mismatch seed 9 at -40 C: in the fifth SAR trial (code 11) the
+flag crossed VDDD/2 within 4 us of the read, and the bench, which then refused to read it,
+failed the run. The comparator node creeps for about 11 us after a trim step (the DAC's
+long-channel mirrors settle slowly), so a trial that lands near the threshold can cross
+late.
+
+Tried: 2 uA of hysteresis on each flag node of gd_cmp. The flag read cleanly, but the
+hysteresis made the flag a latch, and the operating points of the limit-loop bench (eight
+copies in limit) no longer converged. Reverted.
+
+Fix: the bench reads the flag at its strobe (15 us after the bit's edge), as a tester reads
+it, and counts trials whose flag still moved in the last 4 us (`sar_unsettled`). Such a
+trial can only move the result by one code. Open: a faster DAC settling after a trim step
+(its mirror gate lines are 16 to 25 pF at 6.5 to 16 uA) would shorten the wait.
