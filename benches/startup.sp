@@ -1,6 +1,6 @@
 * startup: power-up of the whole circuit.
 * VDD ramps from 0 to {vdd} in 10 us; VDDD ramps from 0 to {vddd} over 15-20 us (5 us
-* after VDD is up); the IBIAS source (10 uA with 10 MOhm and 1 pF) comes up with VDD; the
+* after VDD is up); the IBIAS source (10 uA with 10 MOhm and 1 pF) ramps up with VDD; the
 * 1.2 V pins come from registers on VDDD (LIM 3, TRIM 16, TEST 0), through 1 kOhm.
 * Case 1 (XA): follower with INP at VDD/2 (bench divider of the ramping VDD, through
 * 1 kOhm), 1 nF and 1 kOhm to VDD/2. settle_us: from the start of the VDD ramp, the last
@@ -13,10 +13,10 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 15u 0 20u {vddd})
 Vmid mid 0 pwl(0 0 10u {vdd/2})
-Bia vdd ibias I = 10u*v(vdd)/{vdd}
+Iia vdd ibias pwl(0 0 10u 10u)
 Ria vdd ibias 10meg
 Cia vdd ibias 1p
-Bib vdd ibiasb I = 10u*v(vdd)/{vdd}
+Iib vdd ibiasb pwl(0 0 10u 10u)
 Rib vdd ibiasb 10meg
 Cib vdd ibiasb 1p
 * register outputs on VDDD: LIM = 011, TRIM = 10000, TEST = 0
