@@ -1,9 +1,12 @@
 Design review of guepard-drive
 ==============================
 
-The plan was reviewed before any circuit, by working concrete cases through it (headroom,
-range, stability and start-up at the worst corner, the logic's sequences, the CPU time of
-the longest run). A second reading of the plan against the specification added S1 and S2.
+R1 to R11 are the findings of the design review of the plan ("guepard-drive: design review
+of the plan", one round, before any circuit), which worked concrete cases through it
+(headroom, range, stability and start-up at the worst corner, the logic's sequences, the
+CPU time of the longest run). S1 and S2 came from a second reading of the plan against the
+specification; S1 was shown on the step bench with the limiter cut (``runs/step-limiter-cut.md``),
+S2 concerns logic not built yet.
 Each row gives the failing case in the project's terms, its severity, the fix (or the
 reason for none) and what covers it in this repository. Rows whose part is not built yet
 say so; their cover is the open list, ``signoff/pending``.
@@ -106,8 +109,9 @@ say so; their cover is the open list, ``signoff/pending``.
      - serious
      - Steps to 1 Ohm, source and sink, at both loads, settled against the DC limit found
        at the same corner and code (20 % band); the earlier cases kept.
-     - ``step`` bench cases c and f (``settle_c_us``, ``settle_f_us``; the worst of all
-       cases is ``settle_us``)
+     - ``step`` bench cases c and f, project row ``overload_settle_short`` (100 pF and
+       1 nF; the worst of all cases is ``settle_us``, row ``overload_settle``); the trim
+       rows hold the DC limit; ``runs/step-limiter-cut.md``
    * - S2
      - LIM_PIN registered with no timing to CLK: a skewed change 011 -> 100 captured as
        000 or 111 holds a wrong limit for a whole clock period.

@@ -29,12 +29,32 @@ when the load asks for more.
 
 ## Results
 
-The transistor rows of the specification, from `signoff run signoff/guepard.toml` (the
-run recorded in `runs/signoff-table.md`, which names it), on the schematic with estimated
-wire loads: no block is drawn yet. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss,
+The transistor rows of the specification, from `signoff run signoff/guepard.toml`, on the
+schematic with estimated wire loads (no block is drawn yet). Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss,
 3.0 V, -40 C), fast_hot (ff, 3.6 V, 125 C).
 
-RESULTS_TABLE
+| row | limit | worst (where) | status |
+|---|---|---|---|
+| limit after trim, source / sink | +-10 % | -3.3 % / -3.3 % (slow_cold) | met |
+| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -3.6 % / -5.7 % | met |
+| stretch: same within +-5 %, source / sink | +-5 % | -3.6 % / -5.7 % | source met, sink missed |
+| overload settle, 20 mA code, 1 nF | <= 2 us | 1.36 us (fast_hot) | met |
+| hard short (1 Ohm) settle, 100 pF and 1 nF | <= 2 us | 1.11 us (slow_cold) | met |
+| limit-loop ripple in steady limit | <= 5 % | 0.82 % (slow_cold, 100 pF) | met |
+| phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 73.8 deg (fast_hot, 1 nF) | met |
+| sense cascode margin, source | >= 45 deg | 75.4 deg (fast_hot) | met |
+| sense cascode margin, sink | >= 45 deg | not measured: loop saturated at OUT = VDD-1.0 V | open |
+| open-loop DC gain into 1 kOhm | >= 60 dB | 82.5 dB (fast_hot) | met |
+| start-up | <= 20 us | 14.3 us (slow_cold) | met |
+| swing at 20 mA, 40 mA code, 3.0 V slow -40 C: high / low | <= 300 mV | 178 / 100 mV | met |
+| quiescent current, typical | <= 1.5 mA | 0.87 mA | met |
+| whole circuit, follower error after overload, typical / all corners | <= 5 / 10 mV | 0.085 mV | met |
+| limit-loop margin at the pull (project row) | >= 60 deg | -49 deg read (typical, 1 nF) | open |
+| stretch: input offset sigma, 30 seeds | <= 3 mV | 6.4 mV | missed |
+| model agreement; logic bench and reset; flow | | not built | open |
+
+From the CI run of `runs/cpu.md` (fresh clone of commit 9841e4f, 2026-12-21), schematic; the
+full table, with every corner's least and greatest value, is `runs/signoff-table.md`.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; this landing ends on `SIGNOFF OPEN`
@@ -56,6 +76,9 @@ of `SIGNOFF PASS` from `signoff run` is signed off; this landing ends on `SIGNOF
 - `make test`: the unit tests (`tests/`) and the whole sign-off run; `.ci/run` calls it.
 
 ![function bench](doc/function_typical.png)
+
+The plot: `make sim` at commit 9841e4f, schematic, typical; the limit holds the 10 Ohm
+short at about 21.4 mA (trim 16, untrimmed: the trim bench reads +8 % there).
 
 ## Where things are
 
