@@ -38,9 +38,9 @@ schematic with estimated wire loads (no block is drawn yet). Corners: typical (t
 | limit after trim, source / sink | +-10 % | -3.3 % / -3.3 % (slow_cold) | met |
 | same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -3.6 % / -5.7 % | met |
 | stretch: same within +-5 %, source / sink | +-5 % | -3.6 % / -5.7 % | source met, sink missed |
-| overload settle, 20 mA code, 1 nF | <= 2 us | 1.36 us (fast_hot) | met |
+| overload settle, 20 mA code, 1 nF | <= 2 us | 1.22 us (fast_hot) | met |
 | hard short (1 Ohm) settle, 100 pF and 1 nF | <= 2 us | 1.11 us (slow_cold) | met |
-| limit-loop ripple in steady limit | <= 5 % | 0.82 % (slow_cold, 100 pF) | met |
+| limit-loop ripple in steady limit | <= 5 % | 0.04 % (fast_hot, 100 pF) | met |
 | phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 73.8 deg (fast_hot, 1 nF) | met |
 | sense cascode margin, source | >= 45 deg | 75.4 deg (fast_hot) | met |
 | sense cascode margin, sink | >= 45 deg | not measured: loop saturated at OUT = VDD-1.0 V | open |
@@ -53,7 +53,7 @@ schematic with estimated wire loads (no block is drawn yet). Corners: typical (t
 | stretch: input offset sigma, 30 seeds | <= 3 mV | 6.4 mV | missed |
 | model agreement; logic bench and reset; flow | | not built | open |
 
-From the CI run of `runs/cpu.md` (fresh clone of commit 9841e4f, 2026-12-21), schematic; the
+From the CI run of `runs/cpu.md` (fresh clone of commit 429e70c, 2026-12-21), schematic; the
 full table, with every corner's least and greatest value, is `runs/signoff-table.md`.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints. Only a last line

@@ -6,10 +6,10 @@ Runs on this machine (8 cores), 2026-12-21, schematic.
 |---|---|---|---|
 | one trim run | `signoff sim signoff/guepard.toml trim --corner typical --samples 0` at commit 52ccb9c (5 SAR transients, 4 DC sweeps) | 52.7 s user | 53 s |
 | one trim run, mismatch | `benches/trim.py` by hand with the header of typical, seed 9, -40 C | 59.9 s user | 59.6 s |
-| whole CI | `bash .ci/run` in a fresh clone of commit 9841e4f with an empty HOME (unit tests, then `signoff run` whole: 24 rows, 27 trim runs, 30 offset samples) | 3265 s user, 30 s sys (54 CPU-minutes) | 462 s |
+| whole CI | `bash .ci/run` in a fresh clone of commit 429e70c with an empty HOME (unit tests, then `signoff run` whole: 24 rows, 27 trim runs, 30 offset samples) | 3201 s user, 28 s sys (54 CPU-minutes) | 443 s |
 
 The budgets ("guepard-drive: architecture and budgets", section 7): trim 2 CPU-minutes a run (met), the whole CI within 30
-minutes on 8 cores (met, 7.7 minutes). On 2 cores the same run would take about 28
+minutes on 8 cores (met, 7.4 minutes). On 2 cores the same run would take about 28
 minutes of wall time (54 CPU-minutes over 2), not run.
 
 Per bench at typical (one ngspice thread a run; `signoff sim ... BENCH --corner typical

@@ -1,7 +1,7 @@
 # Sign-off table of the CI run
 
 Copied from build/signoff/guepard/spec/table.md, which `signoff run signoff/guepard.toml`
-writes; the run is the CI run of runs/cpu.md (fresh clone of commit 9841e4f, 2026-12-21),
+writes; the run is the CI run of runs/cpu.md (fresh clone of commit 429e70c, 2026-12-21),
 schematic with estimated wire loads, every row at typical, slow_cold and fast_hot unless the
 row says otherwise. It ended on SIGNOFF OPEN (every failure on signoff/pending).
 
@@ -13,8 +13,8 @@ row says otherwise. It ended on SIGNOFF OPEN (every failure on signoff/pending).
 | as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -5.6896 | % | typical temp=125 sample 6 | -5.6896 | 3.6933 | met on the schematic |
 | stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -3.5827 | % | typical temp=125 sample 8 | -3.5827 | -1.0884 | met on the schematic (stretch) |
 | stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | -5.6896 | % | typical temp=125 sample 6 | -5.6896 | 3.6933 | missed on the schematic (stretch) |
-| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.3642 | us | fast_hot | 1.238 | 1.3642 | met on the schematic |
-| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.81713 | % | slow_cold cl=100p | 0.024367 | 0.81713 | met on the schematic |
+| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.2205 | us | fast_hot | 1.1092 | 1.2205 | met on the schematic |
+| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.040591 | % | fast_hot cl=100p | 0.0044802 | 0.040591 | met on the schematic |
 | unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 73.8 | deg | fast_hot cl=1n rl=1T | 73.8 | 88.43 | met on the schematic |
 | phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 75.36 | deg | fast_hot | 75.36 | 87.92 | met on the schematic |
 | phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 |  | deg |  |  |  | not measured |
