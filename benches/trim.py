@@ -25,10 +25,10 @@ SIGNOFF_DIR, runs `ngspice -b` there one deck at a time, and prints `name = numb
 
 Exit status 1, and no figure printed, when any simulation or measurement fails.
 
-Run so far: `signoff sim signoff/guepard.toml trim --corner C --samples 0` at typical
-(63 s of CPU), slow_cold (88 s) and fast_hot (59 s), schematic; by hand with the mismatch
-header of typical, seed 1 at -40 C (66 s; seed 2 at 125 C with the earlier 301-point
-sweep). Not run: the 12-seed mismatch rows in full, extracted netlists.
+Run so far (schematic): `signoff sim signoff/guepard.toml trim --corner typical
+--samples 0` (52.7 s of CPU, runs/cpu.md); the three corners and the 12-seed mismatch rows
+at -40 and 125 C in the CI run of runs/cpu.md (runs/signoff-table.md). Not run: extracted
+netlists.
 """
 from __future__ import annotations
 

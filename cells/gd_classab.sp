@@ -3,11 +3,14 @@
 * translinear loops (VDD-GP-VABP and VSS-GN-VABN); a second floating pair in the left
 * summing branch (FA to FB) balances the summing circuit.
 * Ports: VDD, VSS; GP, GN (gain nodes); FA, FB (left summing branch); VBN, VBP (bias).
-* Operating point (typical): legs 2 x 2.5 uA; each floating pair carries the 8 uA of its
-* summing branch; output slices 25 uA each (500 uA in 20 slices).
+* Operating point (typical, from the iq bench's operating point, schematic): legs
+* 2 x 2.5 uA; each floating pair carries the 7.2 uA of its summing branch (3.3 uA PMOS,
+* 3.9 uA NMOS); output slices 34 uA each (690 uA in 20), above the 25 uA aimed at by the
+* 1/200 legs because the pair's PMOS runs at a lower density than its replica MD2.
 .subckt gd_classab VDD VSS GP GN FA FB VBN VBP
 * --- PMOS leg: VABP = VDD - Vsg(output replica) - Vsg(MB1 replica) ---
-* W 4u L 0.5u: 1/200 of the 800 um of output PMOS, so 2.5 uA here sets 500 uA there
+* W 4u L 0.5u: 1/200 of the 800 um of output PMOS, so 2.5 uA here sets the slices'
+* quiescent (aimed at 500 uA in all; 690 uA measured, see above)
 XMD1 p1 p1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 * W 5u L 1u: replica of MB1 at its current density (2.5 uA against its 4 uA)
 XMD2 VABP VABP p1 VDD sg13_hv_pmos w=5u l=1u ng=1
@@ -21,9 +24,9 @@ XMD4 VABN VABN n1 VSS sg13_hv_nmos w=2.5u l=1u ng=1
 * W 5u L 2u: 2.5 uA leg current at the PMOS unit density
 XMS2 VABN VBP VDD VDD sg13_hv_pmos w=5u l=2u ng=1
 * --- floating class-AB pair between the gain nodes ---
-* W 8u L 1u: carries about 4 uA of the 8 uA summing current; L 1u for output resistance
+* W 8u L 1u: carries about half of the summing current; L 1u for output resistance
 XMB1 GN VABP GP VDD sg13_hv_pmos w=8u l=1u ng=1
-* W 4u L 1u: the NMOS half, about 4 uA
+* W 4u L 1u: the NMOS half
 XMB2 GP VABN GN VSS sg13_hv_nmos w=4u l=1u ng=1
 * --- floating source in the left summing branch: same devices, same bias ---
 XMB3 FB VABP FA VDD sg13_hv_pmos w=8u l=1u ng=1

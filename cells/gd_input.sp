@@ -5,8 +5,10 @@
 * source between FA (top) and FB (bottom).
 * Ports: VDD, VSS; INP, INN (inputs, VSS-0.1 V to 1.9 V at 3.0 V); GP, GN (gain nodes,
 * outputs); FA, FB (left summing branch); VBN, VBP, VCN, VCP (bias from gd_bias).
-* Operating point (typical): tails 2 x 6 uA, folding sinks 2 x 14 uA, summing branches
-* 2 x 8 uA; gm1 about 60 uS after degeneration; 40 uA in all.
+* Operating point (typical, from the iq bench's operating point, schematic): tails 2 x 6 uA,
+* folding sinks 2 x 14 uA, summing branches 2 x 7.2 uA; each input device 113 uS, gm1
+* about 37 uS after degeneration (the pm bench's crossing, 0.40 to 0.44 MHz with 14 pF);
+* 40 uA in all.
 .subckt gd_input VDD VSS INP INN GP GN FA FB VBN VBP VCN VCP
 * --- split tails: 6 uA each ---
 * W 12u L 2u: 6 uA at the PMOS unit density; long for output resistance
@@ -14,11 +16,11 @@ XMT1 s1 VBP VDD VDD sg13_hv_pmos w=12u l=2u ng=2
 XMT2 s2 VBP VDD VDD sg13_hv_pmos w=12u l=2u ng=2
 * --- input pair, n-well on the common source (centre of the degeneration) ---
 * W 80u L 1u: weak inversion for a low Vsg (CM top 1.9 V at 3.0 V, slow, -40 C) and
-* sigma(Vt) 0.5 mV (Avt 4.5 mV.um); gm about 180 uS each at 6 uA
+* sigma(Vt) 0.5 mV (Avt 4.5 mV.um); gm 113 uS each at 6 uA
 XM1 d1 INN s1 cs sg13_hv_pmos w=80u l=1u ng=8
 XM2 d2 INP s2 cs sg13_hv_pmos w=80u l=1u ng=8
-* rppd 2 x 11 kOhm between the tail sources: gm1 = gm/(1 + gm R/2) about 60 uS, which
-* sets GBW 0.7 MHz with Cc 14 pF (R6); the DC current through them is zero at balance
+* rppd 2 x 11 kOhm between the tail sources: gm1 = gm/(1 + gm R/2), about 37 uS, keeps
+* GBW at 0.4 MHz with Cc 14 pF, under the 0.7 MHz ceiling (R6); no DC current at balance
 XRD1 s1 cs VSS rppd w=0.5u l=21u
 XRD2 cs s2 VSS rppd w=0.5u l=21u
 * --- folding sinks: 14 uA each, cascoded ---

@@ -6,7 +6,9 @@
 * loop-break bench); VBN, VBP.
 * Operating point (typical): replica 2.5 uA at quiescent, 100 uA at the 20 mA limit;
 * booster 4 + 5 uA; standing bias 1 uA; 11 uA in all.
-* Range: RDS follows OUT from about 0.2 V to VDD-1.0 V (booster PMOS pair).
+* Range: RDS follows OUT from about 0.2 V to VDD-1.15 V at 20 mA (sense bench, typical);
+* above, the cascode runs out of gate drive and Vds, the replica under-reads, and the
+* loop is open (doc/notes/sink-sense-range-top.md).
 .subckt gd_sense_snk VDD VSS GN OUT ISNK RDS BIN VBN VBP
 * --- two output slices' NMOS, one device ---
 * W 50u L 0.9u, 20 fingers of 2.5u: identical to two gd_slice NMOS

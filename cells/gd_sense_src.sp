@@ -5,7 +5,7 @@
 * Ports: VDD, VSS; GP (PMOS gate); OUT; ISRC (out: sources I_P/200 into the comparator
 * node, which sits near 0.8 V in limit); RDS (replica drain) and BIN (booster input): joined
 * at the level above, kept apart so that a bench can break the cascode loop; VBN, VBP.
-* Operating point (typical): replica 2.5 uA at quiescent, 100 uA at the 20 mA limit;
+* Operating point (typical): replica 3.4 uA at quiescent, 100 uA at the 20 mA limit;
 * booster 4 + 5 uA; standing bias 1 uA; 11 uA in all.
 * Range: RDS follows OUT from about 1.0 V to VDD-0.2 V (booster NMOS pair); below, the
 * cascode gate reaches its floor, RDS stays above OUT and the replica under-reads, never

@@ -1,13 +1,15 @@
 * gd_slice: one of the 20 identical output slices (18 here, 2 PMOS in gd_sense_src and
 * 2 NMOS in gd_sense_snk); its drains drive OUT.
 * Ports: VDD, VSS, GP (PMOS gate), GN (NMOS gate), OUT.
-* Operating point (typical): 25 uA quiescent; up to 40 mA / 20 = 2 mA at the top code.
+* Operating point (typical, from the iq bench's operating point, schematic): 34 uA
+* quiescent; up to 40 mA / 20 = 2 mA at the top code.
 .subckt gd_slice VDD VSS GP GN OUT
 * W 40u L 0.5u (10 fingers of 4u, the replica's unit): rated L for |VGS| 3.3 V (R9); 800 um in 20 slices
-* gives about 10 Ohm on-resistance at 3.0 V, slow, -40 C with GP at VSS+0.7 V, and
+* give 8.9 Ohm at 20 mA at 3.0 V, slow, -40 C (swing bench, high_mv 178 mV), and
 * sigma 1% for the 1/20 replica of two slices (R3)
 XMP OUT GP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=10
 * W 25u L 0.9u (10 fingers of 2.5u, the replica's unit): L above the rated 0.6u so that the 1/20 replica of two
-* slices (2.5u x 0.9u) reaches sigma 1% (Avt 7 mV.um, R3); 500 um in 20 slices
+* slices (2.5u x 0.9u) reaches sigma 1% (Avt 7 mV.um, R3); 500 um in 20 slices give
+* 5 Ohm at 20 mA (swing bench, low_mv 100 mV, 3.0 V, slow, -40 C)
 XMN OUT GN VSS VSS sg13_hv_nmos w=25u l=0.9u ng=10
 .ends gd_slice

@@ -66,7 +66,8 @@ say so; their cover is the open list, ``signoff/pending``.
    * - R6
      - At fast_hot and 1 nF a GBW of 1.5 MHz leaves 41 to 43 degrees.
      - serious
-     - GBW about 0.4 MHz (gm1 60 uS after degeneration, Cc 2 x 7 pF).
+     - GBW 0.40 to 0.44 MHz (pm bench, typical, CI run of ``runs/cpu.md``, schematic):
+       gm1 about 37 uS after degeneration, Cc 2 x 7 pF.
      - ``pm`` bench, row ``phase_margin`` at every corner
    * - R7
      - The source replica at the class-AB minimum while the sink limits: the cascode's

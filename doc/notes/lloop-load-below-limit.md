@@ -9,5 +9,6 @@ light-overload case (R1) tested nothing.
 
 Fix: both benches find the DC limit first (1 Ohm load, same corner and code) and set the
 light-overload load to 1.05 x that limit before the AC or transient analysis. Step bench
-at typical, 1 nF: cases b and e now sit in limit (ripple 0.0005 % and 0.012 %, settle
+at typical, 1 nF (`signoff sim ... step --corner typical --at cl=1n`, schematic,
+2026-12-21): cases b and e now sit in limit (ripple 0.0005 % and 0.012 %, settle
 1.11 and 1.03 us).

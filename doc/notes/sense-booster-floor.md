@@ -1,6 +1,7 @@
 # Sense mirrors: a one-stage booster could not pull the cascode gate low enough
 
-Seen: sense bench, typical, first cut. The source loop had no unity crossing at 40 mA and
+Seen: sense bench, typical, first cut (`signoff sim signoff/guepard.toml sense --corner
+typical`, schematic, 2026-12-21). The source loop had no unity crossing at 40 mA and
 at OUT = 1.0 V (|T| 0.5 and 0.13 at 1 Hz), and the sink loop none at any point (|T| 0.02):
 the boosters were saturated.
 
@@ -14,5 +15,6 @@ Fix: two-stage boosters (the pair, then a common-source stage whose output reach
 about 0.2 V of either rail), Miller-compensated with 2 pF and a series rppd (15 kOhm on
 the source side, 5 kOhm on the sink side, whose NMOS second stage has more gm: with 15 kOhm
 the sink loop's gain above the crossing stayed above 1). Source cascode 200 um, sink
-cascode 160 um. Source loop 82 to 86 degrees at every point of the sense bench (typical);
-sink loop 71 to 74 degrees where it closes. Open: see sink-sense-range-top.md.
+cascode 160 um. Source loop 82 to 86 degrees at every point of the sense bench (the same
+command, typical, schematic); sink loop 71 to 74 degrees where it closes. At every corner
+(the CI run of runs/cpu.md) the source loop reads 75 to 88 degrees. Open: see sink-sense-range-top.md.

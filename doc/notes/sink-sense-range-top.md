@@ -1,6 +1,7 @@
 # Sink sense range ends near VDD - 1.15 V, not VDD - 1.0 V
 
-Seen: sense bench, typical: at OUT = VDD - 1.0 V with 20 mA sunk (50 Ohm to VDD) the sink
+Seen: sense bench, typical (`signoff sim ... sense --corner typical`, schematic,
+2026-12-21; the same in the CI run of runs/cpu.md at every corner): at OUT = VDD - 1.0 V with 20 mA sunk (50 Ohm to VDD) the sink
 cascode's gate sits at VDD, its booster is saturated and the replica drain stays 0.13 V
 below OUT; the loop has no unity crossing there, so `snk_pm_deg` is not printed and the
 row sense_stability_sink is on the open list.

@@ -9,4 +9,4 @@ the whole IP at every switching event, and the time step collapsed there.
 
 Fix: the bench's bias source is an independent current that ramps from 0 to 10 uA with
 VDD (0 to 10 us), with its 10 MOhm and 1 pF as before. The start-up bench now runs at the
-three corners (settle 13.0 to 14.3 us, short current with VDDD absent 5.25 to 5.28 mA).
+three corners (`signoff sim ... startup --corner C`, schematic, 2026-12-21: settle 13.0 to 14.3 us, short current with VDDD absent 5.25 to 5.28 mA).

@@ -1,6 +1,7 @@
 # Trim search: FLAG_SRC still moving at the strobe near its threshold
 
-Seen: trim bench, typical, mismatch seed 9 at -40 C: in the fifth SAR trial (code 11) the
+Seen: trim bench, typical, mismatch seed 9 at -40 C (`signoff run`, schematic,
+2026-12-21): in the fifth SAR trial (code 11) the
 flag crossed VDDD/2 within 4 us of the read, and the bench, which then refused to read it,
 failed the run. The comparator node creeps for about 11 us after a trim step (the DAC's
 long-channel mirrors settle slowly), so a trial that lands near the threshold can cross
