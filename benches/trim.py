@@ -16,6 +16,9 @@
 # snk_err_pct : as src_err_pct for the sink: follower at VDD/2 - 0.25 V, current into OUT
 # src_pre_pct : as src_err_pct with TRIM = 16 (untrimmed)
 # snk_pre_pct : as snk_err_pct with TRIM = 16 (untrimmed)
+# src_rail_pct : source limit with TRIM = code, OUT shorted to VSS: INP at VDD, the load
+#               swept as above but to VSS; 100 (I - 20 mA) / 20 mA at 1 Ohm
+# snk_rail_pct : sink limit, OUT shorted to VDD: INP at VSS, the load to VDD, at 1 Ohm
 """trim: production trim of the current limit, then the trimmed limit at the corner.
 
 A command bench: run by signoff from the project's root with SIGNOFF_DIR,
@@ -185,7 +188,7 @@ def limit_errors(r, i, i_lim=I_LIM, r_min=R_MIN, r_ovl=None):
 def format_figures(fig):
     """Lines `name = number` in a fixed order."""
     order = ("src_err_pct", "snk_err_pct", "src_pre_pct", "snk_pre_pct",
-             "code", "fail", "sar_runs", "sar_unsettled")
+             "src_rail_pct", "snk_rail_pct", "code", "fail", "sar_runs", "sar_unsettled")
     out = []
     for k in order:
         v = fig[k]
@@ -264,24 +267,31 @@ def trial_deck(prev, trial, header, netlist, data):
     return "\n".join(lines)
 
 
-def measure_deck(side, trim, header, netlist, data):
+def measure_deck(side, trim, header, netlist, data, rail=False):
     """Deck of the limit measurement at the header's corner: TEST = 0, LIM = 3, TRIM =
     trim; side 'src' (follower at VDD/2 + 0.25 V) or 'snk' (- 0.25 V); load from OUT
-    through the ammeter Vam to VDD/2, R swept by DC through Vk (see K_FINE)."""
+    through the ammeter Vam to VDD/2, R swept by DC through Vk (see K_FINE). With rail,
+    the short is to the far rail instead: the source's load to VSS with INP at VDD, the
+    sink's to VDD with INP at VSS."""
     if side not in ("src", "snk"):
         raise MeasError(f"side must be src or snk, got {side!r}")
-    sign = "+" if side == "src" else "-"
-    lines = _common(f"limit measurement: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}",
-                    header, netlist, [])
-    lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
-              "* load: OUT -> ammeter (the IP's own output current) -> load -> VDD/2; the",
+    if rail:
+        vin, far, what = ("{vdd}", "0", "to VSS") if side == "src" else ("0", "vdd", "to VDD")
+        title = f"rail short {what}: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}"
+    else:
+        sign = "+" if side == "src" else "-"
+        vin, far, what = f"{{vdd/2 {sign} {DV_FOLLOW:g}}}", "mid", "to VDD/2"
+        title = f"limit measurement: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}"
+    lines = _common(title, header, netlist, [])
+    lines += [f"Vin vin 0 {vin}",
+              f"* load: OUT -> ammeter (the IP's own output current) -> load -> {what}; the",
               f"* load is a bench resistance R = 10^({S_LOG:.6g} u) Ohm, u = k to {K_FINE}, "
               f"{COARSE} per k beyond;",
               f"* k from the swept source Vk, {K_MAX} ({10 ** (S_LOG * _u(K_MAX)):.0f} Ohm) "
               f"down to 0 (1 Ohm); k = {K_OVL}: {OVERLOAD_R:.4f} Ohm",
               "Vam out ld 0",
               f"Vk k 0 {K_MAX}",
-              f"Bload ld mid I = v(ld,mid) * exp(-{np.log(10) * S_LOG:.15g} * "
+              f"Bload ld {far} I = v(ld,{far}) * exp(-{np.log(10) * S_LOG:.15g} * "
               f"(min(v(k), {K_FINE}) + {COARSE} * max(v(k) - {K_FINE}, 0)))",
               "Vmid mid 0 {vdd/2}"]
     lv = _levels(LIM_CODE, trim, 0)
@@ -384,18 +394,27 @@ def run_sar(cfg, log=sys.stderr):
     return code, fail, trace, state["runs"], state["unsettled"]
 
 
-def measure(cfg, side, trim):
-    """Limit error (worse of 1 Ohm and 1.1 x) for one side and code, at the corner."""
-    name = f"lim_{side}_t{trim:02d}"
+def _limit_current(cfg, side, trim, rail):
+    """(R, I) of one load sweep: I the magnitude of the IP's limit-side output current."""
+    name = f"{'rail' if rail else 'lim'}_{side}_t{trim:02d}"
     data = f"{name}.txt"
-    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data),
+    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data, rail),
              [data], cfg.temp)
     x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
     _check_supply(vdd, cfg.vdd, data)
-    r = load_r(x)
     # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)
-    i = i if side == "src" else -i
-    return limit_errors(r, i)
+    return load_r(x), (i if side == "src" else -i)
+
+
+def measure(cfg, side, trim):
+    """Limit error (worse of 1 Ohm and 1.1 x) for one side and code, at the corner."""
+    return limit_errors(*_limit_current(cfg, side, trim, rail=False))
+
+
+def measure_rail(cfg, side, trim):
+    """Limit error at 1 Ohm with OUT shorted to the far rail."""
+    r, i = _limit_current(cfg, side, trim, rail=True)
+    return err_pct(interp_at(r, i, R_MIN), I_LIM)
 
 
 def main():
@@ -413,6 +432,10 @@ def main():
             print(f"trim: {side} TRIM {trim}: {e1:+.3f}% at {R_MIN:g} Ohm, {e2:+.3f}% at "
                   f"{r_overload():.3f} Ohm", file=sys.stderr)
             fig[f"{side}_{key}_pct"] = w
+    for side in ("src", "snk"):
+        fig[f"{side}_rail_pct"] = e = measure_rail(cfg, side, code)
+        print(f"trim: {side} TRIM {code}, short to the far rail: {e:+.3f}% at {R_MIN:g} Ohm",
+              file=sys.stderr)
     lines = format_figures(fig)
     print("\n".join(lines))
 

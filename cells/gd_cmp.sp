@@ -7,8 +7,8 @@
 * What remains, G (I_SRC - I_PRE), is drawn through the one-way diode MPO, whose node Z is
 * clamped within about 0.1 V of conduction below the limit, and copied 1:1 into GP
 * (PULLP) to pull it up. The sink half is the mirror image and pulls GN down (PULLN).
-* FLAGS / FLAGK go high when the pull exceeds 17 uA: the loop's steady pull (the input
-* stage's 12 uA) plus G times half a trim step at the 20 mA code (R4). TESTA (3.3 V,
+* FLAGS / FLAGK go high when the pull exceeds 7 uA: the loop's steady pull (the input
+* stage's 12 uA) less G times half a trim step at the 20 mA code (R4, C6). TESTA (3.3 V,
 * high in test mode) cuts both pulls and keeps the flags.
 * Ports: VDD, VSS; XS, XK (comparison nodes: sense, preload and floor currents meet
 * here); FRS (the DAC sinks 2 uA from it), FRK (the DAC sources 2 uA into it); PULLP (to
@@ -17,15 +17,17 @@
 * reference, no pull; about 45 uA.
 .subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
 * ===== source half =====
-* W 4u L 1u: comparison diode, I_F + excess (2 to 4 uA in limit); pole above 50 MHz
-XMN1 XS XS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
-* W 4u L 1u: the direct 1x of G (the high-frequency gain)
-XMN2A zs XS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+* W 8u L 2u: comparison diode, I_F + excess (2 to 4 uA in limit); pole above 40 MHz. L 2u
+* because its copies sit 1.8 V higher: at L 1u their channel-length modulation made G 12,
+* not 10, and set the two halves' trips 0.4 % apart
+XMN1 XS XS VSS VSS sg13_hv_nmos w=8u l=2u ng=1
+* W 8u L 2u: the direct 1x of G (the high-frequency gain)
+XMN2A zs XS VSS VSS sg13_hv_nmos w=8u l=2u ng=1
 * rppd 160 kOhm and 2 pF cap_cmim: lag pole at 0.5 MHz for the 9x part of G (R1)
 XRLS XS xsf VSS rppd w=0.5u l=308u
 XCLS xsf VSS cap_cmim w=36.5u l=36.5u
-* W 36u L 1u: the lagged 9x of G
-XMN2B zs xsf VSS VSS sg13_hv_nmos w=36u l=1u ng=9
+* W 72u L 2u: the lagged 9x of G
+XMN2B zs xsf VSS VSS sg13_hv_nmos w=72u l=2u ng=9
 * W 4u L 2u: diode of the DAC's floor reference (2 uA)
 XMPF FRS FRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 * W 40u L 2u: 10 x 2 uA back into zs, cancelling the copied floor
@@ -44,22 +46,24 @@ XMRS1 r1s r1s VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
 XMRS2 vcls vcls r1s VDD sg13_hv_pmos w=2u l=0.5u ng=1
 * W 1u L 6u: 0.33 uA reference sink
 XMRS3 vcls VBN VSS VSS sg13_hv_nmos w=1u l=6u ng=1
-* flag: a copy of the pull against 17 uA
+* flag: a copy of the pull against 7 uA
 XMFS fls zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
-* W 17u L 2u: 17 uA threshold at the NMOS unit density
-XMFTS fls VBN VSS VSS sg13_hv_nmos w=17u l=2u ng=2
+* W 7u L 2u: 7 uA threshold at the NMOS unit density, the steady pull (12 uA) less G x half
+* a trim step (5 uA), so that the SAR's floor code is centred (C6)
+XMFTS fls VBN VSS VSS sg13_hv_nmos w=7u l=2u ng=1
 * two inverters (W 2u/1u): clean 3.3 V flag
 XMI1P flsb fls VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI1N flsb fls VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMI2P FLAGS flsb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI2N FLAGS flsb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * ===== sink half (mirror image) =====
-* W 8u L 1u: comparison diode (PMOS, twice the NMOS width for a like Vsg)
-XMP1 XK XK VDD VDD sg13_hv_pmos w=8u l=1u ng=1
-XMP2A zk XK VDD VDD sg13_hv_pmos w=8u l=1u ng=1
+* W 16u L 2u: comparison diode (PMOS, twice the NMOS width for a like Vsg; L 2u as the
+* source half's)
+XMP1 XK XK VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+XMP2A zk XK VDD VDD sg13_hv_pmos w=16u l=2u ng=2
 XRLK XK xkf VSS rppd w=0.5u l=308u
 XCLK xkf VDD cap_cmim w=36.5u l=36.5u
-XMP2B zk xkf VDD VDD sg13_hv_pmos w=72u l=1u ng=18
+XMP2B zk xkf VDD VDD sg13_hv_pmos w=144u l=2u ng=18
 * W 2u L 2u: diode of the DAC's floor reference (2 uA)
 XMNF FRK FRK VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 * W 20u L 2u: 10 x 2 uA out of zk
@@ -75,10 +79,10 @@ XMRK1 r1k r1k VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
 XMRK2 vclk vclk r1k VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * W 2u L 6u: 0.33 uA reference source
 XMRK3 vclk VBP VDD VDD sg13_hv_pmos w=2u l=6u ng=1
-* flag: a copy of the pull against 17 uA
+* flag: a copy of the pull against 7 uA
 XMFK flk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
-* W 34u L 2u: 17 uA at the PMOS unit density
-XMFTK flk VBP VDD VDD sg13_hv_pmos w=34u l=2u ng=4
+* W 14u L 2u: 7 uA at the PMOS unit density
+XMFTK flk VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMI3P FLAGK flk VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI3N FLAGK flk VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * TESTA complement for the sink switch

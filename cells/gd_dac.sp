@@ -23,18 +23,19 @@
 XMP0 IREF IREF VDD VDD sg13_hv_pmos w=10u l=20u m=10
 * two units: 2 uA into the NMOS bias diode
 XMPB nb IREF VDD VDD sg13_hv_pmos w=10u l=20u m=2
-* 32 trim units (62.5 nA each): the bias diode for the trim DAC and the NMOS floors
-XMNB nb nb VSS VSS sg13_hv_nmos w=1u l=20u m=32
+* 34 trim units (59 nA each): the bias diode for the trim DAC and the NMOS floors; 34 rather
+* than 32 centres the untrimmed limit on 20 mA at typical (+8.2 % with 32, -2.5 % with 35)
+XMNB nb nb VSS VSS sg13_hv_nmos w=1u l=20u m=34
 * --- floors (2 uA each) ---
 * PMOS 2 units from IREF; floor pairs: sigma 0.43 % (SRC) and 0.72 % (SNK) over 30 seeds
 XMPF1 FLR_SRC IREF VDD VDD sg13_hv_pmos w=10u l=20u m=2
 XMPF2 FRF_SNK IREF VDD VDD sg13_hv_pmos w=10u l=20u m=2
-* NMOS 32 trim units from the bias diode; FLR_SNK uncascoded to hold down to 0.5 V
-XMNF1 FLR_SNK nb VSS VSS sg13_hv_nmos w=1u l=20u m=32
-XMNF2 frfd nb VSS VSS sg13_hv_nmos w=1u l=20u m=32
+* NMOS 34 trim units from the bias diode (2 uA, as the diode); FLR_SNK uncascoded to hold down to 0.5 V
+XMNF1 FLR_SNK nb VSS VSS sg13_hv_nmos w=1u l=20u m=34
+XMNF2 frfd nb VSS VSS sg13_hv_nmos w=1u l=20u m=34
 * cascode: FRF_SRC sits near VDD-0.9 V, so its NMOS would otherwise read 1 % high against FLR_SRC
 XMNF2C FRF_SRC xa frfd VSS sg13_hv_nmos w=2u l=3u
-* --- trim DAC: (84 + TRIM) units of 62.5 nA sunk from the PMOS reference ---
+* --- trim DAC: (84 + TRIM) units of 59 nA sunk from the PMOS reference ---
 * unit W 1u L 20u: sigma(Vt) 1.6 mV, about 1.5 % of a unit, DNL sigma under 0.1 LSB
 XMT ya nb VSS VSS sg13_hv_nmos w=1u l=20u m=84
 XMT0 td0 nb VSS VSS sg13_hv_nmos w=1u l=20u m=1

@@ -184,7 +184,7 @@ def test_check_log_bad(text, temp, msg):
 
 def _figs():
     return {"src_err_pct": 1.23456, "snk_err_pct": -4.5, "src_pre_pct": -7.0,
-            "snk_pre_pct": 3.0, "code": 17, "fail": False, "sar_runs": 5,
+            "snk_pre_pct": 3.0, "src_rail_pct": 8.25, "snk_rail_pct": -2.0, "code": 17, "fail": False, "sar_runs": 5,
             "sar_unsettled": 1}
 
 
@@ -192,7 +192,7 @@ def test_format_figures():
     lines = trim.format_figures(_figs())
     assert lines == ["src_err_pct = 1.2346", "snk_err_pct = -4.5000",
                      "src_pre_pct = -7.0000", "snk_pre_pct = 3.0000",
-                     "code = 17", "fail = 0", "sar_runs = 5", "sar_unsettled = 1"]
+                     "src_rail_pct = 8.2500", "snk_rail_pct = -2.0000", "code = 17", "fail = 0", "sar_runs = 5", "sar_unsettled = 1"]
 
 
 def test_format_figures_refuses_nan_and_missing():
@@ -251,6 +251,19 @@ def test_measure_deck_sides():
         assert "wrdata a.txt i(vam) v(vdd)" in d
     with pytest.raises(MeasError):
         trim.measure_deck("both", 16, "h", "n", "a.txt")
+
+
+def test_rail_deck_sides():
+    src = trim.measure_deck("src", 9, "/h/header.sp", "/h/cells.spice", "r.txt", rail=True)
+    snk = trim.measure_deck("snk", 9, "/h/header.sp", "/h/cells.spice", "r.txt", rail=True)
+    assert "Vin vin 0 {vdd}" in src and "Bload ld 0 I = v(ld,0) * exp(" in src
+    assert "Vin vin 0 0" in snk and "Bload ld vdd I = v(ld,vdd) * exp(" in snk
+    for d in (src, snk):
+        assert "ld mid" not in d and "dc Vk 201 0 -1" in d
+        assert "Vtrim0 trim0_s 0 dc {vddd}" in d and "Vtrim1 trim1_s 0 dc 0" in d
+        assert "Vtest test_s 0 dc 0" in d
+    with pytest.raises(MeasError):
+        trim.measure_deck("mid", 9, "h", "n", "a.txt", rail=True)
 
 
 def test_config_needs_environment(tmp_path):

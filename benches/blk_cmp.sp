@@ -1,0 +1,52 @@
+blk_cmp: sink against source trip of the current comparator at the LIM 3 preload
+.include cells/gd_bias.sp
+.include cells/gd_cmp.sp
+.param ipre=100u ifloor=2u ipull=12u
+.option num_threads=1
+
+Vdd vdd 0 {vdd}
+Iib vdd ib 10u
+Rib vdd ib 10meg
+Cib vdd ib 1p
+XB vdd 0 ib vbn vbp vcn vcp idac ipor gd_bias
+* the bias outputs that feed the DAC and the detector, each into a pmos diode as there
+XLD idac idac vdd vdd sg13_hv_pmos w=10u l=20u m=10
+XLP ipor ipor vdd vdd sg13_hv_pmos w=2u l=2u
+
+XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp gd_cmp
+Vta testa 0 0
+Cfs flags 0 50f
+Cfk flags 0 50f
+
+* source half: sense in, preload and floor reference out, floor in
+Isen vdd xs dc {ipre}
+Vmp xs xsp 0
+Ipre xsp 0 {ipre}
+Iflr vdd xs {ifloor}
+Ifrs frs 0 {ifloor}
+* sink half: the mirror image
+Isnk xk 0 dc {ipre}
+Ipk vdd xk {ipre}
+Iflk xk 0 {ifloor}
+Ifrk vdd frk {ifloor}
+
+* pulls into the gain nodes, held at their levels in limit
+Vpp pullp 0 {vdd-1.2}
+Vpn pulln 0 1.0
+
+.control
+dc Isen 96u 106u 0.02u
+meas dc trip_src when i(vpp)=12u
+meas dc ipre_a find i(vmp) at=100u
+dc Isnk 96u 106u 0.02u
+meas dc trip_snk when i(vpn)=-12u
+let src = 1e6*dc1.trip_src
+let snk = 1e6*trip_snk
+let diff = 100*(snk - src)/(1e6*dc1.ipre_a)
+let pre = 1e6*dc1.ipre_a
+echo "preload_ua = $&pre"
+echo "trip_src_ua = $&src"
+echo "trip_snk_ua = $&snk"
+echo "trip_diff_pct = $&diff"
+.endc
+.end
