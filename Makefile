@@ -4,10 +4,18 @@
 # signoff, the project's sign-off command.
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/guepard.toml
 SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 
-.PHONY: all setup sim test unit signoff signoff-typical clean
+.PHONY: all setup sim test unit signoff signoff-typical gds layout clean
+
+# drawn cells: layout/CELL.tcl in Magic, EXTBlock added, extracted by signoff, fingers
+# merged into build/layout/CELL.merged.spice (the view that the benches simulate)
+LAYOUT_CELLS := gd_sense_src gd_sense_snk
+CONFIGS := signoff/guepard.toml signoff/core.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: sim
 
@@ -16,18 +24,40 @@ setup:
 
 # The whole circuit as a follower through an overload at the typical corner, and a plot
 # of OUT and the output current (doc/function_typical.png).
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) function --corner typical
 	$(PYTHON) tools/plot_function.py $(SIM_DIR)/function_wave.txt doc/function_typical.png
 
-# The tests: the measurement code and the cells' own checks, then the sign-off, whole.
-test: unit signoff
+# The tests: the measurement code and the cells' own checks, the layout, then the
+# sign-off of every configuration, whole.
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the drawn cells' GDS alone (Magic, then EXTBlock over each rppd)
+gds:
+	mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "gds $$cell"; \
+	  rm -f build/layout/$$cell.gds; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/$$cell.tcl > $$cell.magic.log 2>&1 < /dev/null) || exit 1; \
+	  test -s build/layout/$$cell.gds || { tail build/layout/$$cell.magic.log; exit 1; }; \
+	  $(KLAYOUT_PYTHON) tools/add_extblock.py build/layout/$$cell.gds || exit 1; \
+	done
+
+layout: gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "extract $$cell"; \
+	  rm -f build/layout/$$cell.merged.spice; \
+	  signoff extract -D view= signoff/core.toml $$cell || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice \
+	    build/layout/$$cell.merged.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build
