@@ -24,10 +24,12 @@ Ro vos out 1
 * RDS and BIN joined as at the level above
 Xdut vdd 0 gn out isnk rds rds vbn vbp gd_sense_snk
 
-* comparison node: PMOS diode 20u/1u from VDD (about 0.9 V below VDD at 100 uA), through
-* an ammeter
+* comparison node as in limit: the comparator's PMOS diode (16u/2u) carries the 3 uA that
+* the DAC's 97 uA preload leaves of the 100 uA sensed, so it sits about 0.9 V below VDD;
+* through an ammeter
 Vm dio isnk 0
-XLD dio dio vdd vdd sg13_hv_pmos w=20u l=1u
+XLD dio dio vdd vdd sg13_hv_pmos w=16u l=2u ng=2
+Ipre vdd dio 97u
 
 .option num_threads=1
 

@@ -24,9 +24,11 @@ Ro vos out 1
 * RDS and BIN joined as at the level above
 Xdut vdd 0 gp out isrc rds rds vbn vbp gd_sense_src
 
-* comparison node: NMOS diode 20u/1u (about 0.8 V at 100 uA), through an ammeter
+* comparison node as in limit: the comparator's NMOS diode (8u/2u) carries the 3 uA that
+* the DAC's 97 uA preload leaves of the 100 uA sensed; through an ammeter
 Vm isrc dio 0
-XLD dio dio 0 0 sg13_hv_nmos w=20u l=1u
+XLD dio dio 0 0 sg13_hv_nmos w=8u l=2u
+Ipre dio 0 97u
 
 .option num_threads=1
 
