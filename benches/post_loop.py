@@ -1,8 +1,11 @@
 """Phase margins from the loop-break benches (pm, sense, lloop).
 
-Each deck writes, for every loop it breaks, a file LOOP_v.txt (voltage injection:
-T_v = -v_y/v_x) and, where the break is not into a gate, LOOP_i.txt (current injection:
-T_i = -i_y/i_x); the return ratio is then Middlebrook's combination of the two, else T_v.
+Each deck writes, for every loop it breaks, a file LOOP_v.txt (voltage injection in series:
+T_v = -v_y/v_x) or LOOP_i.txt (current injection into the break node: T_i = -i_y/i_x, with
+i_y arriving from the driving side and i_x leaving into the driven side), each exact where
+the break suits it: a voltage injection into a gate, a current injection where a
+high-impedance driver meets a low-impedance load. A loop that has both files is read as
+Middlebrook's combination of the two.
 The margin of a loop is meas.wave.loop_pm (180 + angle(T) at |T| = 1, worst crossing).
 Usage: post_loop.py FIGURE=GLOB [FIGURE=GLOB ...]: each FIGURE is printed as the worst
 (smallest) margin over the loops whose files match GLOB, with the loop that set it. A loop
@@ -21,14 +24,11 @@ from meas import wave  # noqa: E402
 
 def loop_margins(run_dir, pattern):
     """{stem: (pm_deg, fc_hz) or the reason it has none} for the loops matching pattern."""
-    stems = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_v.txt")})
-    # a current-injection file without its voltage one is a missing file, not a loop to skip
-    orphans = sorted({p.name[:-6] for p in Path(run_dir).glob(pattern + "_i.txt")} - set(stems))
-    if orphans:
-        raise wave.MeasError(f"{Path(run_dir) / orphans[0]}_v.txt: no such file "
-                             f"(its _i.txt is there)")
+    stems = sorted({p.name[:-6] for kind in ("v", "i")
+                    for p in Path(run_dir).glob(f"{pattern}_{kind}.txt")})
     if not stems:
-        raise wave.MeasError(f"no loop file matches {pattern}_v.txt in {run_dir}")
+        raise wave.MeasError(f"no loop file matches {pattern}_v.txt or {pattern}_i.txt "
+                             f"in {run_dir}")
     res = {}
     for s in stems:
         f, t = read_loop(run_dir, s)
@@ -40,15 +40,18 @@ def loop_margins(run_dir, pattern):
 
 
 def read_loop(run_dir, stem):
-    """(f, T) of one loop: T_v alone, or Middlebrook's combination with T_i."""
-    f, (tv,) = wave.read_wrdata(Path(run_dir) / f"{stem}_v.txt", nvec=1, complex=True)
-    ipath = Path(run_dir) / f"{stem}_i.txt"
-    if ipath.exists():
-        fi, (ti,) = wave.read_wrdata(ipath, nvec=1, complex=True)
-        if len(fi) != len(f) or not (fi == f).all():
-            raise wave.MeasError(f"{stem}: the two injections have different sweeps")
-        tv = wave.middlebrook(tv, ti)
-    return f, tv
+    """(f, T) of one loop: T_v or T_i alone, or Middlebrook's combination of both."""
+    vpath, ipath = (Path(run_dir) / f"{stem}_{kind}.txt" for kind in ("v", "i"))
+    if not ipath.exists():
+        f, (tv,) = wave.read_wrdata(vpath, nvec=1, complex=True)
+        return f, tv
+    fi, (ti,) = wave.read_wrdata(ipath, nvec=1, complex=True)
+    if not vpath.exists():
+        return fi, ti
+    f, (tv,) = wave.read_wrdata(vpath, nvec=1, complex=True)
+    if len(fi) != len(f) or not (fi == f).all():
+        raise wave.MeasError(f"{stem}: the two injections have different sweeps")
+    return f, wave.middlebrook(tv, ti)
 
 
 def figure_lines(name, res):

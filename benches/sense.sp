@@ -1,114 +1,82 @@
-* sense: phase margin of each regulated-cascode loop of the sense mirrors.
-* The whole circuit as a follower, one copy per operating point, with the partitions of
-* cells/guepard_drive.sp wired as in the top except that each copy breaks one cascode
-* loop at its booster input (a MOS gate) with a series AC source: T = -v(RDS)/v(BIN).
-* Operating points (R7): quiescent (q: INP VDD/2, 1 kOhm, LIM 3); 40 mA (LIM 7, follower
-* at VDD/2 +- 0.25 V into 6 Ohm: 42 mA, with TEST = 1 so that the limit's pull, cut,
-* does not close a second loop through the replica); the other half at its limit (LIM 7,
-* 4 Ohm, TEST = 0: the source loop while the sink limits at 40 mA, and the reverse); the ends of the sense range
-* (source: OUT 1.0 V sourcing 20 mA into 50 Ohm to VSS, and OUT VDD-0.2 V; sink: OUT
-* 0.2 V, and OUT VDD-1.0 V sinking 20 mA from 50 Ohm to VDD). Each copy writes
-* sense_<side>_<point>_v.txt; benches/post_loop.py gives the worst margins src_pm_deg and
-* snk_pm_deg.
-.param lim=7 trim=16 test=0 lim_b=7 tlc=1
+* sense: phase margin of each regulated-cascode loop of the sense mirrors
+.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+* the operating point: OUT = out_v + out_k VDD, a load to ret_k VDD drawing iload (or
+* rload where iload is 0), the follower's gain, and the loop broken (side 1 source, 0 sink)
+.param point=1 side=1 out_v=0 out_k=0.5 ret_k=0.5 iload=0 rload=1k gain=1
+.param record=0
+.csparam record={record}
 .include benches/harness.sp
 .include cells/guepard_drive.sp
+.include benches/sense_nodeset.sp
 .option num_threads=1
-* the top, with the source (s = 1) or sink (s = 0) cascode loop broken
-.subckt dutb VDD VSS VDDD INP OUT IB LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
-+ params: s=1
-XA VDD VSS INP OUT OUT ib gp gn vbn vbp idac ipor gd_amp
-XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ TEST fs fk gp gn rdss bins rdsk bink gd_limit
-Vis bins rdss dc 0 ac {s}
-Vik bink rdsk dc 0 ac {1-s}
-Cfs fs VSS 50f
-Cfk fk VSS 50f
-.ends dutb
-* LIM 3 pins for the copies that run at the 20 mA code; TEST = 1 for the two 40 mA copies
-Rlo lo 0 1k
-Rte vddd test1 1k
-* --- source loop ---
-XSQ vdd 0 vddd iq oq ibias lo lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=1
-XIB2 vdd ib2 ibsrc
-XS40 vdd 0 vddd is oas ib2 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test1 dutb s=1
-XIB3 vdd ib3 ibsrc
-XSK40 vdd 0 vddd ik oak ib3 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=1
-XIB4 vdd ib4 ibsrc
-XSLO vdd 0 vddd i10 osl ib4 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=1
-XIB5 vdd ib5 ibsrc
-XSHI vdd 0 vddd ihs osh ib5 lo lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=1
-* --- sink loop ---
-XIB6 vdd ib6 ibsrc
-XKQ vdd 0 vddd iq okq ib6 lo lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=0
-XIB7 vdd ib7 ibsrc
-XKS40 vdd 0 vddd is obs ib7 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=0
-XIB8 vdd ib8 ibsrc
-XK40 vdd 0 vddd ik obk ib8 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test1 dutb s=0
-XIB9 vdd ib9 ibsrc
-XKLO vdd 0 vddd i02 okl ib9 lo lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=0
-XIB10 vdd ib10 ibsrc
-XKHI vdd 0 vddd i1h okh ib10 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test dutb s=0
-* inputs (through 1 kOhm)
-Viq viq 0 {vdd/2}
-Riq viq iq 1k
-Vis vis 0 {vdd/2+0.25}
-Ris vis is 1k
-Vik vik 0 {vdd/2-0.25}
-Rik vik ik 1k
-Vi10 vi10 0 1.0
-Ri10 vi10 i10 1k
-Vihs vihs 0 {vdd-0.2}
-Rihs vihs ihs 1k
-Vi02 vi02 0 0.2
-Ri02 vi02 i02 1k
-Vi1h vi1h 0 {vdd-1.0}
-Ri1h vi1h i1h 1k
-* loads
-Rq1 oq mid 1k
-Rq2 okq mid 1k
-Rs1 oas mid 6
-Rs2 obs mid 4
-Rk1 oak mid 4
-Rk2 obk mid 6
-Rsl osl 0 50
-Rsh osh mid 1k
-Rkl okl mid 1k
-Rkh okh vdd 50
-Cq1 oq 0 1n
-Cq2 okq 0 1n
-Cs1 oas 0 1n
-Cs2 obs 0 1n
-Ck1 oak 0 1n
-Ck2 obk 0 1n
-Csl osl 0 1n
-Csh osh 0 1n
-Ckl okl 0 1n
-Ckh okh 0 1n
+
+* the two partitions joined as in the top, each cascode loop broken at its booster input,
+* a MOS gate, where voltage injection is exact: T = -v(RDS)/v(BIN)
+XA vdd 0 inp inn out ibias gp gn vbn vbp idac ipor gd_amp
+XL vdd 0 vddd out gp gn vbn vbp idac ipor lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0
++ test flag_src flag_snk gp gn rdss bins rdsk bink xs xs xk xk gd_limit
+Vbs bins rdss dc 0 ac {side}
+Vbk bink rdsk dc 0 ac {1-side}
+
+* input through 1 kOhm; a gain of 5 about VDD/2 holds OUT at VDD-0.2 V, which a follower
+* cannot reach (the input common mode ends near VDD-1.2 V)
+Vin vin 0 {vdd/2 + (out_v + out_k*vdd - vdd/2)/gain}
+Rin vin inp 1k
+Rf out inn {gain > 1 ? (gain-1)*1k : 1}
+Rg inn mid {gain > 1 ? 1k : 1T}
+
+* load
+Vret ret 0 {ret_k*vdd}
+Rload out ret {iload > 0 ? abs(out_v + out_k*vdd - ret_k*vdd)/iload : rload}
+Cload out 0 1n
+
 .control
-* tighter relative tolerance: the operating points of several copies in limit converge
-* with it (doc/notes/dc-operating-point.md)
 option reltol=1e-4
-ac dec 20 1 1g
-let t = -v(xsq.rdss)/v(xsq.bins)
-wrdata sense_src_q_v.txt t
-let t = -v(xs40.rdss)/v(xs40.bins)
-wrdata sense_src_40ma_v.txt t
-let t = -v(xsk40.rdss)/v(xsk40.bins)
-wrdata sense_src_snklimit_v.txt t
-let t = -v(xslo.rdss)/v(xslo.bins)
-wrdata sense_src_out1v0_v.txt t
-let t = -v(xshi.rdss)/v(xshi.bins)
-wrdata sense_src_outtop_v.txt t
-let t = -v(xkq.rdsk)/v(xkq.bink)
-wrdata sense_snk_q_v.txt t
-let t = -v(xks40.rdsk)/v(xks40.bink)
-wrdata sense_snk_srclimit_v.txt t
-let t = -v(xk40.rdsk)/v(xk40.bink)
-wrdata sense_snk_40ma_v.txt t
-let t = -v(xklo.rdsk)/v(xklo.bink)
-wrdata sense_snk_out0v2_v.txt t
-let t = -v(xkhi.rdsk)/v(xkhi.bink)
-wrdata sense_snk_outlow_v.txt t
+
+* points, one a column: the other half's limit at LIM 7 into 4 Ohm; 40 mA at LIM 7 with
+* TEST = 1, so that the cut pull closes no second loop through the replica; the range
+* ends at 20 mA (LIM 7) and, for the sink, at 40 mA too
+set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v2_40ma snk_outtop snk_outtop_40ma )
+set side  = ( 1     1        1            1          1          0     0        0            0          0               0          0 )
+set lim   = ( 3     7        7            7          7          3     7        7            7          7               7          7 )
+set test  = ( 0     1        0            0          0          0     1        0            0          1               0          1 )
+set out_v = ( 0     0.25     -0.25        1.0        -0.2       0     -0.25    0.25         0.2        0.2             0.3        0.3 )
+set out_k = ( 0.5   0.5      0.5          0          1          0.5   0.5      0.5          0          0               0.5        0.5 )
+set ret_k = ( 0.5   0.5      0.5          0          0          0.5   0.5      0.5          1          1               1          1 )
+set iload = ( 0     0.04     0            0.02       0.02       0     0.04     0            0.02       0.04            0.02       0.04 )
+set rload = ( 1k    1k       4            1k         1k         1k    1k       4            1k         1k              1k         1k )
+set gain  = ( 1     1        1            1          5          1     1        1            1          1               1          1 )
+
+set k = 1
+foreach p $name
+  alterparam point = $k
+  alterparam side = $side[$k]
+  alterparam lim = $lim[$k]
+  alterparam lim_b = $lim[$k]
+  alterparam test = $test[$k]
+  alterparam out_v = $out_v[$k]
+  alterparam out_k = $out_k[$k]
+  alterparam ret_k = $ret_k[$k]
+  alterparam iload = $iload[$k]
+  alterparam rload = $rload[$k]
+  alterparam gain = $gain[$k]
+  reset
+
+  * bias for benches/sense_nodeset.sp (benches/nodeset.py)
+  if record > 0
+    op
+    print all > sense_bias_{$k}.txt
+  end
+
+  ac dec 20 1 1g
+  if $side[$k] = 1
+    let t = -v(rdss)/v(bins)
+  else
+    let t = -v(rdsk)/v(bink)
+  end
+  wrdata sense_{$p}_v.txt t
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end

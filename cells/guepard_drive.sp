@@ -5,8 +5,9 @@
 *              the 20 output slices;
 *   gd_limit - the two sense mirrors (each with the other 2 slices of its side), the DAC,
 *              the comparator, the level shifters and the power-on detector.
-* The top joins them; the pull and the sense-loop nodes are ports of the partitions so
-* that a bench can break the limit loop or a regulated-cascode loop on the same netlist.
+* The top joins them; the pull, the sense-loop nodes and the sense-to-comparator joins
+* (ISRC to XS, ISNK to XK) are ports of the partitions so that a bench can break the limit
+* loop or a regulated-cascode loop on the same netlist.
 * Ports: VDD, VSS (3.0-3.6 V); VDDD (1.2 V logic supply); INP, INN; OUT; IBIAS (10 uA
 * sunk); LIM2..0, TRIM4..0, TEST (1.2 V register outputs of gd_trim_ctrl); FLAG_SRC,
 * FLAG_SNK (1.2 V outputs).
@@ -43,12 +44,12 @@ CWOUT OUT VSS 1p
 .ends gd_amp
 
 .subckt gd_limit VDD VSS VDDD OUT GP GN VBN VBP IDAC IPOR LIM2 LIM1 LIM0 TRIM4 TRIM3
-+ TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN RDSS BINS RDSK BINK
-XSS VDD VSS GP OUT xs RDSS BINS VBN VBP gd_sense_src
-XSK VDD VSS GN OUT xk RDSK BINK VBN VBP gd_sense_snk
-XD VDD VSS IDAC lim2h lim1h lim0h trim4h trim3h trim2h trim1h trim0h xs xk xs xk frs frk
++ TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN RDSS BINS RDSK BINK ISRC XS ISNK XK
+XSS VDD VSS GP OUT ISRC RDSS BINS VBN VBP gd_sense_src
+XSK VDD VSS GN OUT ISNK RDSK BINK VBN VBP gd_sense_snk
+XD VDD VSS IDAC lim2h lim1h lim0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK frs frk
 + gd_dac
-XK VDD VSS xs xk frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
+XK VDD VSS XS XK frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
 * 1.2 V register bits up to 3.3 V; until VDDD is valid the detector forces LIM = 0,
 * TRIM = 16 and TEST = 0 (R5)
 XP VDD VSS VDDD IPOR por gd_por
@@ -64,8 +65,8 @@ XU8 VDD VSS VDDD TEST testa por VSS gd_lsup
 XL0 VDD VSS VDDD flags FLAG_SRC gd_lsdn
 XL1 VDD VSS VDDD flagk FLAG_SNK gd_lsdn
 * sense-to-comparator wires (about 150 um) and the pull lines back to the gain nodes
-CWXS xs VSS 50f
-CWXK xk VSS 50f
+CWXS XS VSS 50f
+CWXK XK VSS 50f
 CWPP PULLP VSS 50f
 CWPN PULLN VSS 50f
 .ends gd_limit
@@ -74,5 +75,5 @@ CWPN PULLN VSS 50f
 + TRIM0 TEST FLAG_SRC FLAG_SNK
 XA VDD VSS INP INN OUT IBIAS gp gn vbn vbp idac ipor gd_amp
 XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk gd_limit
++ TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk xs xs xk xk gd_limit
 .ends guepard_drive

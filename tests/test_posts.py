@@ -528,17 +528,95 @@ def test_loop_missing_file(tmp_path, monkeypatch):
     assert _figures(r.stdout) == {}
 
 
-def test_loop_current_file_without_its_voltage_file_fails(tmp_path):
-    """lloop_snk_lim3_i.txt without lloop_snk_lim3_v.txt is a missing file: the 40 deg
-    loop must not be left out of the worst (which would print the other loop's 60)."""
+def _write_current(run_dir, stem, T, f=F_SWEEP):
+    _write_complex(run_dir / f"{stem}_i.txt", f, T)
+
+
+@pytest.mark.parametrize("pm, fc", [(62, 3e6), (45, 8e5)])
+def test_loop_current_injection_known_margin(tmp_path, pm, fc):
+    """A loop broken by current injection alone (LOOP_i.txt) is read as T_i itself."""
+    _write_current(tmp_path, "lloop_src_lim0", _two_pole(pm, fc))
+    res = post_loop.loop_margins(tmp_path, "lloop_*")
+    assert list(res) == ["lloop_src_lim0"]
+    assert res["lloop_src_lim0"][0] == pytest.approx(pm, abs=0.05)
+    assert res["lloop_src_lim0"][1] == pytest.approx(fc, rel=5e-3)
+    r = _run("post_loop.py", tmp_path, "pm_deg=lloop_*")
+    assert r.returncode == 0, r.stderr
+    assert _figures(r.stdout) == {"pm_deg": pytest.approx(pm, abs=0.05),
+                                  "pm_fc_khz": pytest.approx(fc / 1e3, rel=5e-3)}
+
+
+@pytest.mark.parametrize("names", [("lloop_snk_lim7", "lloop_src_lim0"),
+                                   ("lloop_src_lim0", "lloop_snk_lim7")])
+def test_loop_current_injection_worst_in_both_orders(tmp_path, names):
+    """48 deg at 5 MHz in one current-injection loop, 62 deg at 3 MHz in the other."""
+    low, high = names
+    _write_current(tmp_path, low, _two_pole(48, 5e6))
+    _write_current(tmp_path, high, _two_pole(62, 3e6))
+    got = _figures("\n".join(post_loop.figure_lines(
+        "pm_deg", post_loop.loop_margins(tmp_path, "lloop_*"))))
+    assert got["pm_deg"] == pytest.approx(48, abs=0.05)
+    assert got["pm_fc_khz"] == pytest.approx(5e3, rel=5e-3)
+
+
+def test_loop_current_injection_next_to_a_voltage_loop(tmp_path):
+    """A current-injection loop (40 deg) beside a voltage-injection one (60 deg): both are
+    loops, and the worst is the current-injection one."""
     _write_loop(tmp_path, "lloop_src_lim3", _two_pole(60, 1e6))
-    _, ti = _middlebrook_pair(_two_pole(40, 8e5))
-    _write_complex(tmp_path / "lloop_snk_lim3_i.txt", F_SWEEP, ti)
-    with pytest.raises(MeasError, match="lloop_snk_lim3_v.txt"):
+    _write_current(tmp_path, "lloop_snk_lim3", _two_pole(40, 8e5))
+    res = post_loop.loop_margins(tmp_path, "lloop_*")
+    assert sorted(res) == ["lloop_snk_lim3", "lloop_src_lim3"]
+    r = _run("post_loop.py", tmp_path, "pm_deg=lloop_*")
+    assert r.returncode == 0, r.stderr
+    assert _figures(r.stdout)["pm_deg"] == pytest.approx(40, abs=0.05)
+
+
+def test_loop_current_injection_with_the_wrong_sign_has_no_margin(tmp_path):
+    """-T (an ammeter turned round) is positive feedback at low frequency: no figure."""
+    _write_current(tmp_path, "lloop_src_lim7", -_two_pole(62, 3e6))
+    lines = post_loop.figure_lines("pm_deg", post_loop.loop_margins(tmp_path, "lloop_*"))
+    assert "pm_deg" not in _figures("\n".join(lines))
+    assert any("not negative feedback" in ln for ln in lines)
+
+
+@pytest.mark.parametrize("garble", ["text", "nan", "real_columns", "empty"])
+def test_loop_current_injection_garbled_file(tmp_path, garble):
+    _write_current(tmp_path, "lloop_snk_lim0", _two_pole(50, 1e6))
+    p = tmp_path / "lloop_snk_lim0_i.txt"
+    lines = p.read_text().splitlines()
+    if garble == "text":
+        lines[10] = "frequency re im"
+    elif garble == "nan":
+        lines[10] = " 1.58489319e+00  nan  0.0"
+    elif garble == "real_columns":
+        lines = [" ".join(ln.split()[:2]) for ln in lines]
+    else:
+        lines = []
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError):
         post_loop.loop_margins(tmp_path, "lloop_*")
     r = _run("post_loop.py", tmp_path, "pm_deg=lloop_*")
-    assert r.returncode == 1 and "lloop_snk_lim3_v.txt" in r.stderr
+    assert r.returncode == 1 and "MeasError" in r.stderr
     assert _figures(r.stdout) == {}
+
+
+def test_loop_current_injection_on_a_known_circuit(tmp_path):
+    """tests/cases/lloop_injection.sp breaks a linear loop as the lloop bench does (two
+    ammeters, the AC current between them, T = -i(vys)/i(vxs)); its return ratio is
+    A + 10 kOhm / 1 MOhm with A = 100 / ((1 + jf/10 kHz)(1 + jf/2 MHz)), so a turned sign
+    or a lost factor shows."""
+    deck = ROOT / "tests" / "cases" / "lloop_injection.sp"
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    f, t = post_loop.read_loop(tmp_path, "lloop_known")
+    expected = 100 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 2e6)) + 0.01
+    np.testing.assert_allclose(t, expected, rtol=1e-4)
+    pm, fc = loop_pm(f, expected)
+    res = post_loop.loop_margins(tmp_path, "lloop_known")
+    assert res["lloop_known"][0] == pytest.approx(pm, abs=0.05)
+    assert res["lloop_known"][1] == pytest.approx(fc, rel=5e-3)
+    assert pm == pytest.approx(66.75, abs=0.05)
 
 
 @pytest.mark.parametrize("garble", ["text", "nan", "real_columns", "ragged", "empty",

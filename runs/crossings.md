@@ -55,6 +55,7 @@ only them and the benches run here (outside CI). Run on 2026-12-22, on the cells
 Every block works at every crossing, and no row is missed. One bench was mended on the way:
 the sink sense bench's comparison node sat too low and saturated the cascode at the range
 top (doc/notes/blk-sense-comparison-node.md); the figures above are from the mended bench.
-The passive corners move little here, because only the comparator's lag, the Miller
-capacitors and the bias resistor are passives: pm's crossing frequency moves from 390 kHz
-(ss_cold) to 533 kHz with fast MIM, its margin from 78.9 to 74.5 degrees.
+The passive corners move little here, because transistor ratios set the circuit's
+currents and its passives set time constants and a few cascode levels. The clearest move
+is in pm: its crossing frequency goes from 390 kHz (ss_cold) to 533 kHz with fast MIM, and
+its margin from 78.9 to 74.5 degrees.
