@@ -16,7 +16,7 @@ XLP ipor ipor vdd vdd sg13_hv_pmos w=2u l=2u
 XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp gd_cmp
 Vta testa 0 0
 Cfs flags 0 50f
-Cfk flags 0 50f
+Cfk flagk 0 50f
 
 * source half: sense in, preload and floor reference out, floor in
 Isen vdd xs dc {ipre}

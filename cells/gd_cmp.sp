@@ -1,33 +1,18 @@
-* gd_cmp: current comparator of the limit, source and sink halves sharing the DAC.
-* Source half: the comparison node XS takes the sensed current ISRC and the DAC's floor
-* I_F (2 uA) in, and the DAC's preload I_PRE out; the diode MN1 carries
-* I_SRC - I_PRE + I_F, so near the limit it never starts from zero (R1). A 1:10 mirror,
-* of which 9 parts lag through an RC (pole 0.5 MHz), gives G = 10 at DC and 1 above
-* (R1); the 10 I_F it also copies is taken back by a mirror of the DAC's reference FRS.
-* What remains, G (I_SRC - I_PRE), is drawn through the one-way diode MPO, whose node Z is
-* clamped within about 0.1 V of conduction below the limit, and copied 1:1 into GP
-* (PULLP) to pull it up. The sink half is the mirror image and pulls GN down (PULLN).
-* FLAGS / FLAGK go high when the pull exceeds 7 uA: the loop's steady pull (the input
-* stage's 12 uA) less G times half a trim step at the 20 mA code (R4, C6). TESTA (3.3 V,
-* high in test mode) cuts both pulls and keeps the flags.
-* Ports: VDD, VSS; XS, XK (comparison nodes: sense, preload and floor currents meet
-* here); FRS (the DAC sinks 2 uA from it), FRK (the DAC sources 2 uA into it); PULLP (to
-* GP), PULLN (to GN); TESTA; FLAGS, FLAGK (3.3 V outputs); VBN, VBP.
-* Operating point (typical, below the limit): 2 x 20 uA through the clamps, 2 x 2 uA of
-* reference, no pull; about 45 uA.
 .subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
-* ===== source half =====
+* source half
 * W 8u L 2u: comparison diode, I_F + excess (2 to 4 uA in limit); pole above 40 MHz. L 2u
 * because its copies sit 1.8 V higher: at L 1u their channel-length modulation made G 12,
 * not 10, and set the two halves' trips 0.4 % apart
 XMN1 XS XS VSS VSS sg13_hv_nmos w=8u l=2u ng=1
-* W 8u L 2u: the direct 1x of G (the high-frequency gain)
-XMN2A zs XS VSS VSS sg13_hv_nmos w=8u l=2u ng=1
-* rppd 160 kOhm and 2 pF cap_cmim: lag pole at 0.5 MHz for the 9x part of G (R1)
-XRLS XS xsf VSS rppd w=0.5u l=308u
-XCLS xsf VSS cap_cmim w=36.5u l=36.5u
-* W 72u L 2u: the lagged 9x of G
-XMN2B zs xsf VSS VSS sg13_hv_nmos w=72u l=2u ng=9
+* W 24u L 2u: the direct 3x of G, its gain above the lag's zero
+XMN2A zs XS VSS VSS sg13_hv_nmos w=24u l=2u ng=3
+* rppd 320 kOhm and 4 pF cap_cmim: lag pole near 0.12 MHz for the 7x part, so G falls from
+* 10 to 3 by 0.4 MHz, below the limit loop's crossings (0.7 to 3 MHz over corners and
+* codes); a pole at 0.5 MHz with 1x direct put the crossing inside the lag (28 deg)
+XRLS XS xsf VSS rppd w=0.5u l=616u
+XCLS xsf VSS cap_cmim w=51.6u l=51.6u
+* W 56u L 2u: the lagged 7x of G
+XMN2B zs xsf VSS VSS sg13_hv_nmos w=56u l=2u ng=7
 * W 4u L 2u: diode of the DAC's floor reference (2 uA)
 XMPF FRS FRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 * W 40u L 2u: 10 x 2 uA back into zs, cancelling the copied floor
@@ -56,14 +41,14 @@ XMI1P flsb fls VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI1N flsb fls VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMI2P FLAGS flsb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI2N FLAGS flsb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-* ===== sink half (mirror image) =====
+* sink half, the mirror image
 * W 16u L 2u: comparison diode (PMOS, twice the NMOS width for a like Vsg; L 2u as the
 * source half's)
 XMP1 XK XK VDD VDD sg13_hv_pmos w=16u l=2u ng=2
-XMP2A zk XK VDD VDD sg13_hv_pmos w=16u l=2u ng=2
-XRLK XK xkf VSS rppd w=0.5u l=308u
-XCLK xkf VDD cap_cmim w=36.5u l=36.5u
-XMP2B zk xkf VDD VDD sg13_hv_pmos w=144u l=2u ng=18
+XMP2A zk XK VDD VDD sg13_hv_pmos w=48u l=2u ng=6
+XRLK XK xkf VSS rppd w=0.5u l=616u
+XCLK xkf VDD cap_cmim w=51.6u l=51.6u
+XMP2B zk xkf VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 * W 2u L 2u: diode of the DAC's floor reference (2 uA)
 XMNF FRK FRK VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 * W 20u L 2u: 10 x 2 uA out of zk

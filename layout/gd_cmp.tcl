@@ -1,0 +1,180 @@
+# gd_cmp drawn from the kit's generators: run by make layout from build/layout.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# sizes as in cells/gd_cmp.sp: finger width, length and fingers (um)
+
+# spacing between guard rings in a row: pmos wells 0.62u apart (NW.b)
+set gap_n 1.6
+set gap_p 2.2
+
+# rppd in series, laid horizontally and stacked: n segments of w x l joined at alternate
+# ends in metal2. Both ends of the chain come out on the right, the far one through a
+# metal2 jog past the heads, so that the channel above can reach it. The segments sit
+# 0.8u apart, not the generator's 0.48u, because the EXTBlock added round each one later
+# needs 0.31u of space (EXTB.b).
+proc gd::chain {name w l n x y nets} {
+    variable dev
+    variable row
+    set params [sg13g2::rppd_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nx $n
+    dict set params bar 0
+    dict set params guard 0
+    dict set params res_spacing 0.8
+    gd::area $x $y $x $y
+    magic::gencell sg13g2::rppd $name {*}$params
+    select cell $name
+    clockwise 90
+    select clear
+    set a [instance list abutment $name]
+    select cell $name
+    move e [format %.3fum [gd::snap [expr {$x - [lindex $a 0]}]]]
+    move n [format %.3fum [gd::snap [expr {$y - [lindex $a 1]}]]]
+    select clear
+    set a [instance list abutment $name]
+
+    # the heads' metal2 is 0.37 along the segment, centred 0.04 inside the label
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set end [expr {$k % 2 ? "R1" : "R2"}]
+        lassign [gd::pin $name ${end}_$k] x1 y1
+        lassign [gd::pin $name ${end}_[expr {$k + 1}]] x2 y2
+        set xc [expr {$end eq "R1" ? $x1 - 0.04 : $x1 + 0.04}]
+        gd::vwire metal2 $xc $y2 $y1 0.3
+    }
+    lassign [gd::pin $name R1_0] xa ya
+    lassign [gd::pin $name R1_[expr {$n - 1}]] xb yb
+    set xo [expr {$xb + 1.0}]
+    gd::hwire metal2 $yb [expr {$xb - 0.1}] [expr {$xo + 0.15}] 0.3
+    set terms [list [list stub [dict get $nets A] $xa $ya] [list stub [dict get $nets B] $xo $yb]]
+    set a [lreplace $a 2 2 [expr {$xo + 0.5}]]
+    dict set dev $name [dict create outline $a terms $terms]
+    lappend row $name
+    return $a
+}
+
+load gd_cmp
+set x0 45.0
+
+# source-half mirror, 8u/2u fingers: the diode XMN1 near the centroid of its ten copies,
+# the direct 3x XMN2A split 1 + 2 beside it and the lagged 7x XMN2B split 4 + 3 outside
+set x $x0
+foreach {name nf nets} {
+        XDN1L 1 {D VSS G VSS S VSS B VSS}
+        XMN2B_L 4 {D zs G xsf S VSS B VSS}
+        XMN2A_L 1 {D zs G XS S VSS B VSS}
+        XMN1 1 {D XS G XS S VSS B VSS}
+        XMN2A_R 2 {D zs G XS S VSS B VSS}
+        XMN2B_R 3 {D zs G xsf S VSS B VSS}
+        XDN1R 1 {D VSS G VSS S VSS B VSS}} {
+    set a [gd::mos $name nmos 8 2 $nf $x 0.5 $nets]
+    set x [expr {[lindex $a 2] + $gap_n}]
+}
+set y [gd::channel {VSS zs xsf XS}]
+
+# sink-half floor cancel: the 2u/2u diode XMNF between the halves of XMNC (4 x 5u/2u)
+# draws 10 x 2 uA out of zk
+set x $x0
+foreach {name w nf nets} {
+        XDN2L 5 1 {D VSS G VSS S VSS B VSS}
+        XMNC_L 5 2 {D zk G FRK S VSS B VSS}
+        XMNF 2 1 {D FRK G FRK S VSS B VSS}
+        XMNC_R 5 2 {D zk G FRK S VSS B VSS}
+        XDN2R 5 1 {D VSS G VSS S VSS B VSS}} {
+    set a [gd::mos $name nmos $w 2 $nf $x [expr {$y + 0.5}] $nets]
+    set x [expr {[lindex $a 2] + $gap_n}]
+}
+set y [gd::channel {VSS zk FRK}]
+
+# sink-half one-way diode and pull copy side by side, clamp, flag and inverters
+set x $x0
+foreach {name w l nf nets} {
+        XMNO 5 0.6 1 {D zk G zk S VSS B VSS}
+        XMNP 5 0.6 1 {D pdk G zk S VSS B VSS}
+        XMSWK 2 0.6 1 {D PULLN G testab S pdk B VSS}
+        XMCLK 4 0.6 1 {D VDD G vclk S zk B VSS}
+        XMRK1 5 0.6 1 {D r1k G r1k S VSS B VSS}
+        XMRK2 1 0.6 1 {D vclk G vclk S r1k B VSS}
+        XMFK 5 0.6 1 {D flk G zk S VSS B VSS}
+        XMI3N 1 0.6 1 {D FLAGK G flk S VSS B VSS}
+        XMI4N 1 0.6 1 {D testab G TESTA S VSS B VSS}
+        XMRS3 1 6 1 {D vcls G VBN S VSS B VSS}
+        XMFTS 7 2 1 {D fls G VBN S VSS B VSS}
+        XMI1N 1 0.6 1 {D flsb G fls S VSS B VSS}
+        XMI2N 1 0.6 1 {D FLAGS G flsb S VSS B VSS}} {
+    set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 0.5}] $nets]
+    set x [expr {[lindex $a 2] + $gap_n}]
+}
+set y [gd::channel {VSS zk pdk PULLN testab VDD vclk r1k flk FLAGK TESTA vcls VBN fls flsb FLAGS}]
+
+# source-half one-way diode and pull copy side by side, clamp, flag and inverters
+set x $x0
+foreach {name w l nf nets} {
+        XMPO 5 0.5 2 {D zs G zs S VDD B VDD}
+        XMPP 5 0.5 2 {D pds G zs S VDD B VDD}
+        XMSWS 4 0.5 1 {D PULLP G TESTA S pds B VDD}
+        XMCLS 8 0.5 1 {D VSS G vcls S zs B VDD}
+        XMRS1 5 0.5 2 {D r1s G r1s S VDD B VDD}
+        XMRS2 2 0.5 1 {D vcls G vcls S r1s B VDD}
+        XMFS 5 0.5 2 {D fls G zs S VDD B VDD}
+        XMI1P 2 0.5 1 {D flsb G fls S VDD B VDD}
+        XMI2P 2 0.5 1 {D FLAGS G flsb S VDD B VDD}
+        XMI4P 2 0.5 1 {D testab G TESTA S VDD B VDD}
+        XMI3P 2 0.5 1 {D FLAGK G flk S VDD B VDD}
+        XMFTK 7 2 2 {D flk G VBP S VDD B VDD}
+        XMRK3 2 6 1 {D vclk G VBP S VDD B VDD}} {
+    set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
+    set x [expr {[lindex $a 2] + $gap_p}]
+}
+set y [gd::channel {VDD zs pds PULLP TESTA VSS vcls r1s fls flsb FLAGS testab FLAGK flk VBP vclk}]
+
+# source-half floor cancel: the 4u/2u diode XMPF between the halves of XMPC (10 x 4u/2u)
+# puts 10 x 2 uA back into zs
+set x $x0
+foreach {name nf nets} {
+        XDP1L 1 {D VDD G VDD S VDD B VDD}
+        XMPC_L 5 {D zs G FRS S VDD B VDD}
+        XMPF 1 {D FRS G FRS S VDD B VDD}
+        XMPC_R 5 {D zs G FRS S VDD B VDD}
+        XDP1R 1 {D VDD G VDD S VDD B VDD}} {
+    set a [gd::mos $name pmos 4 2 $nf $x [expr {$y + 1.0}] $nets]
+    set x [expr {[lindex $a 2] + $gap_p}]
+}
+set y [gd::channel {VDD zs FRS}]
+
+# sink-half mirror, 8u/2u fingers: the two-finger diode XMP1 at the centroid, the direct
+# XMP2A split 3 + 3 beside it and the lagged XMP2B split 7 + 7 outside
+set x $x0
+foreach {name nf nets} {
+        XDP2L 1 {D VDD G VDD S VDD B VDD}
+        XMP2B_L 7 {D zk G xkf S VDD B VDD}
+        XMP2A_L 3 {D zk G XK S VDD B VDD}
+        XMP1 2 {D XK G XK S VDD B VDD}
+        XMP2A_R 3 {D zk G XK S VDD B VDD}
+        XMP2B_R 7 {D zk G xkf S VDD B VDD}
+        XDP2R 1 {D VDD G VDD S VDD B VDD}} {
+    set a [gd::mos $name pmos 8 2 $nf $x [expr {$y + 1.0}] $nets]
+    set x [expr {[lindex $a 2] + $gap_p}]
+}
+set y [gd::channel {VDD zk xkf XK}]
+
+# lag resistors, 320 kOhm each: 16 segments of 0.5u x 38.5u in series
+set a [gd::chain XRLS 0.5 38.5 16 $x0 [expr {$y + 1.0}] {A XS B xsf}]
+gd::chain XRLK 0.5 38.5 16 [expr {[lindex $a 2] + 2.0}] [expr {$y + 1.0}] {A XK B xkf}
+set y [gd::channel {XS xsf XK xkf}]
+
+# lag caps, 4 pF each: four 25.8u units in a row (the generator draws at most 30u)
+set cap_s [gd::cap XCLS 25.8 25.8 4 1 $x0 [expr {$y + 2.0}]]
+set cap_k [gd::cap XCLK 25.8 25.8 4 1 $x0 [expr {[lindex $cap_s 3] + 3.0}]]
+
+# trunks and ports
+set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
+    {zs zk xsf xkf XS XK pds pdk vcls vclk r1s r1k fls flk flsb testab FRS FRK PULLP PULLN
+        TESTA FLAGS FLAGK VBN VBP VDD VSS} \
+    {VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP}]
+
+gd::cap_plates $cap_s $trunk_x xsf VSS
+gd::cap_plates $cap_k $trunk_x xkf VDD
+
+gd::finish gd_cmp gd_cmp.gds
+quit -noprompt
