@@ -21,7 +21,9 @@ Rl out mid 1k
 Vg gsh 0 pwl(0 0 10u 0 10.01u 0.1 30u 0.1 30.01u 0 50u 0 50.01u 0.1 70u 0.1 70.01u 0)
 Bsh out mid I = v(out,mid)*v(gsh)
 .control
-tran 20n 82u
+* the step is held to 10 ns: with the drawn core, a free step stopped at fast_hot 0.4 us
+* after the sink short opened (timestep too small)
+tran 20n 82u 0 10n
 let verr = v(op)-v(inp)
 meas tran e1 find verr at=40u
 meas tran e2 find verr at=80u

@@ -16,9 +16,10 @@
 # snk_err_pct : as src_err_pct for the sink: follower at VDD/2 - 0.25 V, current into OUT
 # src_pre_pct : as src_err_pct with TRIM = 16 (untrimmed)
 # snk_pre_pct : as snk_err_pct with TRIM = 16 (untrimmed)
-# src_rail_pct : source limit with TRIM = code, OUT shorted to VSS: INP at VDD, the load
-#               swept as above but to VSS; 100 (I - 20 mA) / 20 mA at 1 Ohm
-# snk_rail_pct : sink limit, OUT shorted to VDD: INP at VSS, the load to VDD, at 1 Ohm
+# src_rail_pct : source limit with TRIM = code, OUT shorted to VSS: as src_err_pct down to
+#               1 Ohm, then the far end of that 1 Ohm moved from VDD/2 to VSS in the same
+#               sweep; 100 (I - 20 mA) / 20 mA at VSS
+# snk_rail_pct : as src_rail_pct for the sink, the far end moved to VDD
 """trim: production trim of the current limit, then the trimmed limit at the corner.
 
 A command bench: run by signoff from the project's root with SIGNOFF_DIR,
@@ -94,6 +95,8 @@ COARSE = 3
 OVERLOAD_R = DV_FOLLOW / (OVERLOAD * I_LIM)
 S_LOG = float(np.log10(OVERLOAD_R)) / K_OVL
 K_MAX = K_FINE + int(np.ceil((3.0 / S_LOG - K_FINE) / COARSE))
+
+K_RAIL = 50             # steps of the far end from VDD/2 to the rail (rail shorts)
 
 SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
 
@@ -271,32 +274,39 @@ def measure_deck(side, trim, header, netlist, data, rail=False):
     """Deck of the limit measurement at the header's corner: TEST = 0, LIM = 3, TRIM =
     trim; side 'src' (follower at VDD/2 + 0.25 V) or 'snk' (- 0.25 V); load from OUT
     through the ammeter Vam to VDD/2, R swept by DC through Vk (see K_FINE). With rail,
-    the short is to the far rail instead: the source's load to VSS with INP at VDD, the
-    sink's to VDD with INP at VSS."""
+    the sweep goes on past k = 0 to k = -K_RAIL at 1 Ohm while the load's far end moves
+    from VDD/2 to the far rail (VSS for the source, VDD for the sink), so that the short
+    to the rail is reached from the limit by continuation."""
     if side not in ("src", "snk"):
         raise MeasError(f"side must be src or snk, got {side!r}")
-    if rail:
-        vin, far, what = ("{vdd}", "0", "to VSS") if side == "src" else ("0", "vdd", "to VDD")
-        title = f"rail short {what}: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}"
-    else:
-        sign = "+" if side == "src" else "-"
-        vin, far, what = f"{{vdd/2 {sign} {DV_FOLLOW:g}}}", "mid", "to VDD/2"
-        title = f"limit measurement: {side}, TRIM {trim}, TEST = 0, LIM = {LIM_CODE}"
-    lines = _common(title, header, netlist, [])
-    lines += [f"Vin vin 0 {vin}",
-              f"* load: OUT -> ammeter (the IP's own output current) -> load -> {what}; the",
+    sign = "+" if side == "src" else "-"
+    lines = _common(f"{'rail short' if rail else 'limit measurement'}: {side}, TRIM {trim}, "
+                    f"TEST = 0, LIM = {LIM_CODE}", header, netlist, [])
+    lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
+              "* load: OUT -> ammeter (the IP's own output current) -> load -> far end; the",
               f"* load is a bench resistance R = 10^({S_LOG:.6g} u) Ohm, u = k to {K_FINE}, "
               f"{COARSE} per k beyond;",
               f"* k from the swept source Vk, {K_MAX} ({10 ** (S_LOG * _u(K_MAX)):.0f} Ohm) "
               f"down to 0 (1 Ohm); k = {K_OVL}: {OVERLOAD_R:.4f} Ohm",
               "Vam out ld 0",
               f"Vk k 0 {K_MAX}",
-              f"Bload ld {far} I = v(ld,{far}) * exp(-{np.log(10) * S_LOG:.15g} * "
-              f"(min(v(k), {K_FINE}) + {COARSE} * max(v(k) - {K_FINE}, 0)))",
               "Vmid mid 0 {vdd/2}"]
+    law = (f"exp(-{np.log(10) * S_LOG:.15g} * "
+           f"(max(min(v(k), {K_FINE}), 0) + {COARSE} * max(v(k) - {K_FINE}, 0)))")
+    if rail:
+        rail_v = "0" if side == "src" else "{vdd}"
+        lines += [f"* below k = 0 the far end moves from VDD/2 to {'VSS' if side == 'src' else 'VDD'}"
+                  f" in {K_RAIL} steps",
+                  f"Vrail rail 0 {rail_v}",
+                  f"Bfar far 0 V = v(mid) + (v(rail) - v(mid)) * min(max(-v(k), 0) / {K_RAIL}, 1)",
+                  f"Bload ld far I = v(ld,far) * {law}"]
+        end = -K_RAIL
+    else:
+        lines += [f"Bload ld mid I = v(ld,mid) * {law}"]
+        end = 0
     lv = _levels(LIM_CODE, trim, 0)
     lines += _pin_sources(lv, lv, "vddd")
-    lines += [".control", f"dc Vk {K_MAX} 0 -1", f"wrdata {data} i(vam) v(vdd)",
+    lines += [".control", f"dc Vk {K_MAX} {end} -1", f"wrdata {data} i(vam) v(vdd)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -394,8 +404,8 @@ def run_sar(cfg, log=sys.stderr):
     return code, fail, trace, state["runs"], state["unsettled"]
 
 
-def _limit_current(cfg, side, trim, rail):
-    """(R, I) of one load sweep: I the magnitude of the IP's limit-side output current."""
+def _sweep(cfg, side, trim, rail):
+    """(k, I) of one load sweep: I the magnitude of the IP's limit-side output current."""
     name = f"{'rail' if rail else 'lim'}_{side}_t{trim:02d}"
     data = f"{name}.txt"
     run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data, rail),
@@ -403,18 +413,26 @@ def _limit_current(cfg, side, trim, rail):
     x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
     _check_supply(vdd, cfg.vdd, data)
     # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)
-    return load_r(x), (i if side == "src" else -i)
+    return x, (i if side == "src" else -i)
 
 
 def measure(cfg, side, trim):
     """Limit error (worse of 1 Ohm and 1.1 x) for one side and code, at the corner."""
-    return limit_errors(*_limit_current(cfg, side, trim, rail=False))
+    k, i = _sweep(cfg, side, trim, rail=False)
+    return limit_errors(load_r(k), i)
+
+
+def rail_error(k, i, i_lim=I_LIM, k_end=-K_RAIL):
+    """Error (%) of i_lim at the sweep's last point, which must be k_end."""
+    k = np.asarray(k, dtype=float)
+    if k.ndim != 1 or k.size < 2 or abs(k[-1] - k_end) > 1e-6:
+        raise MeasError(f"rail sweep: it must end at k = {k_end}")
+    return err_pct(float(np.asarray(i, dtype=float)[-1]), i_lim)
 
 
 def measure_rail(cfg, side, trim):
     """Limit error at 1 Ohm with OUT shorted to the far rail."""
-    r, i = _limit_current(cfg, side, trim, rail=True)
-    return err_pct(interp_at(r, i, R_MIN), I_LIM)
+    return rail_error(*_sweep(cfg, side, trim, rail=True))
 
 
 def main():

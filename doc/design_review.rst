@@ -6,7 +6,10 @@ of the plan", one round, before any circuit), which worked concrete cases throug
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the
 CPU time of the longest run). S1 and S2 came from a second reading of the plan against the
 specification; S1 was shown on the step bench with the limiter cut (``runs/step-limiter-cut.md``),
-S2 concerns logic not built yet.
+S2 concerns logic not built yet. C1 to C6 are the revision of the plan after the first
+circuit ran at every corner, and V1 to V4 the findings of its reading by a reviewer who
+had no part in it ("guepard-drive: design review of the plan", revision after the first
+circuit).
 Each row gives the failing case in the project's terms, its severity, the fix (or the
 reason for none) and what covers it in this repository. Rows whose part is not built yet
 say so; their cover is the open list, ``signoff/pending``.
@@ -50,9 +53,9 @@ say so; their cover is the open list, ``signoff/pending``.
      - A SAR that keeps a bit on FLAG = 1 returns the floor code; a stuck flag ends at
        code 0 or 31 with no error.
      - moderate
-     - Flag threshold at the loop's steady pull plus G x half a trim step (17 uA in
-       ``gd_cmp``); trim step 1 % (-16 to +15 %); the trim bench flags code 0, 31 or a
-       flag that never changed.
+     - Flag threshold at the loop's steady pull less G x half a trim step (7 uA in
+       ``gd_cmp``, corrected by C6); trim step 1 % (-16 to +15 %); the trim bench flags
+       code 0, 31 or a flag that never changed.
      - ``trim`` bench (``fail``, ``code``); ``tests/test_meas.py`` (SAR, stuck flags);
        the logic bench is not built yet
    * - R5
@@ -101,8 +104,8 @@ say so; their cover is the open list, ``signoff/pending``.
      - serious
      - Kit m/ng inside devices, separate instances only where groups must match; the
        planted replica fault is two units instead of one (-50 %).
-     - ``runs/cpu.md`` (CPU time of a trim run and of CI); the fault entry is not built
-       yet
+     - ``runs/cpu.md`` (CPU time of a trim run and of CI); the replica fault entry is not
+       built yet (it needs the model)
    * - S1
      - The overload steps to 10 Ohm and to 1.05 x the limit draw only 25 and 21 mA, and
        settle against their own final value: a limiter that never acts, or acts in 8 us,
@@ -121,3 +124,75 @@ say so; their cover is the open list, ``signoff/pending``.
        samples of all three bits agree; its bench shall change the pins with skew around
        the clock edge.
      - not built yet (``signoff/pending``: trim logic)
+   * - C1
+     - Sink sense at OUT = VDD - 1.0 V, 20 mA: the NMOS cascode runs out of gate drive and
+       Vds under the comparison node, and the sense loop has no crossing.
+     - serious
+     - Sink range 0.2 V to VDD/2 + 0.3 V; ``gd_sense_snk`` cascode 320 um, booster pair
+       10 um, mirror 8 um, second stage 12 um (``doc/notes/sink-sense-range-top.md``).
+     - ``sense`` bench at the new range ends (20 and 40 mA), row
+       ``sense_stability_sink``; ``core.toml`` rows ``sense_snk_ratio``,
+       ``sense_snk_ratio_ends_lo`` and ``_hi`` on the extracted cell
+   * - C2
+     - A short of OUT to VDD while sinking, or to VSS while sourcing, was never simulated.
+     - moderate
+     - The trim bench measures both after trim, at 1 Ohm to the far rail; both read high
+       (+1.5 to +6.5 %), with no fold-back.
+     - ``runs/short-to-rail.md``; project rows ``short_to_rail_source`` and
+       ``short_to_rail_sink``
+   * - C3
+     - The limit-loop margin broken at the pull read -49 to -28 degrees while every
+       transient was damped.
+     - moderate
+     - Broken at the comparator's sense input by current injection, it read 27.7 to 60
+       degrees; the comparator's lag was moved under the crossings (G = 3 direct and 7
+       lagged, 320 kOhm and 4 pF), four attempts in ``doc/notes/limit-loop-margin.md``.
+     - ``lloop`` bench, project row ``limit_loop_pm`` (24 cases a corner);
+       ``runs/lloop-crosscheck.md``
+   * - C4
+     - The drawn core had no configuration or rows of its own.
+     - moderate
+     - ``signoff/core.toml`` (kind analog, the locked ``core.limits.toml``): DRC, LVS and
+       pex of the four drawn cells, one row or more a block from its block bench on the
+       merged extracted netlist; ``make layout`` builds it.
+     - ``core.toml`` rows ``sense_src_ratio``, ``sense_snk_ratio``, ``dac_match``,
+       ``cmp_trip`` and the range-end rows; the ``replica_gate_vdd`` fault (LVS)
+   * - C5
+     - ``sense`` and ``lloop`` took 97 and 116 s a run, several copies of the IP in one
+       deck, operating points by gmin stepping.
+     - moderate
+     - One copy of the IP a deck; ``sense`` runs its points one after another (its
+       locked rows take no ``at``), ``lloop`` one case a run by ``at``; .nodeset tables
+       written from record runs (``benches/nodeset.py``).
+     - ``runs/cpu.md``
+   * - C6
+     - Every trimmed error sat low and the untrimmed limit +8 % high.
+     - serious
+     - Flag threshold 7 uA (the steady pull less G times half a step); the DAC's bias
+       diode and floors of 34 units, untrimmed limit +2.1 % at typical.
+     - ``trim`` bench at typical and over the 12 seeds, before and after in
+       ``doc/notes/trim-centring.md``; rows ``limit_source_mismatch`` and
+       ``limit_sink_mismatch``
+   * - V1
+     - A sink comparison node at VDD - 0.4 V starves the DAC's cascoded PRE_SNK output.
+     - serious
+     - The comparison node stays a diode about 0.9 V below VDD.
+     - ``core.toml`` row ``dac_match`` on the extracted DAC, each output at its
+       comparison node's level
+   * - V2
+     - A PMOS pass from the comparison node puts a gain stage and a pole inside the limit
+       loop.
+     - serious
+     - Not used; the sink keeps its NMOS cascode.
+     - rows ``sense_stability_sink`` and ``limit_loop_pm``
+   * - V3
+     - An NMOS cascode at OUT = VDD - 1.0 V needs its gate above VDD at slow and cold.
+     - serious
+     - The sink range top moved to VDD/2 + 0.3 V (C1).
+     - ``sense`` bench range ends; ``blk_sense_snk`` in ``runs/crossings.md``
+   * - V4
+     - Block rows of 2, 1 and 2 % could add up to 9 % of sink against source error.
+     - moderate
+     - Rows at 0.5 % each; range-end ratios within 1 % in project rows.
+     - ``core.toml`` rows ``sense_src_ratio``, ``sense_snk_ratio``, ``dac_match``,
+       ``cmp_trip`` (0.5 %) and ``*_ratio_ends_*`` (1 %)

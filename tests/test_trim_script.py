@@ -247,7 +247,7 @@ def test_measure_deck_sides():
         assert "Vam out ld 0" in d and "Vmid mid 0 {vdd/2}" in d
         assert "Vk k 0 201" in d and "dc Vk 201 0 -1" in d      # 1 kOhm to 1 Ohm
         assert ("Bload ld mid I = v(ld,mid) * exp(-0.0229284760802258 * "
-                "(min(v(k), 150) + 3 * max(v(k) - 150, 0)))") in d
+                "(max(min(v(k), 150), 0) + 3 * max(v(k) - 150, 0)))") in d
         assert "wrdata a.txt i(vam) v(vdd)" in d
     with pytest.raises(MeasError):
         trim.measure_deck("both", 16, "h", "n", "a.txt")
@@ -256,14 +256,32 @@ def test_measure_deck_sides():
 def test_rail_deck_sides():
     src = trim.measure_deck("src", 9, "/h/header.sp", "/h/cells.spice", "r.txt", rail=True)
     snk = trim.measure_deck("snk", 9, "/h/header.sp", "/h/cells.spice", "r.txt", rail=True)
-    assert "Vin vin 0 {vdd}" in src and "Bload ld 0 I = v(ld,0) * exp(" in src
-    assert "Vin vin 0 0" in snk and "Bload ld vdd I = v(ld,vdd) * exp(" in snk
+    assert "Vin vin 0 {vdd/2 + 0.25}" in src and "Vrail rail 0 0" in src
+    assert "Vin vin 0 {vdd/2 - 0.25}" in snk and "Vrail rail 0 {vdd}" in snk
     for d in (src, snk):
-        assert "ld mid" not in d and "dc Vk 201 0 -1" in d
+        assert "Bfar far 0 V = v(mid) + (v(rail) - v(mid)) * min(max(-v(k), 0) / 50, 1)" in d
+        assert "Bload ld far I = v(ld,far) * exp(" in d and "ld mid" not in d
+        assert "dc Vk 201 -50 -1" in d                       # past 1 Ohm, to the rail
         assert "Vtrim0 trim0_s 0 dc {vddd}" in d and "Vtrim1 trim1_s 0 dc 0" in d
         assert "Vtest test_s 0 dc 0" in d
     with pytest.raises(MeasError):
         trim.measure_deck("mid", 9, "h", "n", "a.txt", rail=True)
+
+
+def test_rail_error_reads_the_last_point():
+    k = [3, 2, 1, 0, -25, -50]
+    assert trim.rail_error(k, [5e-3, 1e-2, 2e-2, 2.1e-2, 2.2e-2, 2.4e-2]) == pytest.approx(20.0)
+    assert trim.rail_error(k, [5e-3, 1e-2, 2e-2, 2.1e-2, 2.2e-2, 1.8e-2]) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("k, i", [
+    ([3, 2, 1, 0], [1e-2, 2e-2, 2e-2, 2e-2]),        # stopped at 1 Ohm, not at the rail
+    ([0, -50], [2e-2, float("nan")]),                # garbled current
+    ([-50], [2e-2]),                                 # one point
+])
+def test_rail_error_bad(k, i):
+    with pytest.raises(MeasError):
+        trim.rail_error(k, i)
 
 
 def test_config_needs_environment(tmp_path):
