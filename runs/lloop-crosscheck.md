@@ -1,5 +1,7 @@
 # Limit-loop margin against the transient (typical)
 
+## The first circuit
+
 Run on 2026-12-22 at typical, with the sense mirrors from their extracted views and every
 other block schematic (the working tree's configuration). The lloop bench breaks the loop
 at the comparator's sense input and reads T = -i(vy)/i(vx) there.
@@ -59,3 +61,29 @@ cascode's drain capacitance to the comparison node's: that is the injection's ow
 source added beside the current one, Middlebrook's combination) read 31.6 deg against 31.8
 deg (source, LIM 7) and 33.5 deg against 34.4 deg (sink, LIM 7) at typical, 100 pF, and |T|
 under 0.001 above 100 MHz.
+
+## After the lag was moved (G 3 direct and 7 through 320 kOhm, 4 pF)
+
+Run on 2026-12-22 at typical on the four drawn cells' extracted views (the amplifier
+schematic), after the fix of doc/notes/limit-loop-margin.md:
+
+| run | what |
+|---|---|
+| `signoff sim signoff/guepard.toml lloop --corner typical --at lim=3 --at case=1,3 --at cl=100p,1n` | lloop at LIM 3, source and sink, both loads |
+| that run's deck with `pwl(0 0 2u 0 2.01u 1u 8u 1u)` added to the injection source and `tran 2n 8u` before the AC analysis | a 1 uA step into the comparison node in limit (1.05 x, LIM 3, 1 nF) |
+| `signoff sim signoff/guepard.toml step --corner typical` | step bench, cases b and e |
+
+| load | side | lloop margin | crossing | implied overshoot (second order) | small step in limit | step bench, 1.05 x |
+|---|---|---|---|---|---|---|
+| 1 nF | source | 69.5 deg | 2.58 MHz | 3.1 % | 4.7 % at 0.12 us; 0.7 % off its final value 0.5 to 1 us after the step, 0.2 % 1 to 2 us after | 6.6 % of the step (peak 21.42 mA at 3.5 us, final 20.10 mA) |
+| 1 nF | sink | 71.6 deg | 2.15 MHz | 2.0 % | 6.2 % at 0.14 us; 0.5 % off 0.5 to 1 us after, 0.1 % 1 to 2 us after | 7.1 % of the step (peak 21.57 mA at 3.9 us, final 20.16 mA) |
+| 100 pF | source | 67.5 deg | 2.50 MHz | 3.7 % | not run | 6.6 % |
+| 100 pF | sink | 69.5 deg | 2.10 MHz | 3.1 % | not run | 7.1 % |
+
+The small step no longer rings: the response crosses its final level three times within
+0.3 us and then settles, where it rang at 1.6 to 1.8 MHz before. Its first overshoot, 4.7
+and 6.2 %, is above the 2 to 3 % that a second-order loop with a 70 degree margin would
+show. The loop is not second order there: the lag's pole and zero (0.12 and 0.4 MHz) lie
+below the crossing, and their slow part returns the last 0.5 to 0.7 % over about 1 to 2 us. The step
+bench's light-overload case is unchanged (6.6 and 7.1 %), as before set by the load's own
+demand and not by the loop.
