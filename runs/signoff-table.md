@@ -1,36 +1,57 @@
-# Sign-off table of the CI run
+# Sign-off tables of the CI run
 
-Copied from build/signoff/guepard/spec/table.md, which `signoff run signoff/guepard.toml`
-writes; the run is the CI run of runs/cpu.md (fresh clone of commit 429e70c, 2026-12-21),
-schematic with estimated wire loads, every row at typical, slow_cold and fast_hot unless the
-row says otherwise. It ended on SIGNOFF OPEN (every failure on signoff/pending).
+Copied from build/signoff/guepard/spec/table.md and build/signoff/core/spec/table.md, which
+`signoff run` writes for each configuration; the run is the CI run of runs/cpu.md (fresh
+clone of commit 5c006ed, 2026-12-22). In signoff/guepard.toml every bench simulates the
+four drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac) from their extracted,
+finger-merged netlists and the rest of the IP from its schematic with estimated wire
+loads; signoff calls that mix "on the schematic". Every row is at typical, slow_cold and
+fast_hot unless it says otherwise. guepard ended on SIGNOFF OPEN (every failure on
+signoff/pending), core on SIGNOFF PASS.
+
+## signoff/guepard.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -3.3394 | % | slow_cold | -3.3394 | -1.9627 | met on the schematic |
-| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -3.29 | % | slow_cold | -3.29 | -1.1984 | met on the schematic |
-| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -3.5827 | % | typical temp=125 sample 8 | -3.5827 | -1.0884 | met on the schematic |
-| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -5.6896 | % | typical temp=125 sample 6 | -5.6896 | 3.6933 | met on the schematic |
-| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -3.5827 | % | typical temp=125 sample 8 | -3.5827 | -1.0884 | met on the schematic (stretch) |
-| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | -5.6896 | % | typical temp=125 sample 6 | -5.6896 | 3.6933 | missed on the schematic (stretch) |
-| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.2205 | us | fast_hot | 1.1092 | 1.2205 | met on the schematic |
-| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.040591 | % | fast_hot cl=100p | 0.0044802 | 0.040591 | met on the schematic |
-| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 73.8 | deg | fast_hot cl=1n rl=1T | 73.8 | 88.43 | met on the schematic |
-| phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 75.36 | deg | fast_hot | 75.36 | 87.92 | met on the schematic |
-| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 |  | deg |  |  |  | not measured |
+| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -1.8923 | % | slow_cold | -1.8923 | 1.0776 | met on the schematic |
+| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -2.0069 | % | slow_cold | -2.0069 | 1.662 | met on the schematic |
+| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -2.068 | % | typical temp=125 sample 11 | -2.068 | 1.7032 | met on the schematic |
+| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | 3.6696 | % | typical temp=-40 sample 6 | -3.364 | 3.6696 | met on the schematic |
+| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -2.068 | % | typical temp=125 sample 11 | -2.068 | 1.7032 | met on the schematic (stretch) |
+| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | 3.6696 | % | typical temp=-40 sample 6 | -3.364 | 3.6696 | met on the schematic (stretch) |
+| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.3515 | us | fast_hot | 1.1244 | 1.3515 | met on the schematic |
+| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.10832 | % | slow_cold cl=100p | 0.027559 | 0.10832 | met on the schematic |
+| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 73.79 | deg | fast_hot cl=1n rl=1T | 73.79 | 88.44 | met on the schematic |
+| phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 72.89 | deg | fast_hot | 72.89 | 86.91 | met on the schematic |
+| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 | 77.83 | deg | fast_hot | 77.83 | 82.31 | met on the schematic |
 | open-loop DC gain into 1 kOhm | at least 60 | 82.469 | dB | fast_hot | 82.469 | 85.992 | met on the schematic |
-| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 14.273 | us | slow_cold | 12.988 | 14.273 | met on the schematic |
+| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 15.351 | us | slow_cold | 13.226 | 15.351 | met on the schematic |
 | VDD - OUT while a bench source draws 20 mA out, at the 40 mA code | at most 300 | 178.16 | mV | slow_cold | 178.16 | 178.16 | met on the schematic |
 | OUT - VSS while a bench source pushes 20 mA in, at the 40 mA code | at most 300 | 100.22 | mV | slow_cold | 100.22 | 100.22 | met on the schematic |
-| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.87366 | mA | typical | 0.87366 | 0.87366 | met on the schematic |
-| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.08468 | mV | typical | 0.08468 | 0.08468 | met on the schematic |
-| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.08468 | mV | typical | 0.054925 | 0.08468 | met on the schematic |
+| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.87225 | mA | typical | 0.87225 | 0.87225 | met on the schematic |
+| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.084526 | mV | typical | 0.084526 | 0.084526 | met on the schematic |
+| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.084526 | mV | typical | 0.054688 | 0.084526 | met on the schematic |
 | real-number model against transistors on limit current | at least -5, at most 5 |  | % |  |  |  | not measured |
-| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 6.3727 | mV | typical, sigma of 30 samples | 6.3727 | 6.3727 | missed on the schematic (stretch) |
+| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 6.3552 | mV | typical, sigma of 30 samples | 6.3552 | 6.3552 | missed on the schematic (stretch) |
 | failed checks of the trim logic's bench, SAR from either end of the range included | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the trim logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| current-limit loop broken at the pull (Middlebrook), 1.05 x the limit, LIM 0 and 7, source and sink (R1, R2) | at least 60 | -48.99 | deg | typical cl=1n | -48.99 | -27.92 | missed on the schematic |
-| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 | 1.1076 | us | slow_cold cl=1n | 1.0176 | 1.1076 | met on the schematic |
+| current-limit loop broken at the comparator's sense input (current injection between the sense cascode's drain and the comparison node), 1.05 x the limit; case 1, 2 source at LIM 0, 7; case 3, 4 sink at LIM 0, 7 (R1, R2, C3) | at least 60 | 62.72 | deg | fast_hot case=1 cl=100p | 62.72 | 92.52 | met on the schematic |
+| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 | 1.3515 | us | fast_hot cl=1n | 1.1221 | 1.3515 | met on the schematic |
+| source limit after trim, OUT shorted to VSS through 1 Ohm, the follower at VDD/2 + 0.25 V | at least -10, at most 10 | 3.2529 | % | fast_hot | 1.7677 | 3.2529 | met on the schematic |
+| sink limit after trim, OUT shorted to VDD through 1 Ohm, the follower at VDD/2 - 0.25 V | at least -10, at most 10 | 6.6301 | % | fast_hot | 4.0004 | 6.6301 | met on the schematic |
+
+## signoff/core.toml (each drawn block alone, extracted)
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| source sense mirror, pair at 2 mA (20 mA out), OUT = VDD/2: 100 (20 I_replica - I_pair) / I_pair, extracted | at least -0.5, at most 0.5 | 0.07793 | % | fast_hot | -0.072627 | 0.07793 | met |
+| the same ratio at the bottom of the source sense range, OUT = 1.0 V | at least -1, at most 1 | 0.081527 | % | fast_hot | -0.069729 | 0.081527 | met |
+| the same ratio at the top of the source sense range, OUT = VDD-0.2 V | at least -1, at most 1 | -0.57033 | % | fast_hot | -0.57033 | -0.50457 | met |
+| sink sense mirror, pair at 2 mA (20 mA in), OUT = VDD/2: 100 (20 I_replica - I_pair) / I_pair, extracted | at least -0.5, at most 0.5 | 0.12746 | % | slow_cold | -0.011026 | 0.12746 | met |
+| the same ratio at the bottom of the sink sense range, OUT = 0.2 V | at least -1, at most 1 | 0.34756 | % | fast_hot | 0.0028474 | 0.34756 | met |
+| the same ratio at the top of the sink sense range, OUT = VDD/2 + 0.3 V | at least -1, at most 1 | 0.14494 | % | slow_cold | -0.00067537 | 0.14494 | met |
+| current comparator, LIM 3 preload of 100 uA from a bench source into each half: sense current at which each half's pull reaches the loop's steady 12 uA; 100 (sink trip - source trip) / preload, extracted | at least -0.5, at most 0.5 | 0.241 | % | fast_hot | 0.1219 | 0.241 | met |
+| LIM 3, TRIM 16: 100 (PRE_SNK - PRE_SRC) / PRE_SRC with each output at its comparison node in limit (the comparator's diodes, sense stand-ins at the preload plus the steady excess), extracted | at least -0.5, at most 0.5 | 0.044914 | % | fast_hot | 0.0013982 | 0.044914 | met |
