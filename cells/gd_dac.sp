@@ -4,13 +4,13 @@
 *   IREF          in: the bias block sinks 10 uA out of this pin (drain/gate of the PMOS diode XMP0)
 *   LIM2..LIM0    in: 3.3 V CMOS, limit code LIM 0..7 (no static current; complements made inside)
 *   TRIM4..TRIM0  in: 3.3 V CMOS, trim code 0..31
-*   PRE_SRC       out: sinks (LIM+1) x I_U, I_U = 21.0 uA + TRIM x 0.25 uA; holds from 0.7 V to VDD-0.5 V
+*   PRE_SRC       out: sinks (LIM+1) x I_U, I_U = 19.8 uA + TRIM x 0.235 uA; holds from 0.7 V to VDD-0.5 V
 *   PRE_SNK       out: sources (LIM+1) x I_U, matched to PRE_SRC; holds from 0.5 V to VDD-0.7 V
 *   FLR_SRC       out: sources 2 uA (from IREF); FRF_SRC: sinks 2 uA, its match (cascoded)
 *   FLR_SNK       out: sinks 2 uA (from IREF);   FRF_SNK: sources 2 uA, its match
-* Operating point (typical, LIM 3, TRIM 16, IREF 10.2 uA): I_U 25.7 uA; VDD current 34.8 uA without
+* Operating point (typical, LIM 3, TRIM 16, IREF 10.2 uA): I_U 24.2 uA; VDD current 34 uA without
 * the sourced outputs (IREF 10.2 + NMOS bias 2 + PMOS reference I_U/4 + NMOS feed 5/8 I_U).
-* Chain: IREF diode -> NMOS bias diode XMNB (2 uA) -> NMOS trim DAC (84+TRIM units of I_U/336)
+* Chain: IREF diode -> NMOS bias diode XMNB (2 uA) -> NMOS trim DAC (84+TRIM units of 2 uA/34)
 * -> PMOS reference diode XMPD (I_U/4) -> PRE_SNK units, and the cascoded feed XMPFD (5/8 I_U)
 * -> NMOS reference XMND (self-biased cascode) -> PRE_SRC units. The ratio PRE_SRC/PRE_SNK depends
 * on XMPFD/XMPx and XMNx/XMND only (the trim DAC and XMPD are common to both outputs).

@@ -22,7 +22,7 @@ def main(src, dst):
     a2.plot(t * 1e6, iout * 1e3, lw=1, color="C3")
     a2.set_ylabel("I(OUT) mA")
     a2.set_xlabel("time (us)")
-    a1.set_title("function bench, typical, schematic: 10 Ohm short to VDD/2 at 10-30 and "
+    a1.set_title("function bench, typical, extracted core: 10 Ohm short to VDD/2 at 10-30 and "
                  "50-70 us", fontsize=8)
     for a in (a1, a2):
         a.grid(alpha=0.3)
