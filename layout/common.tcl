@@ -123,15 +123,17 @@ proc gd::mos {name type w l nf x y nets} {
     return $a
 }
 
-# rppd from the kit's generator, laid horizontally; its body is the substrate
-proc gd::res {name w l x y nets} {
-    variable dev
-    variable row
+# rppd from the kit's generator (extra generator settings in more), turned to lie
+# horizontally with its outline's lower left at x, y; returns the outline
+proc gd::place_rppd {name w l x y {more {}}} {
     set params [sg13g2::rppd_defaults]
     dict set params w $w
     dict set params l $l
     dict set params bar 0
     dict set params guard 0
+    foreach {key value} $more {
+        dict set params $key $value
+    }
     gd::area $x $y $x $y
     magic::gencell sg13g2::rppd $name {*}$params
     select cell $name
@@ -142,7 +144,14 @@ proc gd::res {name w l x y nets} {
     move e [format %.3fum [gd::snap [expr {$x - [lindex $a 0]}]]]
     move n [format %.3fum [gd::snap [expr {$y - [lindex $a 1]}]]]
     select clear
-    set a [instance list abutment $name]
+    return [instance list abutment $name]
+}
+
+# rppd laid horizontally; its body is the substrate
+proc gd::res {name w l x y nets} {
+    variable dev
+    variable row
+    set a [gd::place_rppd $name $w $l $x $y]
     set terms {}
     foreach end {R1 R2} {
         set p [gd::pin $name $end]

@@ -15,24 +15,7 @@ set gap_p 2.2
 proc gd::chain {name w l n x y nets} {
     variable dev
     variable row
-    set params [sg13g2::rppd_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nx $n
-    dict set params bar 0
-    dict set params guard 0
-    dict set params res_spacing 0.8
-    gd::area $x $y $x $y
-    magic::gencell sg13g2::rppd $name {*}$params
-    select cell $name
-    clockwise 90
-    select clear
-    set a [instance list abutment $name]
-    select cell $name
-    move e [format %.3fum [gd::snap [expr {$x - [lindex $a 0]}]]]
-    move n [format %.3fum [gd::snap [expr {$y - [lindex $a 1]}]]]
-    select clear
-    set a [instance list abutment $name]
+    set a [gd::place_rppd $name $w $l $x $y [list nx $n res_spacing 0.8]]
 
     # the heads' metal2 is 0.37 along the segment, centred 0.04 inside the label
     for {set k 0} {$k < $n - 1} {incr k} {
