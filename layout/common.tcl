@@ -71,16 +71,20 @@ proc gd::pin {inst name} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
-proc gd::place {gencell name params x y} {
-    gd::area $x $y $x $y
-    magic::gencell sg13g2::$gencell $name {*}$params
-    # move the instance so that its outline (the guard ring's centre line) starts at x, y
+# move an instance so that its outline (a guard ring's centre line) starts at x, y
+proc gd::move_to {name x y} {
     set a [instance list abutment $name]
     select cell $name
     move e [format %.3fum [gd::snap [expr {$x - [lindex $a 0]}]]]
     move n [format %.3fum [gd::snap [expr {$y - [lindex $a 1]}]]]
     select clear
     return [instance list abutment $name]
+}
+
+proc gd::place {gencell name params x y} {
+    gd::area $x $y $x $y
+    magic::gencell sg13g2::$gencell $name {*}$params
+    return [gd::move_to $name $x $y]
 }
 
 # hv MOS from the kit's generator: type nmos or pmos, finger width w, length l, nf
@@ -139,12 +143,7 @@ proc gd::place_rppd {name w l x y {more {}}} {
     select cell $name
     clockwise 90
     select clear
-    set a [instance list abutment $name]
-    select cell $name
-    move e [format %.3fum [gd::snap [expr {$x - [lindex $a 0]}]]]
-    move n [format %.3fum [gd::snap [expr {$y - [lindex $a 1]}]]]
-    select clear
-    return [instance list abutment $name]
+    return [gd::move_to $name $x $y]
 }
 
 # rppd laid horizontally; its body is the substrate

@@ -579,20 +579,28 @@ def test_loop_current_injection_with_the_wrong_sign_has_no_margin(tmp_path):
     assert any("not negative feedback" in ln for ln in lines)
 
 
-@pytest.mark.parametrize("garble", ["text", "nan", "real_columns", "empty"])
-def test_loop_current_injection_garbled_file(tmp_path, garble):
-    _write_current(tmp_path, "lloop_snk_lim0", _two_pole(50, 1e6))
-    p = tmp_path / "lloop_snk_lim0_i.txt"
-    lines = p.read_text().splitlines()
+def _garble(path, garble):
+    """Spoil a written loop file: a text line, a NaN, two columns, a short row, or empty."""
+    lines = path.read_text().splitlines()
     if garble == "text":
         lines[10] = "frequency re im"
     elif garble == "nan":
         lines[10] = " 1.58489319e+00  nan  0.0"
     elif garble == "real_columns":
         lines = [" ".join(ln.split()[:2]) for ln in lines]
-    else:
+    elif garble == "ragged":
+        lines[10] = " ".join(lines[10].split()[:2])
+    elif garble == "empty":
         lines = []
-    p.write_text("\n".join(lines) + "\n")
+    else:
+        raise ValueError(garble)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("garble", ["text", "nan", "real_columns", "empty"])
+def test_loop_current_injection_garbled_file(tmp_path, garble):
+    _write_current(tmp_path, "lloop_snk_lim0", _two_pole(50, 1e6))
+    _garble(tmp_path / "lloop_snk_lim0_i.txt", garble)
     with pytest.raises(MeasError):
         post_loop.loop_margins(tmp_path, "lloop_*")
     r = _run("post_loop.py", tmp_path, "pm_deg=lloop_*")
@@ -624,25 +632,14 @@ def test_loop_current_injection_on_a_known_circuit(tmp_path):
 def test_loop_garbled_file(tmp_path, garble):
     T = _two_pole(50, 1e6)
     _write_loop(tmp_path, "pm", T)
-    p = tmp_path / "pm_v.txt"
-    lines = p.read_text().splitlines()
-    if garble == "text":
-        lines[10] = "frequency re im"
-    elif garble == "nan":
-        lines[10] = " 1.58489319e+00  nan  0.0"
-    elif garble == "real_columns":
-        lines = [" ".join(ln.split()[:2]) for ln in lines]
-    elif garble == "ragged":
-        lines[10] = " ".join(lines[10].split()[:2])
-    elif garble == "empty":
-        lines = []
-    else:
+    if garble == "i_text":
         _, ti = _middlebrook_pair(T)
         q = tmp_path / "pm_i.txt"
         _write_complex(q, F_SWEEP, ti)
         assert "e+05" in q.read_text()
         q.write_text(q.read_text().replace("e+05", "e+O5", 1))
-    p.write_text("\n".join(lines) + "\n")
+    else:
+        _garble(tmp_path / "pm_v.txt", garble)
     with pytest.raises(MeasError):
         post_loop.loop_margins(tmp_path, "pm")
     r = _run("post_loop.py", tmp_path, "pm_deg=pm")
