@@ -1,12 +1,3 @@
-* gd_bias: turns the 10 uA IBIAS into the bias voltages of the amplifier and the limit
-* chain, and into the reference currents of the DAC and the power-on detector.
-* Ports: VDD, VSS; IBIAS (in, 10 uA sunk from the bench source); VBN (NMOS sink gate:
-* a W 1u L 2u device carries 1 uA); VBP (PMOS source gate: W 2u L 2u carries 1 uA);
-* VCN, VCP (cascode gates, about 0.25 V above the sinks' and sources' saturation);
-* IDAC (out, sinks 10 uA from the DAC's reference diode); IPOR (out, sinks 2 uA).
-* Operating point (typical, from the iq bench's operating point, schematic): VBN 0.80 V,
-* VBP VDD-0.92 V, VCN 1.07 V, VCP VDD-1.16 V; 37 uA from VDD and the bench in all (IBIAS,
-* 3 legs, IDAC, IPOR).
 .subckt gd_bias VDD VSS IBIAS VBN VBP VCN VCP IDAC IPOR
 * --- NMOS reference ---
 * W 10u L 2u: the unit sink of every block (1 uA per um at L 2u); long for matching and ro

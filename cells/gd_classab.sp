@@ -1,12 +1,3 @@
-* gd_classab: Monticelli class-AB control. A floating PMOS/NMOS pair between GP and GN,
-* its gates held by two stacked-diode legs, fixes the output slices' quiescent current by
-* translinear loops (VDD-GP-VABP and VSS-GN-VABN); a second floating pair in the left
-* summing branch (FA to FB) balances the summing circuit.
-* Ports: VDD, VSS; GP, GN (gain nodes); FA, FB (left summing branch); VBN, VBP (bias).
-* Operating point (typical, from the iq bench's operating point, schematic): legs
-* 2 x 2.5 uA; each floating pair carries the 7.2 uA of its summing branch (3.3 uA PMOS,
-* 3.9 uA NMOS); output slices 34 uA each (690 uA in 20), above the 25 uA aimed at by the
-* 1/200 legs because the pair's PMOS runs at a lower density than its replica MD2.
 .subckt gd_classab VDD VSS GP GN FA FB VBN VBP
 * --- PMOS leg: VABP = VDD - Vsg(output replica) - Vsg(MB1 replica) ---
 * W 4u L 0.5u: 1/200 of the 800 um of output PMOS, so 2.5 uA here sets the slices'

@@ -1,22 +1,3 @@
-* gd_dac: trimmed unit current x (LIM+1) on two matched preload outputs, plus four constant floor currents
-* Ports:
-*   VDD, VSS      supply 3.0-3.6 V
-*   IREF          in: the bias block sinks 10 uA out of this pin (drain/gate of the PMOS diode XMP0)
-*   LIM2..LIM0    in: 3.3 V CMOS, limit code LIM 0..7 (no static current; complements made inside)
-*   TRIM4..TRIM0  in: 3.3 V CMOS, trim code 0..31
-*   PRE_SRC       out: sinks (LIM+1) x I_U, I_U = 19.8 uA + TRIM x 0.235 uA; holds from 0.7 V to VDD-0.5 V
-*   PRE_SNK       out: sources (LIM+1) x I_U, matched to PRE_SRC; holds from 0.5 V to VDD-0.7 V
-*   FLR_SRC       out: sources 2 uA (from IREF); FRF_SRC: sinks 2 uA, its match (cascoded)
-*   FLR_SNK       out: sinks 2 uA (from IREF);   FRF_SNK: sources 2 uA, its match
-* Operating point (typical, LIM 3, TRIM 16, IREF 10.2 uA): I_U 24.2 uA; VDD current 34 uA without
-* the sourced outputs (IREF 10.2 + NMOS bias 2 + PMOS reference I_U/4 + NMOS feed 5/8 I_U).
-* Chain: IREF diode -> NMOS bias diode XMNB (2 uA) -> NMOS trim DAC (84+TRIM units of 2 uA/34)
-* -> PMOS reference diode XMPD (I_U/4) -> PRE_SNK units, and the cascoded feed XMPFD (5/8 I_U)
-* -> NMOS reference XMND (self-biased cascode) -> PRE_SRC units. The ratio PRE_SRC/PRE_SNK depends
-* on XMPFD/XMPx and XMNx/XMND only (the trim DAC and XMPD are common to both outputs).
-* Ratio mismatch at LIM 3 (kit Avt 7 / 4.5 mV.um, beta 0.5 / 0.4 %.um, gm/Id 5.4 N, 4.2 P):
-*   XMND 598 um2 0.156 %, XMPFD 364 um2 0.101 %, NMOS out 3827 um2 0.062 %, PMOS out 2330 um2 0.040 %
-*   -> sigma about 0.20 % by hand; 0.22 % over 30 mismatch seeds (mos_tt_mismatch, op at LIM 3).
 .subckt gd_dac VDD VSS IREF LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK
 * --- reference: IREF diode and the untrimmed NMOS bias ---
 * 10 units of W 10u L 20u, 1 uA each: Vsg about 1.05 V; 200 um2 units for the floors' matching

@@ -1,14 +1,3 @@
-* gd_input: input stage. PMOS pair with split tails and degeneration between the tail
-* sources (no DC drop), folded into NMOS cascoded sinks; a cascoded PMOS mirror on top.
-* The right (output) branch ends on GP (top) and GN (bottom), with the class-AB pair of
-* gd_classab between them; the left branch carries gd_classab's balancing floating
-* source between FA (top) and FB (bottom).
-* Ports: VDD, VSS; INP, INN (inputs, VSS-0.1 V to 1.9 V at 3.0 V); GP, GN (gain nodes,
-* outputs); FA, FB (left summing branch); VBN, VBP, VCN, VCP (bias from gd_bias).
-* Operating point (typical, from the iq bench's operating point, schematic): tails 2 x 6 uA,
-* folding sinks 2 x 14 uA, summing branches 2 x 7.2 uA; each input device 113 uS, gm1
-* about 37 uS after degeneration (the pm bench's crossing, 0.40 to 0.44 MHz with 14 pF);
-* 40 uA in all.
 .subckt gd_input VDD VSS INP INN GP GN FA FB VBN VBP VCN VCP
 * --- split tails: 6 uA each ---
 * W 12u L 2u: 6 uA at the PMOS unit density; long for output resistance

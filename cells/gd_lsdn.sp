@@ -1,12 +1,3 @@
-* gd_lsdn: level shifter, VDD logic (3.3 V) to VDDD logic (1.2 V), Y = A
-* Ports: VDD  supply 3.0-3.6 V, feeds the input inverter (leakage only when static)
-*        VSS  ground
-*        VDDD logic supply 1.08-1.32 V, feeds the output inverter (leakage only when static)
-*        A    in, 0/VDD level (comparator output)
-*        Y    out, 0/VDDD level, drives a pin/register (about 50 fF)
-* Operating point (typical): no static current; a VDD inverter gives AB with a full 3.3 V
-* swing, so the VDDD output inverter's NMOS has 2.6 V of overdrive and its PMOS is cut off
-* hard (gate at VDD above a VDDD source) when Y is low. VDDD = 0 gives Y = 0.
 .subckt gd_lsdn VDD VSS VDDD A Y
 * --- input inverter on VDD ---
 * W 1u L 0.5u: drives only the output inverter's gates

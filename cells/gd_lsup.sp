@@ -1,13 +1,3 @@
-* gd_lsup: level shifter, VDDD logic (1.2 V) to VDD logic (3.3 V), Y = A, with force-reset / force-set
-* Ports: VDD supply 3.0-3.6 V (leakage only when static)
-*        VSS ground
-*        VDDD logic supply 1.08-1.32 V, feeds only the input inverter (leakage only when static)
-*        A   in, 0/VDDD logic level (from the register wiring)
-*        Y   out, 0/VDD CMOS level, drives a few gates
-*        FR  in, VDD level, active high: Y = 0 whatever A and VDDD (VDDD may be 0)
-*        FS  in, VDD level, active high: Y = VDD (takes priority over FR); the unused one is tied to VSS
-* Operating point (typical): no static current; cross-coupled PMOS latch flipped by two
-* wide NMOS pull-downs driven by A and its VDDD-domain complement; Y = FS + Q.(not FR).
 .subckt gd_lsup VDD VSS VDDD A Y FR FS
 * --- input inverter on VDDD (complement of A for the second pull-down) ---
 * W 2u L 0.5u: VDDD of 1.08 V leaves little PMOS overdrive at ss -40 C; it only drives MN2's gate

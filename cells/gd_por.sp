@@ -1,12 +1,3 @@
-* gd_por: VDDD-valid detector, POR high (VDD level) while the logic supply VDDD is absent or low
-* Ports: VDD  supply 3.0-3.6 V, draws the 2 uA of IB plus at most 1 uA (0.5 uA when VDDD valid)
-*        VSS  ground
-*        VDDD sensed logic supply 1.08-1.32 V; drives one NMOS gate only (gate leakage)
-*        IB   bias in: the bias block sinks 2 uA from this pin (gate/drain of the PMOS diode MP0)
-*        POR  out, VDD level: high while VDDD is not valid (0 V, floating, or below about 0.6-0.85 V
-*             over corners), low once VDDD is valid; drives 9 shifter force inputs (about 200 fF)
-* Operating point (typical): sense NMOS MN1 (gate VDDD) against a 0.5 uA PMOS source, plus
-* 0.5 uA more while POR is high (hysteresis); node X is high when VDDD is low. POR = X buffered.
 .subckt gd_por VDD VSS VDDD IB POR
 * --- bias mirror from IB (2 uA reference) ---
 * W 1u L 4u m 4: PMOS diode, four units of 0.5 uA; long L for matching and low Vds sensitivity

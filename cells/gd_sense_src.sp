@@ -1,15 +1,3 @@
-* gd_sense_src: source-current sense. Two of the 20 output slices' PMOS drive OUT; a
-* replica of 1/20 of that pair (one 4u finger of the same unit, gate GP, source VDD)
-* carries I_P/200. A regulated cascode holds the replica drain RDS at V(OUT), so the
-* replica sees the slices' Vds, and its drain current leaves through ISRC.
-* Ports: VDD, VSS; GP (PMOS gate); OUT; ISRC (out: sources I_P/200 into the comparator
-* node, which sits near 0.8 V in limit); RDS (replica drain) and BIN (booster input): joined
-* at the level above, kept apart so that a bench can break the cascode loop; VBN, VBP.
-* Operating point (typical): replica 3.4 uA at quiescent, 100 uA at the 20 mA limit;
-* booster 4 + 5 uA; standing bias 1 uA; 11 uA in all.
-* Range: RDS follows OUT from about 1.0 V to VDD-0.2 V (booster NMOS pair); below, the
-* cascode gate reaches its floor, RDS stays above OUT and the replica under-reads, never
-* over-reads.
 .subckt gd_sense_src VDD VSS GP OUT ISRC RDS BIN VBN VBP
 * --- two output slices' PMOS, one device (one mismatch draw for the pair's total) ---
 * W 80u L 0.5u, 20 fingers of 4u: identical to two gd_slice PMOS

@@ -1,8 +1,3 @@
-* gd_slice: one of the 20 identical output slices (18 here, 2 PMOS in gd_sense_src and
-* 2 NMOS in gd_sense_snk); its drains drive OUT.
-* Ports: VDD, VSS, GP (PMOS gate), GN (NMOS gate), OUT.
-* Operating point (typical, from the iq bench's operating point, schematic): 34 uA
-* quiescent; up to 40 mA / 20 = 2 mA at the top code.
 .subckt gd_slice VDD VSS GP GN OUT
 * W 40u L 0.5u (10 fingers of 4u, the replica's unit): rated L for |VGS| 3.3 V (R9); 800 um in 20 slices
 * give 8.9 Ohm at 20 mA at 3.0 V, slow, -40 C (swing bench, high_mv 178 mV), and

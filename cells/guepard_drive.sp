@@ -1,19 +1,4 @@
-* guepard_drive: top of the IP (not a leaf; benches .include this file).
-* A rail-to-rail class-AB output buffer with an indirectly sensed, programmable and
-* trimmed source and sink current limit. Two partitions, each a subcircuit here:
-*   gd_amp   - bias, folded-cascode input, class-AB control, Miller compensation and 18 of
-*              the 20 output slices;
-*   gd_limit - the two sense mirrors (each with the other 2 slices of its side), the DAC,
-*              the comparator, the level shifters and the power-on detector.
-* The top joins them; the pull, the sense-loop nodes and the sense-to-comparator joins
-* (ISRC to XS, ISNK to XK) are ports of the partitions so that a bench can break the limit
-* loop or a regulated-cascode loop on the same netlist.
-* Ports: VDD, VSS (3.0-3.6 V); VDDD (1.2 V logic supply); INP, INN; OUT; IBIAS (10 uA
-* sunk); LIM2..0, TRIM4..0, TEST (1.2 V register outputs of gd_trim_ctrl); FLAG_SRC,
-* FLAG_SNK (1.2 V outputs).
-* Estimated wire loads (schematic only; a drawn block gets its extracted ones): the
-* capacitors named CW* below, from the routing lengths of the floorplan sketch.
-
+* partitions: the loop nodes are their ports, so that a bench can break a loop
 .subckt gd_amp VDD VSS INP INN OUT IBIAS GP GN VBN VBP IDAC IPOR
 XB VDD VSS IBIAS VBN VBP vcn vcp IDAC IPOR gd_bias
 XI VDD VSS INP INN GP GN fa fb VBN VBP vcn vcp gd_input

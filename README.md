@@ -106,7 +106,7 @@ bench reads +2.1 % there at 1 Ohm).
 | `meas/` | measurement code used by the benches |
 | `tests/` | pytest tests of `meas/`, the post scripts, the trim script, the finger merge and the cells; `tests/faults/` holds the planted faults |
 | `signoff/` | `guepard.toml` (the whole IP), `core.toml` (the drawn blocks), the locked limits' copies, `pending` |
-| `doc/` | review table (`design_review.rst`), design notes (`notes/`), plots |
+| `doc/` | block reference (`blocks.md`), review table (`design_review.rst`), design notes (`notes/`), plots |
 | `runs/` | records of runs: sign-off table, CPU times, crossings |
 
 ## Status

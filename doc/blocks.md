@@ -1,0 +1,156 @@
+# guepard-drive blocks
+
+Each block is one hand-written subcircuit in `cells/`. This page gives each block's job,
+its ports and, where a run measured it, its operating point. The reason for every device's
+size stays beside the device in the cell. Operating points marked "iq bench" were read from
+the iq bench's operating point at typical on the schematic, before the core was drawn
+(commit 7af5fee); the blocks they describe have not changed since.
+
+## Top and partitions
+
+`guepard_drive` (`cells/guepard_drive.sp`) joins two partitions. `gd_amp` holds the bias,
+the folded-cascode input, the class-AB control, the Miller compensation and 18 of the 20
+output slices. `gd_limit` holds the two sense mirrors (each with the other two slices of its
+side), the DAC, the comparator, the level shifters and the power-on detector. The pull
+nodes, the sense-loop nodes and the sense-to-comparator joins (ISRC to XS, ISNK to XK) are
+ports of the partitions, so that a bench can break the limit loop or a regulated-cascode
+loop on the same netlist. The capacitors named CW* in the top are estimated wires between
+the blocks, from the floorplan's routing lengths.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the register pins and flags |
+| INP, INN | in | VSS - 0.1 V to 1.9 V at 3.0 V | amplifier inputs |
+| OUT | out | rail to rail | buffer output |
+| IBIAS | in | | 10 uA sunk from the bench source |
+| LIM2..LIM0 | in | VDDD | limit code, 5 to 40 mA in 5 mA steps |
+| TRIM4..TRIM0 | in | VDDD | trim code |
+| TEST | in | VDDD | test mode: cuts the pull, keeps the flags |
+| FLAG_SRC, FLAG_SNK | out | VDDD | limit flags |
+
+## gd_bias
+
+Turns the 10 uA IBIAS into the bias voltages of the amplifier and the limit chain, and into
+the reference currents of the DAC and the power-on detector.
+
+| port | function |
+|---|---|
+| IBIAS | 10 uA sunk from the bench source |
+| VBN, VBP | NMOS sink and PMOS source gates (a W 1u L 2u NMOS, or W 2u L 2u PMOS, carries 1 uA) |
+| VCN, VCP | cascode gates, about 0.25 V beyond the sinks' and sources' saturation |
+| IDAC | sinks 10 uA from the DAC's reference diode |
+| IPOR | sinks 2 uA from the power-on detector |
+
+Operating point (iq bench): VBN 0.80 V, VBP VDD - 0.92 V, VCN 1.07 V, VCP VDD - 1.16 V;
+37 uA from VDD and the bench in all.
+
+## gd_input
+
+PMOS input pair with split tails and degeneration between the tail sources, so that the
+degeneration drops no DC voltage, folded into cascoded NMOS sinks under a cascoded PMOS
+mirror. The output branch ends on GP (top) and GN (bottom) with the class-AB pair of
+gd_classab between them; the other branch carries gd_classab's balancing floating source
+between FA and FB. Ports: VDD, VSS, INP, INN, GP, GN, FA, FB, VBN, VBP, VCN, VCP.
+
+Operating point (iq bench): tails 2 x 6 uA, folding sinks 2 x 14 uA, summing branches
+2 x 7.2 uA; each input device 113 uS, gm1 about 37 uS after degeneration; 40 uA in all.
+
+## gd_classab
+
+Monticelli class-AB control. A floating PMOS/NMOS pair between GP and GN, its gates held by
+two stacked-diode legs, sets the output slices' quiescent current through the translinear
+loops VDD-GP-VABP and VSS-GN-VABN. A second floating pair between FA and FB balances the
+summing circuit. Ports: VDD, VSS, GP, GN, FA, FB, VBN, VBP.
+
+Operating point (iq bench): legs 2 x 2.5 uA; each floating pair carries the 7.2 uA of its
+summing branch (3.3 uA PMOS, 3.9 uA NMOS); output slices 34 uA each, 690 uA in all 20.
+
+## gd_miller and gd_slice
+
+gd_miller places a 7 pF MIM capacitor from each gain node to OUT (ports GP, GN, OUT). It has
+no series nulling resistor, because the output pole is kept above the GBW by gm_out and a
+nulling resistor above 150 Ohm would flatten the limit loop's gain at high frequency.
+
+gd_slice is one of the 20 identical output slices (18 here; two PMOS are in gd_sense_src
+and two NMOS in gd_sense_snk), with ports VDD, VSS, GP, GN and OUT. Each slice carries
+34 uA at quiescent (iq bench) and up to 2 mA at the 40 mA code.
+
+## gd_sense_src and gd_sense_snk
+
+Two of the 20 slices' PMOS (gd_sense_src) or NMOS (gd_sense_snk) drive OUT. A replica of
+1/20 of that pair, one finger of the same unit on the same gate, carries 1/200 of the output
+current. A regulated cascode holds the replica's drain RDS at V(OUT), so that the replica
+sees the slices' Vds, and the replica's current leaves through the cascode's drain. A 1 uA
+standing bias keeps the cascode alive at the class-AB minimum and is cancelled at the
+output.
+
+| port | gd_sense_src | gd_sense_snk |
+|---|---|---|
+| gate | GP | GN |
+| sensed current | ISRC, sourced into the comparison node XS (about 0.8 V in limit) | ISNK, sunk from XK (about VDD - 0.9 V in limit) |
+| RDS, BIN | replica drain and booster input, joined at the level above, apart for the loop-break bench | the same |
+| VBN, VBP | bias | bias |
+| sense range | OUT from 1.0 V to VDD - 0.2 V | OUT from 0.2 V to VDD/2 + 0.3 V |
+
+Outside its range the replica under-reads and the limit rises, never falls. The ratio error
+at VDD/2 and at the range ends on the extracted cells is in `runs/signoff-table.md`.
+
+## gd_dac
+
+Trimmed unit current I_U times (LIM + 1) on two matched preload outputs, and four floor
+currents for the comparator. The chain runs from the IREF diode through the NMOS bias diode
+(2 uA in 34 trim units) and the trim DAC ((84 + TRIM) units) to the PMOS reference diode
+(I_U/4), which feeds the PRE_SNK units and, through a cascoded feed of 5/8 I_U, the NMOS
+reference of the PRE_SRC units. The ratio PRE_SRC/PRE_SNK depends on the feed and the two
+output groups only, because the trim DAC and the PMOS reference are common to both.
+
+| port | function |
+|---|---|
+| IREF | the bias block sinks 10 uA out of it (the PMOS diode XMP0) |
+| LIM2..LIM0, TRIM4..TRIM0 | 3.3 V CMOS codes, no static current |
+| PRE_SRC | sinks (LIM + 1) I_U, from 0.7 V to VDD - 0.5 V |
+| PRE_SNK | sources (LIM + 1) I_U, from 0.5 V to VDD - 0.7 V |
+| FLR_SRC, FRF_SRC | 2 uA sourced, and its matched 2 uA sunk (cascoded) |
+| FLR_SNK, FRF_SNK | 2 uA sunk, and its matched 2 uA sourced |
+
+I_U at TRIM 16 read 24.07 to 24.41 uA in the crossing runs (`runs/crossings.md`,
+schematic), one trim step being 1 % of it. The hand estimate of the ratio's mismatch at
+LIM 3, from the kit's Avt and beta figures, is a sigma of about 0.20 %, most of it from the
+NMOS reference (0.16 %); 30 mismatch seeds of the schematic at LIM 3 gave 0.22 %, before
+the trim units went from 32 to 34.
+
+## gd_cmp
+
+Current comparator with a source half and a sink half that share the DAC. In the source
+half the comparison node XS takes the sensed current and the DAC's 2 uA floor in and the
+preload out, so its diode carries the floor plus the excess and never starts from zero. A
+1:10 mirror of that diode, of which 7 parts pass a 320 kOhm, 4 pF lag, gives G = 10 at DC
+and 3 above about 0.4 MHz; the ten floors it also copies are taken back by a mirror of the
+DAC's reference FRS. What remains, G times the excess, flows through a one-way diode whose
+node is clamped about 0.1 V short of conduction below the limit, and is copied 1:1 into GP
+to pull it up. The sink half is the mirror image and pulls GN down. The flags rise when the
+pull exceeds 7 uA, the loop's steady pull less G times half a trim step.
+
+| port | function |
+|---|---|
+| XS, XK | comparison nodes, where the sensed, preload and floor currents meet |
+| FRS, FRK | floor references: the DAC sinks 2 uA from FRS and sources 2 uA into FRK |
+| PULLP, PULLN | pulls into GP and GN |
+| TESTA | 3.3 V, high in test mode: cuts both pulls, keeps the flags |
+| FLAGS, FLAGK | 3.3 V flags |
+| VBN, VBP | bias |
+
+## Level shifters and power-on detector
+
+gd_lsup shifts a VDDD-level bit to VDD (ports VDD, VSS, VDDD, A, Y, FR, FS) with a
+cross-coupled PMOS latch flipped by two NMOS pull-downs driven by A and its complement;
+Y = FS + Q (not FR), so FR forces Y low and FS forces it high whatever A and VDDD. gd_lsdn
+shifts a VDD-level flag to VDDD (ports VDD, VSS, VDDD, A, Y); VDDD at 0 gives Y = 0. Neither
+draws static current.
+
+gd_por (ports VDD, VSS, VDDD, IB, POR) holds POR high at the VDD level while VDDD is absent
+or below about 0.6 to 0.85 V over the corners, and drives the nine shifters' force inputs,
+so that LIM = 0, TRIM = 16 and TEST = 0 until the logic supply is valid. It draws the 2 uA
+of IB plus at most 1 uA; a 0.5 uA source added while POR is high gives its hysteresis
+(`runs/crossings.md` gives the thresholds).
