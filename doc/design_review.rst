@@ -30,8 +30,8 @@ say so; their cover is the open list, ``signoff/pending``.
      - serious
      - ``gd_cmp``: the comparison diode carries the DAC's 2 uA floor plus the excess, the
        floor is cancelled after the gain, the one-way diode sits on the gain side with its
-       node clamped near conduction; G = 10 at DC, 1 above 0.5 MHz (RC lag on 9 of 10
-       parts).
+       node clamped near conduction; G = 10 at DC and 3 above about 0.4 MHz (a 320 kOhm,
+       4 pF lag on 7 of 10 parts, C3).
      - ``step`` bench cases b and e (1.05 x the limit), rows ``overload_settle`` and
        ``limit_loop_stability``; ``lloop`` bench, project row ``limit_loop_pm``
    * - R2

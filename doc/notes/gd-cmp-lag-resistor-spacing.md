@@ -15,3 +15,7 @@ After the change the same command passes DRC, LVS and pex. LVS merges the eight 
 into one 308 um device and matches the schematic's single resistor. In simulation each
 segment keeps its own head resistance (about 140 Ohm), so the extracted chain reads about
 0.6 % above 160 kOhm, which moves only the lag pole.
+
+Since the lag was moved (doc/notes/limit-loop-margin.md), each lag resistor is 320 kOhm,
+sixteen segments of the same size at the same 0.8 um spacing; `make layout` and the same
+command pass DRC, LVS and pex with it (2026-12-22).
