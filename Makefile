@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/guepard.toml
 SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 
-.PHONY: all setup sim test unit signoff signoff-typical gds layout clean
+.PHONY: all setup sim test unit signoff gds layout clean
 
 # drawn cells: layout/CELL.tcl in Magic, EXTBlock added, extracted by signoff, fingers
 # merged into build/layout/CELL.merged.spice (the view that the benches simulate)
