@@ -345,7 +345,8 @@ set yedge(n) [expr {-([llength $bus(n)] + 1) * $bus_pitch - 1.5}]
 # nmos tier
 set x 2.0
 
-# trim dac (ya, td0..td4) with its bias diode (nb) and the nmos floors
+# trim dac (ya, td0..td4) with its bias diode (nb) and the nmos floors. layout/dac_pattern.py
+# C at seeds 1 to 48 does not give this map; every device's centroid is on its centre
 set x [matched n nmos $trim_w $trim_l $x $yedge(n) {
     {- Y - Y -}
     {Y R Y S Y}
@@ -401,7 +402,7 @@ foreach i {0 1 2 3 4} {
 }
 set x [resistor n $res_w $rp_l [expr {$x + $block_gap}] $yedge(n) {ya yb}]
 
-# PRE_SRC units (nsc, nsd0..nsd2) around the reference (ndd)
+# PRE_SRC units (nsc, nsd0..nsd2) around the reference (ndd); map by layout/dac_pattern.py A 3
 set x [matched n nmos $nunit_w $nunit_l [expr {$x + $block_gap}] $yedge(n) {
     {- 0 1 - 2 2 -}
     {1 U 2 2 2 1 D}
@@ -442,7 +443,7 @@ set xmax $x
 # pmos tier
 set x 2.0
 
-# iref diode (IREF), the bias feed (nb) and the pmos floors
+# iref diode (IREF), the bias feed (nb) and the pmos floors; map by layout/dac_pattern.py D
 set x [matched p pmos $iref_w $iref_l $x $yedge(p) {
     {I B I K}
     {I I I F}
@@ -450,7 +451,8 @@ set x [matched p pmos $iref_w $iref_l $x $yedge(p) {
     {K I B I}
 } {I {IREF VDD} B {nb VDD} F {FLR_SRC VDD} K {FRF_SNK VDD}} IREF]
 
-# PRE_SNK units (psc, psd0..psd2) around the reference diode (yb) and the feed (fd)
+# PRE_SNK units (psc, psd0..psd2) around the reference diode (yb) and the feed (fd); map by
+# layout/dac_pattern.py B
 set x [matched p pmos $punit_w $punit_l [expr {$x + $block_gap}] $yedge(p) {
     {- 2 1 U 2 2 2 2 0 U 2 F 1 2 -}
     {2 0 1 U 2 2 1 1 F 2 1 0 2 2 U}
