@@ -28,11 +28,6 @@ SIGNOFF_CORNER, _PROCESS, _SEED for the log). It writes every deck, log and data
 SIGNOFF_DIR, runs `ngspice -b` there one deck at a time, and prints `name = number`.
 
 Exit status 1, and no figure printed, when any simulation or measurement fails.
-
-Run so far (schematic): `signoff sim signoff/guepard.toml trim --corner typical
---samples 0` (52.7 s of CPU, runs/cpu.md); the three corners and the 12-seed mismatch rows
-at -40 and 125 C in the CI run of runs/cpu.md (runs/signoff-table.md). Not run: extracted
-netlists.
 """
 from __future__ import annotations
 
