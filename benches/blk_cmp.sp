@@ -33,13 +33,16 @@ Ifrk vdd frk {ifloor}
 * pulls into the gain nodes, held at their levels in limit
 Vpp pullp 0 {vdd-1.2}
 Vpn pulln 0 1.0
+* the pull at which the trip is read, as node voltages for meas
+Vips ips 0 {ipull}
+Vipk ipk 0 {-ipull}
 
 .control
 dc Isen 96u 106u 0.02u
-meas dc trip_src when i(vpp)=12u
+meas dc trip_src when i(vpp)=v(ips)
 meas dc ipre_a find i(vmp) at=100u
 dc Isnk 96u 106u 0.02u
-meas dc trip_snk when i(vpn)=-12u
+meas dc trip_snk when i(vpn)=v(ipk)
 let src = 1e6*dc1.trip_src
 let snk = 1e6*trip_snk
 let diff = 100*(snk - src)/(1e6*dc1.ipre_a)
