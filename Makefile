@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/guepard.toml
 SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 
-.PHONY: all setup sim test unit signoff gds layout clean
+.PHONY: all setup sim test unit signoff gds layout model-sweep trim-logic datasheet-plots clean
 
 # drawn cells: layout/CELL.tcl in Magic, EXTBlock added, extracted by signoff, fingers
 # merged into build/layout/CELL.merged.spice (the view that the benches simulate)
@@ -58,6 +58,27 @@ layout: gds
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice \
 	    build/layout/$$cell.merged.spice || exit 1; \
 	done
+
+# records too long for CI, committed under runs/ and doc/
+model-sweep: layout
+	signoff sim $(CONFIG) model --corner typical --out build/model-typical
+	$(PYTHON) model/sweep.py build/model-typical/spec/model/typical 3.3 runs doc
+
+trim-logic: layout
+	mkdir -p build/trim-logic
+	signoff sim $(CONFIG) trim_logic --corner typical --samples 0 -j 1 \
+	  --out build/trim-logic/logic > build/trim-logic/logic.txt
+	signoff sim $(CONFIG) trim --corner typical --samples 0 -j 1 \
+	  --out build/trim-logic/trim > build/trim-logic/trim.txt
+	$(PYTHON) tools/record_trim_logic.py build/trim-logic/logic.txt build/trim-logic/trim.txt \
+	  runs/trim-logic.md
+
+datasheet-plots: layout
+	signoff sim $(CONFIG) trim --corner typical --samples 0 --out build/ds/trim
+	signoff sim $(CONFIG) step --corner typical --out build/ds/step
+	signoff sim $(CONFIG) pm --corner typical --out build/ds/pm
+	$(PYTHON) tools/plot_datasheet.py build/ds/trim/spec/trim/typical \
+	  build/ds/step/spec/step/typical_cl_1n build/ds/pm/spec/pm/typical_cl_1n_rl_1k doc
 
 clean:
 	rm -rf build

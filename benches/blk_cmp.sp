@@ -9,7 +9,7 @@ Iib vdd ib 10u
 Rib vdd ib 10meg
 Cib vdd ib 1p
 XB vdd 0 ib vbn vbp vcn vcp idac ipor gd_bias
-* the bias outputs that feed the DAC and the detector, each into a pmos diode as there
+* dac and detector loads
 XLD idac idac vdd vdd sg13_hv_pmos w=10u l=20u m=10
 XLP ipor ipor vdd vdd sg13_hv_pmos w=2u l=2u
 
@@ -18,22 +18,22 @@ Vta testa 0 0
 Cfs flags 0 50f
 Cfk flagk 0 50f
 
-* source half: sense in, preload and floor reference out, floor in
+* source half
 Isen vdd xs dc {ipre}
 Vmp xs xsp 0
 Ipre xsp 0 {ipre}
 Iflr vdd xs {ifloor}
 Ifrs frs 0 {ifloor}
-* sink half: the mirror image
+* sink half
 Isnk xk 0 dc {ipre}
 Ipk vdd xk {ipre}
 Iflk xk 0 {ifloor}
 Ifrk vdd frk {ifloor}
 
-* pulls into the gain nodes, held at their levels in limit
+* gain nodes at their levels in limit
 Vpp pullp 0 {vdd-1.2}
 Vpn pulln 0 1.0
-* the pull at which the trip is read, as node voltages for meas
+* trip pull, as node voltages for meas
 Vips ips 0 {ipull}
 Vipk ipk 0 {-ipull}
 

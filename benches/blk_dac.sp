@@ -1,29 +1,21 @@
-blk_dac: block bench of gd_dac (trim and limit codes, PRE matching, compliance, floors, supply, settling)
-* Figures (name = number): currents in uA, errors in %, times in ns, DNL and steps in LSB.
-* ratio_err_*: PRE_SRC/PRE_SNK - 1. lim_lin_*: worst |I(LIM)/((LIM+1) I(0)) - 1|. *_comp_*: change of
-* the output current over its compliance range (PRE_SRC 0.7 V..VDD-0.5 V, PRE_SNK 0.5 V..VDD-0.7 V)
-* at LIM 3 and 7. idd_ua: DUT supply current less the currents it sources out of its pins (PRE_SNK,
-* FLR_SRC, FRF_SNK), IREF included; idd_max_ua at LIM 7, TRIM 31. settle_*: last time after the code
-* edge that the current is more than 0.5 % off its value 3.9 us later. rec_*: the same, 1 % band,
-* after a 0.5 us output collapse is released (10 ns edge).
-* The IREF current is 10 uA plus VDD-1.05 V over 10 MOhm (about 10.2 uA): every current reads
-* about 2 % above its nominal for that reason.
+blk_dac: codes, matching, compliance, floors, supply and settling of gd_dac
 .include cells/gd_dac.sp
 
-* codes: a before the edge at tsw, b after it (op uses a)
+* codes before and after the edge at tsw
 .param lima=3 limb=3 trima=16 trimb=16 tsw=100n
-* series bench sources on the PRE outputs: compliance sweeps (dc) and collapse/recovery (tran)
+* series sources on the outputs, for compliance and collapse
 .param vcs=0 vck=0 tcol=100n trel=600n
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 
 Vdd vdd 0 {vdd}
-* DUT supply through an ammeter
+* ammeter
 Vdut vdd vdut 0
-* IREF: the bias block's 10 uA sink, 10 MOhm in parallel
+* iref sink
+* The 10 MOhm adds about 0.2 uA, so every current reads about 2 % high.
 Ii iref 0 10u
 Rir iref 0 10meg
 
-* logic inputs: VDD levels, 10 ns edge, 1 kOhm source resistance
+* codes at VDD levels
 VL2 l2s 0 PWL(0 {vdd*bit(lima,2)} {tsw} {vdd*bit(lima,2)} {tsw+10n} {vdd*bit(limb,2)})
 VL1 l1s 0 PWL(0 {vdd*bit(lima,1)} {tsw} {vdd*bit(lima,1)} {tsw+10n} {vdd*bit(limb,1)})
 VL0 l0s 0 PWL(0 {vdd*bit(lima,0)} {tsw} {vdd*bit(lima,0)} {tsw+10n} {vdd*bit(limb,0)})
@@ -43,18 +35,18 @@ RT0 t0s trim0 1k
 
 Xdut vdut 0 iref lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk gd_dac
 
-* PRE_SRC load: NMOS diode 20u/1u, fed by a 260 uA bench source standing for the sense
-* current (above the largest preload, 230 uA), so the node sits at 0.8-1.1 V.
-* Vms: ammeter (positive = sunk by the DUT) and series source, v(psrc) = v(psl) - Vms.
+* PRE_SRC load
+* 260 uA stands for the sense current, above the largest preload; Vms reads positive when
+* the dac sinks.
 XLS psl psl 0 0 sg13_hv_nmos w=20u l=1u
 ILS vdd psl 260u
 Vms psl psrc dc 0 PWL(0 0 {tcol} 0 {tcol+10n} {vcs} {trel} {vcs} {trel+10n} 0)
-* PRE_SNK load: PMOS diode 20u/1u from VDD, drained by a 260 uA bench sink (node near VDD-1 V).
-* Vmk: ammeter (positive = sourced by the DUT), v(psnk) = v(pkl) + Vmk.
+* PRE_SNK load
+* Vmk reads positive when the dac sources.
 XLK pkl pkl vdd vdd sg13_hv_pmos w=20u l=1u
 ILK pkl 0 260u
 Vmk psnk pkl dc 0 PWL(0 0 {tcol} 0 {tcol+10n} {vck} {trel} {vck} {trel+10n} 0)
-* floors into small diodes, each through an ammeter/series source (positive = DUT's direction)
+* floor loads
 XLF1 f1l f1l 0 0 sg13_hv_nmos w=2u l=4u
 Vf1 flrsrc f1l 0
 XLF2 f2l f2l vdd vdd sg13_hv_pmos w=2u l=4u
@@ -67,7 +59,7 @@ Vf4 frfsnk f4l 0
 .option num_threads=1
 
 .control
-* ---------- 1. operating point at LIM 3, TRIM 16 ----------
+* operating point at LIM 3, TRIM 16
 op
 let isrc = i(vms)*1e6
 let isnk = i(vmk)*1e6
@@ -94,7 +86,7 @@ echo "idd_ua = $&idd"
 echo "v_pre_src_l3 = $&vps"
 echo "v_pre_snk_l3 = $&vpk"
 
-* ---------- 2. LIM sweep at TRIM 16 ----------
+* LIM sweep
 setplot const
 let lsrc = vector(8)
 let lsnk = vector(8)
@@ -131,8 +123,7 @@ echo "ratio_err_max_pct = $&lratmax"
 echo "lim_lin_src_pct = $&linmax"
 echo "lim_lin_snk_pct = $&linkmax"
 
-
-* ---------- 3. TRIM sweep at LIM 0 (one unit = I_U) ----------
+* TRIM sweep at LIM 0
 setplot const
 let tsrc = vector(32)
 let tsnk = vector(32)
@@ -170,7 +161,7 @@ echo "dnl_snk_lsb = $&dnlk"
 echo "step_min_src_lsb = $&stepmin"
 echo "step_min_snk_lsb = $&stepmink"
 
-* ---------- 4. supply at the largest code (LIM 7, TRIM 31) ----------
+* supply at LIM 7, TRIM 31
 alterparam lima = 7
 alterparam limb = 7
 alterparam trima = 31
@@ -180,7 +171,7 @@ op
 let iddmax = i(vdut)*1e6 - i(vmk)*1e6 - i(vf1)*1e6 - i(vf4)*1e6
 echo "idd_max_ua = $&iddmax"
 
-* ---------- 5. compliance sweeps (series source), TRIM 16 ----------
+* compliance sweeps
 alterparam trima = 16
 alterparam trimb = 16
 alterparam lima = 3
@@ -228,7 +219,7 @@ meas dc i_snk_hi_l7_a find i(vmk) when v(psnk)=$vhk
 let cpk = (i_snk_lo_l7_a - i_snk_hi_l7_a)/$inomk*100
 echo "pre_snk_comp_l7_pct = $&cpk"
 
-* ---------- 6. code-change settling (edge at tsw = 100 ns), error band 0.5 % of the final value ----------
+* code-change settling
 alterparam lima = 0
 alterparam limb = 7
 alterparam trima = 16
@@ -332,7 +323,7 @@ let tk = (vecmax(bk) - 100e-9)*1e9
 echo "settle_trim_1516_src_ns = $&ts"
 echo "settle_trim_1516_snk_ns = $&tk"
 
-* ---------- 7. recovery after an output collapse (LIM 3, TRIM 16): held from 100 ns to 600 ns, band 1 % ----------
+* recovery after a collapse
 alterparam lima = 3
 alterparam limb = 3
 alterparam trima = 16

@@ -1,16 +1,15 @@
 blk_dac_match: PRE_SNK against PRE_SRC at LIM 3, TRIM 16, each output at its comparison node in limit
 .include cells/gd_dac.sp
-* sense stand-ins: the first pass sets them well above the preload, the second at the
-* preload plus the steady excess of the limit (12 uA of pull at G = 10)
+* sense stand-ins, reset in .control to the preload plus the steady excess
 .param isen=150u isnk=150u
 .option num_threads=1
 
 Vdd vdd 0 {vdd}
-* IREF: the bias block's 10 uA sink, 10 MOhm in parallel
+* iref sink
 Ii iref 0 10u
 Rir iref 0 10meg
 
-* codes at VDD levels through 1 kOhm: LIM 3, TRIM 16
+* LIM 3, TRIM 16
 VLH lhi 0 {vdd}
 VLL llo 0 0
 RL2 llo lim2 1k
@@ -24,17 +23,15 @@ RT0 llo trim0 1k
 
 Xdut vdd 0 iref lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk xs xk frs frk gd_dac
 
-* source comparison node: the comparator's nmos diode (8u/2u), the sense current and the
-* floor in, PRE_SRC out through the ammeter Vms (positive = sunk by the DAC)
+* source comparison node
 XNS xs xs 0 0 sg13_hv_nmos w=8u l=2u ng=1
 Isen vdd xs {isen}
 Vms xs psrc 0
-* sink comparison node: the comparator's pmos diode (16u/2u), the sense current and the
-* floor out, PRE_SNK in through the ammeter Vmk (positive = sourced by the DAC)
+* sink comparison node
 XPK xk xk vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 Isnk xk 0 {isnk}
 Vmk psnk xk 0
-* the floors' reference diodes in the comparator
+* floor reference diodes
 XPF frs frs vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XNF frk frk 0 0 sg13_hv_nmos w=2u l=2u ng=1
 

@@ -1,22 +1,25 @@
-blk_por: gd_por at power-up, VDDD valid, slow VDDD ramp (thresholds), floating VDDD, supply current
+blk_por: gd_por thresholds, hysteresis and supply current over a slow VDDD ramp
 .include cells/gd_por.sp
-* --- supplies: VDD ramps 0 to vdd in 10 us; VDDD stays 0 until 15 us, ramps up by 20 us;
-* --- then falls slowly to 0 (40-140 us) and rises slowly back (140-240 us) ---
+* supplies
+* VDDD comes up at 15 to 20 us, then falls slowly over 40 to 140 us and rises back by 240 us.
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDD vddd 0 PWL(0 0 15u 0 20u {vddd} 40u {vddd} 140u 0 140.1u 0 240u {vddd})
-* --- gd_por under test: IB sinks 2 uA (with 10 MOhm), POR loaded with 200 fF ---
+
+* detector
 XP vdd 0 vddd ib por gd_por
 II ib 0 2u
 RI ib 0 10meg
 CP por 0 200f
-* --- second copy with the VDDD pin floating (1 MOhm to VSS), own supply for clarity ---
+
+* detector with VDDD floating
 VDDF vddf 0 PWL(0 0 10u {vdd})
 XPF vddf 0 vdddf ibf porf gd_por
 RF vdddf 0 1meg
 IIF ibf 0 2u
 RIF ibf 0 10meg
 CPF porf 0 200f
-* --- half-supply reference for the threshold measurements ---
+
+* half-supply reference
 VHV hv 0 PWL(0 0 10u {vdd/2})
 .option num_threads=1
 .control

@@ -1,32 +1,27 @@
 blk_sense_snk: ratio of the sink sense mirror, pair at 2 mA, OUT at VDD/2 and at the range ends
-* ratio_err_pct = 100 (20 I_replica - I_pair) / I_pair, with I_replica the current that
-* ISNK draws from the comparison-node diode (the standing bias cancelled in the cell).
-* The GN drive is searched at each OUT level for 2 mA in the pair.
 .include cells/gd_bias.sp
 
 .param vgn=1.3 vo=1.65
 
 Vdd vdd 0 {vdd}
 
-* bias: gd_bias sinks the 10 uA IBIAS from a bench source (10 MOhm, 1 pF)
+* bias
 Ib vdd ib 10u
 Rib vdd ib 10meg
 Cib vdd ib 1p
 XB vdd 0 ib vbn vbp vcn vcp vdd vdd gd_bias
 
-* gate drive through the gain node's impedance; OUT held by the output through 1 Ohm,
-* its source offset by the 2 mV that the pair's current drops there
+* gate drive and output
+* The output source is offset by the 2 mV that 2 mA drops across its 1 Ohm.
 Vg gns 0 {vgn}
 Rg gns gn 10k
 Vo vos 0 {vo + 2m}
 Ro vos out 1
 
-* RDS and BIN joined as at the level above
+* RDS and BIN joined as in the top
 Xdut vdd 0 gn out isnk rds rds vbn vbp gd_sense_snk
 
-* comparison node as in limit: the comparator's PMOS diode (16u/2u) carries the 3 uA that
-* the DAC's 97 uA preload leaves of the 100 uA sensed, so it sits about 0.9 V below VDD;
-* through an ammeter
+* comparison node in limit, 3 uA in its diode
 Vm dio isnk 0
 XLD dio dio vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 Ipre vdd dio 97u
@@ -36,7 +31,7 @@ Ipre vdd dio 97u
 .control
 option reltol=1e-4
 
-* vectors that the operating points fill, made in the const plot first
+* vectors for the operating points, made in the const plot first
 setplot const
 let vsup = 0
 let fa = 0

@@ -1,32 +1,37 @@
-blk_shift: gd_lsup and gd_lsdn, delays, static leakage, forced states with VDDD = 0
+blk_shift: delays, leakage and forced states of gd_lsup and gd_lsdn
 .include cells/gd_lsup.sp
 .include cells/gd_lsdn.sp
-* --- supplies: VDDS feeds the two shifters under test only (leakage figure) ---
+* supplies
+* VDDS feeds only the two shifters under test, for the leakage.
 VDDS vdds 0 {vdd}
 VDDDS vddds 0 {vddd}
 VDDL vddl 0 {vdd}
 VDDDL vdddl 0 {vddd}
-* --- half-supply references for the delay measurements ---
+
+* half-supply references
 VHV hv 0 {vdd/2}
 VHD hd 0 {vddd/2}
-* --- gd_lsup under test: A through 1 kOhm, 1 ns edges; Y loaded with 20 fF and an inverter ---
+
+* up-shifter
 VA ain 0 PWL(0 0 100n 0 101n {vddd} 400n {vddd} 401n 0)
 RA ain a 1k
 XU vdds 0 vddds a yu 0 0 gd_lsup
 CU yu 0 20f
 XLPU ybu yu vddl vddl sg13_hv_pmos w=2u l=0.5u ng=1
 XLNU ybu yu 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
-* --- gd_lsdn under test: A (VDD level) through 1 kOhm, 1 ns edges; Y loaded with 50 fF ---
+
+* down-shifter
 VB bin 0 PWL(0 0 100n 0 101n {vdd} 400n {vdd} 401n 0)
 RB bin b 1k
 XD vdds 0 vddds b yd gd_lsdn
 CD yd 0 50f
-* --- forced states with VDDD = 0 (A = 0) ---
+
+* forced with VDDD at 0
 XFR vddl 0 0 0 yfr vddl 0 gd_lsup
 CFR yfr 0 20f
 XFS vddl 0 0 0 yfs 0 vddl gd_lsup
 CFS yfs 0 20f
-* --- force-reset with VDDD valid and A high (FR must win over the input) ---
+* forced low against A high
 XFRA vddl 0 vdddl vdddl yfra vddl 0 gd_lsup
 CFRA yfra 0 20f
 .option num_threads=1

@@ -1,21 +1,4 @@
-# flow: figures, one definition each
-# violations    : after the stock ORFS flow on rtl/gd_trim_ctrl.sv (platform ihp-sg13g2), the sum
-#                 of the detailed router's DRC violations left (5_2_route.json), the nets that
-#                 break the antenna rule after routing (same file), and the max slew, max
-#                 capacitance and max fanout violation counts of the final report (6_finish.rpt)
-# slack_slow_ns : worst of setup (recovery too) and hold (removal too) slack, OpenSTA on the
-#                 final netlist and SPEF with the slow Liberty alone, the SDC of flow/ and a
-#                 5 % derate (early 0.95, late 1.05), clocks propagated
-# slack_fast_ns : the same with the fast Liberty alone
-"""flow: the stock OpenROAD flow on the trim logic, then its violations and slack.
-
-A command bench with no corners: run by signoff from the project's root with SIGNOFF_DIR.
-The flow writes all it makes under SIGNOFF_DIR/orfs (WORK_HOME), the timing sessions their
-scripts and logs beside it. NUM_CORES is passed on when set.
-
-Exit status 1, and no figure printed, when the flow fails or a report it needs is missing
-or cannot be read.
-"""
+"""flow: the stock OpenROAD flow on the trim logic, then its violations and slack."""
 from __future__ import annotations
 
 import json

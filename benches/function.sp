@@ -1,29 +1,88 @@
-* function: the whole circuit as a follower, through an overload and back.
-* INP (through 1 kOhm, 100 ns edges) sits at VDD/2 + 0.25 V; a 10 Ohm short to VDD/2
-* closes at 10 us and opens at 30 us (10 ns edges); INP steps to VDD/2 - 0.25 V at 41 us;
-* the short closes again at 50 us and opens at 70 us. Load: 1 nF and 1 kOhm to VDD/2.
-* err_mv: the worse |OUT - INP| 10 us after each release (40 us and 80 us), in mV.
-* ishort_src_ma, ishort_snk_ma: the IP's output current at the end of each short (the
-* limited current), in mA; ishort_ma: the larger magnitude of the two.
-.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+* function: the whole circuit as a follower through an overload, its pins from gd_trim_ctrl
+.param lim=3 trim=16 test=0
 .include benches/harness.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
+
+* follower 0.25 V above, then below VDD/2
 Vin ins 0 pwl(0 {vdd/2+0.25} 41u {vdd/2+0.25} 41.1u {vdd/2-0.25})
 Rin ins inp 1k
-XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
-* ammeter: the IP's own output current
+XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1
++ trim0 test flag_src flag_snk guepard_drive
+
+* load
 Vam op out 0
 Cl out 0 1n
 Rl out mid 1k
-* the short: a bench conductance ramped in 10 ns (0.1 S = 10 Ohm)
+
+* 10 Ohm short, conductance in S with 10 ns edges
 Vg gsh 0 pwl(0 0 10u 0 10.01u 0.1 30u 0.1 30.01u 0 50u 0 50.01u 0.1 70u 0.1 70.01u 0)
 Bsh out mid I = v(out,mid)*v(gsh)
+
+* tester pins
+Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vddd})
+Vtst tst 0 {vddd*test}
+Vovr ovr 0 {vddd}
+Vtp4 tp4 0 {vddd*bit(trim,4)}
+Vtp3 tp3 0 {vddd*bit(trim,3)}
+Vtp2 tp2 0 {vddd*bit(trim,2)}
+Vtp1 tp1 0 {vddd*bit(trim,1)}
+Vtp0 tp0 0 {vddd*bit(trim,0)}
+Vlp2 lp2 0 {vddd*bit(lim,2)}
+Vlp1 lp1 0 {vddd*bit(lim,1)}
+Vlp0 lp0 0 {vddd*bit(lim,0)}
+
+* 10 MHz clock
+* A digital clock: an analog pulse through a bridge cuts the time step at every edge and
+* took three times as long.
+Aclk 0 d_clk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[1e7 1e7] duty_cycle=0.5 rise_delay=100p
++ fall_delay=100p)
+
+* trim logic, vectors in the order of gd_trim_ctrl_cosim's ports
+Ain [rst_n tst ovr tp4 tp3 tp2 tp1 tp0 lp2 lp1 lp0 flag_src]
++ [d_rst_n d_test d_ovr d_tp4 d_tp3 d_tp2 d_tp1 d_tp0 d_lp2 d_lp1 d_lp0 d_flag] pin_in
+Alogic [d_clk d_rst_n d_test d_ovr d_tp4 d_tp3 d_tp2 d_tp1 d_tp0 d_lp2 d_lp1 d_lp0 d_flag]
++ [d_lim2 d_lim1 d_lim0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_a d_done d_fail]
++ trim_ctrl
+Aout [d_lim2 d_lim1 d_lim0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_a]
++ [lim2_q lim1_q lim0_q trim4_q trim3_q trim2_q trim1_q trim0_q test_q] reg_out
+.model pin_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
+.model trim_ctrl d_cosim simulation="ivlng" sim_args=["gd_trim_ctrl_cosim.vvp"] delay=500p
+.model reg_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+
+* register outputs into the IP's pins
+Rlim2 lim2_q lim2 1k
+Rlim1 lim1_q lim1 1k
+Rlim0 lim0_q lim0 1k
+Rtrim4 trim4_q trim4 1k
+Rtrim3 trim3_q trim3 1k
+Rtrim2 trim2_q trim2 1k
+Rtrim1 trim1_q trim1 1k
+Rtrim0 trim0_q trim0 1k
+Rtest test_q test 1k
+
 .control
-* the step is held to 10 ns: with the drawn core, a free step stopped at fast_hot 0.4 us
-* after the sink short opened (timestep too small)
+* Compile the logic from this tree before every run. d_cosim goes on with its outputs at
+* zero when its image is missing or stale, and shell ignores a failed compile.
+shell rm -f gd_trim_ctrl_cosim.vvp
+shell iverilog -g2012 -s gd_trim_ctrl_cosim -o gd_trim_ctrl_cosim.vvp $ROOT/rtl/gd_trim_ctrl_cosim.sv $ROOT/rtl/gd_trim_ctrl.sv || echo "Error: gd_trim_ctrl did not compile"
+* The step is held to 10 ns: with the drawn core, a free step stopped at fast_hot 0.4 us
+* after the sink short opened (timestep too small).
 tran 20n 82u 0 10n
+
+* registers against the tester's pins, from 9 us to the end
+let hi = v(vddd)/2
+let regs = 256*(v(lim2_q) gt hi) + 128*(v(lim1_q) gt hi) + 64*(v(lim0_q) gt hi) + 32*(v(trim4_q) gt hi) + 16*(v(trim3_q) gt hi) + 8*(v(trim2_q) gt hi) + 4*(v(trim1_q) gt hi) + 2*(v(trim0_q) gt hi) + (v(test_q) gt hi)
+let pins = 256*(v(lp2) gt hi) + 128*(v(lp1) gt hi) + 64*(v(lp0) gt hi) + 32*(v(tp4) gt hi) + 16*(v(tp3) gt hi) + 8*(v(tp2) gt hi) + 4*(v(tp1) gt hi) + 2*(v(tp0) gt hi) + (v(tst) gt hi)
+let slip = abs(regs - pins)
+meas tran reg_slip max slip from=9u to=82u
+if reg_slip > 0
+  echo "Error: the logic's registers differ from the tester's pins after 9 us"
+  quit 1
+end
+
+* follower error 10 us after each release, limited current at the end of each short
 let verr = v(op)-v(inp)
 meas tran e1 find verr at=40u
 meas tran e2 find verr at=80u

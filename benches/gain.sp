@@ -1,19 +1,24 @@
-* gain: open-loop DC gain into 1 kOhm to VDD/2.
-* A DC-only servo holds OUT at VDD/2: INN reaches OUT through 1 MH and is held at AC
-* ground by 1 F (servo corner 0.16 mHz), so at 0.1 Hz the loop is open and
-* av_db = 20 log10 |v(OUT)/v(INP)|. INP at VDD/2 through 1 kOhm; load 1 nF and 1 kOhm.
+* gain: open-loop DC gain into 1 kOhm to VDD/2
 .param lim=3 trim=16 test=0 lim_b=3 tlc=1
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
+
+* open-loop amplifier
 Vin ins 0 dc {vdd/2} ac 1
 Rin ins inp 1k
 XDUT vdd 0 vddd inp inn op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
 + flag_snk guepard_drive
+
+* dc-only servo, corner 0.16 mHz, so the loop is open at 0.1 Hz
 Lsv op inn 1meg
 Csv inn 0 1
+
+* load
 Cl op 0 1n
 Rl op mid 1k
+
 .control
 ac dec 10 0.01 10
 let av = abs(v(op)/v(inp))

@@ -1,6 +1,6 @@
 * lloop: phase margin of the current-limit loop, broken at the comparator's sense input
 .param cl=1n case=1
-* case 1, 2: source limit at LIM 0, 7; case 3, 4: sink limit at LIM 0, 7
+* cases 1 and 2 source at LIM 0 and 7, 3 and 4 sink
 .param side={case < 2.5 ? 1 : 0}
 .param lim={case == 1 ? 0 : (case == 3 ? 0 : 7)}
 .param trim=16 test=0 lim_b={lim} tlc=1
@@ -8,13 +8,14 @@
 .csparam case={case}
 .csparam record={record}
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .include benches/lloop_nodeset.sp
 .option num_threads=1
 
-* the two partitions joined as in the top, but for the sense-to-comparator joins: the
-* sense cascode's drain (high impedance) reaches the comparison node (a diode) through two
-* ammeters, and the AC current enters between them, so T = -i(vy)/i(vx)
+* partitions joined as in the top
+* The sense cascode's drain reaches the comparison node through two ammeters with the AC
+* current injected between them, where the high-impedance side meets the diode.
 XA vdd 0 inp out out ibias gp gn vbn vbp idac ipor gd_amp
 XL vdd 0 vddd out gp gn vbn vbp idac ipor lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0
 + test flag_src flag_snk gp gn rdss rdss rdsk rdsk isrc xs isnk xk gd_limit
@@ -25,11 +26,11 @@ Vyk isnk jk 0
 Vxk jk xk 0
 Iik 0 jk dc 0 ac {1-side}
 
-* follower at VDD/2 + 0.25 V (source) or VDD/2 - 0.25 V (sink), through 1 kOhm
+* follower 0.25 V off VDD/2
 Vin vin 0 {vdd/2 + (2*side - 1)*0.25}
 Rin vin inp 1k
 
-* load: the IP's current through an ammeter, 1 Ohm for the DC limit I_L, then 1.05 I_L
+* load, 1 Ohm for the DC limit, then 1.05 x that limit
 Vam out load 0
 Rload load mid {rload}
 Rbase load mid 1k
@@ -55,7 +56,7 @@ alterparam rload = $&r
 alterparam point = $second
 reset
 
-* bias for benches/lloop_nodeset.sp (benches/nodeset.py)
+* bias for the nodeset table
 if record > 0
   op
   print all > lloop_bias_{$second}.txt

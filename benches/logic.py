@@ -1,11 +1,4 @@
-"""logic: the Icarus bench of gd_trim_ctrl around the model, and its reset test.
-
-A command bench with no corners: run by signoff from the project's root with SIGNOFF_DIR.
-Both benches are compiled with `iverilog -g2012` and run with `vvp -n` in SIGNOFF_DIR,
-each ending on its own $finish. Prints `failures = N` and `reset_unknowns = N`, or exits
-with status 1 and no figure when a compile or a run fails or a count is missing, garbled
-or disagrees with the lines that it counts.
-"""
+"""logic: the Icarus bench of gd_trim_ctrl around the model, and its reset test."""
 from __future__ import annotations
 
 import os

@@ -1,9 +1,4 @@
-"""model: the real-number model's parameters from block runs at the corner, the model run,
-and its limit against the transistors' at LIM 3, TRIM 16.
-
-Prints `name = number`; exit status 1 and no figure when a simulation, a compile or a
-measurement fails.
-"""
+"""model: the model's parameters from block runs at the corner, and its limit against the transistors'."""
 from __future__ import annotations
 
 import math

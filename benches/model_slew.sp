@@ -1,6 +1,7 @@
 model_slew: slew rate of the follower, the model's amplifier figure
 .param lim=3 trim=16 test=0 lim_b=3 tlc=1
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
 Vin ins 0 pwl(0 {vdd/2-0.6} 2u {vdd/2-0.6} 2.01u {vdd/2+0.6} 8u {vdd/2+0.6} 8.01u {vdd/2-0.6})

@@ -1,14 +1,4 @@
-"""Write a bench's .nodeset table from the bias that its record runs printed.
-
-    python3 benches/nodeset.py BENCH FOLDER [FOLDER ...]
-
-Each FOLDER holds one corner's record runs of BENCH (`signoff sim signoff/guepard.toml
-BENCH --corner CORNER --at record=1 --out FOLDER`), in which the deck printed every node
-voltage of each operating point K to BENCH_bias_K.txt; runs that differ only in what
-leaves the bias alone (the load capacitance) may record a point more than once, alike. The table, benches/BENCH_nodeset.sp,
-holds for each corner (told apart by its supply, the node vdd) the nodes that stay within
-10 mV over all points once, and the others for each point under `.if (point == K)`.
-"""
+"""Write benches/BENCH_nodeset.sp from the bias printed by the bench's record runs."""
 import re
 import sys
 from pathlib import Path
@@ -96,8 +86,8 @@ def table(bench, folders):
     supplies = [vdd for vdd, _ in corners]
     if len(set(supplies)) != len(supplies):
         raise BiasError(f"two record runs at one supply: {supplies}")
-    lines = [f"* {bench}: the bias of each operating point at {', '.join(f'{v:g} V' for v in supplies)},",
-             "* for its .nodeset; written by benches/nodeset.py from the bench's record runs"]
+    lines = [f"* {bench} bias at {', '.join(f'{v:g} V' for v in supplies)}, "
+             "written by benches/nodeset.py from the record runs"]
     for i, (vdd, points) in enumerate(corners):
         if len(corners) > 1:
             if i < len(corners) - 1:

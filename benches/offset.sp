@@ -1,16 +1,20 @@
-* offset: input offset of the follower (mismatch samples at the typical corner).
-* INP at VDD/2 through 1 kOhm; 1 nF and 1 kOhm to VDD/2. vos_mv = V(OUT) - V(INP) at the
-* end of a 20 us transient (the latches of the shifters decide in it), in mV.
+* offset: input offset of the follower
 .param lim=3 trim=16 test=0 lim_b=3 tlc=1
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
+
+* follower
 Vin ins 0 {vdd/2}
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
 + flag_snk guepard_drive
+
+* load
 Cl op 0 1n
 Rl op mid 1k
+
 .control
 tran 20n 20u
 let verr = v(op)-v(inp)

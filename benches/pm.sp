@@ -1,20 +1,24 @@
-* pm: phase margin of the follower at unity gain.
-* INP held at VDD/2 (through 1 kOhm); the loop is broken at INN, a MOS gate, by a series
-* AC source (voltage injection is exact into a gate): T = -v(OUT)/v(INN). Load {cl} and
-* {rl} to VDD/2. Written to pm_v.txt; benches/post_loop.py makes pm_deg (degrees at
-* |T| = 1, worst crossing) and pm_fc_khz.
+* pm: phase margin of the follower at unity gain
 .param lim=3 trim=16 test=0 lim_b=3 tlc=1
 .param cl=1n rl=1k
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
+
+* follower
 Vin ins 0 {vdd/2}
 Rin ins inp 1k
 XDUT vdd 0 vddd inp inn op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
 + flag_snk guepard_drive
+
+* loop broken at INN, a gate, where voltage injection is exact
 Vinj inn op dc 0 ac 1
+
+* load
 Cl op 0 {cl}
 Rl op mid {rl}
+
 .control
 ac dec 20 1 1g
 let t = -v(op)/v(inn)

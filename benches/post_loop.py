@@ -1,19 +1,4 @@
-"""Phase margins from the loop-break benches (pm, sense, lloop).
-
-Each deck writes, for every loop it breaks, a file LOOP_v.txt (voltage injection in series:
-T_v = -v_y/v_x) or LOOP_i.txt (current injection into the break node: T_i = -i_y/i_x, with
-i_y arriving from the driving side and i_x leaving into the driven side), each exact where
-the break suits it: a voltage injection into a gate, a current injection where a
-high-impedance driver meets a low-impedance load. A loop that has both files is read as
-Middlebrook's combination of the two.
-The margin of a loop is meas.wave.loop_pm (180 + angle(T) at |T| = 1, worst crossing).
-Usage: post_loop.py FIGURE=GLOB [FIGURE=GLOB ...]: each FIGURE is printed as the worst
-(smallest) margin over the loops whose files match GLOB, with the loop that set it. A loop
-whose margin cannot be measured (no unity crossing: a saturated loop, or a sweep too
-narrow) leaves its FIGURE unprinted, with a comment line saying why, so that the row it
-feeds is reported as not measured; the other figures are still printed. The exit status
-is 1 when a file is missing or garbled.
-"""
+"""Phase margins of the loop-break benches (pm, sense, lloop), printed as FIGURE=GLOB."""
 import os
 import sys
 from pathlib import Path
@@ -55,7 +40,7 @@ def read_loop(run_dir, stem):
 
 
 def figure_lines(name, res):
-    """Comment lines for every loop, then the figure (worst margin) if every loop has one."""
+    """Comment lines for every loop, then the worst margin if every loop has one."""
     lines = []
     for s, r in sorted(res.items()):
         lines.append(f"* {s}: {r[0]:.2f} deg at {r[1] / 1e3:.4g} kHz" if isinstance(r, tuple)
@@ -66,6 +51,7 @@ def figure_lines(name, res):
         lines.append(f"{name} = {worst:.4g}")
         lines.append(f"{name.replace('_deg', '')}_fc_khz = {fc / 1e3:.4g}")
     else:
+        # left unprinted, so that its row reads as not measured rather than met
         lines.append(f"* {name} not printed: a loop above has no measurable margin")
     return lines
 

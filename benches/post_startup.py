@@ -1,6 +1,4 @@
-"""settle_us of the startup bench: from the start of the VDD ramp (t = 0), the last time
-|OUT - INP| of the follower (case 1 of benches/startup.sp, startup_wave.txt) exceeds
-10 mV, in us (meas.wave.settle_time with target 0 and tolerance 10 mV)."""
+"""settle_us of the startup bench."""
 import os
 import sys
 from pathlib import Path

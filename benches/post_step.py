@@ -1,16 +1,4 @@
-"""Figures of the step bench, from the files that benches/step.sp writes.
-
-settle_us   worst over cases a-f of the settling time, from the step on:
-            a, b, d, e (10 Ohm and 1.05 x the limit): last time the output current is
-            more than 20 % off its own final value (its mean over the last 1 us of the
-            hold); c, f (1 Ohm): last time it is more than 20 % off the DC limit found
-            at the same corner and code (step_dc_src.txt, step_dc_snk.txt).
-settle_short_us  the worse of cases c and f alone (the hard shorts).
-ripple_pct  worst over cases a-f of peak-to-peak over the last 2 us of the hold, over
-            the mean there.
-lim34_dip_ma  how far the output current falls below its value before the LIM 3 -> 4
-            change (mean over 1 us before) within 2 us after it, in a 10 Ohm overload.
-"""
+"""Figures of the step bench."""
 import os
 import sys
 from pathlib import Path
@@ -18,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import wave  # noqa: E402
 
-# (name, step time, release time, reference: "final" or index into step_dc.txt)
+# reference "final", or the index of the dc limit, source 0 and sink 1
 CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"), ("c", 32e-6, 42e-6, 0),
          ("d", 50e-6, 60e-6, "final"), ("e", 65e-6, 75e-6, "final"), ("f", 80e-6, 90e-6, 1)]
 T_LIM, T_LIM_END = 101e-6, 106e-6

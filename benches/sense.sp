@@ -1,25 +1,24 @@
 * sense: phase margin of each regulated-cascode loop of the sense mirrors
 .param lim=3 trim=16 test=0 lim_b=3 tlc=1
-* the operating point: OUT = out_v + out_k VDD, a load to ret_k VDD drawing iload (or
-* rload where iload is 0), the follower's gain, and the loop broken (side 1 source, 0 sink)
+* OUT at out_v + out_k VDD, the load to ret_k VDD; side 1 breaks the source loop
 .param point=1 side=1 out_v=0 out_k=0.5 ret_k=0.5 iload=0 rload=1k gain=1
 .param record=0
 .csparam record={record}
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .include benches/sense_nodeset.sp
 .option num_threads=1
 
-* the two partitions joined as in the top, each cascode loop broken at its booster input,
-* a MOS gate, where voltage injection is exact: T = -v(RDS)/v(BIN)
+* partitions joined as in the top, each cascode loop broken at its booster's gate
 XA vdd 0 inp inn out ibias gp gn vbn vbp idac ipor gd_amp
 XL vdd 0 vddd out gp gn vbn vbp idac ipor lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0
 + test flag_src flag_snk gp gn rdss bins rdsk bink xs xs xk xk gd_limit
 Vbs bins rdss dc 0 ac {side}
 Vbk bink rdsk dc 0 ac {1-side}
 
-* input through 1 kOhm; a gain of 5 about VDD/2 holds OUT at VDD-0.2 V, which a follower
-* cannot reach (the input common mode ends near VDD-1.2 V)
+* amplifier
+* A gain of 5 holds OUT at VDD - 0.2 V, which a follower cannot reach.
 Vin vin 0 {vdd/2 + (out_v + out_k*vdd - vdd/2)/gain}
 Rin vin inp 1k
 Rf out inn {gain > 1 ? (gain-1)*1k : 1}
@@ -33,9 +32,9 @@ Cload out 0 1n
 .control
 option reltol=1e-4
 
-* points, one a column: the other half's limit at LIM 7 into 4 Ohm; 40 mA at LIM 7 with
-* TEST = 1, so that the cut pull closes no second loop through the replica; the range
-* ends at 20 mA (LIM 7) and, for the sink, at 40 mA too
+* operating points, one a column
+* The 40 mA points run with TEST = 1, so that the cut pull closes no second loop through
+* the replica.
 set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v2_40ma snk_outtop snk_outtop_40ma )
 set side  = ( 1     1        1            1          1          0     0        0            0          0               0          0 )
 set lim   = ( 3     7        7            7          7          3     7        7            7          7               7          7 )
@@ -62,7 +61,7 @@ foreach p $name
   alterparam gain = $gain[$k]
   reset
 
-  * bias for benches/sense_nodeset.sp (benches/nodeset.py)
+  * bias for the nodeset table
   if record > 0
     op
     print all > sense_bias_{$k}.txt

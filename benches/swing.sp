@@ -1,22 +1,24 @@
-* swing: output swing while a bench source forces 20 mA out of and into OUT, LIM 7.
-* Open loop: INN at VDD/2, INP at VDD/2 + 0.2 V for 0-40 us, then VDD/2 - 0.2 V (100 ns
-* edges, through 1 kOhm each); the bench current source draws 20 mA out of OUT for 0-40 us
-* and pushes 20 mA in for 40-80 us (100 ns edges); 100 pF on OUT. Each phase is long
-* enough for the gain node to finish its slow last volt (the Miller capacitor charges from
-* the gate side alone once the output device is in triode).
-* high_mv = VDD - V(OUT) at 39.9 us; low_mv = V(OUT) at 79.9 us, both in mV.
+* swing: output swing while 20 mA is forced out of and into OUT at LIM 7
 .param lim=7 trim=16 test=0 lim_b=7 tlc=1
 .include benches/harness.sp
+.include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
+
+* open loop, 0.2 V overdrive
+* Each phase lasts 40 us, because the gain node's last volt is slow once the output
+* device is in triode and the Miller capacitor charges from the gate side alone.
 Vip ips 0 pwl(0 {vdd/2+0.2} 40u {vdd/2+0.2} 40.1u {vdd/2-0.2})
 Rip ips inp 1k
 Vin ins 0 {vdd/2}
 Rin ins inn 1k
 XDUT vdd 0 vddd inp inn op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
 + flag_snk guepard_drive
+
+* load
 Cl op 0 100p
 Ild op 0 pwl(0 0 0.1u 20m 40u 20m 40.1u -20m)
+
 .control
 tran 20n 80u
 meas tran vhi find v(op) at=39.9u

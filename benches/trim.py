@@ -1,34 +1,4 @@
-# trim: figures, one definition each
-# code        : trim code (0..31) left by the 5-bit SAR of the production test, at 27 C,
-#               VDD 3.3 V, VDDD 1.2 V on the run's process and mismatch seed: TEST = 1,
-#               LIM = 3, follower at VDD/2, 20 mA sunk from OUT (1 nF on OUT); bits from the
-#               MSB, each kept when FLAG_SRC > VDDD/2 after the settling wait
-# fail        : 1 when the code is 0 or 31 or FLAG_SRC gave the same answer on all 5 trials
-# sar_runs    : number of ngspice trials the SAR ran (5)
-# sar_unsettled : trials whose FLAG_SRC still crossed VDDD/2 in the last T_HOLD before the
-#               strobe (the tester reads it at the strobe all the same; near the threshold
-#               such a trial can land one code either way)
-# src_err_pct : source limit with TRIM = code at the corner's VDD and temperature, TEST = 0,
-#               LIM = 3, follower at VDD/2 + 0.25 V, load swept by DC from 1 kOhm to 1 Ohm
-#               to VDD/2; 100 (I - 20 mA) / 20 mA of the IP's output current at 1 Ohm and at
-#               R = 0.25 V / 22 mA (the load drawing 1.1 x the limit); the one of larger
-#               magnitude, sign kept
-# snk_err_pct : as src_err_pct for the sink: follower at VDD/2 - 0.25 V, current into OUT
-# src_pre_pct : as src_err_pct with TRIM = 16 (untrimmed)
-# snk_pre_pct : as snk_err_pct with TRIM = 16 (untrimmed)
-# src_rail_pct : source limit with TRIM = code, OUT shorted to VSS: as src_err_pct down to
-#               1 Ohm, then the far end of that 1 Ohm moved from VDD/2 to VSS in the same
-#               sweep; 100 (I - 20 mA) / 20 mA at VSS
-# snk_rail_pct : as src_rail_pct for the sink, the far end moved to VDD
-"""trim: production trim of the current limit, then the trimmed limit at the corner.
-
-A command bench: run by signoff from the project's root with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VDDD (and
-SIGNOFF_CORNER, _PROCESS, _SEED for the log). It writes every deck, log and data file in
-SIGNOFF_DIR, runs `ngspice -b` there one deck at a time, and prints `name = number`.
-
-Exit status 1, and no figure printed, when any simulation or measurement fails.
-"""
+"""Production trim of the current limit, then the trimmed limit at the corner."""
 from __future__ import annotations
 
 import os
@@ -61,29 +31,19 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 TRIM_VDDD = 1.2
 
-# SAR trial transient: the pins hold the previous code, the trial code is set at T_SET with
-# 10 ns edges, FLAG_SRC is read at T_END and must not cross VDDD/2 in [T_END - T_HOLD, T_END].
-# Settling seen at typical (TRIM 8 -> 9 across the flag's threshold and 0 -> 8, 40 us
-# runs): FLAG_SRC switches within 2 us of the edge; the comparison node XS then creeps on
-# (the DAC's long-channel mirrors), 2 % of one trim step still to go 7 us after the edge and
-# 0.4 % after 11 us. At fast_hot's trim (ff, 27 C) the trial 0 -> 8 lay near the threshold:
-# the flag node sat at the inverter's trip point and FLAG_SRC toggled three times between
-# 4.7 and 6.2 us after the edge, then stayed low. The wait is 15 us; the flag is read at
-# that strobe, as the tester reads it; a flag that still moved in the last 4 us is counted
-# (sar_unsettled).
+# SAR trial
+# The flag is read 15 us after the code's edge, as the tester reads it, because XS creeps
+# for about 11 us after a trim step; a flag that still moves in the last T_HOLD is counted.
 T_SET = 1e-6
 T_EDGE = 10e-9
 T_END = 16e-6
 T_HOLD = 4e-6
 T_STEP = 50e-9           # print step (and largest time step) of the transient
 
-# load sweep: one DC sweep of the bench source Vk over the integers K_MAX, ..., 1, 0; the
-# bench load is R = 10^(S_LOG u) Ohm, u = k up to K_FINE and COARSE more per step of k
-# beyond. S_LOG puts k = K_OVL on the 1.1 x read point (0.25 V / 22 mA) and k = 0 on 1 Ohm,
-# so both reads fall on swept points (no interpolation across the limit's knee). Steps of
-# 2.3 % of R from 31 Ohm down, 7 % above, 1.04 kOhm at the start: 202 points, each solved
-# from the last (continuation); a sweep in two resistor segments would start its second
-# one from a fresh operating point.
+# load sweep
+# One dc sweep of k from K_MAX down to 0 sets R = 10^(S_LOG u), u = k up to K_FINE and
+# COARSE a step beyond. Both read points fall on swept integers, so that neither is
+# interpolated across the limit's knee, and every point starts from the one before.
 K_OVL = 106
 K_FINE = 150
 COARSE = 3
@@ -99,8 +59,6 @@ SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
 class RunError(RuntimeError):
     """An ngspice run that failed (exit status, error in its log, missing output)."""
 
-
-# ----------------------------------------------------------------- pure helpers
 
 def _u(k):
     return min(k, K_FINE) + COARSE * max(k - K_FINE, 0)
@@ -200,12 +158,10 @@ def format_figures(fig):
     return out
 
 
-# ----------------------------------------------------------------- decks
-
 def _pin_sources(levels_from, levels_to, vddd_expr, t_set=T_SET, t_edge=T_EDGE):
     """Bench sources for the 1.2 V pins, each through 1 kOhm. levels_*: dict pin -> 0/1;
     a pin whose level changes steps at t_set with a t_edge ramp."""
-    lines = ["* 1.2 V pins: a source each through 1 kOhm (register output), 10 ns edges"]
+    lines = ["* register pins, 10 ns edges"]
     for pin in levels_to:
         a, b = levels_from[pin], levels_to[pin]
         va = f"{{{vddd_expr}}}" if a else "0"
@@ -232,14 +188,14 @@ def _common(title, header, netlist, override):
     lines += [f".include {netlist}", f".include {TOP}", SPICE_OPTIONS,
               "Vdd vdd 0 {vdd}",
               "Vddd vddd 0 {vddd}",
-              "* IBIAS: 10 uA from VDD into the pin; 10 MOhm and 1 pF across the source",
+              "* ibias source",
               "Ib vdd ibias 10u",
               "Rib vdd ibias 10meg",
               "Cib vdd ibias 1p",
-              "* flag pins: a register input each",
+              "* flag loads",
               "Cfs flag_src 0 50f",
               "Cfk flag_snk 0 50f",
-              "* follower: INN tied to OUT; INP from a bench source through 1 kOhm",
+              "* follower",
               "Rin vin inp 1k",
               "X1 vdd 0 vddd inp out out ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 "
               "trim0 test flag_src flag_snk guepard_drive"]
@@ -249,12 +205,12 @@ def _common(title, header, netlist, override):
 def trial_deck(prev, trial, header, netlist, data):
     """Deck of one SAR trial: TEST = 1, LIM = 3, pins at code prev, trial at T_SET;
     27 C, 3.3 V, 1.2 V set after the header."""
-    over = ["* production-test conditions, after the header so that they win",
+    over = ["* tester conditions, after the header so that they win",
             f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD:g}", f".param vddd={TRIM_VDDD:g}"]
     lines = _common(f"trim trial: TRIM {prev} -> {trial}, TEST = 1, LIM = {LIM_CODE}",
                     header, netlist, over)
     lines += ["Vin vin 0 {vdd/2}",
-              "* tester: 20 mA out of OUT (the IP sources it), 1 nF on OUT",
+              "* tester load",
               f"Itest out 0 {I_LIM:g}",
               "Cout out 0 1n"]
     lines += _pin_sources(_levels(LIM_CODE, prev, 1), _levels(LIM_CODE, trial, 1), "vddd")
@@ -266,23 +222,18 @@ def trial_deck(prev, trial, header, netlist, data):
 
 
 def measure_deck(side, trim, header, netlist, data, rail=False):
-    """Deck of the limit measurement at the header's corner: TEST = 0, LIM = 3, TRIM =
-    trim; side 'src' (follower at VDD/2 + 0.25 V) or 'snk' (- 0.25 V); load from OUT
-    through the ammeter Vam to VDD/2, R swept by DC through Vk (see K_FINE). With rail,
-    the sweep goes on past k = 0 to k = -K_RAIL at 1 Ohm while the load's far end moves
-    from VDD/2 to the far rail (VSS for the source, VDD for the sink), so that the short
-    to the rail is reached from the limit by continuation."""
+    """Deck of the limit measurement at the corner, TEST 0, LIM 3, side 'src' or 'snk'.
+
+    With rail, the sweep goes on past 1 Ohm while the load's far end moves to the far rail,
+    so that the short is reached from the limit by continuation.
+    """
     if side not in ("src", "snk"):
         raise MeasError(f"side must be src or snk, got {side!r}")
     sign = "+" if side == "src" else "-"
     lines = _common(f"{'rail short' if rail else 'limit measurement'}: {side}, TRIM {trim}, "
                     f"TEST = 0, LIM = {LIM_CODE}", header, netlist, [])
     lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
-              "* load: OUT -> ammeter (the IP's own output current) -> load -> far end; the",
-              f"* load is a bench resistance R = 10^({S_LOG:.6g} u) Ohm, u = k to {K_FINE}, "
-              f"{COARSE} per k beyond;",
-              f"* k from the swept source Vk, {K_MAX} ({10 ** (S_LOG * _u(K_MAX)):.0f} Ohm) "
-              f"down to 0 (1 Ohm); k = {K_OVL}: {OVERLOAD_R:.4f} Ohm",
+              f"* load, {10 ** (S_LOG * _u(K_MAX)):.0f} Ohm at k = {K_MAX} down to 1 Ohm at k = 0",
               "Vam out ld 0",
               f"Vk k 0 {K_MAX}",
               "Vmid mid 0 {vdd/2}"]
@@ -290,8 +241,7 @@ def measure_deck(side, trim, header, netlist, data, rail=False):
            f"(max(min(v(k), {K_FINE}), 0) + {COARSE} * max(v(k) - {K_FINE}, 0)))")
     if rail:
         rail_v = "0" if side == "src" else "{vdd}"
-        lines += [f"* below k = 0 the far end moves from VDD/2 to {'VSS' if side == 'src' else 'VDD'}"
-                  f" in {K_RAIL} steps",
+        lines += [f"* far end to {'VSS' if side == 'src' else 'VDD'} below k = 0",
                   f"Vrail rail 0 {rail_v}",
                   f"Bfar far 0 V = v(mid) + (v(rail) - v(mid)) * min(max(-v(k), 0) / {K_RAIL}, 1)",
                   f"Bload ld far I = v(ld,far) * {law}"]
@@ -305,8 +255,6 @@ def measure_deck(side, trim, header, netlist, data, rail=False):
               ".endc", ".end", ""]
     return "\n".join(lines)
 
-
-# ----------------------------------------------------------------- running
 
 # a line that ends a run (gmin or source stepping notes and warnings that recover do not)
 _ERR = re.compile(r"(^\s*error\b|\berror:|fatal|timestep too small|"

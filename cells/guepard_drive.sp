@@ -1,4 +1,3 @@
-* partitions: the loop nodes are their ports, so that a bench can break a loop
 .subckt gd_amp VDD VSS INP INN OUT IBIAS GP GN VBN VBP IDAC IPOR
 XB VDD VSS IBIAS VBN VBP vcn vcp IDAC IPOR gd_bias
 XI VDD VSS INP INN GP GN fa fb VBN VBP vcn vcp gd_input
@@ -22,7 +21,7 @@ XS15 VDD VSS GP GN OUT gd_slice
 XS16 VDD VSS GP GN OUT gd_slice
 XS17 VDD VSS GP GN OUT gd_slice
 XS18 VDD VSS GP GN OUT gd_slice
-* gate lines along the 20 slices (about 1 mm of metal each) and the output bus
+* wires along the slices, about 1 mm each
 CWGP GP VSS 0.3p
 CWGN GN VSS 0.3p
 CWOUT OUT VSS 1p
@@ -35,8 +34,7 @@ XSK VDD VSS GN OUT ISNK RDSK BINK VBN VBP gd_sense_snk
 XD VDD VSS IDAC lim2h lim1h lim0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK frs frk
 + gd_dac
 XK VDD VSS XS XK frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
-* 1.2 V register bits up to 3.3 V; until VDDD is valid the detector forces LIM = 0,
-* TRIM = 16 and TEST = 0 (R5)
+* shifters, forced to LIM 0, TRIM 16, TEST 0 until VDDD is valid
 XP VDD VSS VDDD IPOR por gd_por
 XU0 VDD VSS VDDD LIM2 lim2h por VSS gd_lsup
 XU1 VDD VSS VDDD LIM1 lim1h por VSS gd_lsup
@@ -49,7 +47,7 @@ XU7 VDD VSS VDDD TRIM0 trim0h por VSS gd_lsup
 XU8 VDD VSS VDDD TEST testa por VSS gd_lsup
 XL0 VDD VSS VDDD flags FLAG_SRC gd_lsdn
 XL1 VDD VSS VDDD flagk FLAG_SNK gd_lsdn
-* sense-to-comparator wires (about 150 um) and the pull lines back to the gain nodes
+* sense and pull wires, about 150 um
 CWXS XS VSS 50f
 CWXK XK VSS 50f
 CWPP PULLP VSS 50f

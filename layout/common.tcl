@@ -1,10 +1,3 @@
-# Placement and wiring helpers shared by the layout scripts (layout/gd_*.tcl).
-#
-# A cell is drawn as rows of kit devices with a wiring channel above each row. Every
-# terminal of a row rises in metal2 (gates first jog left in metal1) to a metal3 track of
-# its net in the channel above; metal4 trunks on the left join the tracks of each net
-# across channels and carry the port labels. Coordinates are in um.
-
 namespace eval gd {
     variable dev {}
     variable row {}
@@ -34,6 +27,7 @@ proc gd::snap {v} {
     return [expr {round($v / 0.005) * 0.005}]
 }
 
+# a box in um, on the 5 nm grid
 proc gd::area {x1 y1 x2 y2} {
     set c {}
     foreach v [list $x1 $y1 $x2 $y2] {

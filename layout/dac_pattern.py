@@ -1,18 +1,11 @@
-"""Placement maps of the DAC's matched arrays in layout/gd_dac.tcl, by simulated annealing.
-
-    python3 layout/dac_pattern.py ARRAY [SEED [ITERATIONS]]
-
-ARRAY is A (PRE_SRC units), B (PRE_SNK units), C (trim units) or D (IREF mirror). The
-annealer swaps units between slots to put every device's centroid on the array's centre,
-to spread each device evenly over rows and columns, and to keep a device's units apart.
-It prints each device's centroid and the map, rows from the top, in the form that
-`matched` in layout/gd_dac.tcl takes.
-"""
+"""Placement maps of the DAC's matched arrays, by simulated annealing."""
 import math
 import random
 import sys
 from collections import defaultdict
 
+# rows, columns, dummy slots, units of each device, fixed slots: A PRE_SRC, B PRE_SNK,
+# C trim, D IREF
 ARRAYS = {
     "A": (11, 7, {(0, 0), (0, 6), (10, 0), (10, 6), (0, 3), (10, 3), (5, 0), (5, 6)},
           {"D": 5, "U": 8, "0": 8, "1": 16, "2": 32}, {(5, 3): "D"}),

@@ -1,17 +1,12 @@
-# gd_cmp drawn from the kit's generators: run by make layout from build/layout.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# sizes as in cells/gd_cmp.sp: finger width, length and fingers (um)
-
-# spacing between guard rings in a row: pmos wells 0.62u apart (NW.b)
+# guard ring spacing, pmos wells 0.62u apart (NW.b)
 set gap_n 1.6
 set gap_p 2.2
 
-# rppd in series, laid horizontally and stacked: n segments of w x l joined at alternate
-# ends in metal2. Both ends of the chain come out on the right, the far one through a
-# metal2 jog past the heads, so that the channel above can reach it. The segments sit
-# 0.8u apart, not the generator's 0.48u, because the EXTBlock added round each one later
-# needs 0.31u of space (EXTB.b).
+# rppd segments in series, both ends out on the right
+# The segments sit 0.8u apart, not the generator's 0.48u, because the EXTBlock added round
+# each one later needs 0.31u of space (EXTB.b).
 proc gd::chain {name w l n x y nets} {
     variable dev
     variable row

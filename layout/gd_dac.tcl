@@ -1,7 +1,4 @@
-# gd_dac drawn from the kit's generators: run by make layout from build/layout.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# sizes as in cells/gd_dac.sp (w, l in um)
 
 # iref mirror unit 10u/20u, 200 um2 for the floors' matching
 set iref_w 10

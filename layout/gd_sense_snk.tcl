@@ -1,7 +1,4 @@
-# gd_sense_snk drawn from the kit's generators: run by make layout from build/layout.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# sizes: finger width, length, fingers, as in cells/gd_sense_snk.sp
 
 # slice pair, two halves of 10 x 2.5u on either side of the replica
 set pair_w 2.5
@@ -38,13 +35,12 @@ set cap_n 2
 set res_w 0.5
 set res_l 9.6
 
-# spacing between guard rings in a row: pmos wells 0.62u apart (NW.b), 1.8u between
-# wells on other nets
+# guard ring spacing, pmos wells 0.62u apart (NW.b) and 1.8u on other nets
 set gap_n 1.6
 set gap_p 2.2
 set gap_well 3.8
 
-# the pair's 2 mA paths: wide tracks and trunks, so that the wiring drops little
+# wide tracks for the pair's 2 mA, so that the wiring drops little
 gd::wide OUT 2.0
 gd::wide VSS 2.0
 

@@ -1,7 +1,4 @@
-# gd_sense_src drawn from the kit's generators: run by make layout from build/layout.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# sizes: finger width, length, fingers, as in cells/gd_sense_src.sp
 
 # slice pair, two halves of 10 x 4u on either side of the replica
 set pair_w 4
@@ -37,11 +34,11 @@ set cap_n 2
 set res_w 0.5
 set res_l 29
 
-# spacing between guard rings in a row: pmos wells 0.62u apart (NW.b)
+# guard ring spacing, pmos wells 0.62u apart (NW.b)
 set gap_n 1.6
 set gap_p 2.2
 
-# the pair's 2 mA paths: wide tracks and trunks, so that the wiring drops little
+# wide tracks for the pair's 2 mA, so that the wiring drops little
 gd::wide OUT 2.0
 gd::wide VDD 2.0
 

@@ -1,5 +1,4 @@
-"""Measurement code for the guepard-drive benches: waveform figures
-(meas.wave) and static checks of the hand-written cells (meas.cellcheck)."""
+"""Measurement code of the guepard-drive benches."""
 from .wave import MeasError
 
 __all__ = ["MeasError"]

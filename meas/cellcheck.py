@@ -1,10 +1,4 @@
-"""Static checks of the hand-written SPICE cells.
-
-Rated length: the ihp-sg13g2 high-voltage devices are used at full supply
-only at l >= 0.6 um (sg13_hv_nmos) and l >= 0.5 um (sg13_hv_pmos). The kit
-subcircuit defaults to a shorter l, so a device without an explicit l= is an
-error, never a pass.
-"""
+"""Rated-length check of the hv devices in the hand-written cells."""
 from __future__ import annotations
 
 import re
@@ -16,8 +10,7 @@ from .wave import MeasError
 
 MIN_L_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 
-# SPICE scale factors, lower case; anything after the number must be one of
-# these exactly (ngspice would read "0.5um" as 0.5u; here it is garbled).
+# a suffix must be exactly one of these: ngspice reads "0.5um" as 0.5u, here it is garbled
 _SCALE = {"": 0, "t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6,
           "n": -9, "p": -12, "f": -15}
 _NUM = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
@@ -33,8 +26,7 @@ class Violation(NamedTuple):
 
 
 def spice_value(text: str) -> Decimal:
-    """A SPICE number with an optional scale suffix (t g meg k m u n p f),
-    e.g. '0.5u', '500n', '0.5e-6'. MeasError on anything else."""
+    """A SPICE number with an optional scale suffix, such as 0.5u or 500n."""
     mt = _NUM.fullmatch(text)
     if not mt or mt.group(2).lower() not in _SCALE:
         raise MeasError(f"cannot read {text!r} as a SPICE number")
@@ -45,8 +37,7 @@ def spice_value(text: str) -> Decimal:
 
 
 def _logical_lines(path: Path):
-    """(first line number, text) of each logical line: '*' comment lines and
-    blank lines dropped, ';' tails cut, '+' lines joined to the previous."""
+    """(first line number, text) of each logical line, comments dropped, '+' lines joined."""
     out = []
     for no, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split(";", 1)[0].strip()
@@ -62,12 +53,9 @@ def _logical_lines(path: Path):
 
 
 def device_lengths(path):
-    """Every sg13_hv_nmos / sg13_hv_pmos instance in a cell file as
-    (instance, model, l_um, line_no).
+    """(instance, model, l_um, line_no) of every hv MOS in a cell file.
 
-    Device line: 'X<name> d g s b <model> key=value ...'. MeasError on a
-    missing file, an hv model in any other position or on a non-X line,
-    a missing, repeated or unreadable l=, or l <= 0.
+    The kit's default l is shorter than the rated one, so a device without l= is an error.
     """
     p = Path(path)
     if not p.is_file():
@@ -98,8 +86,7 @@ def device_lengths(path):
 
 
 def cell_files(cell_dir):
-    """The *.sp files of a cell directory, sorted; MeasError if there are
-    none (an empty check is not a pass)."""
+    """The *.sp files of a cell directory, sorted; none is an error."""
     files = sorted(Path(cell_dir).glob("*.sp"))
     if not files:
         raise MeasError(f"{cell_dir}: no .sp cell files to check")
@@ -107,9 +94,7 @@ def cell_files(cell_dir):
 
 
 def read_exceptions(path):
-    """{(cell, instance): reason} from lines 'cell instance reason...';
-    '#' starts a comment. MeasError on a missing file, a line without a
-    reason or a repeated entry."""
+    """{(cell, instance): reason} from lines 'cell instance reason'."""
     p = Path(path)
     if not p.is_file():
         raise MeasError(f"{p}: no such file")
@@ -128,16 +113,13 @@ def read_exceptions(path):
 
 
 def rated_length_violations(paths, exceptions):
-    """Every hv NMOS with l < 0.6 um and hv PMOS with l < 0.5 um in the
-    given cell files that is not in exceptions {(file_stem, instance):
-    reason} (instance names compare case-insensitively, as in SPICE)."""
+    """Short hv devices of the files that exceptions, keyed (file stem, instance), do not excuse."""
     exc = {(c, i.lower()) for c, i in exceptions}
     return [v for v in _short_devices(paths) if (v.cell, v.instance.lower()) not in exc]
 
 
 def unused_exceptions(paths, exceptions):
-    """Exception keys that match no short hv device in the given files:
-    a stale entry that would excuse a future device of the same name."""
+    """Stale exception keys, which would excuse a future device of the same name."""
     short = {(v.cell, v.instance.lower()) for v in _short_devices(paths)}
     return [k for k in exceptions if (k[0], k[1].lower()) not in short]
 

@@ -1,9 +1,4 @@
-"""Waveform measurements for the guepard-drive ngspice benches.
-
-Every function either returns a number it could compute from the data or
-raises MeasError. A missing file, an unparsed token, NaN, an empty window or
-a sweep too narrow to hold the answer is an error, never a zero or a pass.
-"""
+"""Waveform measurements of the ngspice benches; anything unmeasurable raises MeasError."""
 from __future__ import annotations
 
 import math
@@ -17,16 +12,11 @@ class MeasError(ValueError):
     """A measurement that cannot be made from the data it was given."""
 
 
-# ----------------------------------------------------------------- reading
-
 def read_wrdata(path, nvec=None, complex=False):
-    """Read an ngspice ``wrdata`` file; return ``(x, [y1, y2, ...])``.
+    """(x, [y1, y2, ...]) of an ngspice wrdata file, nvec vectors if given.
 
-    Layout: whitespace-separated numeric columns, no header line. Each
-    vector is written with its own copy of the scale, ``x y`` for real data
-    and ``x re im`` for complex (AC) data, so a row is ``x1 y1 x2 y2 ...`` or
-    ``x1 re1 im1 x2 re2 im2 ...``. All x columns must be equal. Blank lines
-    are ignored. ``nvec``, if given, is the exact number of vectors expected.
+    Each vector carries its own copy of the scale, so a row is x1 y1 x2 y2 ... for real
+    data and x1 re1 im1 ... for complex data.
     """
     p = Path(path)
     if not p.is_file():
@@ -67,8 +57,6 @@ def read_wrdata(path, nvec=None, complex=False):
     return x, ys
 
 
-# ----------------------------------------------------------------- helpers
-
 def _arrays(x, y, name="x"):
     """Return x, y as finite 1-D float arrays of equal length >= 2."""
     x = np.asarray(x, dtype=float)
@@ -97,9 +85,7 @@ def _finite(v, what):
 
 
 def _window(t, y, t0, t1):
-    """The piecewise-linear waveform restricted to [t0, t1], end points
-    interpolated. MeasError unless t0 < t1 lie in the data and at least 3
-    samples fall in the window."""
+    """The waveform over [t0, t1], its ends interpolated; at least 3 samples inside."""
     t, y = _time(t, y)
     t0, t1 = _finite(t0, "t0"), _finite(t1, "t1")
     if not t0 < t1:
@@ -115,11 +101,8 @@ def _window(t, y, t0, t1):
     return tw, yw
 
 
-# ----------------------------------------------------------------- transient
-
 def window_mean(t, y, t0, t1):
-    """Time-weighted mean (1/(t1-t0)) * integral of y dt over [t0, t1],
-    y linear between samples (trapezoid rule)."""
+    """Time-weighted mean of y over [t0, t1], trapezoid rule."""
     tw, yw = _window(t, y, t0, t1)
     return float(np.sum(np.diff(tw) * (yw[1:] + yw[:-1]) / 2) / (t1 - t0))
 
@@ -134,12 +117,9 @@ def ripple_pct(t, y, t0, t1):
 
 
 def settle_time(t, y, target, tol, t0):
-    """Settling time after t0 into the band |y - target| <= tol.
+    """Time after t0 at which y last re-enters the band |y - target| <= tol.
 
-    Returns t_s - t0 where t_s is the last time at or after t0 at which y
-    is outside the band, moved by linear interpolation to where y
-    re-enters the band. 0.0 if y stays in the band over [t0, end].
-    If the last sample is outside the band, y never settled: t[-1] - t0.
+    A waveform that ends outside the band has not settled, and returns t[-1] - t0.
     """
     t, y = _time(t, y)
     target, tol, t0 = _finite(target, "target"), _finite(tol, "tol"), _finite(t0, "t0")
@@ -161,8 +141,6 @@ def settle_time(t, y, target, tol, t0):
     return float(tw[i] + frac * (tw[i + 1] - tw[i]) - t0)
 
 
-# ----------------------------------------------------------------- AC
-
 def db(x):
     """20 * log10|x|; MeasError on zero, NaN or inf."""
     a = np.abs(np.asarray(x))
@@ -173,16 +151,10 @@ def db(x):
 
 
 def loop_pm(f, T):
-    """Phase margin of a negative-feedback loop from its return ratio T(f).
+    """(pm_deg, fc_hz) of a loop from its return ratio T(f), worst of its crossings.
 
-    Closed loop = A / (1 + T); T is real and positive at low frequency.
-    With the phase of T unwrapped from the lowest frequency (near 0 there), the
-    margin at |T| = 1 is the phase's distance from the nearer of -180 and +180
-    degrees: PM = 180 - |angle(T)|; 180 + angle(T) for the usual lagging loop,
-    and 180 - angle(T) where another loop sharing the node makes T lead. It is
-    negative once the phase has passed either. The crossing is interpolated
-    linearly in log f (magnitude in dB, phase in degrees). If |T| crosses 1 more
-    than once the smallest margin is returned. Returns (pm_deg, fc_hz).
+    The margin is 180 - |angle(T)| with the phase unwrapped from the lowest frequency, so
+    a loop that leads (another loop sharing the node can do that) is measured from +180.
     """
     f, T = _arrays(f, T, "f")
     T = T.astype(complex)
@@ -213,14 +185,7 @@ def loop_pm(f, T):
 
 
 def middlebrook(Tv, Ti):
-    """Return ratio from Middlebrook's two injections at one break point.
-
-    Tv = -v_y / v_x with a voltage source in series at the break (v_y on the
-    driving side, v_x on the driven side); Ti = -i_y / i_x with a current
-    injected into the break node (i_y from the driver, i_x into the load).
-    T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the two sides'
-    impedances (Middlebrook 1975; Hurst and Lewis 1995).
-    """
+    """T = (Tv Ti - 1) / (Tv + Ti + 2) from Middlebrook's voltage and current injections."""
     Tv = np.asarray(Tv, dtype=complex)
     Ti = np.asarray(Ti, dtype=complex)
     if Tv.shape != Ti.shape or Tv.ndim != 1 or Tv.size == 0:
@@ -234,8 +199,7 @@ def middlebrook(Tv, Ti):
 
 
 def interp_at(x, y, x0, log=False):
-    """y at x0 by linear interpolation in x (in log10 x if log). x must be
-    strictly monotonic, increasing or decreasing; y may be complex."""
+    """y at x0, linear in x (or log10 x); x strictly monotonic either way, y may be complex."""
     x, y = _arrays(x, y)
     x0 = _finite(x0, "x0")
     d = np.diff(x)
@@ -253,8 +217,6 @@ def interp_at(x, y, x0, log=False):
         return complex(np.interp(x0, x, y.real), np.interp(x0, x, y.imag))
     return float(np.interp(x0, x, y.astype(float)))
 
-
-# ----------------------------------------------------------------- figures
 
 def _values(values):
     v = np.asarray(list(values), dtype=float)
@@ -289,16 +251,11 @@ def err_pct(value, nominal):
     return 100 * (value - nominal) / nominal
 
 
-# ----------------------------------------------------------------- trim
-
 def sar_trace(flag: Callable[[int], bool], bits: int = 5):
-    """Successive approximation, MSB first; returns (code, fail, trace).
+    """(code, fail, trace) of a successive approximation, MSB first.
 
-    code starts at 0; for each bit b from bits-1 down to 0 the trial
-    code | 2**b is kept when flag(trial) is True. flag is called exactly
-    `bits` times; trace lists the (trial, flag) pairs in call order.
-    fail is True when code is 0 or 2**bits - 1 (the trim range is used up)
-    or when flag gave the same answer on every call (flag stuck).
+    A trial bit is kept while flag(trial) is True. fail is set at either end code and
+    when the flag never changed.
     """
     if not isinstance(bits, int) or bits < 1:
         raise MeasError(f"bits must be a positive integer, got {bits!r}")

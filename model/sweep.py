@@ -1,5 +1,4 @@
-"""Records too long for CI, made with the model: the limit at every LIM and TRIM code and
-the overload step at every LIM code, from the parameters of one model bench run."""
+"""Model records too long for CI: the limit at every code and the overload step at every LIM code."""
 from __future__ import annotations
 
 import subprocess

@@ -1,5 +1,4 @@
-"""Tests of meas.cellcheck on small cells in tests/cases, then the rated
-length check over the project's cells/*.sp."""
+"""Tests of meas.cellcheck, and the rated-length check of the project's cells."""
 from pathlib import Path
 
 import pytest
@@ -17,7 +16,7 @@ def _names(violations):
     return sorted(v.instance for v in violations)
 
 
-# ----------------------------------------------------------------- parser
+# parser
 
 def test_good_cell():
     assert device_lengths(CASES / "cell_good.sp") == [
@@ -93,7 +92,7 @@ def test_no_l_reports_line():
         device_lengths(CASES / "cell_no_l.sp")
 
 
-# ----------------------------------------------------------------- exceptions
+# exceptions
 
 def test_exceptions_excuse_listed_devices_only():
     paths = [CASES / "cell_short_nmos.sp", CASES / "cell_short_pmos.sp"]
@@ -130,7 +129,7 @@ def test_no_cell_files_is_an_error(tmp_path):
         cell_files(tmp_path)
 
 
-# ----------------------------------------------------------------- the project's cells
+# the project's cells
 
 def test_project_cells_rated_lengths():
     files = cell_files(CELLS)

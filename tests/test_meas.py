@@ -1,5 +1,4 @@
-"""Tests of meas.wave: known answers, worst-case picks in both orders, and
-errors on missing or garbled input."""
+"""Tests of meas.wave."""
 import math
 from pathlib import Path
 
@@ -17,7 +16,7 @@ def test_meas_error_is_value_error():
     assert issubclass(MeasError, ValueError)
 
 
-# ----------------------------------------------------------------- read_wrdata
+# read_wrdata
 
 def test_read_real_two_vectors():
     x, (a, b) = read_wrdata(CASES / "wr_real2.txt", nvec=2)
@@ -57,7 +56,7 @@ def test_read_bad_input(name, kw, msg):
         read_wrdata(CASES / name, **kw)
 
 
-# ----------------------------------------------------------------- window_mean / ripple
+# window_mean and ripple
 
 def test_window_mean_is_time_weighted():
     t = [0, 0.1, 0.2, 0.3, 4.0]          # crowded start: a plain average gives 0.92
@@ -111,7 +110,7 @@ def test_ripple_zero_mean_and_nan():
         window_mean([0, 2, 1, 3], [1, 1, 1, 1], 0, 3)
 
 
-# ----------------------------------------------------------------- settle_time
+# settle_time
 
 RING_T = np.arange(7.0)
 RING_Y = np.array([0, 1.5, 0.5, 1.2, 0.95, 1.0, 1.0])
@@ -174,7 +173,7 @@ def test_settle_nan():
         settle_time(RING_T, np.where(RING_T == 3, np.nan, RING_Y), 1.0, 0.1, 0.0)
 
 
-# ----------------------------------------------------------------- loop_pm
+# loop_pm
 
 F = np.logspace(0, 10, 1001)                 # 100 points a decade
 
@@ -245,7 +244,7 @@ def test_pm_errors():
         loop_pm(F[::-1], t[::-1])
 
 
-# ----------------------------------------------------------------- small figures
+# small figures
 
 def test_db():
     assert db(10) == pytest.approx(20)
@@ -310,7 +309,7 @@ def test_interp_errors(x, x0, kw, msg):
         interp_at(x, [1, 2, 3], x0, **kw)
 
 
-# ----------------------------------------------------------------- sar
+# sar
 
 @pytest.mark.parametrize("k", range(32))
 def test_sar_threshold(k):
@@ -348,12 +347,10 @@ def test_sar_errors():
         sar(lambda c: True, 0)
 
 
-# ---------------------------------------------------------------- middlebrook
+# middlebrook
 
 def _two_sided(T, z_ratio):
-    """Injection ratios of a loop T whose driver/load impedance ratio is
-    z_ratio = Z_driver / Z_load (voltage-mode: Tv = T(1+r)+r ... written from
-    Middlebrook's relations Tv = T + (T+1) r, Ti = T + (T+1)/r)."""
+    """Tv = T + (T + 1) r and Ti = T + (T + 1) / r for the impedance ratio r."""
     r = z_ratio
     return T + (T + 1) * r, T + (T + 1) / r
 

@@ -1,4 +1,4 @@
-"""Tests of tools/merge_fingers.py on a small extracted netlist of known answer."""
+"""Tests of tools/merge_fingers.py."""
 import importlib.util
 import subprocess
 import sys

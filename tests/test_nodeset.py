@@ -1,4 +1,4 @@
-"""Tests of benches/nodeset.py on synthetic record runs written into tmp_path."""
+"""Tests of benches/nodeset.py."""
 import importlib.util
 import re
 from pathlib import Path

@@ -1,7 +1,4 @@
-"""Tests of the post scripts of the step, loop-break and startup benches
-(benches/post_step.py, benches/post_loop.py, benches/post_startup.py) on synthetic
-ngspice wrdata files with known answers, written at test time into tmp_path.
-Worst-case picks are checked in both orders; missing or garbled input must fail."""
+"""Tests of benches/post_step.py, post_loop.py and post_startup.py."""
 import importlib.util
 import math
 import os
@@ -57,20 +54,10 @@ def _write_complex(path, f, h):
                             for a, b in zip(f, h)))
 
 
-# ================================================================= post_step
-#
-# A synthetic i(vam) of the whole step bench on a 10 ns grid (0 to 107 us). Each hold
-# (t_on to t_off of post_step.CASES), in magnitude, with s = +1 for a source case
-# (a, b, c) and -1 for a sink case (d, e, f):
-#   E > 0 (overshoot): idle at t_on, a 10 ns ramp to F + E, then F + E exp(-x/tau),
-#         x from the end of the ramp;
-#   E < 0 (rise from below): F + E exp(-x/tau) from t_on, F + E = the idle current;
-#   over the last 2 us of the hold: F + a sin(2 pi (t - t_off + 2 us) / 200 ns) instead,
-#   a = 1.5 A over its first 1 us and A over the last 1 us (whole periods: the 1 us mean
-#   is F; samples on the peaks: peak-to-peak 3 A over 2 us, 2 A over the last 1 us).
-# Against a reference of magnitude R (band 0.2 R) the last time outside the band is
-#   E > 0:  t_r + tau ln(E / (1.2 R - F)),   E < 0:  tau ln(-E / (F - 0.8 R)),
-# and the whole hold (10 us) if F + A or F - A is outside the band.
+# post_step
+# Each hold of the synthetic i(vam) is F + E exp(-x/tau), then a sine of amplitude 1.5 A
+# and A over its last 2 us. Against a reference R the last time outside the 0.2 R band
+# is t_r + tau ln(E / (1.2 R - F)) for E > 0 and tau ln(-E / (F - 0.8 R)) for E < 0.
 
 DT = 10e-9
 K_END = 10700                   # 107 us
@@ -136,7 +123,7 @@ def _write_step(run_dir, cases, dc=(DC_SRC, DC_SNK), dip_ma=3.0):
 
 
 def _ref_mag(name, F, dc=(DC_SRC, DC_SNK)):
-    """|reference| of a case as post_step's docstring defines it."""
+    """|reference| of a case: its own final value, or the dc limit of its side."""
     ref = dict((n, r) for n, _, _, r in post_step.CASES)[name]
     return F if ref == "final" else abs(dc[ref])
 
@@ -342,15 +329,13 @@ def test_step_garbled_dc(tmp_path, text):
         post_step.figures(tmp_path)
 
 
-# ================================================================= post_loop
-#
-# T = A0 / ((1 + jf/p1)(1 + jf/p2)) with p1 = 1 kHz and p2, A0 chosen so that |T| = 1
-# at fc with 180 - atan(fc/p1) - atan(fc/p2) = pm exactly.
+# post_loop
 
 F_SWEEP = np.array([float(f"{x:.8e}") for x in np.logspace(0, 9, 9 * 50 + 1)])
 
 
 def _two_pole(pm, fc, p1=1e3, f=F_SWEEP):
+    """Two poles, p2 and A0 set so that |T(fc)| = 1 with margin pm exactly."""
     phi2 = math.radians(180 - pm) - math.atan(fc / p1)
     p2 = fc / math.tan(phi2)
     a0 = math.sqrt((1 + (fc / p1) ** 2) * (1 + (fc / p2) ** 2))
@@ -658,13 +643,10 @@ def test_loop_bad_arguments(tmp_path, argv, monkeypatch):
     assert r.returncode != 0 and _figures(r.stdout) == {}
 
 
-# ================================================================= post_startup
-#
-# OUT - INP on a 20 ns grid over 0-40 us: a 0.3 V excursion while VDD ramps (0-10 us),
-# then s 0.15 V exp(-(t - 10 us)/2 us) (s = +1 or -1). Last time |OUT - INP| > 10 mV:
-# 10 us + 2 us ln(0.15 / 0.01) = 15.4161 us.
+# post_startup
 
 def _startup_wave(sign=1.0, tail=0.15, offset=0.0):
+    """A 0.3 V excursion over 0 to 10 us, then sign tail exp(-(t - 10 us) / 2 us)."""
     t = np.array([float(f"{k * 20e-9:.8e}") for k in range(2001)])
     err = np.where(t < 10e-6, -0.3 * np.sin(np.pi * t / 10e-6),
                    sign * tail * np.exp(-(t - 10e-6) / 2e-6) + offset)

@@ -1,7 +1,4 @@
-"""Tests of the trim bench's own logic (benches/trim.py) without ngspice: the flag read
-from a trial's data file, the read points and the worse error, the load sweep's resistance,
-the log checks, the decks' conditions and the SAR's wiring. Missing or garbled input
-must fail."""
+"""Tests of benches/trim.py without ngspice."""
 import importlib.util
 from pathlib import Path
 
@@ -18,7 +15,7 @@ trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
 
 
-# ----------------------------------------------------------------- read points
+# read points
 
 def test_r_overload_known_answer():
     # 0.25 V / (1.1 x 20 mA) = 11.3636 Ohm
@@ -104,7 +101,7 @@ def test_load_r_bad(k):
         trim.load_r(k)
 
 
-# ----------------------------------------------------------------- flag
+# flag
 
 # the case files run 0 to 12 us; the flag is read at 12 us over a 4 us hold window
 CASE_READ = {"t_end": 12e-6, "t_hold": 4e-6}
@@ -154,7 +151,7 @@ def test_flag_bad_input(name, kw, msg):
         trim.read_flag(CASES / name, 1.2, **args)
 
 
-# ----------------------------------------------------------------- logs and figures
+# logs and figures
 
 GOOD_LOG = """Circuit: * trim trial
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -215,7 +212,7 @@ def test_code_bits():
             trim.code_bits(bad)
 
 
-# ----------------------------------------------------------------- decks
+# decks
 
 def test_trial_deck_conditions():
     d = trim.trial_deck(16, 24, "/h/header.sp", "/h/cells.spice", "x.txt").splitlines()
@@ -294,7 +291,7 @@ def test_config_needs_environment(tmp_path):
         trim.Config(env)
 
 
-# ----------------------------------------------------------------- SAR wiring
+# SAR wiring
 
 class _Cfg:
     def __init__(self, d):

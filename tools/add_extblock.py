@@ -1,9 +1,4 @@
-"""Add EXTBlock (111/0) around every rppd body of a GDS written by Magic, in place.
-
-Magic's IHP output style leaves EXTBlock out, and without it the resistor is no device:
-the block covers the resistor's whole poly (heads included) with the 0.18 um margin of
-rule Rppd.d, plus a little.
-"""
+"""Add EXTBlock over every rppd of a GDS written by Magic, in place."""
 import sys
 
 import klayout.db as db
@@ -11,6 +6,8 @@ import klayout.db as db
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+# Magic's output style leaves EXTBlock out, and without it the rppd is no device.
+# It covers the whole poly, heads included, with rule Rppd.d's 0.18 um and a little more.
 MARGIN_UM = 0.2
 
 

@@ -1,7 +1,4 @@
-"""Render a GDS to a PNG with the kit's layer colours (KLayout in batch).
-
-    $PYTHON_EXE tools/layout_png.py build/layout/CELL.gds doc/CELL_layout.png [PIXELS]
-"""
+"""Render a GDS to a PNG in the kit's layer colours."""
 import os
 import sys
 

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist back into one device each.
-
-Magic extracts every finger of a kit MOS as its own device. Fingers that share the same
-four nets (drain and source in either order), the same model, the same length and the
-same other parameters become one device with the summed width, ng = the number of
-fingers, and summed junction areas and perimeters, so that it draws one mismatch sample
-for its total like the schematic's device. A fully shorted dummy (drain, gate and source
-on one net) is dropped. Every other element, the extracted capacitors among them, is kept
-as it is.
-
-    merge_fingers.py build/extracted/CELL.spice build/layout/CELL.merged.spice
-"""
+"""Merge the parallel fingers of an extracted netlist back into one device each."""
 import re
 import sys
 
@@ -93,7 +82,8 @@ class Device:
 
 
 def merge_group(devices):
-    """One device line for a group of parallel fingers."""
+    """One device line for a group of parallel fingers, so that it draws one mismatch
+    sample for its total, as the schematic's device does."""
     orders = {}
     for device in devices:
         order = (device.drain, device.source)
@@ -153,6 +143,7 @@ def merge_netlist(text):
                 if slot is None:
                     raise NetlistError(f"{name}: device outside a subcircuit")
                 device = Device(name, nets, model, params)
+                # a dummy with drain, gate and source on one net
                 if device.shorted():
                     continue
                 key = device.key()

@@ -25,15 +25,19 @@ def one(folder, pattern):
 def limit_against_load(trim_dir, dst):
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     for side, label in (("src", "source"), ("snk", "sink")):
-        path = one(trim_dir, f"lim_{side}_t*.txt")
-        k, (i, _vdd) = wave.read_wrdata(path, nvec=2)
-        r = trimbench.load_r(k)
-        ax.semilogx(r, np.abs(i) * 1e3, label=f"{label}, TRIM {path.stem[-2:]}")
+        paths = sorted(Path(trim_dir).glob(f"lim_{side}_t*.txt"))
+        if not paths:
+            raise wave.MeasError(f"{trim_dir}: no lim_{side}_t*.txt")
+        for path in paths:
+            k, (i, _vdd) = wave.read_wrdata(path, nvec=2)
+            code = int(path.stem[-2:])
+            ax.semilogx(trimbench.load_r(k), np.abs(i) * 1e3, ls="--" if code == 16 else "-",
+                        label=f"{label}, TRIM {code}")
     ax.axhline(20, color="k", lw=0.5)
     ax.invert_xaxis()
     ax.set_xlabel("load to VDD/2 (Ohm)")
     ax.set_ylabel("output current (mA)")
-    ax.set_title("limit against load, LIM 3, trimmed, typical (trim bench)", fontsize=8)
+    ax.set_title("limit against load, LIM 3, untrimmed (16) and trimmed, typical (trim bench)", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
     fig.tight_layout()

@@ -1,6 +1,4 @@
-"""Plot of the function bench (benches/function.sp): INP, OUT and the IP's output current
-through the two overloads. Usage: plot_function.py WAVE.txt OUT.png, where WAVE.txt is the
-bench's function_wave.txt (columns: v(inp), v(op), i(vam), each with its time)."""
+"""Plot INP, OUT and the output current of the function bench."""
 import sys
 from pathlib import Path
 

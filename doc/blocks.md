@@ -120,6 +120,10 @@ LIM 3, from the kit's Avt and beta figures, is a sigma of about 0.20 %, most of 
 NMOS reference (0.16 %); 30 mismatch seeds of the schematic at LIM 3 gave 0.22 %, before
 the trim units went from 32 to 34.
 
+The IREF diode's ten 1 uA units sit at a Vsg of about 1.05 V, and one trim unit is 1/34 of
+the 2 uA bias, about 59 nA. Over 30 mismatch seeds the source and sink floor pairs matched
+with a sigma of 0.43 % and 0.72 %.
+
 ## gd_cmp
 
 Current comparator with a source half and a sink half that share the DAC. In the source
@@ -154,3 +158,13 @@ or below about 0.6 to 0.85 V over the corners, and drives the nine shifters' for
 so that LIM = 0, TRIM = 16 and TEST = 0 until the logic supply is valid. It draws the 2 uA
 of IB plus at most 1 uA; a 0.5 uA source added while POR is high gives its hysteresis
 (`runs/crossings.md` gives the thresholds).
+
+## Layout
+
+The four drawn cells are built by the Magic scripts in `layout/` from the kit's device
+generators. gd_sense_src, gd_sense_snk and gd_cmp are drawn as rows of devices, each with a
+wiring channel above it. Every terminal of a row rises in metal2 to a metal3 track of its
+net in the channel, a gate first jogging left in metal1, and metal4 trunks on the left join
+each net's tracks across the channels and carry the port labels. gd_dac places its matched
+arrays in two tiers that face a bus of metal4 lines between them, PMOS above and NMOS below,
+and most of its placement maps come from `layout/dac_pattern.py`.

@@ -7,6 +7,12 @@ failed the run. The comparator node creeps for about 11 us after a trim step (th
 long-channel mirrors settle slowly), so a trial that lands near the threshold can cross
 late.
 
+At typical (TRIM 8 to 9 across the flag's threshold, and 0 to 8, 40 us runs) FLAG_SRC
+switched within 2 us of the edge, and XS still had 2 % of one trim step to go 7 us after
+the edge and 0.4 % after 11 us. At fast_hot's trim (ff, 27 C) the trial from 0 to 8 lay
+near the threshold, and FLAG_SRC toggled three times between 4.7 and 6.2 us after the edge
+before it stayed low.
+
 Tried: 2 uA of hysteresis on each flag node of gd_cmp. The flag read cleanly, but the
 hysteresis made the flag a latch, and the operating points of the limit-loop bench (eight
 copies in limit) no longer converged. Reverted.

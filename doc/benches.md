@@ -1,0 +1,161 @@
+# guepard-drive benches
+
+Each bench is one ngspice deck in `benches/` or, for the trim, the model, the logic and the
+flow, a command that writes and runs its own decks. A bench prints its figures as
+`name = number`, and the rows of `signoff/guepard.toml` and `signoff/core.toml` judge them.
+Plain decks include `benches/harness.sp`, which holds the supplies, VDD/2 as the far end of
+every load and the 10 uA IBIAS source with 10 MOhm and 1 pF in parallel, and
+`benches/pins.sp`, the register pins, each driven through 1 kOhm with 10 ns edges (the
+function and trim_logic benches drive them from gd_trim_ctrl instead). Every follower takes INP through 1 kOhm.
+Currents are positive out of the IP unless a table says otherwise.
+
+## Whole circuit
+
+### trim
+
+The trim bench runs the production trim and then measures the trimmed limit at the
+corner. The trim itself always runs at 27 C, VDD 3.3 V and VDDD 1.2 V on the run's process
+and mismatch seed, with TEST = 1, LIM = 3, the follower at VDD/2, 20 mA sunk from OUT and
+1 nF on OUT. Each of the five SAR trials is a transient in which FLAG_SRC is read 15 us
+after the trial code's edge. The limit is measured at the corner's supply and temperature
+with TEST = 0 and LIM = 3, the follower at VDD/2 + 0.25 V for the source and VDD/2 - 0.25 V
+for the sink, and the load to VDD/2 swept by one DC sweep from 1 kOhm to 1 Ohm.
+
+| figure | definition | rows |
+|---|---|---|
+| code | trim code (0 to 31) that the SAR leaves, bits from the MSB, each kept while FLAG_SRC > VDDD/2 at the strobe | |
+| fail | 1 when the code is 0 or 31, or when FLAG_SRC gave the same answer in all five trials | |
+| sar_runs | trials that the SAR ran (5) | |
+| sar_unsettled | trials whose FLAG_SRC still crossed VDDD/2 in the 4 us before the strobe; such a trial can land one code either way | |
+| src_err_pct | 100 (I - 20 mA) / 20 mA of the source current with TRIM = code, at 1 Ohm and at 0.25 V / 22 mA (1.1 x the limit), the one of larger magnitude, sign kept | limit_source, limit_source_mismatch, limit_source_5pct |
+| snk_err_pct | the same for the sink current, into OUT | limit_sink, limit_sink_mismatch, limit_sink_5pct |
+| src_pre_pct, snk_pre_pct | as src_err_pct and snk_err_pct with TRIM = 16 (untrimmed) | |
+| src_rail_pct | source error with TRIM = code after the far end of the 1 Ohm load moves on, in the same sweep, from VDD/2 to VSS | short_to_rail_source |
+| snk_rail_pct | the same for the sink, the far end moved to VDD | short_to_rail_sink |
+
+### step
+
+The step bench holds the follower at VDD/2 + 0.25 V with LIM 3, TRIM 16 and a load of
+`cl` (1 nF by default) and 1 kOhm to VDD/2. Bench conductances to VDD/2 close with 10 ns
+edges and hold for 10 us: case a is 10 Ohm at 2 us, b is 1.05 x the DC limit at 17 us and
+c is 1 Ohm at 32 us. INP then steps to VDD/2 - 0.25 V at 45 us, and the sink cases d, e
+and f follow at 50, 65 and 80 us. At 93 us INP returns to VDD/2 + 0.25 V, 10 Ohm closes at
+96 us, LIM goes from 3 to 4 at 101 us on one 10 ns edge, and the load opens at 106 us. Two
+operating points with 1 Ohm closed, before the transient, give the DC limit of each side
+at the corner. They set the loads of b and e, so that those stay light overloads at every
+corner. `benches/post_step.py` makes the figures.
+
+| figure | definition | rows |
+|---|---|---|
+| settle_X_us | case X: the last time after the step that the output current is more than 20 % off its reference, which is its own final value (the mean over the last 1 us of the hold) for a, b, d and e and the DC limit of its side for c and f | |
+| settle_us | the worst of settle_a_us to settle_f_us | overload_settle |
+| settle_short_us | the worse of settle_c_us and settle_f_us | overload_settle_short |
+| ripple_X_pct | case X: peak-to-peak over the last 2 us of the hold, over the mean there | |
+| ripple_pct | the worst of ripple_a_pct to ripple_f_pct | limit_loop_stability |
+| lim34_dip_ma | how far the output current falls, within 2 us of the LIM 3 to 4 change, below its mean over the 1 us before | |
+| lim34_after_ma | the mean output current over the last 1 us before the load opens | |
+| ilim_dc_src_ma, ilim_dc_snk_ma | the DC limits at 1 Ohm | |
+
+### pm, gain, swing, iq and offset
+
+| bench | setup | figure | definition | rows |
+|---|---|---|---|---|
+| pm | follower at VDD/2; `cl` and `rl` to VDD/2; the loop broken at INN by a series AC source, T = -v(OUT)/v(INN) | pm_deg, pm_fc_khz | 180 - abs(angle T) at abs(T) = 1, the worst crossing, and its frequency (`benches/post_loop.py`) | phase_margin |
+| gain | open loop; INP at VDD/2; a DC-only servo (1 MH, 1 F, corner 0.16 mHz) holds OUT at VDD/2; 1 nF and 1 kOhm to VDD/2 | av_db | 20 log10 abs(v(OUT)/v(INP)) at 0.1 Hz | dc_gain |
+| swing | LIM 7; open loop with INN at VDD/2 and INP 0.2 V above it for 0 to 40 us and 0.2 V below for 40 to 80 us; a bench source draws 20 mA out of OUT, then pushes 20 mA in; 100 pF | high_mv, low_mv | VDD - V(OUT) at 39.9 us, and V(OUT) at 79.9 us | swing_source, swing_sink |
+| iq | LIM 3; follower at VDD/2; 1 nF and 1 kOhm to VDD/2; a 20 us transient | idd_ma | the mean VDD current over 19 to 20 us, with the 10 uA of the IBIAS source | quiescent |
+| | | iddd_ua, iload_ua | the mean VDDD current, and the current in the 1 kOhm load | |
+| offset | as iq, with mismatch samples | vos_mv | the mean of V(OUT) - V(INP) over 19 to 20 us | offset_sigma |
+
+### startup
+
+VDD ramps from 0 to its corner value in 10 us and VDDD from 15 to 20 us. The IBIAS source
+ramps with VDD, and the pins come from registers on VDDD (LIM 3, TRIM 16, TEST 0) through
+1 kOhm. A second copy of the IP has VDDD held at 0 and its follower at VDD/2 + 0.25 V into
+a 10 Ohm short to VDD/2 all along.
+
+| figure | definition | rows |
+|---|---|---|
+| settle_us | the follower at VDD/2 with 1 nF and 1 kOhm: the last time, from the start of the VDD ramp, that abs(OUT - INP) exceeds 10 mV (`benches/post_startup.py`) | startup |
+| ishort_noddd_ma | the second copy's output current at 39.9 us, which the detector must hold at the 5 mA code | |
+
+### sense and lloop
+
+Both benches join the two partitions of the top as `cells/guepard_drive.sp` does, except at
+the loop they break, and run one case a run. Their operating points start from the tables
+`benches/sense_nodeset.sp` and `benches/lloop_nodeset.sp`, which `benches/nodeset.py` writes
+from record runs (`signoff sim signoff/guepard.toml BENCH --corner CORNER --at record=1
+--out FOLDER`, one folder a corner, then `python3 benches/nodeset.py BENCH FOLDER ...`).
+They must be written again after a change to the cells, or the operating points fall back
+to gmin stepping.
+
+| bench | setup | figure | definition | rows |
+|---|---|---|---|---|
+| sense | each regulated-cascode loop broken at its booster input, a gate, T = -v(RDS)/v(BIN); twelve points: quiescent at LIM 3, 40 mA at LIM 7 with TEST = 1, the other half in limit at LIM 7 into 4 Ohm, and the range ends (source OUT at 1.0 V and VDD - 0.2 V, sink at 0.2 V and VDD/2 + 0.3 V) at 20 mA and, for the sink, at 40 mA | src_pm_deg, snk_pm_deg | the worst margin over the points of each side, with its crossing frequency in src_pm_fc_khz and snk_pm_fc_khz | sense_stability_source, sense_stability_sink |
+| lloop | the limit loop broken at the comparator's sense input by a current injected between two ammeters, T = -i(vy)/i(vx); follower at VDD/2 + 0.25 V (source) or - 0.25 V (sink); load of 1.05 x the DC limit found at 1 Ohm, with 1 kOhm and `cl` to VDD/2; `case` 1 and 2 source at LIM 0 and 7, 3 and 4 sink | pm_deg, pm_fc_khz | margin at the crossing, and its frequency | limit_loop_pm |
+
+### function, model, logic and flow
+
+| bench | figure | definition | rows |
+|---|---|---|---|
+| function | err_mv | the whole circuit with its pins from gd_trim_ctrl, a follower at VDD/2 + 0.25 V and then VDD/2 - 0.25 V through a 10 Ohm short that closes and opens: the worse abs(OUT - INP) 10 us after each release | function_typical, function |
+| model | ilim_err_pct | the model's limit against the transistors' at LIM 3, TRIM 16, the model's parameters taken from block runs at the same corner | model_agreement |
+| model | pre_src_pct, pre_snk_pct | the model's untrimmed limit at LIM 3, TRIM 16, against 20 mA | model_untrimmed_source, model_untrimmed_sink |
+| logic | failures, reset_unknowns | the failures of gd_trim_ctrl's Icarus bench around the model, and the unknown outputs of its reset test | logic_bench, logic_reset |
+| flow | violations | after the stock flow on `rtl/gd_trim_ctrl.sv`, the router's DRC violations left, the nets that break the antenna rule, and the max slew, capacitance and fanout violations of the final report | flow_violations |
+| flow | slack_slow_ns, slack_fast_ns | the worst setup or hold slack with the slow (fast) Liberty alone, 5 % derate, clocks propagated | flow_slack_slow, flow_slack_fast |
+
+## Blocks
+
+The four drawn blocks have one bench each in `signoff/core.toml`, simulated on the
+extracted netlist. The other block benches in `signoff/guepard.toml` feed no row and are
+run as records.
+
+| bench | setup | figure | definition | rows |
+|---|---|---|---|---|
+| blk_sense_src | gd_sense_src with gd_bias; GP searched at each OUT level for 2 mA in the pair; OUT held through 1 Ohm; ISRC into the comparator's diode with 3 uA left in it | ratio_err_pct | 100 (20 I_replica - I_pair) / I_pair at OUT = VDD/2, I_replica being the current that ISRC delivers | sense_src_ratio |
+| | | ratio_lo_err_pct, ratio_hi_err_pct | the same at OUT = 1.0 V and VDD - 0.2 V | sense_src_ratio_ends_lo, sense_src_ratio_ends_hi |
+| | | drain_mid_mv, drain_lo_mv, drain_hi_mv | V(RDS) - V(OUT) at the three levels | |
+| blk_sense_snk | the same for gd_sense_snk, GN searched, ISNK drawing from the sink diode | ratio_err_pct, ratio_lo_err_pct, ratio_hi_err_pct, drain_*_mv | as for the source, at VDD/2, 0.2 V and VDD/2 + 0.3 V | sense_snk_ratio, sense_snk_ratio_ends_lo, sense_snk_ratio_ends_hi |
+| blk_cmp | gd_cmp with gd_bias; a LIM-3 preload of 100 uA and the 2 uA floors from bench sources; the pulls held at their levels in limit | trip_src_ua, trip_snk_ua | the sense current at which each half's pull reaches 12 uA, the loop's steady pull | |
+| | | trip_diff_pct | 100 (trip_snk - trip_src) / preload | cmp_trip |
+| blk_dac (core) | gd_dac at LIM 3, TRIM 16; each output into its comparator diode, whose sense stand-in is set to the preload plus 1.2 uA, the steady excess | match_pct | 100 (PRE_SNK - PRE_SRC) / PRE_SRC | dac_match |
+
+A search in a sense bench that fails prints no figure for its level, so that the row reads
+as not measured.
+
+### blk_dac
+
+`benches/blk_dac.sp` records the DAC alone. IREF takes 10 uA plus (VDD - 1.05 V) over
+10 MOhm, about 10.2 uA, so every current reads about 2 % above its nominal. Currents are in
+uA, errors in %, times in ns, and DNL and steps in LSB.
+
+| figure | definition |
+|---|---|
+| pre_src_lN_ua, pre_snk_lN_ua | the preloads at LIM N (0, 3, 7), TRIM 16 |
+| ratio_err_lN_pct, ratio_err_max_pct | PRE_SRC / PRE_SNK - 1 at LIM N, and its worst magnitude over the eight codes |
+| lim_lin_src_pct, lim_lin_snk_pct | the worst abs(I(LIM) / ((LIM + 1) I(0)) - 1) |
+| flr_*_ua, frf_*_ua, flr_match_*_pct | the floors and their matched references, and their mismatch |
+| iu_t0_ua, iu_t16_ua, iu_t31_ua, iu_lsb_ua | PRE_SRC at LIM 0 (one I_U) at TRIM 0, 16 and 31, and one trim step |
+| dnl_src_lsb, dnl_snk_lsb, step_min_*_lsb | the worst DNL of the trim code, and the smallest step |
+| pre_src_comp_lN_pct, pre_snk_comp_lN_pct | change of the output current over its compliance range (PRE_SRC 0.7 V to VDD - 0.5 V, PRE_SNK 0.5 V to VDD - 0.7 V) at LIM 3 and 7 |
+| idd_ua, idd_max_ua | supply current less the currents sourced out of PRE_SNK, FLR_SRC and FRF_SNK, IREF included, at LIM 3, TRIM 16 and at LIM 7, TRIM 31 |
+| settle_*_ns | the last time after a code edge that the current is more than 0.5 % off its value 3.9 us later |
+| rec_pre_src_ns, rec_pre_snk_ns | the same with a 1 % band after a 0.5 us collapse of the output is released |
+| v_pre_src_l3, v_pre_snk_l3, v_pre_*_collapsed | the output voltages at LIM 3, and at the depth of the collapse |
+
+### blk_shift and blk_por
+
+| bench | figure | definition |
+|---|---|---|
+| blk_shift | tplh_up_ns, tphl_up_ns, tplh_dn_ns, tphl_dn_ns | gd_lsup and gd_lsdn delays, from A through its half supply to Y through its own |
+| blk_shift | ileak_vdd_na, ileak_vddd_na | the static VDD and VDDD current of the two shifters under test, the worse of A high and low |
+| blk_shift | forced_low_v, forced_high_v | Y of gd_lsup with VDDD at 0 and FR or FS high |
+| blk_shift | forced_low_a1_v | Y with FR high against A high, VDDD valid |
+| blk_shift | y_high_v, y_low_v | Y of gd_lsup in its two states |
+| blk_por | por_at_half_vdd_v, por_with_vddd0_v | POR at 5 us (VDD half up), and with VDDD still at 0 |
+| blk_por | por_valid_v, por_float_v | POR with VDDD valid, and with the VDDD pin floating on 1 MOhm |
+| blk_por | tfall_us | time from VDDD starting up (15 us) to POR falling through VDD/2 |
+| blk_por | vth_rise_v, vth_fall_v, vth_hyst_mv | VDDD at which POR falls on the slow rise, at which it rises on the slow fall, and their difference |
+| blk_por | idd_ua, idd_valid_ua, idd_invalid_ua, idd_peak_ua | VDD current, the worse of VDDD valid and absent, each of the two, and the peak over the slow ramps |
+| blk_por | ivddd_na | the current drawn from VDDD while it is valid |

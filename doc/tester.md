@@ -1,0 +1,65 @@
+# guepard-drive: production trim
+
+The source and sink current limits share one 5-bit trim of the DAC's unit current, set once
+at production test. The IP's own logic, `gd_trim_ctrl`, searches the code by successive
+approximation on the source half's limit flag while the tester sinks 20 mA from OUT. The
+tester then reads the code, stores it in the product's non-volatile memory and, at every
+power-up, writes it back through TRIM_PIN with TRIM_OVR high.
+
+## Conditions
+
+| quantity | value |
+|---|---|
+| temperature | 27 C |
+| VDD | 3.3 V |
+| VDDD | 1.2 V |
+| IBIAS | 10 uA sunk by the IP, from a source of at least 10 MOhm |
+| CLK | 10 MHz |
+| amplifier | follower: INN tied to OUT, INP at VDD/2 through at most 1 kOhm |
+| load | a current sink of 20 mA from OUT to VSS, at most 1 nF on OUT, no other load |
+| LIM_PIN | any code (the logic forces LIM to 3, the 20 mA code, while TEST is high) |
+| TRIM_OVR | low |
+
+## Sequence
+
+1. Hold RST_N low for at least two CLK cycles with TEST and TRIM_OVR low, then release it.
+   The registers come up at LIM 0, TRIM 16 and TEST_A low.
+2. Apply the load and the follower input, and wait 20 us for OUT to settle.
+3. Raise TEST. After its two synchroniser stages the logic sets LIM to 3 and TEST_A high,
+   which cuts the comparator's pull while its flags still report, and starts the search
+   from the MSB.
+4. Each bit is tried for 162 clocks (SETTLE = 160 clocks after TRIM changes, plus the flag's
+   synchroniser). The bit is kept while FLAG_SRC is high, that is while the limit at the
+   trial code is still below the 20 mA that the tester draws.
+5. Wait for DONE, which rises about 82 us after TEST (at most 100 us). Read TRIM_FAIL and
+   TRIM[4:0].
+6. Reject the part if TRIM_FAIL is high or DONE has not risen after 100 us. TRIM_FAIL is
+   raised on a result of 0 or 31, which a flag stuck at one level always gives, so a
+   broken flag path or an untrimmed limit outside the trim range fails here.
+7. Store the code. Lower TEST; LIM then follows LIM_PIN again after two agreeing samples.
+8. Check the trimmed limit (below). Write the stored code back through TRIM_PIN with
+   TRIM_OVR high whenever the logic has been reset.
+
+The search returns the floor code, the highest code whose limit is still below the tester's
+20 mA. The flag threshold sits half a trim step below the loop's steady pull, so that the
+result is centred on the 20 mA setting rather than up to one step low.
+
+## Limit check after trim
+
+With TEST low, TRIM_OVR high, the stored code on TRIM_PIN and LIM_PIN at 3:
+
+| step | condition | limit |
+|---|---|---|
+| source | INP at VDD/2 + 0.25 V, 1 Ohm from OUT to VDD/2 | output current 18 to 22 mA |
+| sink | INP at VDD/2 - 0.25 V, 1 Ohm from OUT to VDD/2 | current into OUT 18 to 22 mA |
+
+These are the binding rows' limits (20 mA within 10 %). At typical the trim bench finds code
+14 and then reads -1.5 % (source) and -1.2 % (sink) at 1 Ohm on the schematic with the
+extracted core; the worst of the three corners after trim is -1.9 % and -2.0 %
+(slow_cold), and the worst of 12 mismatch seeds at -40 and 125 C is -2.1 % and +3.7 %
+(CI run of commit 5c006ed, `runs/signoff-table.md`).
+
+## Misses
+
+Every row of the specification is met in the last CI run. What stays outside the limits
+is listed in the datasheet's section on misses, with its best figure.
