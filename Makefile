@@ -77,8 +77,10 @@ datasheet-plots: layout
 	signoff sim $(CONFIG) trim --corner typical --samples 0 --out build/ds/trim
 	signoff sim $(CONFIG) step --corner typical --out build/ds/step
 	signoff sim $(CONFIG) pm --corner typical --out build/ds/pm
+	signoff sim $(CONFIG) flow --corner typical --out build/ds/flow
 	$(PYTHON) tools/plot_datasheet.py build/ds/trim/spec/trim/typical \
-	  build/ds/step/spec/step/typical_cl_1n build/ds/pm/spec/pm/typical_cl_1n_rl_1k doc
+	  build/ds/step/spec/step/typical_cl_1n build/ds/pm/spec/pm/typical_cl_1n_rl_1k \
+	  build/ds/flow/spec/flow/typical doc
 
 clean:
 	rm -rf build

@@ -1,16 +1,18 @@
 `timescale 1ns/1ps
 
 module gd_model #(
+  // defaults: the block runs at typical; the model bench sets each corner's
+
   // supply and time step
   parameter real VDD        = 3.3,
   parameter real DT_NS      = 0.5,
 
   // amplifier
-  parameter real A0_DB      = 84.0,
-  parameter real GBW_HZ     = 0.42e6,
-  parameter real SLEW_VPUS  = 1.0,
+  parameter real A0_DB      = 85.7,
+  parameter real GBW_HZ     = 0.436e6,
+  parameter real SLEW_VPUS  = 0.87,
   parameter real CC         = 14e-12,
-  parameter real GM_OUT     = 15e-3,
+  parameter real GM_OUT     = 11.4e-3,
   parameter real I_Q        = 0.5e-3,
   parameter real I_OUT_MAX  = 150e-3,
 
@@ -19,18 +21,18 @@ module gd_model #(
   parameter real N_SNK      = 200.0,
 
   // DAC: preload (LIM + 1) x unit, unit = IUNIT (1 + (TRIM - 16) TRIM_STEP)
-  parameter real IUNIT      = 24.24e-6,
-  parameter real TRIM_STEP  = 0.0097,
+  parameter real IUNIT      = 25.6e-6,
+  parameter real TRIM_STEP  = 0.0100,
   parameter real GAIN_SRC   = 1.0,
   parameter real GAIN_SNK   = 1.0,
-  parameter real TAU_DAC    = 1.0e-6,
+  parameter real TAU_DAC    = 0.95e-6,
   parameter real I_FLOOR    = 2.0e-6,
 
   // comparator: pull = G (I_sense - trip), a share of G behind the lag
-  parameter real G_SRC      = 10.0,
-  parameter real G_SNK      = 10.0,
-  parameter real TRIP_SRC   = 0.0,
-  parameter real TRIP_SNK   = 0.0,
+  parameter real G_SRC      = 10.6,
+  parameter real G_SNK      = 10.1,
+  parameter real TRIP_SRC   = -0.0022,
+  parameter real TRIP_SNK   = -0.0009,
   parameter real G_DIRECT   = 0.3,
   parameter real TAU_LAG    = 1.28e-6,
   parameter real I_PULL_MAX = 2.0e-3,

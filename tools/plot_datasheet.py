@@ -75,13 +75,22 @@ def open_loop(pm_dir, dst):
     fig.savefig(dst)
 
 
+def logic_layout(flow_dir, dst):
+    from PIL import Image
+
+    # the flow's own picture of the routed block, small and in 64 colours
+    image = Image.open(one(flow_dir, "orfs/reports/*/*/base/final_routing.webp.png"))
+    image.convert("RGB").resize((400, 400)).quantize(64).save(dst, optimize=True)
+
+
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: plot_datasheet.py TRIM_DIR STEP_DIR PM_DIR DOC_DIR")
-    trim_dir, step_dir, pm_dir, doc = map(Path, argv)
+    if len(argv) != 5:
+        raise SystemExit("usage: plot_datasheet.py TRIM_DIR STEP_DIR PM_DIR FLOW_DIR DOC_DIR")
+    trim_dir, step_dir, pm_dir, flow_dir, doc = map(Path, argv)
     limit_against_load(trim_dir, doc / "limit_vs_load.png")
     overload_step(step_dir, doc / "overload_step.png")
     open_loop(pm_dir, doc / "open_loop.png")
+    logic_layout(flow_dir, doc / "gd_trim_ctrl_layout.png")
 
 
 if __name__ == "__main__":
