@@ -6,13 +6,12 @@ of the plan", one round, before any circuit), which worked concrete cases throug
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the
 CPU time of the longest run). S1 and S2 came from a second reading of the plan against the
 specification; S1 was shown on the step bench with the limiter cut (``runs/step-limiter-cut.md``),
-S2 concerns logic not built yet. C1 to C6 are the revision of the plan after the first
+S2 concerns the trim logic. C1 to C6 are the revision of the plan after the first
 circuit ran at every corner, and V1 to V4 the findings of its reading by a reviewer who
 had no part in it ("guepard-drive: design review of the plan", revision after the first
 circuit).
 Each row gives the failing case in the project's terms, its severity, the fix (or the
-reason for none) and what covers it in this repository. Rows whose part is not built yet
-say so; their cover is the open list, ``signoff/pending``.
+reason for none) and what covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +56,7 @@ say so; their cover is the open list, ``signoff/pending``.
        ``gd_cmp``, corrected by C6); trim step 1 % (-16 to +15 %); the trim bench flags
        code 0, 31 or a flag that never changed.
      - ``trim`` bench (``fail``, ``code``); ``tests/test_meas.py`` (SAR, stuck flags);
-       the logic bench is not built yet
+       ``logic`` bench (stuck flags high and low raise TRIM_FAIL), row ``logic_bench``
    * - R5
      - VDD up with VDDD absent and the output shorted: the shifters power up in any state
        and the output delivers about 100 mA.
@@ -97,15 +96,17 @@ say so; their cover is the open list, ``signoff/pending``.
        output out.
      - moderate
      - The codes reach the shifters from registers updated on one edge.
-     - ``step`` bench prints ``lim34_dip_ma``; the register logic is not built yet
+     - ``step`` bench prints ``lim34_dip_ma``; ``gd_trim_ctrl`` registers every code, and
+       the ``logic`` bench fails on any output change between clock edges
    * - R11
      - One instance for every matched unit makes CI too slow; a replica fault inside
        the trim range is caught by no row.
      - serious
      - Kit m/ng inside devices, separate instances only where groups must match; the
        planted replica fault is two units instead of one (-50 %).
-     - ``runs/cpu.md`` (CPU time of a trim run and of CI); the replica fault entry is not
-       built yet (it needs the model)
+     - ``runs/cpu.md`` (CPU time of a trim run and of CI); faults ``replica_two_units``
+       (caught by ``limit_source``) and ``replica_two_units_model`` (caught by the model's
+       untrimmed limit, row ``model_untrimmed_source``)
    * - S1
      - The overload steps to 10 Ohm and to 1.05 x the limit draw only 25 and 21 mA, and
        settle against their own final value: a limiter that never acts, or acts in 8 us,
@@ -123,7 +124,9 @@ say so; their cover is the open list, ``signoff/pending``.
      - ``gd_trim_ctrl`` shall synchronise LIM_PIN and update LIM only when two successive
        samples of all three bits agree; its bench shall change the pins with skew around
        the clock edge.
-     - not built yet (``signoff/pending``: trim logic)
+     - ``logic`` bench: nine skewed LIM_PIN changes and a one-sample glitch, and a skewed
+       TRIM_PIN change (the same rule was found needed there and applied), row
+       ``logic_bench``
    * - C1
      - Sink sense at OUT = VDD - 1.0 V, 20 mA: the NMOS cascode runs out of gate drive and
        Vds under the comparison node, and the sense loop has no crossing.

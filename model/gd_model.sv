@@ -8,11 +8,11 @@ module gd_model #(
   parameter real DT_NS      = 0.5,
 
   // amplifier
-  parameter real A0_DB      = 85.7,
-  parameter real GBW_HZ     = 0.436e6,
-  parameter real SLEW_VPUS  = 0.87,
+  parameter real A0_DB      = 95.0,
+  parameter real GBW_HZ     = 0.442e6,
+  parameter real SLEW_VPUS  = 0.89,
   parameter real CC         = 14e-12,
-  parameter real GM_OUT     = 11.4e-3,
+  parameter real GM_OUT     = 10.6e-3,
   parameter real I_Q        = 0.5e-3,
   parameter real I_OUT_MAX  = 150e-3,
 

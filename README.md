@@ -36,7 +36,7 @@ comparator's flag.
 
 ## Results
 
-From the CI run of commit 6ff0c7a (`.ci/run` in a fresh clone with an empty HOME,
+From the CI run of commit 3f71c75 (`.ci/run` in a fresh clone with an empty HOME,
 2026-12-22), which ended on `SIGNOFF PASS` for both configurations. In
 `signoff/guepard.toml` every bench simulates the four drawn cells (gd_sense_src,
 gd_sense_snk, gd_cmp, gd_dac) from their extracted netlists and the rest from its
@@ -49,23 +49,23 @@ figure is in `doc/datasheet.md`, the full tables in `runs/signoff-table.md`.
 
 | row | limit | worst (where) | view | status |
 |---|---|---|---|---|
-| limit after trim, source / sink | +-10 % | -1.89 / -2.01 % (slow_cold) | extracted core | met |
-| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.07 / +3.67 % | extracted core | met |
-| stretch: same within +-5 %, source / sink | +-5 % | -2.07 / +3.67 % | extracted core | met |
+| limit after trim, source / sink | +-10 % | -1.97 / -2.08 % (slow_cold) | extracted core | met |
+| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.04 / +3.69 % | extracted core | met |
+| stretch: same within +-5 %, source / sink | +-5 % | -2.04 / +3.69 % | extracted core | met |
 | overload settle, 20 mA code, 1 nF | <= 2 us | 1.35 us (fast_hot) | extracted core | met |
 | hard short (1 Ohm) settle, 100 pF and 1 nF (project row) | <= 2 us | 1.35 us (fast_hot) | extracted core | met |
-| limit-loop ripple in steady limit | <= 5 % | 0.11 % (slow_cold, 100 pF) | extracted core | met |
-| limit-loop margin at the comparator's sense input (project row) | >= 60 deg | 62.7 deg (fast_hot, LIM 0 source, 100 pF) | extracted core | met |
-| phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 73.8 deg (fast_hot, 1 nF) | extracted core | met |
+| limit-loop ripple in steady limit | <= 5 % | 0.094 % (slow_cold) | extracted core | met |
+| limit-loop margin at the comparator's sense input (project row) | >= 60 deg | 62.6 deg (fast_hot) | extracted core | met |
+| phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 72.2 deg (fast_hot, 1 nF) | extracted core | met |
 | sense cascode margin, source / sink | >= 45 deg | 72.9 / 77.8 deg (fast_hot) | extracted core | met |
-| open-loop DC gain into 1 kOhm | >= 60 dB | 82.5 dB (fast_hot) | extracted core | met |
+| open-loop DC gain into 1 kOhm | >= 60 dB | 95.0 dB (typical) | extracted core | met |
 | start-up | <= 20 us | 15.4 us (slow_cold) | extracted core | met |
 | swing at 20 mA, 40 mA code, 3.0 V slow -40 C: high / low | <= 300 mV | 178 / 100 mV | extracted core | met |
-| quiescent current, typical | <= 1.5 mA | 0.872 mA | extracted core | met |
-| whole circuit with its logic through d_cosim, follower error after overload, typical / all corners | <= 5 / 10 mV | 0.085 mV (typical) | extracted core and RTL | met |
-| short of OUT to VSS / VDD in limit (project rows) | +-10 % | +3.25 / +6.63 % (fast_hot) | extracted core | met |
-| model against transistors, limit at LIM 3, TRIM 16 | +-5 % | +1.28 % (fast_hot) | model | met |
-| model's untrimmed limit, source / sink (project rows) | -16 to +15 % | +4.46 / +4.80 % (fast_hot) | model | met |
+| quiescent current, typical | <= 1.5 mA | 0.868 mA | extracted core | met |
+| whole circuit with its logic through d_cosim, follower error after overload, typical / all corners | <= 5 / 10 mV | 0.049 mV (typical) | extracted core and RTL | met |
+| short of OUT to VSS / VDD in limit (project rows) | +-10 % | +3.29 / +6.67 % (fast_hot) | extracted core | met |
+| model against transistors, limit at LIM 3, TRIM 16 | +-5 % | +1.22 % (fast_hot) | model | met |
+| model's untrimmed limit, source / sink (project rows) | -16 to +15 % | +4.48 / +4.81 % (fast_hot) | model | met |
 | logic bench around the model / reset test | 0 failures / 0 unknowns | 0 / 0 | RTL | met |
 | flow: violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 0.31 / 0.10 ns | routed | met |
 | sense ratio at VDD/2, source / sink | +-0.5 % | +0.08 / +0.13 % | extracted block | met |
@@ -73,11 +73,11 @@ figure is in `doc/datasheet.md`, the full tables in `runs/signoff-table.md`.
 | DAC match PRE_SNK against PRE_SRC | +-0.5 % | +0.045 % (fast_hot) | extracted block | met |
 | comparator sink against source trip | +-0.5 % | +0.24 % (fast_hot) | extracted block | met |
 | DRC, LVS of the four drawn cells | clean, match | 0 errors, match | layout | met |
-| stretch: input offset sigma, 30 seeds | <= 3 mV | 6.4 mV | extracted core | missed |
+| stretch: input offset sigma, 30 seeds | <= 3 mV | 2.2 mV | extracted core | met |
 
-The four planted faults are caught: the Miller capacitors at a tenth (phase_margin, 20.7
+The four planted faults are caught: the Miller capacitors at a tenth (phase_margin, 16.5
 deg), a replica of two units, once on limit_source (-43 %) and once on the model's
-untrimmed limit (-49.5 %), a SAR that tries its bits LSB first (logic_bench, 9 failures),
+untrimmed limit (-49.5 %), a SAR that tries its bits LSB first (logic_bench, 7 failures),
 and a replica gate strapped to VDD in the layout (LVS). Open items, with their reasons,
 would stand in `signoff/pending`, which CI prints; it is empty. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off.

@@ -105,7 +105,7 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 6ff0c7a (`.ci/run` in a fresh clone with
+The figures below come from the CI run of commit 3f71c75 (`.ci/run` in a fresh clone with
 an empty HOME, 2026-12-22), which ended on SIGNOFF PASS for both configurations. The view
 "extracted core" is the whole circuit with the four drawn cells simulated from their
 extracted, finger-merged netlists (capacitance only) and the rest from its schematic with
@@ -119,34 +119,34 @@ typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passive
 | parameter | conditions | typical | slow_cold | fast_hot | limit | view |
 |---|---|---|---|---|---|---|
 | trim code | production trim at 27 C, 3.3 V on the corner's process | 14 | 15 | 14 | 1 to 30 | extracted core |
-| untrimmed source limit | LIM 3, TRIM 16, 1 Ohm and 1.1 x, the worse | +2.12 % | -0.91 % | +3.14 % | | extracted core |
-| untrimmed sink limit | as above | +2.35 % | -1.03 % | +3.73 % | | extracted core |
-| source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.46 % | -1.89 % | +1.08 % | +-10 % | extracted core |
-| sink limit after trim | as above | -1.17 % | -2.01 % | +1.66 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.07 to +1.70 % / -3.36 to +3.67 % | | | +-10 % (stretch +-5 %) | extracted core |
-| source limit, OUT shorted to VSS | trimmed, 1 Ohm to VSS | +2.19 % | +1.77 % | +3.25 % | +-10 % | extracted core |
-| sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.00 % | +4.00 % | +6.63 % | +-10 % | extracted core |
+| untrimmed source limit | LIM 3, TRIM 16, 1 Ohm and 1.1 x, the worse | +2.15 % | -0.99 % | +3.21 % | | extracted core |
+| untrimmed sink limit | as above | +2.39 % | -1.10 % | +3.80 % | | extracted core |
+| source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
+| sink limit after trim | as above | -1.15 % | -2.08 % | +1.73 % | +-10 % | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.04 to +1.69 % / -3.28 to +3.69 % | | | +-10 % (stretch +-5 %) | extracted core |
+| source limit, OUT shorted to VSS | trimmed, 1 Ohm to VSS | +2.22 % | +1.79 % | +3.29 % | +-10 % | extracted core |
+| sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.03 % | +4.02 % | +6.67 % | +-10 % | extracted core |
 | overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.22 us | 1.12 us | 1.35 us | 2 us | extracted core |
-| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.028 % | 0.108 % | 0.040 % | 5 % | extracted core |
-| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 68.2 deg | 67.0 deg | 62.7 deg | 60 deg | extracted core |
-| model against transistors | limit at LIM 3, TRIM 16, 1 Ohm, the worse side | +0.93 % | +0.70 % | +1.28 % | +-5 % | model |
-| untrimmed limit, source / sink | LIM 3, TRIM 16 | +3.07 / +3.21 % | +1.24 / +1.15 % | +4.46 / +4.80 % | -16 to +15 % | model |
-| limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.88 us | 0.83 us | 1.06 us | | model |
+| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.027 % | 0.094 % | 0.039 % | 5 % | extracted core |
+| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 67.0 deg | 64.9 deg | 62.6 deg | 60 deg | extracted core |
+| model against transistors | limit at LIM 3, TRIM 16, 1 Ohm, the worse side | +0.91 % | +0.73 % | +1.22 % | +-5 % | model |
+| untrimmed limit, source / sink | LIM 3, TRIM 16 | +3.08 / +3.23 % | +1.26 / +1.16 % | +4.48 / +4.81 % | -16 to +15 % | model |
+| limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.96 us | 0.89 us | 1.18 us | | model |
 
 ### Amplifier
 
 | parameter | conditions | typical | slow_cold | fast_hot | limit | view |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | 1 kOhm to VDD/2 | 85.7 dB | 86.0 dB | 82.5 dB | 60 dB | extracted core |
-| phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 76.8 deg | 78.9 deg | 73.8 deg | 45 deg | extracted core |
-| unity-gain bandwidth | follower, 100 pF (the model, from the pm bench's crossing) | 0.44 MHz | 0.40 MHz | 0.46 MHz | | model |
-| slew rate | follower, 100 pF, 0.6 V about VDD/2 | 0.87 V/us | 0.79 V/us | 0.97 V/us | | extracted core |
-| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.4 / 80.6 deg | 86.9 / 82.3 deg | 72.9 / 77.8 deg | 45 deg | extracted core |
+| open-loop DC gain | 1 kOhm to VDD/2 | 95.0 dB | 96.6 dB | 99.8 dB | 60 dB | extracted core |
+| phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 75.6 deg | 78.1 deg | 72.2 deg | 45 deg | extracted core |
+| unity-gain bandwidth | follower, 100 pF (the model, from the pm bench's crossing) | 0.44 MHz | 0.40 MHz | 0.47 MHz | | model |
+| slew rate | follower, 100 pF, 0.6 V about VDD/2 | 0.89 V/us | 0.80 V/us | 0.99 V/us | | extracted core |
+| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.4 / 80.6 deg | 86.9 / 82.1 deg | 72.9 / 77.8 deg | 45 deg | extracted core |
 | output swing at 20 mA, high / low | LIM 7, 3.0 V, slow, -40 C | | 178 / 100 mV | | 300 mV | extracted core |
-| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C | 0.872 mA | | | 1.5 mA | extracted core |
+| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C | 0.868 mA | | | 1.5 mA | extracted core |
 | start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.3 us | 15.4 us | 13.2 us | 20 us | extracted core |
-| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.085 mV | 0.071 mV | 0.055 mV | 5 mV typical, 10 mV | extracted core |
-| input offset sigma | 30 mismatch seeds, typical | 6.4 mV | | | 3 mV (stretch) | extracted core |
+| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.049 mV | 0.035 mV | 0.015 mV | 5 mV typical, 10 mV | extracted core |
+| input offset sigma | 30 mismatch seeds, typical | 2.2 mV | | | 3 mV (stretch) | extracted core |
 
 ### Drawn blocks alone
 
@@ -170,10 +170,10 @@ typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passive
 | worst slack, fast corner | 1.32 V, -40 C, 10 MHz, 5 % derate | 0.10 ns (hold) | 0 | routed |
 | trim code through d_cosim | the logic trims the transistors at typical | 14 (the trim bench: 14) | | extracted core with the RTL (`runs/trim-logic.md`) |
 
-The untrimmed limit lies 3 to 4 % above 20 mA in the model and 2 to 3 % above it in the
-transistors at typical and fast_hot, and a fixed part of the excess (the comparator's
-steady pull over its gain) makes the lower codes read higher in relative terms, +6 % at
-LIM 0 in the model (`runs/model-sweep.md`). The trim is made at LIM 3 only.
+At typical and fast_hot the untrimmed limit lies 3 to 5 % above 20 mA in the model and 2
+to 4 % above it in the transistors. A fixed part of the excess (the comparator's steady
+pull over its gain) makes the lower codes read higher in relative terms, +6 % at LIM 0 in
+the model (`runs/model-sweep.md`). The trim is made at LIM 3 only.
 
 ## Curves
 
@@ -220,18 +220,17 @@ datasheet-plots`):
 
 ## Misses
 
-Every binding row and every project row is met in the CI run above, and `signoff/pending`
-holds no row. What stays outside a limit, or was only estimated, is listed here with its
+Every binding row, stretch row and project row is met in the CI run above, and
+`signoff/pending` holds no row. What stays outside a limit, or was only estimated, is listed here with its
 best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|
-| input offset sigma (stretch row) | 6.4 mV, 30 seeds, extracted core | 3 mV | `doc/notes/offset-sigma-attempt.md` |
 | CPU time of one step run and one start-up run | 66 s and 33 s, extracted core | 60 s and 30 s | `runs/cpu.md` |
 | sense ratio at the range ends with wire resistance (own check, not the signed-off view) | +1.7 to +1.9 % | 1 % (the range-end project row, on the C-only view) | `doc/notes/sense-wiring-resistance.md` |
 | DAC settling after a LIM change, extracted | 1.5 us (LIM 0 to 7; 50 ns on the schematic) | none | `doc/notes/dac-layout-code-coupling.md` |
 | the logic's density rules (the flow's KLayout deck, not the router) | 15 whole-block density errors, no spacing or width error | none at block level | `doc/notes/flow-drc-density.md` |
-| model's limit delay against the transistors' settle time | 0.83 to 1.06 us against 1.12 to 1.35 us | none | above |
+| model's limit delay against the transistors' settle time | 0.89 to 1.18 us against 1.12 to 1.35 us | none | above |
 | SAR from an untrimmed limit of -15 % | trims from -13 % (code 30); at -15 % the search ends on 31 and raises TRIM_FAIL | trim range -16 to +15 % of the unit | `rtl/tb_gd_trim_ctrl.sv` |
 
 The trim range is a percentage of the DAC's unit current, so an untrimmed limit 15 % low

@@ -54,20 +54,19 @@ With TEST low, TRIM_OVR high, the stored code on TRIM_PIN and LIM_PIN at 3:
 | sink | INP at VDD/2 - 0.25 V, 1 Ohm from OUT to VDD/2 | current into OUT 18 to 22 mA |
 
 These are the binding rows' limits (20 mA within 10 %). At typical the trim bench finds code
-14 and then reads -1.5 % (source) and -1.2 % (sink) at 1 Ohm on the schematic with the
-extracted core; the worst of the three corners after trim is -1.9 % and -2.0 %
-(slow_cold), and the worst of 12 mismatch seeds at -40 and 125 C is -2.1 % and +3.7 %
-(CI run of commit 6ff0c7a, `runs/signoff-table.md`). The same trim run by `gd_trim_ctrl`
+14 and then reads -1.4 % (source) and -1.1 % (sink), the worse of 1 Ohm and 1.1 x the
+limit, on the schematic with the extracted core; the worst of the three corners after trim
+is -2.0 % and -2.1 % (slow_cold), and the worst of 12 mismatch seeds at -40 and 125 C is
+-2.0 % and +3.7 % (CI run of commit 3f71c75, `runs/signoff-table.md`). The same trim run by `gd_trim_ctrl`
 through d_cosim on the transistors at typical also ends on code 14 (`runs/trim-logic.md`).
 
 ## Misses
 
-No row of the specification is missed in the CI run of commit 6ff0c7a, and
+No row of the specification is missed in the CI run of commit 3f71c75, and
 `signoff/pending` holds none. Two limits of this procedure are known. A part whose
 untrimmed limit is 15 % or more below 20 mA cannot be trimmed, since code 31 adds only
 15 % of the unit current; the search then ends on 31 with TRIM_FAIL (the logic bench trims
 from -13 %, code 30). The trim is made at LIM 3 only, and the other codes follow from the
 DAC's ratios (the model puts the untrimmed LIM 0 at +6 % where LIM 3 is at +3 %,
-`runs/model-sweep.md`). The one row outside its limit is the stretch row on input offset
-(sigma 6.4 mV over 30 seeds against 3 mV), which does not bear on the trim. The datasheet
-lists the other recorded misses with their best figures.
+`runs/model-sweep.md`). The datasheet lists the other recorded misses with their best
+figures.

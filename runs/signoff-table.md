@@ -1,47 +1,50 @@
 # Sign-off tables of the CI run
 
 Copied from build/signoff/guepard/spec/table.md and build/signoff/core/spec/table.md, which
-`signoff run` writes for each configuration; the run is the CI run of runs/cpu.md (fresh
-clone of commit 5c006ed, 2026-12-22). In signoff/guepard.toml every bench simulates the
-four drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac) from their extracted,
-finger-merged netlists and the rest of the IP from its schematic with estimated wire
-loads; signoff calls that mix "on the schematic". Every row is at typical, slow_cold and
-fast_hot unless it says otherwise. guepard ended on SIGNOFF OPEN (every failure on
-signoff/pending), core on SIGNOFF PASS.
+`signoff run` writes for each configuration; the run is the CI run of commit 3f71c75
+(`.ci/run` in a fresh clone with an empty HOME, 2026-12-22). In signoff/guepard.toml every
+bench simulates the four drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac) from
+their extracted, finger-merged netlists and the rest of the IP from its schematic with
+estimated wire loads; signoff calls that mix "on the schematic". The model rows judge
+model/gd_model.sv with its parameters from block runs at the same corner; the logic and
+flow rows run once. Every row is at typical, slow_cold and fast_hot unless it says
+otherwise. Both configurations ended on SIGNOFF PASS.
 
 ## signoff/guepard.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -1.8923 | % | slow_cold | -1.8923 | 1.0776 | met on the schematic |
-| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -2.0069 | % | slow_cold | -2.0069 | 1.662 | met on the schematic |
-| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -2.068 | % | typical temp=125 sample 11 | -2.068 | 1.7032 | met on the schematic |
-| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | 3.6696 | % | typical temp=-40 sample 6 | -3.364 | 3.6696 | met on the schematic |
-| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -2.068 | % | typical temp=125 sample 11 | -2.068 | 1.7032 | met on the schematic (stretch) |
-| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | 3.6696 | % | typical temp=-40 sample 6 | -3.364 | 3.6696 | met on the schematic (stretch) |
-| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.3515 | us | fast_hot | 1.1244 | 1.3515 | met on the schematic |
-| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.10832 | % | slow_cold cl=100p | 0.027559 | 0.10832 | met on the schematic |
-| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 73.79 | deg | fast_hot cl=1n rl=1T | 73.79 | 88.44 | met on the schematic |
-| phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 72.89 | deg | fast_hot | 72.89 | 86.91 | met on the schematic |
-| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 | 77.83 | deg | fast_hot | 77.83 | 82.31 | met on the schematic |
-| open-loop DC gain into 1 kOhm | at least 60 | 82.469 | dB | fast_hot | 82.469 | 85.992 | met on the schematic |
-| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 15.351 | us | slow_cold | 13.226 | 15.351 | met on the schematic |
-| VDD - OUT while a bench source draws 20 mA out, at the 40 mA code | at most 300 | 178.16 | mV | slow_cold | 178.16 | 178.16 | met on the schematic |
-| OUT - VSS while a bench source pushes 20 mA in, at the 40 mA code | at most 300 | 100.22 | mV | slow_cold | 100.22 | 100.22 | met on the schematic |
-| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.87225 | mA | typical | 0.87225 | 0.87225 | met on the schematic |
-| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.084526 | mV | typical | 0.084526 | 0.084526 | met on the schematic |
-| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.084526 | mV | typical | 0.054688 | 0.084526 | met on the schematic |
-| real-number model against transistors on limit current | at least -5, at most 5 |  | % |  |  |  | not measured |
-| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 6.3552 | mV | typical, sigma of 30 samples | 6.3552 | 6.3552 | missed on the schematic (stretch) |
-| failed checks of the trim logic's bench, SAR from either end of the range included | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the trim logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| current-limit loop broken at the comparator's sense input (current injection between the sense cascode's drain and the comparison node), 1.05 x the limit; case 1, 2 source at LIM 0, 7; case 3, 4 sink at LIM 0, 7 (R1, R2, C3) | at least 60 | 62.72 | deg | fast_hot case=1 cl=100p | 62.72 | 92.52 | met on the schematic |
-| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 | 1.3515 | us | fast_hot cl=1n | 1.1221 | 1.3515 | met on the schematic |
-| source limit after trim, OUT shorted to VSS through 1 Ohm, the follower at VDD/2 + 0.25 V | at least -10, at most 10 | 3.2529 | % | fast_hot | 1.7677 | 3.2529 | met on the schematic |
-| sink limit after trim, OUT shorted to VDD through 1 Ohm, the follower at VDD/2 - 0.25 V | at least -10, at most 10 | 6.6301 | % | fast_hot | 4.0004 | 6.6301 | met on the schematic |
+| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -1.9662 | % | slow_cold | -1.9662 | 1.1458 | met on the schematic |
+| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -2.0782 | % | slow_cold | -2.0782 | 1.7257 | met on the schematic |
+| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -2.0363 | % | typical temp=125 sample 1 | -2.0363 | 1.6891 | met on the schematic |
+| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | 3.6884 | % | typical temp=-40 sample 6 | -3.2826 | 3.6884 | met on the schematic |
+| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -2.0363 | % | typical temp=125 sample 1 | -2.0363 | 1.6891 | met on the schematic (stretch) |
+| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | 3.6884 | % | typical temp=-40 sample 6 | -3.2826 | 3.6884 | met on the schematic (stretch) |
+| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.3523 | us | fast_hot | 1.124 | 1.3523 | met on the schematic |
+| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.093932 | % | slow_cold cl=100p | 0.026405 | 0.093932 | met on the schematic |
+| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 72.15 | deg | fast_hot cl=1n rl=1T | 72.15 | 87.67 | met on the schematic |
+| phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 72.87 | deg | fast_hot | 72.87 | 86.94 | met on the schematic |
+| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 | 77.8 | deg | fast_hot | 77.8 | 82.14 | met on the schematic |
+| open-loop DC gain into 1 kOhm | at least 60 | 95.049 | dB | typical | 95.049 | 99.8 | met on the schematic |
+| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 15.357 | us | slow_cold | 13.219 | 15.357 | met on the schematic |
+| VDD - OUT while a bench source draws 20 mA out, at the 40 mA code | at most 300 | 178.09 | mV | slow_cold | 178.09 | 178.09 | met on the schematic |
+| OUT - VSS while a bench source pushes 20 mA in, at the 40 mA code | at most 300 | 100.07 | mV | slow_cold | 100.07 | 100.07 | met on the schematic |
+| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.86809 | mA | typical | 0.86809 | 0.86809 | met on the schematic |
+| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.049213 | mV | typical | 0.049213 | 0.049213 | met on the schematic |
+| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.049213 | mV | typical | 0.015144 | 0.049213 | met on the schematic |
+| real-number model against transistors on limit current | at least -5, at most 5 | 1.2244 | % | fast_hot | 0.7257 | 1.2244 | met on the schematic |
+| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 2.2025 | mV | typical, sigma of 30 samples | 2.2025 | 2.2025 | met on the schematic (stretch) |
+| failed checks of the trim logic's bench, SAR from either end of the range included | at most 0 | 0 |  | typical | 0 | 0 | met |
+| unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| routing and DRC violations of the trim logic after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.3123 | ns | typical | 0.3123 | 0.3123 | met |
+| worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1004 | ns | typical | 0.1004 | 0.1004 | met |
+| current-limit loop broken at the comparator's sense input (current injection between the sense cascode's drain and the comparison node), 1.05 x the limit; case 1, 2 source at LIM 0, 7; case 3, 4 sink at LIM 0, 7 (R1, R2, C3) | at least 60 | 62.63 | deg | fast_hot case=1 cl=100p | 62.63 | 91.12 | met on the schematic |
+| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 | 1.3523 | us | fast_hot cl=1n | 1.1215 | 1.3523 | met on the schematic |
+| source limit after trim, OUT shorted to VSS through 1 Ohm, the follower at VDD/2 + 0.25 V | at least -10, at most 10 | 3.2876 | % | fast_hot | 1.7875 | 3.2876 | met on the schematic |
+| sink limit after trim, OUT shorted to VDD through 1 Ohm, the follower at VDD/2 - 0.25 V | at least -10, at most 10 | 6.6678 | % | fast_hot | 4.0184 | 6.6678 | met on the schematic |
+| the model's source limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range, so that one trim serves it | at least -16, at most 15 | 4.4758 | % | fast_hot | 1.2564 | 4.4758 | met on the schematic |
+| the model's sink limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range | at least -16, at most 15 | 4.813 | % | fast_hot | 1.16 | 4.813 | met on the schematic |
 
 ## signoff/core.toml (each drawn block alone, extracted)
 

@@ -1,7 +1,7 @@
 # Trim by the logic
 
 `signoff sim` of the benches trim_logic and trim at the typical corner (tt, 27 C, 3.3 V),
-commit 5b15955 with local changes, 2026-12-22, the four drawn cells from their extracted netlists.
+commit 3f71c75 with local changes, 2026-12-22, the four drawn cells from their extracted netlists.
 In trim_logic, gd_trim_ctrl ran in Icarus through d_cosim and trimmed the transistors:
 TEST high, TRIM_OVR low, the follower at VDD/2, the tester sinking 20 mA from OUT with
 1 nF on it. The trim bench ran its own SAR on the same circuit.
