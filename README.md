@@ -112,6 +112,10 @@ and `make datasheet-plots` (the datasheet's curves).
 
 ![function bench](doc/function_typical.png)
 
+The plot: the commands of `make sim` on commit 3f71c75, typical, extracted core, the pins
+from gd_trim_ctrl through d_cosim at TRIM 16 (untrimmed); the limit holds the 10 Ohm short
+near 20.2 mA.
+
 ## Where things are
 
 | folder | what |

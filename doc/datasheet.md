@@ -221,8 +221,8 @@ datasheet-plots`):
 ## Misses
 
 Every binding row, stretch row and project row is met in the CI run above, and
-`signoff/pending` holds no row. What stays outside a limit, or was only estimated, is listed here with its
-best figure.
+`signoff/pending` holds no row. What stays outside a limit, or was only estimated, is
+listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|

@@ -1,21 +1,26 @@
 # CPU time
 
-Runs on this machine (8 cores), 2026-12-22, at commit 5c006ed: the four drawn cells
-(gd_sense_src, gd_sense_snk, gd_cmp, gd_dac) simulated from their extracted, finger-merged
-netlists, the rest of the IP from its schematic.
+Runs on this machine (8 cores), 2026-12-22: the four drawn cells (gd_sense_src,
+gd_sense_snk, gd_cmp, gd_dac) simulated from their extracted, finger-merged netlists, the
+rest of the IP from its schematic.
 
 | run | what | CPU | wall |
 |---|---|---|---|
-| whole CI | `bash .ci/run` in a fresh clone with an empty HOME (unit tests, `make layout`, then `signoff run` of signoff/guepard.toml, 26 rows, 27 trim runs, 30 offset samples, the Miller fault; and of signoff/core.toml, DRC, LVS, 8 block rows, the layout fault) | 3825 s user, 44 s sys (64.5 CPU-minutes) | 545 s |
-| one trim run, extracted core | `signoff sim signoff/guepard.toml trim --corner typical --samples 0 -j 1` (5 SAR transients, 6 DC sweeps), with the command's own overhead | 89.8 s user | 98 s |
+| whole CI, commit 96c3c7c | `bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time` (unit tests, `make layout`, then `signoff run` of signoff/guepard.toml: 34 rows, 27 trim runs, 30 offset samples, 3 model runs, the logic benches, the stock flow, four faults; and of signoff/core.toml: DRC, LVS, 9 block rows, the layout fault) | 5296 s user, 81 s sys (89.6 CPU-minutes) | 936 s |
+| model bench, typical | `signoff sim signoff/guepard.toml model --corner typical` on the tree of commit 96c3c7c (block runs, two DC sweeps of the transistors' limit, the Icarus run) | 96.3 s user | 97 s |
+| logic bench and reset test | `signoff sim signoff/guepard.toml logic --corner typical`, both Icarus runs, 8 cores shared with other jobs | 54.9 s user | 55 s |
+| stock flow | `signoff sim signoff/guepard.toml flow --corner typical`, NUM_CORES unset (all cores), the timing sessions included | 84.1 s user, 18.5 s sys | 97 s |
+| one trim run, extracted core, commit 5c006ed | `signoff sim signoff/guepard.toml trim --corner typical --samples 0 -j 1` (5 SAR transients, 6 DC sweeps), with the command's own overhead | 89.8 s user | 98 s |
 | `make layout` | Magic, EXTBlock, extraction and finger merge of the four cells | about 20 s | 20 s |
 
-The budgets ("guepard-drive: architecture and budgets", section 7): trim 2 CPU-minutes a run
-(met), the whole CI within 30 minutes on 8 cores (met, 9.1 minutes). On 2 cores the same
-run would take about 33 minutes of wall time (64.5 CPU-minutes over 2), not run.
+The budgets ("guepard-drive: architecture and budgets", section 7, and the model and logic
+parts of the plan): trim 2 CPU-minutes a run (met), model 2 CPU-minutes a corner (met),
+logic bench and reset test 1 minute each (met, 55 s for both), the flow 10 minutes on 8
+cores (met), the whole CI within 30 minutes on 8 cores (met, 15.6 minutes). On 2 cores the
+same run would take about 45 minutes of wall time (89.6 CPU-minutes over 2), not run.
 
-Per bench at typical, one ngspice thread a run. "signoff sim" is the user time of
-`signoff sim signoff/guepard.toml BENCH --corner typical --samples 0 -j 1`, all its runs
+Per bench at typical, at commit 5c006ed, one ngspice thread a run. "signoff sim" is the
+user time of `signoff sim signoff/guepard.toml BENCH --corner typical --samples 0 -j 1`, all its runs
 and its own overhead; "ngspice" is one run's deck (run.sp of that run folder) run again
 alone with `ngspice -b` and timed. The eleven benches ran at the same time.
 
