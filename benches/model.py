@@ -173,7 +173,7 @@ def transistor_limits(cfg):
     """The IP's limit current (mA) at 1 Ohm, LIM 3, TRIM 16, each side, at the corner."""
     out = {}
     for side in ("src", "snk"):
-        k, i = trimbench._sweep(cfg, side, TRIM_MID, rail=False)
+        k, i = trimbench.sweep(cfg, side, TRIM_MID, rail=False)
         r = trimbench.load_r(k)
         out[side] = 1e3 * float(trimbench.interp_at(r, i, trimbench.R_MIN))
     return out

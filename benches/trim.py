@@ -347,7 +347,7 @@ def run_sar(cfg, log=sys.stderr):
     return code, fail, trace, state["runs"], state["unsettled"]
 
 
-def _sweep(cfg, side, trim, rail):
+def sweep(cfg, side, trim, rail):
     """(k, I) of one load sweep: I the magnitude of the IP's limit-side output current."""
     name = f"{'rail' if rail else 'lim'}_{side}_t{trim:02d}"
     data = f"{name}.txt"
@@ -361,7 +361,7 @@ def _sweep(cfg, side, trim, rail):
 
 def measure(cfg, side, trim):
     """Limit error (worse of 1 Ohm and 1.1 x) for one side and code, at the corner."""
-    k, i = _sweep(cfg, side, trim, rail=False)
+    k, i = sweep(cfg, side, trim, rail=False)
     return limit_errors(load_r(k), i)
 
 
@@ -375,7 +375,7 @@ def rail_error(k, i, i_lim=I_LIM, k_end=-K_RAIL):
 
 def measure_rail(cfg, side, trim):
     """Limit error at 1 Ohm with OUT shorted to the far rail."""
-    return rail_error(*_sweep(cfg, side, trim, rail=True))
+    return rail_error(*sweep(cfg, side, trim, rail=True))
 
 
 def main():

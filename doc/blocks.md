@@ -57,7 +57,8 @@ Operating point (iq bench): tails 2 x 6 uA, folding sinks 2 x 14 uA, summing bra
 2 x 7.2 uA; each input device 113 uS, gm1 about 37 uS after degeneration; 40 uA in all.
 The sinks (l 8u) and the summing mirror (l 4u) are long because the degenerated pair refers
 every 0.1 uA of their mismatch to the input as 2.5 mV; with them the offset sigma over 30
-seeds is 2.2 mV, 6.4 mV before (`doc/notes/offset-sigma-attempt.md`).
+seeds is 2.2 mV, 6.4 mV before (offset bench, schematic with the extracted core, CI run of
+commit 3f71c75; `doc/notes/offset-sigma-attempt.md`).
 
 ## gd_classab
 

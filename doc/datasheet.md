@@ -178,7 +178,8 @@ the model (`runs/model-sweep.md`). The trim is made at LIM 3 only.
 ## Curves
 
 The limit against the load, at the 20 mA code, untrimmed (TRIM 16) and at the trimmed code
-14 (trim bench at typical, transistors with the extracted core, `make datasheet-plots`):
+14 (trim bench at typical, transistors with the extracted core, `make datasheet-plots` on
+commit 3f71c75):
 
 ![limit against load](limit_vs_load.png)
 
@@ -193,7 +194,7 @@ target):
 ![open-loop gain and phase](open_loop.png)
 
 The limit against the codes at 1 Ohm, from the model with its parameters from the block
-runs at typical (`make model-sweep`; table in `runs/model-sweep.md`):
+runs at typical (`make model-sweep` on commit 3f71c75; table in `runs/model-sweep.md`):
 
 ![limit against LIM and TRIM](model_limit_codes.png)
 
@@ -214,7 +215,7 @@ netlists.
 
 The trim logic after the stock OpenROAD flow on sg13g2_stdcell, 224 cells after synthesis
 with 4,556 um2 of cell area on a die of 140 x 140 um (the flow's own picture, `make
-datasheet-plots`):
+datasheet-plots` on commit 3f71c75):
 
 ![gd_trim_ctrl routed](gd_trim_ctrl_layout.png)
 
@@ -226,7 +227,7 @@ listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|
-| CPU time of one step run and one start-up run | 66 s and 33 s, extracted core | 60 s and 30 s | `runs/cpu.md` |
+| CPU time of one step run and one start-up run | 66 s and 33 s, extracted core, commit 5c006ed | 60 s and 30 s | `runs/cpu.md` |
 | sense ratio at the range ends with wire resistance (own check, not the signed-off view) | +1.7 to +1.9 % | 1 % (the range-end project row, on the C-only view) | `doc/notes/sense-wiring-resistance.md` |
 | DAC settling after a LIM change, extracted | 1.5 us (LIM 0 to 7; 50 ns on the schematic) | none | `doc/notes/dac-layout-code-coupling.md` |
 | the logic's density rules (the flow's KLayout deck, not the router) | 15 whole-block density errors, no spacing or width error | none at block level | `doc/notes/flow-drc-density.md` |
