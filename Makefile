@@ -1,9 +1,13 @@
 # guepard-drive: the main job (make sim) and the tests (make test).
 # Tools the project needs: ngspice (45, with the OSDI PSP models of the kit), the IHP
-# SG13G2 kit under PDK_ROOT, python3 with numpy (and pytest, matplotlib: make setup), and
-# signoff, the project's sign-off command.
+# SG13G2 kit under PDK_ROOT, python3 with venv (numpy, pytest, matplotlib and klayout go
+# into build/venv: make setup), and signoff, the project's sign-off command.
 
-PYTHON ?= python3
+# Debian's python3 refuses a system-wide pip (PEP 668), so the packages live in a venv
+# whose bin leads PATH: the configurations call a bare python3.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/guepard.toml
 SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
@@ -14,13 +18,17 @@ SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 # merged into build/layout/CELL.merged.spice (the view that the benches simulate)
 LAYOUT_CELLS := gd_sense_src gd_sense_snk gd_cmp gd_dac
 CONFIGS := signoff/guepard.toml signoff/core.toml
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: sim
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # The whole circuit as a follower through an overload at the typical corner, and a plot
 # of OUT and the output current (doc/function_typical.png).
@@ -32,14 +40,14 @@ sim: setup layout
 # sign-off of every configuration, whole.
 test: unit layout signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the drawn cells' GDS alone (Magic, then EXTBlock over each rppd)
-gds:
+gds: setup
 	mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
 	  echo "gds $$cell"; \

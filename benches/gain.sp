@@ -1,5 +1,6 @@
 * gain: open-loop DC gain into 1 kOhm to VDD/2
-.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+.param lim_src=3 lim_snk=3 trim=16 test=0
+.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp
@@ -8,8 +9,8 @@
 * open-loop amplifier
 Vin ins 0 dc {vdd/2} ac 1
 Rin ins inp 1k
-XDUT vdd 0 vddd inp inn op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
+XDUT vdd 0 vddd inp inn op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 
 * dc-only servo, corner 0.16 mHz, so the loop is open at 0.1 Hz
 Lsv op inn 1meg

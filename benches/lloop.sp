@@ -3,7 +3,8 @@
 * cases 1 and 2 source at LIM 0 and 7, 3 and 4 sink
 .param side={case < 2.5 ? 1 : 0}
 .param lim={case == 1 ? 0 : (case == 3 ? 0 : 7)}
-.param trim=16 test=0 lim_b={lim} tlc=1
+.param lim_src={lim} lim_snk={lim} trim=16 test=0
+.param lim_src_b={lim} lim_snk_b={lim} lim_snk_c={lim} tlc=1 tlk=2
 .param point=1 rload=1 record=0
 .csparam case={case}
 .csparam record={record}
@@ -17,8 +18,8 @@
 * The sense cascode's drain reaches the comparison node through two ammeters with the AC
 * current injected between them, where the high-impedance side meets the diode.
 XA vdd 0 inp out out ibias gp gn vbn vbp idac ipor gd_amp
-XL vdd 0 vddd out gp gn vbn vbp idac ipor lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0
-+ test flag_src flag_snk gp gn rdss rdss rdsk rdsk isrc xs isnk xk gd_limit
+XL vdd 0 vddd out gp gn vbn vbp idac ipor lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk gp gn rdss rdss rdsk rdsk isrc xs isnk xk gd_limit
 Vys isrc js 0
 Vxs js xs 0
 Iis 0 js dc 0 ac {side}

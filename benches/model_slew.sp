@@ -1,13 +1,14 @@
 model_slew: slew rate of the follower, the model's amplifier figure
-.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+.param lim_src=3 lim_snk=3 trim=16 test=0
+.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp
 .option num_threads=1
 Vin ins 0 pwl(0 {vdd/2-0.6} 2u {vdd/2-0.6} 2.01u {vdd/2+0.6} 8u {vdd/2+0.6} 8.01u {vdd/2-0.6})
 Rin ins inp 1k
-XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
+XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 Cl op 0 100p
 .control
 tran 10n 14u 0 10n

@@ -1,5 +1,6 @@
 * offset: input offset of the follower
-.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+.param lim_src=3 lim_snk=3 trim=16 test=0
+.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp
@@ -8,8 +9,8 @@
 * follower
 Vin ins 0 {vdd/2}
 Rin ins inp 1k
-XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
+XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 
 * load
 Cl op 0 1n

@@ -1,11 +1,21 @@
 * register pins, 10 ns edges
-* The including deck sets lim, trim and test, and lim_b with tlc, when LIM changes to it.
-VL2 l2s 0 pwl(0 {vddd*bit(lim,2)} {tlc} {vddd*bit(lim,2)} {tlc+10n} {vddd*bit(lim_b,2)})
-VL1 l1s 0 pwl(0 {vddd*bit(lim,1)} {tlc} {vddd*bit(lim,1)} {tlc+10n} {vddd*bit(lim_b,1)})
-VL0 l0s 0 pwl(0 {vddd*bit(lim,0)} {tlc} {vddd*bit(lim,0)} {tlc+10n} {vddd*bit(lim_b,0)})
-RL2 l2s lim2 1k
-RL1 l1s lim1 1k
-RL0 l0s lim0 1k
+* The including deck sets lim_src, lim_snk, trim and test. LIM_SRC changes to lim_src_b
+* at tlc; LIM_SNK changes to lim_snk_b at tlc and to lim_snk_c at tlk.
+VS2 s2s 0 pwl(0 {vddd*bit(lim_src,2)} {tlc} {vddd*bit(lim_src,2)} {tlc+10n} {vddd*bit(lim_src_b,2)})
+VS1 s1s 0 pwl(0 {vddd*bit(lim_src,1)} {tlc} {vddd*bit(lim_src,1)} {tlc+10n} {vddd*bit(lim_src_b,1)})
+VS0 s0s 0 pwl(0 {vddd*bit(lim_src,0)} {tlc} {vddd*bit(lim_src,0)} {tlc+10n} {vddd*bit(lim_src_b,0)})
+RS2 s2s lim_src2 1k
+RS1 s1s lim_src1 1k
+RS0 s0s lim_src0 1k
+VK2 k2s 0 pwl(0 {vddd*bit(lim_snk,2)} {tlc} {vddd*bit(lim_snk,2)} {tlc+10n} {vddd*bit(lim_snk_b,2)}
++ {tlk} {vddd*bit(lim_snk_b,2)} {tlk+10n} {vddd*bit(lim_snk_c,2)})
+VK1 k1s 0 pwl(0 {vddd*bit(lim_snk,1)} {tlc} {vddd*bit(lim_snk,1)} {tlc+10n} {vddd*bit(lim_snk_b,1)}
++ {tlk} {vddd*bit(lim_snk_b,1)} {tlk+10n} {vddd*bit(lim_snk_c,1)})
+VK0 k0s 0 pwl(0 {vddd*bit(lim_snk,0)} {tlc} {vddd*bit(lim_snk,0)} {tlc+10n} {vddd*bit(lim_snk_b,0)}
++ {tlk} {vddd*bit(lim_snk_b,0)} {tlk+10n} {vddd*bit(lim_snk_c,0)})
+RK2 k2s lim_snk2 1k
+RK1 k1s lim_snk1 1k
+RK0 k0s lim_snk0 1k
 VT4 t4s 0 {vddd*bit(trim,4)}
 VT3 t3s 0 {vddd*bit(trim,3)}
 VT2 t2s 0 {vddd*bit(trim,2)}

@@ -1,5 +1,6 @@
 * sense: phase margin of each regulated-cascode loop of the sense mirrors
-.param lim=3 trim=16 test=0 lim_b=3 tlc=1
+.param lim=3 trim=16 test=0
+.param lim_src={lim} lim_snk={lim} lim_src_b={lim} lim_snk_b={lim} lim_snk_c={lim} tlc=1 tlk=2
 * OUT at out_v + out_k VDD, the load to ret_k VDD; side 1 breaks the source loop
 .param point=1 side=1 out_v=0 out_k=0.5 ret_k=0.5 iload=0 rload=1k gain=1
 .param record=0
@@ -12,7 +13,8 @@
 
 * partitions joined as in the top, each cascode loop broken at its booster's gate
 XA vdd 0 inp inn out ibias gp gn vbn vbp idac ipor gd_amp
-XL vdd 0 vddd out gp gn vbn vbp idac ipor lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0
+XL vdd 0 vddd out gp gn vbn vbp idac ipor lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0
 + test flag_src flag_snk gp gn rdss bins rdsk bink xs xs xk xk gd_limit
 Vbs bins rdss dc 0 ac {side}
 Vbk bink rdsk dc 0 ac {1-side}
@@ -51,7 +53,6 @@ foreach p $name
   alterparam point = $k
   alterparam side = $side[$k]
   alterparam lim = $lim[$k]
-  alterparam lim_b = $lim[$k]
   alterparam test = $test[$k]
   alterparam out_v = $out_v[$k]
   alterparam out_k = $out_k[$k]

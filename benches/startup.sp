@@ -13,7 +13,7 @@ Iib vdd ibiasb pwl(0 0 10u 10u)
 Rib vdd ibiasb 10meg
 Cib vdd ibiasb 1p
 
-* registers on VDDD: LIM 3, TRIM 16, TEST 0
+* registers on VDDD: LIM_SRC 3, LIM_SNK 3, TRIM 16, TEST 0
 Bhi hi 0 V = v(vddd)
 Rh1 hi l1 1k
 Rh0 hi l0 1k
@@ -23,7 +23,7 @@ Rlo lo 0 1k
 * follower
 Bina ina 0 V = v(vdd)/2
 Rina ina inpa 1k
-XA vdd 0 vddd inpa opa opa ibias lo l1 l0 t4 lo lo lo lo lo fsa fka guepard_drive
+XA vdd 0 vddd inpa opa opa ibias lo l1 l0 lo l1 l0 t4 lo lo lo lo lo fsa fka guepard_drive
 Cla opa 0 1n
 Rla opa mid 1k
 
@@ -31,7 +31,8 @@ Rla opa mid 1k
 Vdb vdddb 0 0
 Binb inb 0 V = v(vdd)/2 + 0.25*v(vdd)/{vdd}
 Rinb inb inpb 1k
-XB vdd 0 vdddb inpb opb opb ibiasb lo lo lo lo lo lo lo lo lo fsb fkb guepard_drive
+XB vdd 0 vdddb inpb opb opb ibiasb lo lo lo lo lo lo lo lo lo lo lo lo fsb fkb
++ guepard_drive
 Vamb opb outb 0
 Clb outb 0 1n
 Rlb outb mid 10

@@ -1,5 +1,6 @@
 * step: overload steps of the follower, source and sink, and a change of limit code
-.param lim=3 trim=16 test=0 lim_b=4 tlc=101u
+.param lim_src=3 lim_snk=3 trim=16 test=0
+.param lim_src_b=4 lim_snk_b=4 lim_snk_c=4 tlc=101u tlk=200u
 .param cl=1n
 * 1.05 x the dc limit, set in .control, so that cases b and e stay light at every corner
 .param gbs=0.084 gbk=0.084
@@ -13,8 +14,8 @@ Vin ins0 0 pwl(0 {vdd/2+0.25} 45u {vdd/2+0.25} 45.1u {vdd/2-0.25} 93u {vdd/2-0.2
 + 93.1u {vdd/2+0.25})
 Vofs ins ins0 dc 0
 Rin ins inp 1k
-XDUT vdd 0 vddd inp op op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
+XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 
 * load
 Vam op out 0

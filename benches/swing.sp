@@ -1,5 +1,6 @@
 * swing: output swing while 20 mA is forced out of and into OUT at LIM 7
-.param lim=7 trim=16 test=0 lim_b=7 tlc=1
+.param lim_src=7 lim_snk=7 trim=16 test=0
+.param lim_src_b=7 lim_snk_b=7 lim_snk_c=7 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp
@@ -12,8 +13,8 @@ Vip ips 0 pwl(0 {vdd/2+0.2} 40u {vdd/2+0.2} 40.1u {vdd/2-0.2})
 Rip ips inp 1k
 Vin ins 0 {vdd/2}
 Rin ins inn 1k
-XDUT vdd 0 vddd inp inn op ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 test flag_src
-+ flag_snk guepard_drive
+XDUT vdd 0 vddd inp inn op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 
 * load
 Cl op 0 100p

@@ -175,8 +175,9 @@ def _pin_sources(levels_from, levels_to, vddd_expr, t_set=T_SET, t_edge=T_EDGE):
     return lines
 
 
-def _levels(lim, trim, test):
-    d = dict(zip(("lim2", "lim1", "lim0"), code_bits(lim, 3)))
+def _levels(lim_src, lim_snk, trim, test):
+    d = dict(zip(("lim_src2", "lim_src1", "lim_src0"), code_bits(lim_src, 3)))
+    d.update(zip(("lim_snk2", "lim_snk1", "lim_snk0"), code_bits(lim_snk, 3)))
     d.update(zip(("trim4", "trim3", "trim2", "trim1", "trim0"), code_bits(trim)))
     d["test"] = int(test)
     return d
@@ -197,8 +198,8 @@ def _common(title, header, netlist, override):
               "Cfk flag_snk 0 50f",
               "* follower",
               "Rin vin inp 1k",
-              "X1 vdd 0 vddd inp out out ibias lim2 lim1 lim0 trim4 trim3 trim2 trim1 "
-              "trim0 test flag_src flag_snk guepard_drive"]
+              "X1 vdd 0 vddd inp out out ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1",
+              "+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive"]
     return lines
 
 
@@ -213,7 +214,8 @@ def trial_deck(prev, trial, header, netlist, data):
               "* tester load",
               f"Itest out 0 {I_LIM:g}",
               "Cout out 0 1n"]
-    lines += _pin_sources(_levels(LIM_CODE, prev, 1), _levels(LIM_CODE, trial, 1), "vddd")
+    lines += _pin_sources(_levels(LIM_CODE, LIM_CODE, prev, 1),
+                          _levels(LIM_CODE, LIM_CODE, trial, 1), "vddd")
     lines += [".control",
               f"tran {T_STEP:g} {T_END:g}",
               f"wrdata {data} v(flag_src) v(vdd)",
@@ -221,8 +223,10 @@ def trial_deck(prev, trial, header, netlist, data):
     return "\n".join(lines)
 
 
-def measure_deck(side, trim, header, netlist, data, rail=False):
-    """Deck of the limit measurement at the corner, TEST 0, LIM 3, side 'src' or 'snk'.
+def measure_deck(side, trim, header, netlist, data, rail=False, lim_src=LIM_CODE,
+                 lim_snk=LIM_CODE):
+    """Deck of the limit measurement at the corner, TEST 0, side 'src' or 'snk', at the
+    codes lim_src and lim_snk (LIM 3 each unless given).
 
     With rail, the sweep goes on past 1 Ohm while the load's far end moves to the far rail,
     so that the short is reached from the limit by continuation.
@@ -231,7 +235,7 @@ def measure_deck(side, trim, header, netlist, data, rail=False):
         raise MeasError(f"side must be src or snk, got {side!r}")
     sign = "+" if side == "src" else "-"
     lines = _common(f"{'rail short' if rail else 'limit measurement'}: {side}, TRIM {trim}, "
-                    f"TEST = 0, LIM = {LIM_CODE}", header, netlist, [])
+                    f"TEST = 0, LIM_SRC = {lim_src}, LIM_SNK = {lim_snk}", header, netlist, [])
     lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
               f"* load, {10 ** (S_LOG * _u(K_MAX)):.0f} Ohm at k = {K_MAX} down to 1 Ohm at k = 0",
               "Vam out ld 0",
@@ -249,7 +253,7 @@ def measure_deck(side, trim, header, netlist, data, rail=False):
     else:
         lines += [f"Bload ld mid I = v(ld,mid) * {law}"]
         end = 0
-    lv = _levels(LIM_CODE, trim, 0)
+    lv = _levels(lim_src, lim_snk, trim, 0)
     lines += _pin_sources(lv, lv, "vddd")
     lines += [".control", f"dc Vk {K_MAX} {end} -1", f"wrdata {data} i(vam) v(vdd)",
               ".endc", ".end", ""]
@@ -347,12 +351,14 @@ def run_sar(cfg, log=sys.stderr):
     return code, fail, trace, state["runs"], state["unsettled"]
 
 
-def sweep(cfg, side, trim, rail):
+def sweep(cfg, side, trim, rail, lim_src=LIM_CODE, lim_snk=LIM_CODE):
     """(k, I) of one load sweep: I the magnitude of the IP's limit-side output current."""
     name = f"{'rail' if rail else 'lim'}_{side}_t{trim:02d}"
+    if (lim_src, lim_snk) != (LIM_CODE, LIM_CODE):
+        name += f"_s{lim_src}k{lim_snk}"
     data = f"{name}.txt"
-    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data, rail),
-             [data], cfg.temp)
+    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data, rail,
+                                         lim_src, lim_snk), [data], cfg.temp)
     x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
     _check_supply(vdd, cfg.vdd, data)
     # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)

@@ -1,4 +1,5 @@
-.subckt gd_dac VDD VSS IREF LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK
+.subckt gd_dac VDD VSS IREF LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1 LIM_SNK0
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK
 * reference and untrimmed bias
 * 10 units of 1 uA: 200 um2 each for the floors' matching
 XMP0 IREF IREF VDD VDD sg13_hv_pmos w=10u l=20u m=10
@@ -60,9 +61,9 @@ XMN0 nsd0 xb VSS VSS sg13_hv_nmos w=9.2u l=13u m=8
 XMN1 nsd1 xb VSS VSS sg13_hv_nmos w=9.2u l=13u m=16
 XMN2 nsd2 xb VSS VSS sg13_hv_nmos w=9.2u l=13u m=32
 * switches sized with the group current, about 20 mV
-XSN0 nsd0 LIM0 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=1
-XSN1 nsd1 LIM1 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=2
-XSN2 nsd2 LIM2 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=4
+XSN0 nsd0 LIM_SRC0 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=1
+XSN1 nsd1 LIM_SRC1 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=2
+XSN2 nsd2 LIM_SRC2 nsc VSS sg13_hv_nmos w=2.5u l=0.6u m=4
 * Vdsat 0.2 V for 0.7 V compliance; l 2u keeps the rise at high Vds (impact
 * ionisation at 125 C) under 0.2 %
 XMNC PRE_SRC xa nsc VSS sg13_hv_nmos w=8.8u l=2u m=32
@@ -72,28 +73,35 @@ XMPU psc yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=8
 XMP0U psd0 yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=8
 XMP1U psd1 yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=16
 XMP2U psd2 yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=32
-XSP0 psd0 limb0 psc VDD sg13_hv_pmos w=6u l=0.5u m=1
-XSP1 psd1 limb1 psc VDD sg13_hv_pmos w=6u l=0.5u m=2
-XSP2 psd2 limb2 psc VDD sg13_hv_pmos w=6u l=0.5u m=4
+XSP0 psd0 snkb0 psc VDD sg13_hv_pmos w=6u l=0.5u m=1
+XSP1 psd1 snkb1 psc VDD sg13_hv_pmos w=6u l=0.5u m=2
+XSP2 psd2 snkb2 psc VDD sg13_hv_pmos w=6u l=0.5u m=4
 * Vsdsat 0.2 V for compliance to VDD - 0.7 V
 XMPC PRE_SNK ya psc VDD sg13_hv_pmos w=13.2u l=1u m=32
 
 * charge compensation
 * A group that switches on dumps a third of its channel charge onto xb or yb. A MOS
 * capacitor of the unit's type takes it back as its group turns on, and tracks it over
-* the corners; w 0.28 x the group's, fitted in simulation.
-XDN0 limb0 xb limb0 VSS sg13_hv_nmos w=20.6u l=13u
-XDN1 limb1 xb limb1 VSS sg13_hv_nmos w=41.2u l=13u
-XDN2 limb2 xb limb2 VSS sg13_hv_nmos w=82.4u l=13u
-XDP0 LIM0 yb LIM0 VDD sg13_hv_pmos w=23.3u l=7u
-XDP1 LIM1 yb LIM1 VDD sg13_hv_pmos w=46.6u l=7u
-XDP2 LIM2 yb LIM2 VDD sg13_hv_pmos w=93.2u l=7u
+* the corners; w 0.28 x the group's, fitted in simulation. Each half's capacitors follow
+* its own code.
+XDN0 srcb0 xb srcb0 VSS sg13_hv_nmos w=20.6u l=13u
+XDN1 srcb1 xb srcb1 VSS sg13_hv_nmos w=41.2u l=13u
+XDN2 srcb2 xb srcb2 VSS sg13_hv_nmos w=82.4u l=13u
+XDP0 LIM_SNK0 yb LIM_SNK0 VDD sg13_hv_pmos w=23.3u l=7u
+XDP1 LIM_SNK1 yb LIM_SNK1 VDD sg13_hv_pmos w=46.6u l=7u
+XDP2 LIM_SNK2 yb LIM_SNK2 VDD sg13_hv_pmos w=93.2u l=7u
 
-* LIM complements
-XI0P limb0 LIM0 VDD VDD sg13_hv_pmos w=2u l=0.5u
-XI0N limb0 LIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u
-XI1P limb1 LIM1 VDD VDD sg13_hv_pmos w=2u l=0.5u
-XI1N limb1 LIM1 VSS VSS sg13_hv_nmos w=1u l=0.6u
-XI2P limb2 LIM2 VDD VDD sg13_hv_pmos w=2u l=0.5u
-XI2N limb2 LIM2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+* code complements
+XI0P srcb0 LIM_SRC0 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI0N srcb0 LIM_SRC0 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XI1P srcb1 LIM_SRC1 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI1N srcb1 LIM_SRC1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XI2P srcb2 LIM_SRC2 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI2N srcb2 LIM_SRC2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XI3P snkb0 LIM_SNK0 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI3N snkb0 LIM_SNK0 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XI4P snkb1 LIM_SNK1 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI4N snkb1 LIM_SNK1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XI5P snkb2 LIM_SNK2 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XI5N snkb2 LIM_SNK2 VSS VSS sg13_hv_nmos w=1u l=0.6u
 .ends gd_dac

@@ -27,24 +27,28 @@ CWGN GN VSS 0.3p
 CWOUT OUT VSS 1p
 .ends gd_amp
 
-.subckt gd_limit VDD VSS VDDD OUT GP GN VBN VBP IDAC IPOR LIM2 LIM1 LIM0 TRIM4 TRIM3
-+ TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN RDSS BINS RDSK BINK ISRC XS ISNK XK
+.subckt gd_limit VDD VSS VDDD OUT GP GN VBN VBP IDAC IPOR LIM_SRC2 LIM_SRC1 LIM_SRC0
++ LIM_SNK2 LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN
++ RDSS BINS RDSK BINK ISRC XS ISNK XK
 XSS VDD VSS GP OUT ISRC RDSS BINS VBN VBP gd_sense_src
 XSK VDD VSS GN OUT ISNK RDSK BINK VBN VBP gd_sense_snk
-XD VDD VSS IDAC lim2h lim1h lim0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK frs frk
-+ gd_dac
+XD VDD VSS IDAC ls2h ls1h ls0h lk2h lk1h lk0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK
++ frs frk gd_dac
 XK VDD VSS XS XK frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
-* shifters, forced to LIM 0, TRIM 16, TEST 0 until VDDD is valid
+* shifters, forced to both codes 0, TRIM 16, TEST 0 until VDDD is valid
 XP VDD VSS VDDD IPOR por gd_por
-XU0 VDD VSS VDDD LIM2 lim2h por VSS gd_lsup
-XU1 VDD VSS VDDD LIM1 lim1h por VSS gd_lsup
-XU2 VDD VSS VDDD LIM0 lim0h por VSS gd_lsup
-XU3 VDD VSS VDDD TRIM4 trim4h VSS por gd_lsup
-XU4 VDD VSS VDDD TRIM3 trim3h por VSS gd_lsup
-XU5 VDD VSS VDDD TRIM2 trim2h por VSS gd_lsup
-XU6 VDD VSS VDDD TRIM1 trim1h por VSS gd_lsup
-XU7 VDD VSS VDDD TRIM0 trim0h por VSS gd_lsup
-XU8 VDD VSS VDDD TEST testa por VSS gd_lsup
+XU0 VDD VSS VDDD LIM_SRC2 ls2h por VSS gd_lsup
+XU1 VDD VSS VDDD LIM_SRC1 ls1h por VSS gd_lsup
+XU2 VDD VSS VDDD LIM_SRC0 ls0h por VSS gd_lsup
+XU3 VDD VSS VDDD LIM_SNK2 lk2h por VSS gd_lsup
+XU4 VDD VSS VDDD LIM_SNK1 lk1h por VSS gd_lsup
+XU5 VDD VSS VDDD LIM_SNK0 lk0h por VSS gd_lsup
+XU6 VDD VSS VDDD TRIM4 trim4h VSS por gd_lsup
+XU7 VDD VSS VDDD TRIM3 trim3h por VSS gd_lsup
+XU8 VDD VSS VDDD TRIM2 trim2h por VSS gd_lsup
+XU9 VDD VSS VDDD TRIM1 trim1h por VSS gd_lsup
+XU10 VDD VSS VDDD TRIM0 trim0h por VSS gd_lsup
+XU11 VDD VSS VDDD TEST testa por VSS gd_lsup
 XL0 VDD VSS VDDD flags FLAG_SRC gd_lsdn
 XL1 VDD VSS VDDD flagk FLAG_SNK gd_lsdn
 * sense and pull wires, about 150 um
@@ -54,9 +58,10 @@ CWPP PULLP VSS 50f
 CWPN PULLN VSS 50f
 .ends gd_limit
 
-.subckt guepard_drive VDD VSS VDDD INP INN OUT IBIAS LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 TEST FLAG_SRC FLAG_SNK
+.subckt guepard_drive VDD VSS VDDD INP INN OUT IBIAS LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2
++ LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK
 XA VDD VSS INP INN OUT IBIAS gp gn vbn vbp idac ipor gd_amp
-XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk xs xs xk xk gd_limit
+XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1
++ LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk xs xs
++ xk xk gd_limit
 .ends guepard_drive

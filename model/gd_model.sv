@@ -20,7 +20,7 @@ module gd_model #(
   parameter real N_SRC      = 200.0,
   parameter real N_SNK      = 200.0,
 
-  // DAC: preload (LIM + 1) x unit, unit = IUNIT (1 + (TRIM - 16) TRIM_STEP)
+  // DAC: preload (LIM_SRC or LIM_SNK + 1) x unit, unit = IUNIT (1 + (TRIM - 16) TRIM_STEP)
   parameter real IUNIT      = 25.6e-6,
   parameter real TRIM_STEP  = 0.0100,
   parameter real GAIN_SRC   = 1.0,
@@ -43,7 +43,8 @@ module gd_model #(
   input  real        iload,
   input  real        cload,
   input  real        gload = 0.0,
-  input  logic [2:0] lim,
+  input  logic [2:0] lim_src,
+  input  logic [2:0] lim_snk,
   input  logic [4:0] trim,
   input  logic       test_a,
   output real        out,
@@ -106,8 +107,8 @@ module gd_model #(
     i_in = clip(GM1 * (inp - inn), -I_SLEW, I_SLEW);
 
     // DAC preloads follow the codes
-    pre_src += DT / TAU_DAC * (preload(lim, trim, GAIN_SRC) - pre_src);
-    pre_snk += DT / TAU_DAC * (preload(lim, trim, GAIN_SNK) - pre_snk);
+    pre_src += DT / TAU_DAC * (preload(lim_src, trim, GAIN_SRC) - pre_src);
+    pre_snk += DT / TAU_DAC * (preload(lim_snk, trim, GAIN_SNK) - pre_snk);
 
     // comparator halves: sense excess over the trip, floored at the standing current
     e_src = clip((iout > 0.0 ? iout : 0.0) / N_SRC - pre_src * (1.0 + TRIP_SRC), -I_FLOOR, 1.0);

@@ -18,7 +18,7 @@ module tb_model;
 `include "gd_model_params.svh"
   ) dut (
     .inp(inp), .inn(out), .iload(iload), .cload(cload), .gload(gload),
-    .lim(lim), .trim(trim), .test_a(test_a),
+    .lim_src(lim), .lim_snk(lim), .trim(trim), .test_a(test_a),
     .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk)
   );
 

@@ -15,7 +15,7 @@ module tb_sweep;
 `include "gd_model_params.svh"
   ) dut (
     .inp(inp), .inn(out), .iload(0.0), .cload(cload), .gload(gload),
-    .lim(lim), .trim(trim), .test_a(1'b0),
+    .lim_src(lim), .lim_snk(lim), .trim(trim), .test_a(1'b0),
     .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk)
   );
 

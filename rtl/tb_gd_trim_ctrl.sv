@@ -115,12 +115,12 @@ module trim_case #(
   if (NOMINAL) begin : model_block
     gd_model model (
       .inp(inp), .inn(out), .iload(iload), .cload(cload),
-      .lim(model_lim), .trim(model_trim), .test_a(model_test_a),
+      .lim_src(model_lim), .lim_snk(model_lim), .trim(model_trim), .test_a(model_test_a),
       .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk));
   end else begin : model_block
     gd_model #(.IUNIT(25e-6 * (1.0 + UNTRIMMED))) model (
       .inp(inp), .inn(out), .iload(iload), .cload(cload),
-      .lim(model_lim), .trim(model_trim), .test_a(model_test_a),
+      .lim_src(model_lim), .lim_snk(model_lim), .trim(model_trim), .test_a(model_test_a),
       .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk));
   end
 

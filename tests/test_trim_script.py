@@ -223,7 +223,8 @@ def test_trial_deck_conditions():
     text = "\n".join(d)
     assert "Itest out 0 0.02" in text                  # 20 mA out of OUT
     assert "Vtest test_s 0 dc {vddd}" in text          # TEST = 1
-    assert "Vlim2 lim2_s 0 dc 0" in text and "Vlim0 lim0_s 0 dc {vddd}" in text
+    assert "Vlim_src2 lim_src2_s 0 dc 0" in text and "Vlim_src0 lim_src0_s 0 dc {vddd}" in text
+    assert "Vlim_snk2 lim_snk2_s 0 dc 0" in text and "Vlim_snk0 lim_snk0_s 0 dc {vddd}" in text
     assert "Vtrim4 trim4_s 0 dc {vddd}" in text        # 16 held
     assert "Vtrim3 trim3_s 0 pwl(0 0 1e-06 0 1.01e-06 {vddd})" in text  # 8 set, 10 ns
     assert "Rtrim3 trim3_s trim3 1k" in text
