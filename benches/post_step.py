@@ -11,6 +11,11 @@ CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"), ("c", 32e-6,
          ("d", 50e-6, 60e-6, "final"), ("e", 65e-6, 75e-6, "final"), ("f", 80e-6, 90e-6, 1)]
 T_LIM, T_LIM_END = 101e-6, 106e-6
 
+# case 1: LIM_SNK steps at these times while the source sits in limit
+T_CODE = (10e-6, 20e-6)
+T_WINDOW = 5e-6
+I_NOMINAL = 20e-3
+
 
 def case_figures(t, i, t_on, t_off, reference):
     """Settling time (s) and ripple (%) of one overload case."""
@@ -51,6 +56,28 @@ def figures(run_dir):
     return out
 
 
+def code_change_figures(t, i, t_steps=T_CODE, window=T_WINDOW, i_nominal=I_NOMINAL):
+    """Deviation of the limited current from its mean in the microsecond before the first
+    code step, the signed largest over window after each step, in % of i_nominal."""
+    steps = [float(x) for x in t_steps]
+    if not steps or sorted(steps) != steps:
+        raise wave.MeasError("code steps must be given in time order")
+    before = wave.window_mean(t, i, steps[0] - 1e-6, steps[0])
+    devs = []
+    for t0 in steps:
+        _, iw = wave._window(t, i, t0, t0 + window)
+        devs.append(wave.worst_abs(iw - before))
+    return {"code_change_pct": 100 * wave.worst_abs(devs) / i_nominal,
+            "code_change_before_ma": before * 1e3}
+
+
+def figures_code(run_dir):
+    t, (i,) = wave.read_wrdata(Path(run_dir) / "step_code_wave.txt", nvec=1)
+    return code_change_figures(t, i)
+
+
 if __name__ == "__main__":
-    for k, v in figures(os.environ.get("SIGNOFF_DIR", ".")).items():
+    case = os.environ.get("SIGNOFF_CASE", "0")
+    run = figures_code if float(case) == 1 else figures
+    for k, v in run(os.environ.get("SIGNOFF_DIR", ".")).items():
         print(f"{k} = {v:.6g}")

@@ -1,6 +1,10 @@
 * step: overload steps of the follower, source and sink, and a change of limit code
-.param lim_src=3 lim_snk=3 trim=16 test=0
-.param lim_src_b=4 lim_snk_b=4 lim_snk_c=4 tlc=101u tlk=200u
+* case 1: the source held in limit at 1 Ohm while LIM_SNK steps 0 -> 7 -> 0
+.param case=0
+.csparam case={case}
+.param lim_src=3 lim_snk={case == 1 ? 0 : 3} trim=16 test=0
+.param lim_src_b={case == 1 ? 3 : 4} lim_snk_b={case == 1 ? 7 : 4} lim_snk_c={case == 1 ? 0 : 4}
+.param tlc={case == 1 ? 10u : 101u} tlk={case == 1 ? 20u : 200u}
 .param cl=1n
 * 1.05 x the dc limit, set in .control, so that cases b and e stay light at every corner
 .param gbs=0.084 gbk=0.084
@@ -26,12 +30,17 @@ Rl out mid 1k
 Vg gsh 0 pwl(0 0 2u 0 2.01u 0.1 12u 0.1 12.01u 0 17u 0 17.01u {gbs} 27u {gbs} 27.01u 0
 + 32u 0 32.01u 1 42u 1 42.01u 0 50u 0 50.01u 0.1 60u 0.1 60.01u 0 65u 0 65.01u {gbk}
 + 75u {gbk} 75.01u 0 80u 0 80.01u 1 90u 1 90.01u 0 96u 0 96.01u 0.1 106u 0.1 106.01u 0)
-Bsh out mid I = v(out,mid)*v(gsh)
-* 1 Ohm for the dc limit, on for the operating points only
+Bsh out mid I = v(out,mid)*v(gsh)*(1-{case})
+* 1 Ohm for the dc limit, on for the operating points only, and from 2 us in case 1
 Vgdc gdc 0 dc 0
-Bdc out mid I = v(out,mid)*v(gdc)
+Vgck gck 0 pwl(0 0 2u 0 2.01u {case})
+Bdc out mid I = v(out,mid)*(v(gdc)+v(gck))
 
 .control
+if case = 1
+  tran 10n 30u
+  wrdata step_code_wave.txt i(vam)
+else
 alter vgdc dc=1
 op
 wrdata step_dc_src.txt i(vam)
@@ -47,5 +56,6 @@ alterparam gbk = $gbk_v
 reset
 tran 10n 107u
 wrdata step_wave.txt i(vam)
+end
 .endc
 .end

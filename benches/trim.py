@@ -53,6 +53,12 @@ K_MAX = K_FINE + int(np.ceil((3.0 / S_LOG - K_FINE) / COARSE))
 
 K_RAIL = 50             # steps of the far end from VDD/2 to the rail (rail shorts)
 
+# split codes: (figure, side, LIM_SRC, LIM_SNK, limit in A); the low cases share a figure
+SPLIT = (("split_src_pct", "src", 7, 0, 40e-3),
+         ("split_snk_pct", "snk", 0, 7, 40e-3),
+         ("split_low_pct", "src", 0, 7, 5e-3),
+         ("split_low_pct", "snk", 7, 0, 5e-3))
+
 SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
 
 
@@ -145,8 +151,12 @@ def format_figures(fig):
     """Lines `name = number` in a fixed order."""
     order = ("src_err_pct", "snk_err_pct", "src_pre_pct", "snk_pre_pct",
              "src_rail_pct", "snk_rail_pct", "code", "fail", "sar_runs", "sar_unsettled")
+    split = tuple(dict.fromkeys(name for name, *_ in SPLIT))
+    have = [k for k in split if k in fig]
+    if have and len(have) != len(split):
+        raise MeasError(f"split figures incomplete: {', '.join(have)}")
     out = []
-    for k in order:
+    for k in order + tuple(have):
         v = fig[k]
         if isinstance(v, (bool, np.bool_, int, np.integer)):
             out.append(f"{k} = {int(v)}")
@@ -324,6 +334,7 @@ class Config:
             self.vddd = float(env["SIGNOFF_VDDD"])
         except ValueError as e:
             raise MeasError(f"SIGNOFF_VDD/TEMP/VDDD: {e}") from None
+        self.seed = env.get("SIGNOFF_SEED", "")
         self.tag = ", ".join(f"{k} {env.get('SIGNOFF_' + k.upper()) or '-'}"
                              for k in ("corner", "process", "seed"))
 
@@ -371,6 +382,20 @@ def measure(cfg, side, trim):
     return limit_errors(load_r(k), i)
 
 
+def measure_split(cfg, code):
+    """Worse error (%) of each split figure at the trimmed code: the limit of one side with
+    the two halves at different codes, against that side's own code."""
+    fig = {}
+    for name, side, lim_src, lim_snk, i_lim in SPLIT:
+        k, i = sweep(cfg, side, code, rail=False, lim_src=lim_src, lim_snk=lim_snk)
+        e1, e2, w = limit_errors(load_r(k), i, i_lim=i_lim)
+        print(f"trim: {side} LIM_SRC {lim_src} LIM_SNK {lim_snk} TRIM {code}: {e1:+.3f}% at "
+              f"{R_MIN:g} Ohm, {e2:+.3f}% at {r_overload(i_lim):.3f} Ohm of "
+              f"{i_lim * 1e3:g} mA", file=sys.stderr)
+        fig[name] = worst_abs([fig[name], w]) if name in fig else w
+    return fig
+
+
 def rail_error(k, i, i_lim=I_LIM, k_end=-K_RAIL):
     """Error (%) of i_lim at the sweep's last point, which must be k_end."""
     k = np.asarray(k, dtype=float)
@@ -403,6 +428,9 @@ def main():
         fig[f"{side}_rail_pct"] = e = measure_rail(cfg, side, code)
         print(f"trim: {side} TRIM {code}, short to the far rail: {e:+.3f}% at {R_MIN:g} Ohm",
               file=sys.stderr)
+    # the split codes at the corners alone, not in the mismatch samples
+    if not cfg.seed:
+        fig.update(measure_split(cfg, code))
     lines = format_figures(fig)
     print("\n".join(lines))
 

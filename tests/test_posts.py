@@ -698,3 +698,49 @@ def test_startup_garbled_file(tmp_path, garble):
     r = _run("post_startup.py", tmp_path)
     assert r.returncode != 0 and "MeasError" in r.stderr
     assert _figures(r.stdout) == {}
+
+
+# post_step, case 1: code change while the source sits in limit
+
+def _code_wave(dip_ma, bump_ma, t_end=30e-6):
+    """20 mA with a triangular dip after the first LIM_SNK step and a bump after the
+    second, each 0.4 us wide at its base."""
+    t = np.arange(0, t_end + 1e-12, 10e-9)
+    i = np.full_like(t, 20e-3)
+    for t0, a in ((10.5e-6, -dip_ma), (20.5e-6, bump_ma)):
+        i += a * 1e-3 * np.clip(1 - np.abs(t - t0) / 0.2e-6, 0, None)
+    return t, i
+
+
+@pytest.mark.parametrize("dip, bump, want", [(0.6, 0.9, 4.5), (0.9, 0.6, -4.5)])
+def test_code_change_worst_in_both_orders(dip, bump, want):
+    out = post_step.code_change_figures(*_code_wave(dip, bump))
+    assert out["code_change_pct"] == pytest.approx(want, abs=0.05)
+    assert out["code_change_before_ma"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_code_change_outside_the_windows_is_not_counted():
+    t, i = _code_wave(0.2, 0.3)
+    i[(t > 26e-6) & (t < 27e-6)] += 5e-3              # after the second window
+    i[(t > 5e-6) & (t < 8e-6)] -= 5e-3                # before the first
+    assert post_step.code_change_figures(t, i)["code_change_pct"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_code_change_truncated_or_unordered():
+    with pytest.raises(MeasError):
+        post_step.code_change_figures(*_code_wave(0.5, 0.5, t_end=24e-6))
+    with pytest.raises(MeasError, match="order"):
+        post_step.code_change_figures(*_code_wave(0.5, 0.5), t_steps=(20e-6, 10e-6))
+
+
+def test_code_change_as_script(tmp_path):
+    _write_real(tmp_path / "step_code_wave.txt", *_code_wave(0.6, 0.9))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CASE="1")
+    r = subprocess.run([sys.executable, str(BENCHES / "post_step.py")], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    assert _figures(r.stdout)["code_change_pct"] == pytest.approx(4.5, abs=0.05)
+    (tmp_path / "step_code_wave.txt").unlink()
+    r = subprocess.run([sys.executable, str(BENCHES / "post_step.py")], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and r.stdout == ""

@@ -340,3 +340,57 @@ def test_run_sar_fails_on_missing_data(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "run_deck", lambda *a, **k: None)
     with pytest.raises(MeasError, match="no such file"):
         trim.run_sar(_Cfg(tmp_path), log=open("/dev/null", "w"))
+
+
+# split codes
+
+def _fake_sweep(limits):
+    """sweep stand-in: a load line that the limit flattens at limits[side, LIM_SRC, LIM_SNK]."""
+    calls = []
+
+    def sweep(cfg, side, trim_code, rail, lim_src=3, lim_snk=3):
+        calls.append((side, trim_code, lim_src, lim_snk))
+        k = np.arange(trim.K_MAX, -1, -1, dtype=float)
+        r = trim.load_r(k)
+        return k, np.minimum(trim.DV_FOLLOW / r, limits[side, lim_src, lim_snk])
+    return sweep, calls
+
+
+def test_measure_split_known_answer(monkeypatch):
+    limits = {("src", 7, 0): 42e-3, ("snk", 0, 7): 38e-3,
+              ("src", 0, 7): 5.1e-3, ("snk", 7, 0): 4.8e-3}
+    sweep, calls = _fake_sweep(limits)
+    monkeypatch.setattr(trim, "sweep", sweep)
+    fig = trim.measure_split(_Cfg(Path("/nowhere")), 14)
+    assert fig["split_src_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert fig["split_snk_pct"] == pytest.approx(-5.0, abs=1e-6)
+    assert fig["split_low_pct"] == pytest.approx(-4.0, abs=1e-6)     # sink low side worse
+    assert {c[1] for c in calls} == {14}                               # at the trimmed code
+
+
+def test_measure_split_low_picks_worse_in_either_order(monkeypatch):
+    limits = {("src", 7, 0): 40e-3, ("snk", 0, 7): 40e-3,
+              ("src", 0, 7): 4.7e-3, ("snk", 7, 0): 5.1e-3}
+    monkeypatch.setattr(trim, "sweep", _fake_sweep(limits)[0])
+    fig = trim.measure_split(_Cfg(Path("/nowhere")), 16)
+    assert fig["split_low_pct"] == pytest.approx(-6.0, abs=1e-6)     # source low side worse
+
+
+def test_format_figures_with_split():
+    f = _figs()
+    f.update(split_src_pct=1.0, split_snk_pct=-2.0, split_low_pct=3.5)
+    lines = trim.format_figures(f)
+    assert lines[-3:] == ["split_src_pct = 1.0000", "split_snk_pct = -2.0000",
+                          "split_low_pct = 3.5000"]
+    del f["split_snk_pct"]
+    with pytest.raises(MeasError, match="incomplete"):
+        trim.format_figures(f)
+
+
+def test_measure_deck_split_codes():
+    text = trim.measure_deck("src", 14, "/h/header.sp", "/h/cells.spice", "x.txt",
+                             lim_src=7, lim_snk=0)
+    assert "LIM_SRC = 7, LIM_SNK = 0" in text.splitlines()[0]
+    for b in (2, 1, 0):
+        assert f"Vlim_src{b} lim_src{b}_s 0 dc {{vddd}}" in text
+        assert f"Vlim_snk{b} lim_snk{b}_s 0 dc 0" in text
