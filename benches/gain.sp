@@ -12,8 +12,9 @@ Rin ins inp 1k
 XDUT vdd 0 vddd inp inn op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
 + lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
 
-* dc-only servo, corner 0.16 mHz, so the loop is open at 0.1 Hz
-Lsv op inn 1meg
+* dc-only servo, corner 5 uHz
+* It feeds back 1/(w^2 L C) = 2.5e-9 of OUT at 0.1 Hz, a loop gain under 2e-4 at 95 dB.
+Lsv op inn 1g
 Csv inn 0 1
 
 * load
@@ -25,7 +26,14 @@ ac dec 10 0.01 10
 let av = abs(v(op)/v(inp))
 meas ac av01 find av at=0.1
 let av_db = 20*log10(av01)
+let beta = abs(v(inn)/v(op))
+meas ac servo_ratio find beta at=0.1
+if servo_ratio > 1e-7
+  echo "Error: the servo feeds back $&servo_ratio of OUT at 0.1 Hz"
+  quit 1
+end
 let vout_dc_mv = 1000*(v(op)[0] - v(inp)[0])
 echo "av_db = $&av_db"
+echo "servo_ratio = $&servo_ratio"
 .endc
 .end

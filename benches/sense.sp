@@ -28,7 +28,8 @@ Rg inn mid {gain > 1 ? 1k : 1T}
 
 * load
 Vret ret 0 {ret_k*vdd}
-Rload out ret {iload > 0 ? abs(out_v + out_k*vdd - ret_k*vdd)/iload : rload}
+Vaml out outl 0
+Rload outl ret {iload > 0 ? abs(out_v + out_k*vdd - ret_k*vdd)/iload : rload}
 Cload out 0 1n
 
 .control
@@ -36,18 +37,20 @@ option reltol=1e-4
 
 * operating points, one a column
 * The 40 mA points run with TEST = 1, so that the cut pull closes no second loop through
-* the replica.
-set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v2_40ma snk_outtop snk_outtop_40ma )
+* the replica. At 40 mA the slices cannot pull OUT down to 0.2 V, so that point sits at 0.3 V.
+set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v3_40ma snk_outtop snk_outtop_40ma )
 set side  = ( 1     1        1            1          1          0     0        0            0          0               0          0 )
 set lim   = ( 3     7        7            7          7          3     7        7            7          7               7          7 )
 set test  = ( 0     1        0            0          0          0     1        0            0          1               0          1 )
-set out_v = ( 0     0.25     -0.25        1.0        -0.2       0     -0.25    0.25         0.2        0.2             0.3        0.3 )
+set out_v = ( 0     0.25     -0.25        1.0        -0.2       0     -0.25    0.25         0.2        0.3             0.3        0.3 )
 set out_k = ( 0.5   0.5      0.5          0          1          0.5   0.5      0.5          0          0               0.5        0.5 )
 set ret_k = ( 0.5   0.5      0.5          0          0          0.5   0.5      0.5          1          1               1          1 )
 set iload = ( 0     0.04     0            0.02       0.02       0     0.04     0            0.02       0.04            0.02       0.04 )
 set rload = ( 1k    1k       4            1k         1k         1k    1k       4            1k         1k              1k         1k )
 set gain  = ( 1     1        1            1          5          1     1        1            1          1               1          1 )
+set inlim = ( 0     0        1            0          0          0     0        1            0          0               0          0 )
 
+set missed = 0
 set k = 1
 foreach p $name
   alterparam point = $k
@@ -62,12 +65,6 @@ foreach p $name
   alterparam gain = $gain[$k]
   reset
 
-  * bias for the nodeset table
-  if record > 0
-    op
-    print all > sense_bias_{$k}.txt
-  end
-
   ac dec 20 1 1g
   if $side[$k] = 1
     let t = -v(rdss)/v(bins)
@@ -75,8 +72,50 @@ foreach p $name
     let t = -v(rdsk)/v(bink)
   end
   wrdata sense_{$p}_v.txt t
+  * the operating point again, from the one that the ac analysis found
+  op
+
+  * bias for the nodeset table
+  if record > 0
+    print all > sense_bias_{$k}.txt
+  end
+
+  * the point's OUT and load current, or the run fails
+  * An opposite-limit point holds the far side at the LIM 7 limit, so OUT is not checked.
+  let vt = $out_v[$k] + $out_k[$k]*v(vdd)
+  let il = abs(i(vaml))
+  let dv = abs(v(out) - vt)
+  if $inlim[$k] = 1
+    let iexp = 0.04
+    let itol = 0.15*iexp
+    let dv = 0
+  else
+    if $iload[$k] > 0
+      let iexp = $iload[$k]
+    else
+      let iexp = abs(vt - v(ret))/$rload[$k]
+    end
+    let itol = 0.02*iexp + 50e-6
+  end
+  let di = abs(il - iexp)
+  echo "* point $p: OUT $&v(out) V (aim $&vt), load $&il A (aim $&iexp)"
+  if dv > 0.02
+    echo "* missed: sense point $p: OUT $&v(out) V, aimed at $&vt V"
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+  if di > itol
+    echo "* missed: sense point $p: load current $&il A, aimed at $&iexp A"
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+
   let next = $k + 1
   set k = "$&next"
+end
+if $missed > 0
+  echo "Error: $missed sense checks missed their OUT or load current"
+  quit 1
 end
 .endc
 .end
