@@ -28,12 +28,12 @@ set psw_l 0.5
 # trim switches 1u/0.6u, at most 1 uA
 set tsw_w 1
 set tsw_l 0.6
-# lim inverters
+# code inverters
 set inv_p_w 2
 set inv_p_l 0.5
 set inv_n_w 1
 set inv_n_l 0.6
-# charge compensation, 0.28 x the group's w (x 1, 2, 4 for LIM0..LIM2)
+# charge compensation, 0.28 x the group's w (x 1, 2, 4 for bits 0..2)
 set ncomp_w 20.6
 set ncomp_l 13
 set pcomp_w 23.3
@@ -52,11 +52,12 @@ set block_gap 2.0
 # beside a bias line (xa, xb, yb) couples tens of fF into it and slows every code change.
 set bus_pitch 0.6
 set bus(p) {nb ya yb xa IREF FLR_SRC FRF_SNK fd psc PRE_SNK psd0 psd1 psd2 VDD
-    LIM0 LIM1 LIM2 limb0 limb1 limb2}
+    snkb0 snkb1 snkb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 srcb0 srcb1 srcb2 LIM_SRC0 LIM_SRC1 LIM_SRC2}
 set bus(n) {nb ya yb xa FLR_SNK frfd xb ndd nsc PRE_SRC FRF_SRC nsd0 nsd1 nsd2 td0 td1 td2 td3
-    td4 VSS LIM0 LIM1 LIM2 limb0 limb1 limb2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
-set ports {VDD VSS IREF LIM2 LIM1 LIM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC
-    FLR_SNK FRF_SRC FRF_SNK}
+    td4 VSS LIM_SRC0 LIM_SRC1 LIM_SRC2 srcb0 srcb1 srcb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 snkb0 snkb1
+    snkb2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
+set ports {VDD VSS IREF LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2
+    TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK}
 
 # the tiers face the buses: pmos above (side p, away is +y), nmos below
 set sign(p) 1
@@ -416,7 +417,7 @@ set x [matched n nmos $nunit_w $nunit_l [expr {$x + $block_gap}] $yedge(n) {
 
 # limit switches, m = 1, 2, 4 as fingers
 foreach i {0 1 2} nf {1 2 4} {
-    set x [single n nmos $nsw_w $nsw_l $nf [expr {$x + $block_gap}] $yedge(n) [list nsd$i LIM$i nsc]]
+    set x [single n nmos $nsw_w $nsw_l $nf [expr {$x + $block_gap}] $yedge(n) [list nsd$i LIM_SRC$i nsc]]
 }
 
 # PRE_SRC cascode (C) and the reference's (D)
@@ -428,12 +429,14 @@ set x [matched n nmos $ncas_w $ncas_l [expr {$x + $block_gap}] $yedge(n) {
 set x [single n nmos $fcas_w $fcas_l 1 [expr {$x + $block_gap}] $yedge(n) {FRF_SRC xa frfd}]
 set x [resistor n $res_w $rn_l [expr {$x + $block_gap}] $yedge(n) {xa xb}]
 
-# charge compensation on xb, and the lim inverters' nmos
+# charge compensation on xb, and the code inverters' nmos
 foreach i {0 1 2} k {1 2 4} {
-    set x [single n nmos [expr {$ncomp_w * $k}] $ncomp_l 1 [expr {$x + $block_gap}] $yedge(n) [list limb$i xb limb$i]]
+    set x [single n nmos [expr {$ncomp_w * $k}] $ncomp_l 1 [expr {$x + $block_gap}] $yedge(n) [list srcb$i xb srcb$i]]
 }
-foreach i {0 1 2} {
-    set x [single n nmos $inv_n_w $inv_n_l 1 [expr {$x + $block_gap}] $yedge(n) [list limb$i LIM$i VSS]]
+foreach half {src snk} code {LIM_SRC LIM_SNK} {
+    foreach i {0 1 2} {
+        set x [single n nmos $inv_n_w $inv_n_l 1 [expr {$x + $block_gap}] $yedge(n) [list ${half}b$i $code$i VSS]]
+    }
 }
 set xmax $x
 
@@ -458,18 +461,20 @@ set x [matched p pmos $punit_w $punit_l [expr {$x + $block_gap}] $yedge(p) {
     {- 2 U U 2 F 2 2 1 1 2 2 1 2 -}
 } {Y {yb VDD} F {fd VDD} U {psc VDD} 0 {psd0 VDD} 1 {psd1 VDD} 2 {psd2 VDD}} yb]
 
-# limit switches and the lim inverters' pmos
+# limit switches and the code inverters' pmos
 foreach i {0 1 2} nf {1 2 4} {
-    set x [single p pmos $psw_w $psw_l $nf [expr {$x + $block_gap}] $yedge(p) [list psd$i limb$i psc]]
+    set x [single p pmos $psw_w $psw_l $nf [expr {$x + $block_gap}] $yedge(p) [list psd$i snkb$i psc]]
 }
-foreach i {0 1 2} {
-    set x [single p pmos $inv_p_w $inv_p_l 1 [expr {$x + $block_gap}] $yedge(p) [list limb$i LIM$i VDD]]
+foreach half {src snk} code {LIM_SRC LIM_SNK} {
+    foreach i {0 1 2} {
+        set x [single p pmos $inv_p_w $inv_p_l 1 [expr {$x + $block_gap}] $yedge(p) [list ${half}b$i $code$i VDD]]
+    }
 }
 
 # charge compensation on yb, in fingers of the smallest: a taller finger puts p+ too far
 # from its well tie (LU.a, 20 um)
 foreach i {0 1 2} nf {1 2 4} {
-    set x [single p pmos $pcomp_w $pcomp_l $nf [expr {$x + $block_gap}] $yedge(p) [list LIM$i yb LIM$i]]
+    set x [single p pmos $pcomp_w $pcomp_l $nf [expr {$x + $block_gap}] $yedge(p) [list LIM_SNK$i yb LIM_SNK$i]]
 }
 
 # PRE_SNK cascode (C) and the feed's (F), one row
