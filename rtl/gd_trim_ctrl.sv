@@ -6,9 +6,11 @@ module gd_trim_ctrl #(
   input  logic       TEST,
   input  logic       TRIM_OVR,
   input  logic [4:0] TRIM_PIN,
-  input  logic [2:0] LIM_PIN,
+  input  logic [2:0] LIM_SRC_PIN,
+  input  logic [2:0] LIM_SNK_PIN,
   input  logic       FLAG_SRC,
-  output logic [2:0] LIM,
+  output logic [2:0] LIM_SRC,
+  output logic [2:0] LIM_SNK,
   output logic [4:0] TRIM,
   output logic       TEST_A,
   output logic       DONE,
@@ -26,9 +28,11 @@ module gd_trim_ctrl #(
 
   // pin synchronisers
   logic [1:0] test_sync, ovr_sync, flag_sync;
-  logic [2:0] lim_sync [2];
+  logic [2:0] src_sync [2];
+  logic [2:0] snk_sync [2];
   logic [4:0] trim_sync [2];
-  logic [2:0] lim_last;
+  logic [2:0] src_last;
+  logic [2:0] snk_last;
   logic [4:0] trim_last;
 
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -36,9 +40,12 @@ module gd_trim_ctrl #(
       test_sync    <= '0;
       ovr_sync     <= '0;
       flag_sync    <= '0;
-      lim_sync[0]  <= LIM_RESET;
-      lim_sync[1]  <= LIM_RESET;
-      lim_last     <= LIM_RESET;
+      src_sync[0]  <= LIM_RESET;
+      src_sync[1]  <= LIM_RESET;
+      src_last     <= LIM_RESET;
+      snk_sync[0]  <= LIM_RESET;
+      snk_sync[1]  <= LIM_RESET;
+      snk_last     <= LIM_RESET;
       trim_sync[0] <= TRIM_MID;
       trim_sync[1] <= TRIM_MID;
       trim_last    <= TRIM_MID;
@@ -46,9 +53,12 @@ module gd_trim_ctrl #(
       test_sync    <= {test_sync[0], TEST};
       ovr_sync     <= {ovr_sync[0], TRIM_OVR};
       flag_sync    <= {flag_sync[0], FLAG_SRC};
-      lim_sync[0]  <= LIM_PIN;
-      lim_sync[1]  <= lim_sync[0];
-      lim_last     <= lim_sync[1];
+      src_sync[0]  <= LIM_SRC_PIN;
+      src_sync[1]  <= src_sync[0];
+      src_last     <= src_sync[1];
+      snk_sync[0]  <= LIM_SNK_PIN;
+      snk_sync[1]  <= snk_sync[0];
+      snk_last     <= snk_sync[1];
       trim_sync[0] <= TRIM_PIN;
       trim_sync[1] <= trim_sync[0];
       trim_last    <= trim_sync[1];
@@ -60,8 +70,10 @@ module gd_trim_ctrl #(
   wire flag      = flag_sync[1];
 
   // A bus is taken only when two successive samples agree, so a change skewed across
-  // a clock edge never reaches the shifters as a code that was not on the pins.
-  wire lim_steady  = lim_sync[1] == lim_last;
+  // a clock edge never reaches the shifters as a code that was not on the pins. Each
+  // bus has its own check, so a change on one never holds back the other.
+  wire src_steady  = src_sync[1] == src_last;
+  wire snk_steady  = snk_sync[1] == snk_last;
   wire trim_steady = trim_sync[1] == trim_last;
 
   // successive approximation from the MSB, a bit kept while FLAG_SRC is high
@@ -122,19 +134,24 @@ module gd_trim_ctrl #(
   // output registers
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      LIM    <= LIM_RESET;
-      TRIM   <= TRIM_MID;
-      TEST_A <= 1'b0;
+      LIM_SRC <= LIM_RESET;
+      LIM_SNK <= LIM_RESET;
+      TRIM    <= TRIM_MID;
+      TEST_A  <= 1'b0;
     end else begin
       if (test_mode)
-        LIM <= LIM_TRIM;
-      else if (lim_steady)
-        LIM <= lim_sync[1];
+        LIM_SRC <= LIM_TRIM;
+      else if (src_steady)
+        LIM_SRC <= src_sync[1];
+      if (test_mode)
+        LIM_SNK <= LIM_TRIM;
+      else if (snk_steady)
+        LIM_SNK <= snk_sync[1];
       if (!override)
-        TRIM <= code;
+        TRIM    <= code;
       else if (trim_steady)
-        TRIM <= trim_sync[1];
-      TEST_A <= test_mode;
+        TRIM    <= trim_sync[1];
+      TEST_A  <= test_mode;
     end
   end
 

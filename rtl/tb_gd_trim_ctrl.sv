@@ -37,7 +37,7 @@ module tb_gd_trim_ctrl;
   // a flag that settles in 15 us
   settle_case #(.TARGET(21)) slow_flag (CLK, RST_N, finished[5]);
 
-  // skewed LIM_PIN changes
+  // skewed LIM_SRC_PIN and LIM_SNK_PIN changes, test mode
   lim_case pins (CLK, RST_N, finished[6]);
 
   initial begin
@@ -61,7 +61,7 @@ endmodule
 module edge_check #(parameter NAME = "dut") (
   input logic        clk,
   input logic        rst_n,
-  input logic [10:0] outputs
+  input logic [13:0] outputs
 );
 
   realtime last_edge = -1.0;
@@ -99,8 +99,8 @@ module trim_case #(
 
   logic       test = 1'b0, trim_ovr = 1'b0;
   logic [4:0] trim_pin = 5'd16;
-  logic [2:0] lim_pin = 3'd0;
-  logic [2:0] lim;
+  logic [2:0] src_pin = 3'd0, snk_pin = 3'd0;
+  logic [2:0] lim_src, lim_snk;
   logic [4:0] trim;
   logic       test_a, done, trim_fail;
   logic       flag_src, flag_snk;
@@ -108,28 +108,30 @@ module trim_case #(
   // the reference scan drives the model's pins directly
   logic       scan = 1'b1;
   logic [4:0] scan_code = 5'd0;
-  wire  [2:0] model_lim    = scan ? 3'd3 : lim;
+  wire  [2:0] model_src    = scan ? 3'd3 : lim_src;
+  wire  [2:0] model_snk    = scan ? 3'd3 : lim_snk;
   wire  [4:0] model_trim   = scan ? scan_code : trim;
   wire        model_test_a = scan ? 1'b1 : test_a;
 
   if (NOMINAL) begin : model_block
     gd_model model (
       .inp(inp), .inn(out), .iload(iload), .cload(cload),
-      .lim_src(model_lim), .lim_snk(model_lim), .trim(model_trim), .test_a(model_test_a),
+      .lim_src(model_src), .lim_snk(model_snk), .trim(model_trim), .test_a(model_test_a),
       .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk));
   end else begin : model_block
     gd_model #(.IUNIT(25e-6 * (1.0 + UNTRIMMED))) model (
       .inp(inp), .inn(out), .iload(iload), .cload(cload),
-      .lim_src(model_lim), .lim_snk(model_lim), .trim(model_trim), .test_a(model_test_a),
+      .lim_src(model_src), .lim_snk(model_snk), .trim(model_trim), .test_a(model_test_a),
       .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk));
   end
 
   gd_trim_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .TEST(test), .TRIM_OVR(trim_ovr), .TRIM_PIN(trim_pin),
-    .LIM_PIN(lim_pin), .FLAG_SRC(flag_src),
-    .LIM(lim), .TRIM(trim), .TEST_A(test_a), .DONE(done), .TRIM_FAIL(trim_fail));
+    .LIM_SRC_PIN(src_pin), .LIM_SNK_PIN(snk_pin), .FLAG_SRC(flag_src),
+    .LIM_SRC(lim_src), .LIM_SNK(lim_snk), .TRIM(trim), .TEST_A(test_a), .DONE(done),
+    .TRIM_FAIL(trim_fail));
 
-  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim, trim, test_a, done, trim_fail});
+  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim_src, lim_snk, trim, test_a, done, trim_fail});
 
   logic flag_at [32];
   int   expected, clocks, settle;
@@ -218,8 +220,9 @@ module trim_case #(
     if (shortest_trim_step < settle * PERIOD)
       tb_gd_trim_ctrl.fail($sformatf("%s: a SAR trial held TRIM for %0.0f ns only", NAME,
                                      shortest_trim_step));
-    if (test_a !== 1'b1 || lim !== 3'd3)
-      tb_gd_trim_ctrl.fail($sformatf("%s: TEST_A %b and LIM %0d in test mode", NAME, test_a, lim));
+    if (test_a !== 1'b1 || lim_src !== 3'd3 || lim_snk !== 3'd3)
+      tb_gd_trim_ctrl.fail($sformatf("%s: TEST_A %b, LIM_SRC %0d and LIM_SNK %0d in test mode",
+                                     NAME, test_a, lim_src, lim_snk));
 
     repeat (2) @(posedge clk);
     #1;
@@ -269,14 +272,15 @@ module trim_case #(
     // out of test mode the result stays
     @(posedge clk);
     #30;
-    lim_pin = 3'd5;
+    src_pin = 3'd5;
+    snk_pin = 3'd2;
     test = 1'b0;
     repeat (4) @(posedge clk);
     #1;
     check_within("TRIM after the test", 4, trim, expected);
-    if (test_a !== 1'b0 || lim !== 3'd5 || done !== 1'b1)
-      tb_gd_trim_ctrl.fail($sformatf("%s: TEST_A %b, LIM %0d, DONE %b after the test", NAME,
-                                     test_a, lim, done));
+    if (test_a !== 1'b0 || lim_src !== 3'd5 || lim_snk !== 3'd2 || done !== 1'b1)
+      tb_gd_trim_ctrl.fail($sformatf("%s: TEST_A %b, LIM_SRC %0d, LIM_SNK %0d, DONE %b after the test",
+                                     NAME, test_a, lim_src, lim_snk, done));
     if (done_rises != 1)
       tb_gd_trim_ctrl.fail($sformatf("%s: DONE rose %0d times", NAME, done_rises));
 
@@ -295,18 +299,19 @@ module stuck_case #(parameter NAME = "flag stuck low", parameter bit FLAG = 1'b0
 
   logic       test = 1'b0, trim_ovr = 1'b0;
   logic [4:0] trim_pin = 5'd9;
-  logic [2:0] lim_pin = 3'd6;
-  logic [2:0] lim;
+  logic [2:0] src_pin = 3'd6, snk_pin = 3'd1;
+  logic [2:0] lim_src, lim_snk;
   logic [4:0] trim;
   logic       test_a, done, trim_fail;
   int         clocks, settle;
 
   gd_trim_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .TEST(test), .TRIM_OVR(trim_ovr), .TRIM_PIN(trim_pin),
-    .LIM_PIN(lim_pin), .FLAG_SRC(FLAG),
-    .LIM(lim), .TRIM(trim), .TEST_A(test_a), .DONE(done), .TRIM_FAIL(trim_fail));
+    .LIM_SRC_PIN(src_pin), .LIM_SNK_PIN(snk_pin), .FLAG_SRC(FLAG),
+    .LIM_SRC(lim_src), .LIM_SNK(lim_snk), .TRIM(trim), .TEST_A(test_a), .DONE(done),
+    .TRIM_FAIL(trim_fail));
 
-  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim, trim, test_a, done, trim_fail});
+  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim_src, lim_snk, trim, test_a, done, trim_fail});
 
   initial begin
     finished = 1'b0;
@@ -320,9 +325,10 @@ module stuck_case #(parameter NAME = "flag stuck low", parameter bit FLAG = 1'b0
     test = 1'b1;
     repeat (6 * settle) @(posedge clk);
     #1;
-    if (done !== 1'b0 || trim !== 5'd9 || lim !== 3'd3 || test_a !== 1'b1)
-      tb_gd_trim_ctrl.fail($sformatf("%s: DONE %b, TRIM %0d, LIM %0d, TEST_A %b with TRIM_OVR",
-                                     NAME, done, trim, lim, test_a));
+    if (done !== 1'b0 || trim !== 5'd9 || lim_src !== 3'd3 || lim_snk !== 3'd3 ||
+        test_a !== 1'b1)
+      tb_gd_trim_ctrl.fail($sformatf("%s: DONE %b, TRIM %0d, LIM_SRC %0d, LIM_SNK %0d, TEST_A %b with TRIM_OVR",
+                                     NAME, done, trim, lim_src, lim_snk, test_a));
 
     // the SAR on the stuck flag
     trim_ovr = 1'b0;
@@ -338,13 +344,14 @@ module stuck_case #(parameter NAME = "flag stuck low", parameter bit FLAG = 1'b0
       tb_gd_trim_ctrl.fail($sformatf("%s: DONE %b, TRIM_FAIL %b, TRIM %0d", NAME, done,
                                      trim_fail, trim));
 
-    // TEST low: back to the pins' LIM, the result held
+    // TEST low: back to the pins' codes, the result held
     test = 1'b0;
     repeat (4) @(posedge clk);
     #1;
-    if (lim !== 3'd6 || test_a !== 1'b0 || done !== 1'b1 || trim_fail !== 1'b1)
-      tb_gd_trim_ctrl.fail($sformatf("%s: LIM %0d, TEST_A %b, DONE %b, TRIM_FAIL %b after the test",
-                                     NAME, lim, test_a, done, trim_fail));
+    if (lim_src !== 3'd6 || lim_snk !== 3'd1 || test_a !== 1'b0 || done !== 1'b1 ||
+        trim_fail !== 1'b1)
+      tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC %0d, LIM_SNK %0d, TEST_A %b, DONE %b, TRIM_FAIL %b after the test",
+                                     NAME, lim_src, lim_snk, test_a, done, trim_fail));
 
     finished = 1'b1;
   end
@@ -352,7 +359,7 @@ module stuck_case #(parameter NAME = "flag stuck low", parameter bit FLAG = 1'b0
 endmodule
 
 
-// the SAR on a flag that reads wrong until 15 us after each LIM or TRIM step
+// the SAR on a flag that reads wrong until 15 us after each code step
 module settle_case #(parameter int TARGET = 21) (
   input  logic clk,
   input  logic rst_n,
@@ -364,7 +371,7 @@ module settle_case #(parameter int TARGET = 21) (
 
   logic       test = 1'b0;
   logic       flag_src = 1'b0;
-  logic [2:0] lim;
+  logic [2:0] lim_src, lim_snk;
   logic [4:0] trim;
   logic       test_a, done, trim_fail;
   int         generation = 0;
@@ -372,17 +379,18 @@ module settle_case #(parameter int TARGET = 21) (
 
   gd_trim_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .TEST(test), .TRIM_OVR(1'b0), .TRIM_PIN(5'd16),
-    .LIM_PIN(3'd0), .FLAG_SRC(flag_src),
-    .LIM(lim), .TRIM(trim), .TEST_A(test_a), .DONE(done), .TRIM_FAIL(trim_fail));
+    .LIM_SRC_PIN(3'd0), .LIM_SNK_PIN(3'd0), .FLAG_SRC(flag_src),
+    .LIM_SRC(lim_src), .LIM_SNK(lim_snk), .TRIM(trim), .TEST_A(test_a), .DONE(done),
+    .TRIM_FAIL(trim_fail));
 
-  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim, trim, test_a, done, trim_fail});
+  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim_src, lim_snk, trim, test_a, done, trim_fail});
 
   task automatic settle_flag(input int step);
     #(LAG);
     if (step == generation) flag_src = trim <= TARGET;
   endtask
 
-  always @(trim or lim) begin
+  always @(trim or lim_src or lim_snk) begin
     generation++;
     flag_src = !(trim <= TARGET);
     fork
@@ -415,79 +423,105 @@ module settle_case #(parameter int TARGET = 21) (
 endmodule
 
 
-// LIM_PIN changes with its bits a few ns apart across a clock edge
+// LIM_SRC_PIN and LIM_SNK_PIN change with their bits a few ns apart across a clock edge,
+// one bus at a time and both at once, then under TEST
 module lim_case (
   input  logic clk,
   input  logic rst_n,
   output logic finished
 );
 
-  localparam NAME = "LIM_PIN skew";
+  localparam NAME = "LIM pin skew";
   localparam int PERIOD_NS = 100;
 
-  logic [2:0] lim_pin = 3'd0;
-  logic [2:0] lim;
+  logic       test = 1'b0;
+  logic [2:0] src_pin = 3'd0, snk_pin = 3'd0;
+  logic [2:0] lim_src, lim_snk;
   logic [4:0] trim;
   logic       test_a, done, trim_fail;
 
+  // TEST's window: LIM_SRC and LIM_SNK may show 3, and must hold it once held is set
+  bit forced = 1'b0;
+  bit held = 1'b0;
+
   gd_trim_ctrl dut (
-    .CLK(clk), .RST_N(rst_n), .TEST(1'b0), .TRIM_OVR(1'b0), .TRIM_PIN(5'd16),
-    .LIM_PIN(lim_pin), .FLAG_SRC(1'b0),
-    .LIM(lim), .TRIM(trim), .TEST_A(test_a), .DONE(done), .TRIM_FAIL(trim_fail));
+    .CLK(clk), .RST_N(rst_n), .TEST(test), .TRIM_OVR(1'b1), .TRIM_PIN(5'd16),
+    .LIM_SRC_PIN(src_pin), .LIM_SNK_PIN(snk_pin), .FLAG_SRC(1'b0),
+    .LIM_SRC(lim_src), .LIM_SNK(lim_snk), .TRIM(trim), .TEST_A(test_a), .DONE(done),
+    .TRIM_FAIL(trim_fail));
 
-  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim, trim, test_a, done, trim_fail});
+  edge_check #(.NAME(NAME)) check (clk, rst_n, {lim_src, lim_snk, trim, test_a, done, trim_fail});
 
-  // The pins as each clock edge samples them, newest first. The bench never moves a pin
-  // at an edge, so the sample is unambiguous.
-  logic [2:0] sampled [8];
-
-  initial for (int i = 0; i < 8; i++) sampled[i] = 3'd0;
+  // The pins as each clock edge samples them, newest in the low bits. The bench never
+  // moves a pin at an edge, so the sample is unambiguous.
+  logic [23:0] src_history = '0;
+  logic [23:0] snk_history = '0;
 
   always @(posedge clk) begin
-    for (int i = 7; i > 0; i--) sampled[i] = sampled[i - 1];
-    sampled[0] = lim_pin;
+    src_history = {src_history[20:0], src_pin};
+    snk_history = {snk_history[20:0], snk_pin};
   end
 
-  // a new LIM must have been on the pins at two successive edges lately
-  always @(lim) begin
-    bit seen;
-    seen = 1'b0;
+  function automatic bit seen_twice(input logic [2:0] code, input logic [23:0] history);
     for (int i = 0; i < 7; i++)
-      if (sampled[i] === lim && sampled[i + 1] === lim) seen = 1'b1;
-    if (rst_n === 1'b1 && !seen)
-      tb_gd_trim_ctrl.fail($sformatf("%s: LIM shows %b at %0.1f ns, never two samples on the pins",
-                                     NAME, lim, $realtime));
-  end
+      if (history[3 * i +: 3] === code && history[3 * (i + 1) +: 3] === code) return 1'b1;
+    return 1'b0;
+  endfunction
 
-  // Bit b of the new code moves offset[b] ns after the rising edge (negative: before it).
-  task automatic skewed(input logic [2:0] code, input int offset0, offset1, offset2);
-    int offset [3], order [3], first, t;
-    offset[0] = offset0;
-    offset[1] = offset1;
-    offset[2] = offset2;
-    for (int b = 0; b < 3; b++) order[b] = b;
-    for (int i = 0; i < 3; i++)
-      for (int j = i + 1; j < 3; j++)
-        if (offset[order[j]] < offset[order[i]]) begin
-          t = order[i];
-          order[i] = order[j];
-          order[j] = t;
-        end
+  // a new code must have been on its own pins at two successive edges lately
+  always @(lim_src)
+    if (rst_n === 1'b1) begin
+      if (held && lim_src !== 3'd3)
+        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC left 3 for %b under TEST at %0.1f ns", NAME,
+                                       lim_src, $realtime));
+      else if (!seen_twice(lim_src, src_history) && !(forced && lim_src === 3'd3))
+        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC shows %b at %0.1f ns, never two samples on its pins",
+                                       NAME, lim_src, $realtime));
+    end
 
+  always @(lim_snk)
+    if (rst_n === 1'b1) begin
+      if (held && lim_snk !== 3'd3)
+        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SNK left 3 for %b under TEST at %0.1f ns", NAME,
+                                       lim_snk, $realtime));
+      else if (!seen_twice(lim_snk, snk_history) && !(forced && lim_snk === 3'd3))
+        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SNK shows %b at %0.1f ns, never two samples on its pins",
+                                       NAME, lim_snk, $realtime));
+    end
+
+  task automatic check_codes(input string what, input logic [2:0] src, input logic [2:0] snk);
+    if (lim_src !== src || lim_snk !== snk)
+      tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC %b and LIM_SNK %b, not %b and %b, %s", NAME,
+                                     lim_src, lim_snk, src, snk, what));
+  endtask
+
+  // bit b of a bus moves offset ns after the next rising edge (negative: before it)
+  task automatic move(input bit sink, input int b, input logic value, input int offset);
+    #(PERIOD_NS + offset);
+    if (sink) snk_pin[b] = value;
+    else src_pin[b] = value;
+  endtask
+
+  // new codes on both buses, each bit at its own offset; a bus given its present code
+  // stays still
+  task automatic skewed(input logic [2:0] src, input int s2, s1, s0,
+                        input logic [2:0] snk, input int k2, k1, k0);
     @(posedge clk);
-    first = offset[order[0]];
-    #(PERIOD_NS + first);
-    lim_pin[order[0]] = code[order[0]];
-    #(offset[order[1]] - first);
-    lim_pin[order[1]] = code[order[1]];
-    #(offset[order[2]] - offset[order[1]]);
-    lim_pin[order[2]] = code[order[2]];
+    fork
+      move(1'b0, 2, src[2], s2);
+      move(1'b0, 1, src[1], s1);
+      move(1'b0, 0, src[0], s0);
+      move(1'b1, 2, snk[2], k2);
+      move(1'b1, 1, snk[1], k1);
+      move(1'b1, 0, snk[0], k0);
+    join
 
     repeat (4) @(posedge clk);
     #1;
-    if (lim !== code)
-      tb_gd_trim_ctrl.fail($sformatf("%s: LIM %b, not %b, 4 clocks after the pins settled",
-                                     NAME, lim, code));
+    if (held)
+      check_codes("under TEST", 3'd3, 3'd3);
+    else
+      check_codes("4 clocks after the pins settled", src, snk);
     repeat (2) @(posedge clk);
   endtask
 
@@ -496,33 +530,94 @@ module lim_case (
 
     // the safe state in reset
     #500;
-    if (lim !== 3'd0 || trim !== 5'd16 || test_a !== 1'b0 || done !== 1'b0 || trim_fail !== 1'b0)
-      tb_gd_trim_ctrl.fail($sformatf("%s: LIM %b, TRIM %b, TEST_A %b, DONE %b, TRIM_FAIL %b in reset",
-                                     NAME, lim, trim, test_a, done, trim_fail));
+    if (lim_src !== 3'd0 || lim_snk !== 3'd0 || trim !== 5'd16 || test_a !== 1'b0 ||
+        done !== 1'b0 || trim_fail !== 1'b0)
+      tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC %b, LIM_SNK %b, TRIM %b, TEST_A %b, DONE %b, TRIM_FAIL %b in reset",
+                                     NAME, lim_src, lim_snk, trim, test_a, done, trim_fail));
 
     wait (rst_n === 1'b1);
     repeat (3) @(posedge clk);
 
-    skewed(3'b011, -3, 2, 5);
-    skewed(3'b100, 2, 5, -3);
-    skewed(3'b011, 5, -3, 2);
-    skewed(3'b111, -1, 1, 4);
-    skewed(3'b000, 1, -2, 3);
-    skewed(3'b101, -4, 3, 1);
-    skewed(3'b010, 3, -1, -4);
-    skewed(3'b110, -30, 20, 2);
-    skewed(3'b001, 20, -30, -2);
+    // the source bus alone
+    skewed(3'b011, 5, 2, -3, 3'b000, 1, 1, 1);
+    skewed(3'b100, -3, 5, 2, 3'b000, 1, 1, 1);
+    skewed(3'b001, -2, -30, 20, 3'b000, 1, 1, 1);
 
-    // one bit for one sample only
+    // the sink bus alone
+    skewed(3'b001, 1, 1, 1, 3'b011, 2, -3, 5);
+    skewed(3'b001, 1, 1, 1, 3'b100, 4, 1, -1);
+    skewed(3'b001, 1, 1, 1, 3'b110, 2, 20, -30);
+
+    // both at once, bits of the two buses interleaved
+    skewed(3'b110, -4, 1, 3, 3'b001, 3, -2, 1);
+    skewed(3'b011, 2, -1, 4, 3'b100, -3, 5, -2);
+    skewed(3'b100, -1, 3, -4, 3'b011, 1, -3, 2);
+    skewed(3'b000, 30, -20, 3, 3'b111, -30, 20, -3);
+    skewed(3'b101, 3, -2, -1, 3'b010, -3, 2, 1);
+    skewed(3'b010, -5, 4, 2, 3'b101, 2, -4, 5);
+
+    // one bit for one sample only, on each bus, then on both
     @(posedge clk);
     #(PERIOD_NS - 5);
-    lim_pin[2] = 1'b1;
+    src_pin[2] = 1'b1;
     #10;
-    lim_pin[2] = 1'b0;
+    src_pin[2] = 1'b0;
     repeat (6) @(posedge clk);
     #1;
-    if (lim !== 3'b001)
-      tb_gd_trim_ctrl.fail($sformatf("%s: LIM %b after a one-sample glitch", NAME, lim));
+    check_codes("after a one-sample glitch on LIM_SRC_PIN", 3'b010, 3'b101);
+
+    @(posedge clk);
+    #(PERIOD_NS - 5);
+    snk_pin[1] = 1'b1;
+    #10;
+    snk_pin[1] = 1'b0;
+    repeat (6) @(posedge clk);
+    #1;
+    check_codes("after a one-sample glitch on LIM_SNK_PIN", 3'b010, 3'b101);
+
+    @(posedge clk);
+    #(PERIOD_NS - 5);
+    src_pin[0] = 1'b1;
+    snk_pin[0] = 1'b0;
+    #10;
+    src_pin[0] = 1'b0;
+    snk_pin[0] = 1'b1;
+    repeat (6) @(posedge clk);
+    #1;
+    check_codes("after a one-sample glitch on both", 3'b010, 3'b101);
+
+    // TEST forces both to 3 whatever the pins do, then both return to the pins
+    forced = 1'b1;
+    @(posedge clk);
+    #30;
+    test = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check_codes("4 clocks after TEST rose", 3'd3, 3'd3);
+    held = 1'b1;
+    skewed(3'b110, -2, 3, 1, 3'b000, 4, -1, -3);
+    skewed(3'b111, 1, 1, -2, 3'b001, 1, 1, 2);
+    @(posedge clk);
+    #30;
+    held = 1'b0;
+    test = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+    check_codes("4 clocks after TEST fell", 3'b111, 3'b001);
+    forced = 1'b0;
+
+    // under TEST with the pins at 3 already, then back
+    skewed(3'b011, 2, -1, 1, 3'b011, -2, 1, 3);
+    @(posedge clk);
+    #30;
+    test = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check_codes("4 clocks after TEST rose on pins at 3", 3'd3, 3'd3);
+    test = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+    check_codes("4 clocks after TEST fell on pins at 3", 3'd3, 3'd3);
 
     finished = 1'b1;
   end
