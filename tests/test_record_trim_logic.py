@@ -84,6 +84,7 @@ def test_render_table():
     assert "| trim bench | 14 | | 0 |" in text
     assert "1 step below" in text
     assert "commit abc1234," in text
+    assert "reset, TEST raised, the 20 mA load applied, the search" in text
     assert "local changes" in record.render(r, "abc1234", True, "2026-01-01")
 
 
