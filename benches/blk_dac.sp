@@ -1,8 +1,8 @@
-blk_dac: codes, matching, compliance, floors, supply and settling of gd_dac
+blk_dac: codes, matching, compliance, floors, supply and settling of gd_dac, each half on its own code
 .include cells/gd_dac.sp
 
-* codes before and after the edge at tsw
-.param lima=3 limb=3 trima=16 trimb=16 tsw=100n
+* codes before and after the edge at tsw, each half from its own sources
+.param srca=3 srcb=3 snka=3 snkb=3 trima=16 trimb=16 tsw=100n
 * series sources on the outputs, for compliance and collapse
 .param vcs=0 vck=0 tcol=100n trel=600n
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
@@ -16,24 +16,30 @@ Ii iref 0 10u
 Rir iref 0 10meg
 
 * codes at VDD levels
-VL2 l2s 0 PWL(0 {vdd*bit(lima,2)} {tsw} {vdd*bit(lima,2)} {tsw+10n} {vdd*bit(limb,2)})
-VL1 l1s 0 PWL(0 {vdd*bit(lima,1)} {tsw} {vdd*bit(lima,1)} {tsw+10n} {vdd*bit(limb,1)})
-VL0 l0s 0 PWL(0 {vdd*bit(lima,0)} {tsw} {vdd*bit(lima,0)} {tsw+10n} {vdd*bit(limb,0)})
+VS2 s2s 0 PWL(0 {vdd*bit(srca,2)} {tsw} {vdd*bit(srca,2)} {tsw+10n} {vdd*bit(srcb,2)})
+VS1 s1s 0 PWL(0 {vdd*bit(srca,1)} {tsw} {vdd*bit(srca,1)} {tsw+10n} {vdd*bit(srcb,1)})
+VS0 s0s 0 PWL(0 {vdd*bit(srca,0)} {tsw} {vdd*bit(srca,0)} {tsw+10n} {vdd*bit(srcb,0)})
+VK2 k2s 0 PWL(0 {vdd*bit(snka,2)} {tsw} {vdd*bit(snka,2)} {tsw+10n} {vdd*bit(snkb,2)})
+VK1 k1s 0 PWL(0 {vdd*bit(snka,1)} {tsw} {vdd*bit(snka,1)} {tsw+10n} {vdd*bit(snkb,1)})
+VK0 k0s 0 PWL(0 {vdd*bit(snka,0)} {tsw} {vdd*bit(snka,0)} {tsw+10n} {vdd*bit(snkb,0)})
 VT4 t4s 0 PWL(0 {vdd*bit(trima,4)} {tsw} {vdd*bit(trima,4)} {tsw+10n} {vdd*bit(trimb,4)})
 VT3 t3s 0 PWL(0 {vdd*bit(trima,3)} {tsw} {vdd*bit(trima,3)} {tsw+10n} {vdd*bit(trimb,3)})
 VT2 t2s 0 PWL(0 {vdd*bit(trima,2)} {tsw} {vdd*bit(trima,2)} {tsw+10n} {vdd*bit(trimb,2)})
 VT1 t1s 0 PWL(0 {vdd*bit(trima,1)} {tsw} {vdd*bit(trima,1)} {tsw+10n} {vdd*bit(trimb,1)})
 VT0 t0s 0 PWL(0 {vdd*bit(trima,0)} {tsw} {vdd*bit(trima,0)} {tsw+10n} {vdd*bit(trimb,0)})
-RL2 l2s lim2 1k
-RL1 l1s lim1 1k
-RL0 l0s lim0 1k
+RS2 s2s lsrc2 1k
+RS1 s1s lsrc1 1k
+RS0 s0s lsrc0 1k
+RK2 k2s lsnk2 1k
+RK1 k1s lsnk1 1k
+RK0 k0s lsnk0 1k
 RT4 t4s trim4 1k
 RT3 t3s trim3 1k
 RT2 t2s trim2 1k
 RT1 t1s trim1 1k
 RT0 t0s trim0 1k
 
-Xdut vdut 0 iref lim2 lim1 lim0 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk gd_dac
+Xdut vdut 0 iref lsrc2 lsrc1 lsrc0 lsnk2 lsnk1 lsnk0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk gd_dac
 
 * PRE_SRC load
 * 260 uA stands for the sense current, above the largest preload; Vms reads positive when
@@ -92,8 +98,10 @@ let lsrc = vector(8)
 let lsnk = vector(8)
 let kk = 0
 while kk < 8
-  alterparam lima = $&kk
-  alterparam limb = $&kk
+  alterparam srca = $&kk
+  alterparam srcb = $&kk
+  alterparam snka = $&kk
+  alterparam snkb = $&kk
   reset
   op
   let const.lsrc[kk] = i(vms)*1e6
@@ -127,8 +135,10 @@ echo "lim_lin_snk_pct = $&linkmax"
 setplot const
 let tsrc = vector(32)
 let tsnk = vector(32)
-alterparam lima = 0
-alterparam limb = 0
+alterparam srca = 0
+alterparam srcb = 0
+alterparam snka = 0
+alterparam snkb = 0
 let kk = 0
 while kk < 32
   alterparam trima = $&kk
@@ -162,8 +172,10 @@ echo "step_min_src_lsb = $&stepmin"
 echo "step_min_snk_lsb = $&stepmink"
 
 * supply at LIM 7, TRIM 31
-alterparam lima = 7
-alterparam limb = 7
+alterparam srca = 7
+alterparam srcb = 7
+alterparam snka = 7
+alterparam snkb = 7
 alterparam trima = 31
 alterparam trimb = 31
 reset
@@ -174,8 +186,10 @@ echo "idd_max_ua = $&iddmax"
 * compliance sweeps
 alterparam trima = 16
 alterparam trimb = 16
-alterparam lima = 3
-alterparam limb = 3
+alterparam srca = 3
+alterparam srcb = 3
+alterparam snka = 3
+alterparam snkb = 3
 reset
 op
 let inoms = i(vms)
@@ -196,8 +210,10 @@ meas dc i_snk_lo_l3_a find i(vmk) when v(psnk)=0.5
 meas dc i_snk_hi_l3_a find i(vmk) when v(psnk)=$vhk
 let cpk = (i_snk_lo_l3_a - i_snk_hi_l3_a)/$inomk*100
 echo "pre_snk_comp_l3_pct = $&cpk"
-alterparam lima = 7
-alterparam limb = 7
+alterparam srca = 7
+alterparam srcb = 7
+alterparam snka = 7
+alterparam snkb = 7
 reset
 op
 let inoms = i(vms)
@@ -220,112 +236,49 @@ let cpk = (i_snk_lo_l7_a - i_snk_hi_l7_a)/$inomk*100
 echo "pre_snk_comp_l7_pct = $&cpk"
 
 * code-change settling
-alterparam lima = 0
-alterparam limb = 7
-alterparam trima = 16
-alterparam trimb = 16
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_lim_up_src_ns = $&ts"
-echo "settle_lim_up_snk_ns = $&tk"
-alterparam lima = 7
-alterparam limb = 0
-alterparam trima = 16
-alterparam trimb = 16
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_lim_dn_src_ns = $&ts"
-echo "settle_lim_dn_snk_ns = $&tk"
-alterparam lima = 3
-alterparam limb = 4
-alterparam trima = 16
-alterparam trimb = 16
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_lim_34_src_ns = $&ts"
-echo "settle_lim_34_snk_ns = $&tk"
-alterparam lima = 3
-alterparam limb = 3
-alterparam trima = 0
-alterparam trimb = 31
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_trim_up_src_ns = $&ts"
-echo "settle_trim_up_snk_ns = $&tk"
-alterparam lima = 3
-alterparam limb = 3
-alterparam trima = 31
-alterparam trimb = 0
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_trim_dn_src_ns = $&ts"
-echo "settle_trim_dn_snk_ns = $&tk"
-alterparam lima = 3
-alterparam limb = 3
-alterparam trima = 15
-alterparam trimb = 16
-reset
-tran 2n 4u
-let n = length(time)
-let is = i(vms)
-let ik = i(vmk)
-let fs = is[n-1]
-let fk = ik[n-1]
-let bs = (abs(is/fs - 1) gt 0.005) * time
-let bk = (abs(ik/fk - 1) gt 0.005) * time
-let ts = (vecmax(bs) - 100e-9)*1e9
-let tk = (vecmax(bk) - 100e-9)*1e9
-echo "settle_trim_1516_src_ns = $&ts"
-echo "settle_trim_1516_snk_ns = $&tk"
+* each half's code steps with the other's held at 3, then the trim; both outputs are timed
+setplot const
+compose src_before values 0 7 3 3 3 3 3 3 3
+compose src_after values 7 0 4 3 3 3 3 3 3
+compose snk_before values 3 3 3 0 7 3 3 3 3
+compose snk_after values 3 3 3 7 0 4 3 3 3
+compose trim_before values 16 16 16 16 16 16 0 31 15
+compose trim_after values 16 16 16 16 16 16 31 0 16
+let kk = 0
+foreach name src_up src_dn src_34 snk_up snk_dn snk_34 trim_up trim_dn trim_1516
+  let ca = const.src_before[const.kk]
+  let cb = const.src_after[const.kk]
+  let ka = const.snk_before[const.kk]
+  let kb = const.snk_after[const.kk]
+  let ta = const.trim_before[const.kk]
+  let tb = const.trim_after[const.kk]
+  alterparam srca = $&ca
+  alterparam srcb = $&cb
+  alterparam snka = $&ka
+  alterparam snkb = $&kb
+  alterparam trima = $&ta
+  alterparam trimb = $&tb
+  reset
+  tran 2n 4u
+  let n = length(time)
+  let is = i(vms)
+  let ik = i(vmk)
+  let fs = is[n-1]
+  let fk = ik[n-1]
+  let bs = (abs(is/fs - 1) gt 0.005) * time
+  let bk = (abs(ik/fk - 1) gt 0.005) * time
+  let ts = max(vecmax(bs) - 100e-9, 0)*1e9
+  let tk = max(vecmax(bk) - 100e-9, 0)*1e9
+  echo "settle_{$name}_src_ns = $&ts"
+  echo "settle_{$name}_snk_ns = $&tk"
+  let const.kk = const.kk + 1
+end
 
 * recovery after a collapse
-alterparam lima = 3
-alterparam limb = 3
+alterparam srca = 3
+alterparam srcb = 3
+alterparam snka = 3
+alterparam snkb = 3
 alterparam trima = 16
 alterparam trimb = 16
 alterparam vcs = 0.85

@@ -81,12 +81,14 @@ XMPC PRE_SNK ya psc VDD sg13_hv_pmos w=13.2u l=1u m=32
 
 * charge compensation
 * A group that switches on dumps a third of its channel charge onto xb or yb. A MOS
-* capacitor of the unit's type takes it back as its group turns on, and tracks it over
-* the corners; w 0.28 x the group's, fitted in simulation. Each half's capacitors follow
-* its own code.
-XDN0 srcb0 xb srcb0 VSS sg13_hv_nmos w=20.6u l=13u
-XDN1 srcb1 xb srcb1 VSS sg13_hv_nmos w=41.2u l=13u
-XDN2 srcb2 xb srcb2 VSS sg13_hv_nmos w=82.4u l=13u
+* capacitor of the unit's type, whose channel forms as its group turns on, takes it back
+* and tracks it over the corners. Each half was fitted on the extracted
+* cell with the other half's code held, at three corners: XDN at 0.297 x the group's w
+* gives PRE_SRC its shortest settling on LIM_SRC steps, XDP at 0.28 x the least
+* disturbance of PRE_SRC while LIM_SNK steps (2 % more or less w adds about 0.2 %).
+XDN0 srcb0 xb srcb0 VSS sg13_hv_nmos w=21.85u l=13u
+XDN1 srcb1 xb srcb1 VSS sg13_hv_nmos w=43.7u l=13u
+XDN2 srcb2 xb srcb2 VSS sg13_hv_nmos w=87.4u l=13u
 XDP0 LIM_SNK0 yb LIM_SNK0 VDD sg13_hv_pmos w=23.3u l=7u
 XDP1 LIM_SNK1 yb LIM_SNK1 VDD sg13_hv_pmos w=46.6u l=7u
 XDP2 LIM_SNK2 yb LIM_SNK2 VDD sg13_hv_pmos w=93.2u l=7u

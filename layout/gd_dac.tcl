@@ -33,8 +33,9 @@ set inv_p_w 2
 set inv_p_l 0.5
 set inv_n_w 1
 set inv_n_l 0.6
-# charge compensation, 0.28 x the group's w (x 1, 2, 4 for bits 0..2)
-set ncomp_w 20.6
+# charge compensation, fitted per half on the extracted cell: 0.297 x the group's w on
+# xb, 0.28 x on yb (x 1, 2, 4 for bits 0..2)
+set ncomp_w 21.85
 set ncomp_l 13
 set pcomp_w 23.3
 set pcomp_l 7
