@@ -102,21 +102,50 @@ at VDD/2 and at the range ends on the extracted cells is in `runs/signoff-table.
 
 ## gd_dac
 
-Trimmed unit current I_U times (LIM + 1) on two matched preload outputs, and four floor
-currents for the comparator. The chain runs from the IREF diode through the NMOS bias diode
-(2 uA in 34 trim units) and the trim DAC ((84 + TRIM) units) to the PMOS reference diode
-(I_U/4), which feeds the PRE_SNK units and, through a cascoded feed of 5/8 I_U, the NMOS
-reference of the PRE_SRC units. The ratio PRE_SRC/PRE_SNK depends on the feed and the two
-output groups only, because the trim DAC and the PMOS reference are common to both.
+Trimmed unit current I_U times (LIM_SRC + 1) on PRE_SRC and times (LIM_SNK + 1) on
+PRE_SNK, two matched preload outputs, and four floor currents for the comparator. The chain
+runs from the IREF diode through the NMOS bias diode (2 uA in 34 trim units) and the trim
+DAC ((84 + TRIM) units) to the PMOS reference diode (I_U/4), which feeds the PRE_SNK units
+and, through a cascoded feed of 5/8 I_U, the NMOS reference of the PRE_SRC units. The ratio
+PRE_SRC/PRE_SNK at equal codes depends on the feed and the two output groups only, because
+the trim DAC and the PMOS reference are common to both.
 
 | port | function |
 |---|---|
 | IREF | the bias block sinks 10 uA out of it (the PMOS diode XMP0) |
-| LIM2..LIM0, TRIM4..TRIM0 | 3.3 V CMOS codes, no static current |
-| PRE_SRC | sinks (LIM + 1) I_U, from 0.7 V to VDD - 0.5 V |
-| PRE_SNK | sources (LIM + 1) I_U, from 0.5 V to VDD - 0.7 V |
+| LIM_SRC2..LIM_SRC0 | 3.3 V CMOS code of PRE_SRC, no static current |
+| LIM_SNK2..LIM_SNK0 | 3.3 V CMOS code of PRE_SNK, no static current |
+| TRIM4..TRIM0 | 3.3 V CMOS trim code, common to both outputs |
+| PRE_SRC | sinks (LIM_SRC + 1) I_U, from 0.7 V to VDD - 0.5 V |
+| PRE_SNK | sources (LIM_SNK + 1) I_U, from 0.5 V to VDD - 0.7 V |
 | FLR_SRC, FRF_SRC | 2 uA sourced, and its matched 2 uA sunk (cascoded) |
 | FLR_SNK, FRF_SNK | 2 uA sunk, and its matched 2 uA sourced |
+
+Only the code paths are split between the halves. The PRE_SRC groups of 8, 16 and 32
+sub-units are switched in their drains by XSN0..XSN2 on LIM_SRC0..2, and the PRE_SNK groups
+by XSP0..XSP2 on the complements of LIM_SNK0..2. Six inverters (XI0 to XI5) make the
+complements of both codes. The units, the references and their common-centroid maps are
+shared, so the halves are independent in DC but not in time, since the NMOS reference is
+fed from yb, the gate line of the PRE_SNK units.
+
+A group that switches on takes channel charge from its gate line (xb or yb). A MOS
+capacitor of the unit's type on that line, whose channel forms as its group turns on,
+gives the charge back: XDN0..XDN2 on xb, their channels on the complements of LIM_SRC, and
+XDP0..XDP2 on yb, their channels on LIM_SNK. Each half was fitted on the extracted cell with
+the other half's code held, at typical, slow_cold and fast_hot. XDN is 0.297 times its
+group's width, which gives PRE_SRC its shortest settling on its own code steps, and XDP is
+0.28 times, which disturbs PRE_SRC least while LIM_SNK steps. The disturbance of PRE_SRC is
+a spike of about 1 % within 50 ns of each LIM_SNK edge, which enters through ya, the
+cascode gate line, and no capacitor on xb or yb reaches it. The table gives the extracted
+cell at commit ecf9891 (blk_dac_iso in the core configuration, blk_dac in the whole-circuit
+configuration, each run alone at each corner).
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| PRE_SRC, peak deviation while LIM_SNK steps 0 -> 7 -> 0 (src_dev_pct) | +0.88 % | +1.26 % | +1.13 % |
+| PRE_SNK, peak deviation while LIM_SRC steps 0 -> 7 -> 0 (snk_dev_pct) | -1.69 % | -1.83 % | +1.20 % |
+| PRE_SRC settling to 0.5 %, LIM_SRC 0 -> 7, 7 -> 0, 3 -> 4 | 242, 108, 343 ns | 254, 96, 322 ns | 54, 173, 342 ns |
+| PRE_SNK settling to 0.5 %, LIM_SNK 0 -> 7, 7 -> 0, 3 -> 4 | 1003, 1177, 30 ns | 797, 987, 27 ns | 1307, 1453, 36 ns |
 
 I_U at TRIM 16 read 24.07 to 24.41 uA in the crossing runs (`runs/crossings.md`,
 schematic), one trim step being 1 % of it. The hand estimate of the ratio's mismatch at
