@@ -10,18 +10,19 @@ own LIM_SRC steps.
 Cause: a LIM_SNK step switches up to 56 PMOS sub-units on yb, and the NMOS reference of
 PRE_SRC is fed from yb, so any charge left on yb reaches PRE_SRC. A sweep in which XDP's
 width was scaled in a copy of the extracted netlist showed how closely it must be held: at
-0.5 or 1.5 times its width PRE_SRC moved by 5.5 %, and each 2 % of width moves it by about
-0.2 %. XDN had been fitted against the sum of both halves' charge on xb, so with LIM_SNK
-held it was about 6 % too small.
+0.5 or 1.5 times its width PRE_SRC moved by 5 to 5.6 %, and each 2 % of width moves it by
+about 0.2 %. XDN had been fitted against the sum of both halves' charge on xb, so with
+LIM_SNK held it was about 6 % too small.
 
 Fix: each half was refitted with the other half's code held, at typical, slow_cold and
 fast_hot, by scaling the capacitors in the extracted netlist and then drawing the chosen
 size. XDN went from 0.28 to 0.297 times its group's width (21.85, 43.7 and 87.4 um), the
 width at which the slowest of PRE_SRC's settling times on LIM_SRC 0 -> 7, 7 -> 0 and 3 -> 4
-over the three corners is shortest. XDP stays at 0.28 times (23.3, 46.6 and 93.2 um): the
-largest deviation of PRE_SRC later than 200 ns after a LIM_SNK edge was, at 0.96, 0.98,
-0.99, 1.00 and 1.02 times that width, 0.44, 0.33, 0.29, 0.31 and 0.53 % at the worst corner,
-and 0.99 times gains 0.02 % of it but slows PRE_SNK's own settling by 9 %. The refit is
+over the three corners is shortest: 747, 625, 462, 336 and 442 ns at 1.00, 1.02, 1.04, 1.06
+and 1.08 times the old width. XDP stays at 0.28 times (23.3, 46.6 and 93.2 um). The largest
+deviation of PRE_SRC later than 200 ns after a LIM_SNK edge was 0.44, 0.33, 0.29, 0.31 and
+0.53 % at the worst corner, at 0.96, 0.98, 0.99, 1.00 and 1.02 times that width, and 0.99
+times gains 0.02 % of it but slows PRE_SNK's own settling by 7 to 11 %. The refit is
 commit ecf9891.
 
 | extracted, blk_dac_iso and blk_dac | typical | slow_cold | fast_hot |
