@@ -37,12 +37,12 @@ option reltol=1e-4
 
 * operating points, one a column
 * The 40 mA points run with TEST = 1, so that the cut pull closes no second loop through
-* the replica. At 40 mA the slices cannot pull OUT down to 0.2 V, so that point sits at 0.3 V.
-set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v3_40ma snk_outtop snk_outtop_40ma )
+* the replica. At 40 mA the slices cannot pull OUT down to 0.2 V, so that point sits at 0.35 V.
+set name  = ( src_q src_40ma src_snklimit src_out1v0 src_outtop snk_q snk_40ma snk_srclimit snk_out0v2 snk_out0v35_40ma snk_outtop snk_outtop_40ma )
 set side  = ( 1     1        1            1          1          0     0        0            0          0               0          0 )
 set lim   = ( 3     7        7            7          7          3     7        7            7          7               7          7 )
 set test  = ( 0     1        0            0          0          0     1        0            0          1               0          1 )
-set out_v = ( 0     0.25     -0.25        1.0        -0.2       0     -0.25    0.25         0.2        0.3             0.3        0.3 )
+set out_v = ( 0     0.25     -0.25        1.0        -0.2       0     -0.25    0.25         0.2        0.35            0.3        0.3 )
 set out_k = ( 0.5   0.5      0.5          0          1          0.5   0.5      0.5          0          0               0.5        0.5 )
 set ret_k = ( 0.5   0.5      0.5          0          0          0.5   0.5      0.5          1          1               1          1 )
 set iload = ( 0     0.04     0            0.02       0.02       0     0.04     0            0.02       0.04            0.02       0.04 )

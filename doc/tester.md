@@ -3,7 +3,7 @@
 The source and sink current limits share one 5-bit trim of the DAC's unit current, set once
 at production test. The IP's own logic, `gd_trim_ctrl`, searches the code by successive
 approximation on the source half's limit flag while the tester sinks 20 mA from OUT. The
-tester then reads the code, stores it in the product's non-volatile memory and, at every
+tester then reads the code on TRIM[4:0], stores it in the product's non-volatile memory and, at every
 power-up, writes it back through TRIM_PIN with TRIM_OVR high.
 
 ## Conditions
@@ -17,28 +17,37 @@ power-up, writes it back through TRIM_PIN with TRIM_OVR high.
 | CLK | 10 MHz |
 | amplifier | follower: INN tied to OUT, INP at VDD/2 through at most 1 kOhm |
 | load | a current sink of 20 mA from OUT to VSS, at most 1 nF on OUT, no other load |
-| LIM_PIN | any code (the logic forces LIM to 3, the 20 mA code, while TEST is high) |
+| LIM_SRC_PIN, LIM_SNK_PIN | any codes (the logic forces both to 3, the 20 mA code, while TEST is high) |
 | TRIM_OVR | low |
 
 ## Sequence
 
+The order is the one that the transistor record `runs/trim-logic.md` runs: reset, TEST
+raised, the load applied, the search.
+
 1. Hold RST_N low for at least two CLK cycles with TEST and TRIM_OVR low, then release it.
-   The registers come up at LIM 0, TRIM 16 and TEST_A low.
-2. Apply the load and the follower input, and wait 20 us for OUT to settle.
-3. Raise TEST. After its two synchroniser stages the logic sets LIM to 3 and TEST_A high,
-   which cuts the comparator's pull while its flags still report, and starts the search
-   from the MSB.
+   The registers come up at LIM_SRC 0, LIM_SNK 0, TRIM 16 and TEST_A low. The follower input
+   is at VDD/2 and OUT carries no load but its capacitance.
+2. Raise TEST. After its two synchroniser stages the logic sets LIM_SRC and LIM_SNK to 3
+   and TEST_A high, which cuts the comparator's pull while its flags still report, and
+   starts the search from the MSB.
+3. Within 1 us of raising TEST, apply the 20 mA sink. The first flag is read 16 us after
+   TEST, so OUT has settled by then.
 4. Each bit is tried for 162 clocks (SETTLE = 160 clocks after TRIM changes, plus the flag's
    synchroniser). The bit is kept while FLAG_SRC is high, that is while the limit at the
    trial code is still below the 20 mA that the tester draws.
-5. Wait for DONE, which rises about 82 us after TEST (at most 100 us). Read TRIM_FAIL and
+5. Wait for DONE, which rises about 83 us after TEST (at most 100 us). Read TRIM_FAIL and
    TRIM[4:0].
 6. Reject the part if TRIM_FAIL is high or DONE has not risen after 100 us. TRIM_FAIL is
    raised on a result of 0 or 31, which a flag stuck at one level always gives, so a
    broken flag path or an untrimmed limit outside the trim range fails here.
-7. Store the code. Lower TEST; LIM then follows LIM_PIN again after two agreeing samples.
+7. Store the code. Remove the load and lower TEST. LIM_SRC and LIM_SNK then follow their
+   pins again, each after two agreeing samples.
 8. Check the trimmed limit (below). Write the stored code back through TRIM_PIN with
    TRIM_OVR high whenever the logic has been reset.
+
+Applying the load before TEST is not part of the procedure. At LIM 0 the part would sit in
+its 5 mA limit with OUT at VSS when TEST rises, a state that no transistor run covers.
 
 The search returns the floor code, the highest code whose limit is still below the tester's
 20 mA. The flag threshold sits half a trim step below the loop's steady pull, so that the
@@ -46,7 +55,8 @@ result is centred on the 20 mA setting rather than up to one step low.
 
 ## Limit check after trim
 
-With TEST low, TRIM_OVR high, the stored code on TRIM_PIN and LIM_PIN at 3:
+With TEST low, TRIM_OVR high, the stored code on TRIM_PIN and LIM_SRC_PIN and LIM_SNK_PIN
+at 3:
 
 | step | condition | limit |
 |---|---|---|

@@ -9,7 +9,9 @@ Cause: at 40 mA the 20 slices' NMOS at full gate drive need about 0.25 V at typi
 swing row's 100 mV at 20 mA, slow_cold, doubled and more in triode). The 20 mA point at 0.2 V
 is reachable and is kept.
 
-Fix: the 40 mA point of the range bottom sits at 0.3 V (`snk_out0v3_40ma`). At slow_cold,
-with the same view, it then reads 0.300 V and 40.0 mA, and every other point hits its aim
-within 1 mV (the opposite-limit points are checked on their current alone, since the far side
-holds OUT there).
+Fix: the 40 mA point of the range bottom first moved to 0.3 V. At slow_cold, with the same
+view, it read 0.300 V and 40.0 mA, but at fast_hot (the DAC drawn too) it stopped at 0.321 V,
+since the slices' on-resistance rises at 125 C. It now sits at 0.35 V
+(`snk_out0v35_40ma`). Every other point hits its aim within 1 mV at all three corners (the
+opposite-limit points are checked on their current alone, since the far side holds OUT
+there).
