@@ -9,7 +9,12 @@ specification; S1 was shown on the step bench with the limiter cut (``runs/step-
 S2 concerns the trim logic. C1 to C6 are the revision of the plan after the first
 circuit ran at every corner, and V1 to V4 the findings of its reading by a reviewer who
 had no part in it ("guepard-drive: design review of the plan", revision after the first
-circuit).
+circuit). E1 to E9 are the findings of the review of the signed release (circuits and
+benches, layout and extraction, model, logic and flow, documents and set-up), and W1 to W5
+those of the reading of the plan for independent limits and the thermal shutdown
+("guepard-drive: architecture and budgets", section 9) by a reviewer who had no part in it.
+E3, E4, W1 and W5 concern the redrawn sense cells and the thermal shutdown, which are not
+built yet, so they have no row here.
 Each row gives the failing case in the project's terms, its severity, the fix (or the
 reason for none) and what covers it in this repository.
 
@@ -199,3 +204,83 @@ reason for none) and what covers it in this repository.
      - Rows at 0.5 % each; range-end ratios within 1 % in project rows.
      - ``core.toml`` rows ``sense_src_ratio``, ``sense_snk_ratio``, ``dac_match``,
        ``cmp_trip`` (0.5 %) and ``*_ratio_ends_*`` (1 %)
+   * - E1
+     - ``make sim`` and ``.ci/run`` on a machine whose python3 is Debian's stop at
+       ``pip install`` (externally managed, PEP 668).
+     - serious
+     - The packages go into a venv under ``build/`` (``make setup``); the Makefile puts its
+       bin first on PATH for pytest and every ``signoff`` call, and ``.ci/run`` installs
+       ``python3-venv`` and calls ``make setup``.
+     - the set-up run named in the README: both commands in fresh clones with
+       ``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk``
+   * - E2
+     - The model is compared with the transistors at LIM 3, TRIM 16 only, and reads up to
+       +6.8 % high at LIM 0, TRIM 0: the comparator's fixed excess was fitted at one
+       preload and scaled with it.
+     - serious
+     - ``ilim_err_pct`` is the worst of LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3,
+       source and sink, each against a transistor sweep of the same run; the comparator's
+       trip is fitted from block runs at two preloads.
+     - ``model`` bench, row ``model_agreement``; ``doc/notes/model-over-codes.md``
+   * - E5
+     - The tester procedure read TRIM[4:0], which was no pin, and applied the load before
+       TEST, a state that no transistor run covered.
+     - serious
+     - TRIM[4:0] is an output of the IP; the procedure follows the transistor record's
+       order (reset, TEST raised, the load within 1 us, the search).
+     - ``doc/tester.md``, ``runs/trim-logic.md`` (``make trim-logic``)
+   * - E6
+     - The gain bench's LC servo fed back -2.5e-6 of OUT at 0.1 Hz and overstated the gain
+       by about 1 dB.
+     - moderate
+     - Servo of 1 GH and 1 F, 2.5e-9 of OUT at 0.1 Hz; the deck prints it as
+       ``servo_ratio`` and stops above 1e-7.
+     - ``gain`` bench, row ``dc_gain``
+   * - E7
+     - Nothing checked that each point of the sense bench reached its OUT and load current
+       before its margin was read.
+     - moderate
+     - The deck checks OUT within 20 mV and the load current within 2 % at every point (the
+       opposite-limit points on the current alone, within 15 % of 40 mA) and fails the run
+       on a miss; the 40 mA point at the sink range bottom, which the slices cannot pull
+       to 0.2 V, sits at 0.35 V.
+     - ``sense`` bench, rows ``sense_stability_source`` and ``sense_stability_sink``;
+       ``doc/notes/sense-point-40ma-floor.md``
+   * - E8
+     - The trim bench printed ``fail`` and ``sar_unsettled`` but no row judged them.
+     - moderate
+     - Project rows, both 0, at every corner and over the 12 seeds.
+     - rows ``trim_fail``, ``trim_fail_mismatch``, ``trim_sar_unsettled``,
+       ``trim_sar_unsettled_mismatch``
+   * - E9
+     - A short to the far rail in limit spikes the output current to about 100 mA for
+       some 50 ns, and the datasheet gave neither that nor the cell sizes nor the list of
+       parts not built.
+     - moderate
+     - No circuit change (the limit takes over within 0.1 us); the datasheet gives the
+       spike from a recorded run, every drawn cell's size and the parts not built.
+     - ``rail_short`` bench, ``runs/short-to-rail.md``, ``doc/datasheet.md``
+   * - W2
+     - LIM_SNK steps while the source is in limit: PRE_SRC's reference is fed from nodes
+       that the PMOS half's switching moves, and the charge compensation was fitted with
+       both halves switching together.
+     - serious
+     - The compensation refitted per half on the extracted DAC; see the rows
+       ``dac_code_isolation`` and ``code_change_undisturbed`` for what the idle half's
+       collapsed output does.
+     - ``core.toml`` row ``dac_code_isolation``, project row ``code_change_undisturbed``
+       (step bench, case 1); ``doc/notes/dac-code-isolation.md``
+   * - W3
+     - Section 9 adds about 85 MOS instances to every whole-circuit run; the step and
+       start-up runs were already over their budgets.
+     - serious
+     - Per-run budgets of the plan; step and start-up stay in the datasheet's misses with
+       their figures.
+     - ``runs/cpu.md`` (per-run tally with the device count)
+   * - W4
+     - ``env -i PATH=/usr/bin:/bin`` finds none of the EDA tools, and a venv helps only if
+       its bin leads PATH when ``signoff`` runs.
+     - serious
+     - The proof runs with PATH=/usr/local/bin:/usr/bin:/bin; make exports the venv's bin
+       first.
+     - the set-up run named in the README

@@ -24,10 +24,10 @@ comparator's flag.
             │ source and   │               │ gd_sense_snk       │ regulated cascode at V(OUT)
             │ sink halves  │◄──┐           └────────────────────┘
             └──┬───────────┘   │ PRE_SRC, PRE_SNK
-               │           ┌───┴───────┐  LIM, TRIM, TEST_A    ┌──────────────────┐◄── CLK, RST_N
-               │ FLAG_SRC, │ gd_dac    │◄──────────────────────│ gd_trim_ctrl     │◄── TEST, TRIM_OVR
-               │ FLAG_SNK  │ (LIM + 1) │  9 x gd_lsup, held    │ registers, SAR   │◄── TRIM_PIN, LIM_PIN
-               │ 2 x       │ x trimmed │  safe by gd_por       │ sg13g2_stdcell   │──► DONE, TRIM_FAIL
+               │           ┌───┴───────┐  LIM_SRC, LIM_SNK,    ┌──────────────────┐◄── CLK, RST_N
+               │ FLAG_SRC, │ gd_dac    │◄─ TRIM, TEST_A ───────│ gd_trim_ctrl     │◄── TEST, TRIM_OVR, TRIM_PIN
+               │ FLAG_SNK  │ (code + 1)│  12 x gd_lsup, held   │ registers, SAR   │◄── LIM_SRC_PIN, LIM_SNK_PIN
+               │ 2 x       │ x trimmed │  safe by gd_por       │ sg13g2_stdcell   │──► DONE, TRIM_FAIL, TRIM
                │ gd_lsdn   │ unit      │                       └────────▲─────────┘
                │           └───────────┘                                │
                └────────────────────────────────────────────────────────┘ FLAG_SRC

@@ -2,8 +2,8 @@
 
 guepard-drive is a rail-to-rail class-AB output buffer on IHP SG13G2 for 3.0 to 3.6 V and
 -40 to 125 C. It drives cable loads of 100 pF to 1 nF in parallel with 1 kOhm to
-mid-supply, and it holds its source and sink current to a programmable limit of 5 to 40 mA
-in 5 mA steps, trimmed once at production test to within 10 % of the 20 mA setting. No
+mid-supply, and it holds its source and sink current each to its own programmable limit of
+5 to 40 mA in 5 mA steps, trimmed once at production test to within 10 % of the 20 mA setting. No
 series sense resistor is used.
 
 The amplifier is a folded-cascode PMOS input pair (`gd_input`) with a Monticelli class-AB
@@ -12,8 +12,9 @@ identical output slices of hv PMOS and NMOS. Two of those slices, one PMOS pair 
 NMOS pair, run through the sense mirrors (`gd_sense_src`, `gd_sense_snk`). Each holds a
 1/20 replica's drain at the output voltage with a regulated cascode, so the sensed current
 is 1/200 of the output current at any output level in the sense range. A current
-comparator (`gd_cmp`) compares each sensed current with a preload of (LIM + 1) trimmed unit
-currents from the DAC (`gd_dac`). Above the preload it pulls on the gain node that drives
+comparator (`gd_cmp`) compares each sensed current with a preload from the DAC (`gd_dac`):
+(LIM_SRC + 1) trimmed unit currents for the source half and (LIM_SNK + 1) for the sink
+half, one trim serving both. Above the preload it pulls on the gain node that drives
 that side's output devices, with a gain of 10 at DC that falls to 3 above about 0.4 MHz.
 The amplifier is then held in current limit by a second loop, and the output current stays
 at the limit until the load asks for less. The comparator also reports each half's pull
@@ -23,7 +24,7 @@ The codes come from `gd_trim_ctrl`, a small synchronous block on sg13g2_stdcell 
 Its registers change on one clock edge, so that no code between the old and the new one
 reaches the level shifters (`gd_lsup`) of the analog part. In test mode it searches the
 5-bit trim code by successive approximation on FLAG_SRC while the tester sinks 20 mA. A
-power-on detector (`gd_por`) holds the shifters at LIM 0, TRIM 16 and the pull enabled
+power-on detector (`gd_por`) holds the shifters at both codes 0, TRIM 16 and the pull enabled
 until VDDD is valid, so the output current is limited to 5 mA while the logic is unpowered.
 
 ```
@@ -39,10 +40,10 @@ until VDDD is valid, so the output current is limited to 5 mA while the logic is
             │ source and   │               │ gd_sense_snk       │ regulated cascode at V(OUT)
             │ sink halves  │◄──┐           └────────────────────┘
             └──┬───────────┘   │ PRE_SRC, PRE_SNK
-               │           ┌───┴───────┐  LIM, TRIM, TEST_A    ┌──────────────────┐◄── CLK, RST_N
-               │ FLAG_SRC, │ gd_dac    │◄──────────────────────│ gd_trim_ctrl     │◄── TEST, TRIM_OVR
-               │ FLAG_SNK  │ (LIM + 1) │  9 x gd_lsup, held    │ registers, SAR   │◄── TRIM_PIN, LIM_PIN
-               │ 2 x       │ x trimmed │  safe by gd_por       │ sg13g2_stdcell   │──► DONE, TRIM_FAIL
+               │           ┌───┴───────┐  LIM_SRC, LIM_SNK,    ┌──────────────────┐◄── CLK, RST_N
+               │ FLAG_SRC, │ gd_dac    │◄─ TRIM, TEST_A ───────│ gd_trim_ctrl     │◄── TEST, TRIM_OVR, TRIM_PIN
+               │ FLAG_SNK  │ (code + 1)│  12 x gd_lsup, held   │ registers, SAR   │◄── LIM_SRC_PIN, LIM_SNK_PIN
+               │ 2 x       │ x trimmed │  safe by gd_por       │ sg13g2_stdcell   │──► DONE, TRIM_FAIL, TRIM
                │ gd_lsdn   │ unit      │                       └────────▲─────────┘
                │           └───────────┘                                │
                └────────────────────────────────────────────────────────┘ FLAG_SRC
@@ -63,19 +64,23 @@ until VDDD is valid, so the output current is limited to 5 mA while the logic is
 | TEST | input | VDDD | production-trim mode |
 | TRIM_OVR | input | VDDD | takes TRIM from TRIM_PIN instead of the trim register |
 | TRIM_PIN[4:0] | input | VDDD | stored trim code |
-| LIM_PIN[2:0] | input | VDDD | limit code, (LIM + 1) x 5 mA |
+| LIM_SRC_PIN[2:0] | input | VDDD | source limit code, (LIM_SRC + 1) x 5 mA |
+| LIM_SNK_PIN[2:0] | input | VDDD | sink limit code, (LIM_SNK + 1) x 5 mA |
+| TRIM[4:0] | output | VDDD | the trim register: the search's result, or TRIM_PIN while TRIM_OVR is high |
 | DONE | output | VDDD | the trim search has finished |
 | TRIM_FAIL | output | VDDD | the search ended on code 0 or 31 |
 | FLAG_SRC, FLAG_SNK | output | VDDD | the source or sink half is pulling (in limit) |
 
-Inside the IP, LIM2..0, TRIM4..0 and TEST of the analog top (`cells/guepard_drive.sp`) are
-driven by the logic's registers LIM, TRIM and TEST_A.
+Inside the IP, LIM_SRC2..0, LIM_SNK2..0, TRIM4..0 and TEST of the analog top
+(`cells/guepard_drive.sp`) are driven by the logic's registers LIM_SRC, LIM_SNK, TRIM and
+TEST_A.
 
 ## Registers of gd_trim_ctrl
 
 | register | reset | updated from | rule |
 |---|---|---|---|
-| LIM[2:0] | 0 (5 mA) | LIM_PIN | taken when two successive samples of the synchronised pins agree; forced to 3 while TEST is high |
+| LIM_SRC[2:0] | 0 (5 mA) | LIM_SRC_PIN | taken when two successive samples of the synchronised pins agree; forced to 3 while TEST is high |
+| LIM_SNK[2:0] | 0 (5 mA) | LIM_SNK_PIN | as LIM_SRC, on its own pins |
 | TRIM[4:0] | 16 | the SAR register, or TRIM_PIN while TRIM_OVR is high | a pin code is taken when two successive samples agree |
 | TEST_A | 0 | TEST, synchronised | high cuts the comparator's pull; the flags still report |
 | DONE | 0 | the SAR | rises after the fifth bit, held until the next search or reset |
@@ -84,7 +89,7 @@ driven by the logic's registers LIM, TRIM and TEST_A.
 Each pin passes two synchroniser stages. The search runs while TEST is high and TRIM_OVR is
 low. It sets each bit from the MSB, waits SETTLE = 160 clocks after TRIM changes (16 us at
 10 MHz, since the flag needs about 15 us after a trim step) and keeps the bit while
-FLAG_SRC is high. DONE rises about 82 us after TEST. With TEST and TRIM_OVR both high the
+FLAG_SRC is high. DONE rises about 83 us after TEST. With TEST and TRIM_OVR both high the
 tester can read FLAG_SRC at any code it sets on TRIM_PIN. The production procedure is in
 `doc/tester.md`.
 
