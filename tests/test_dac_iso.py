@@ -1,4 +1,4 @@
-"""Tests of the blk_dac_iso deck's figures, run on a stand-in gd_dac."""
+"""Tests of the blk_dac_iso deck's figures, run on stand-ins of gd_dac, gd_cmp and gd_bias."""
 import math
 import re
 import subprocess
@@ -13,6 +13,9 @@ STUB = ROOT / "tests" / "cases" / "dac_iso_stub.sp"
 
 def _run(tmp_path, early=0.0, src=(0.0, 0.0), snk=(0.0, 0.0), iu=100e-6, deck_edit=None):
     text = DECK.read_text()
+    for cell in ("gd_bias", "gd_cmp"):
+        assert f".include cells/{cell}.sp" in text
+        text = text.replace(f".include cells/{cell}.sp\n", "")
     assert ".include cells/gd_dac.sp" in text
     params = (f".param vdd=3.3 iu={iu} early={early} src_first={src[0]} "
               f"src_second={src[1]} snk_first={snk[0]} snk_second={snk[1]}\n"

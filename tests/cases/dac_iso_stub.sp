@@ -11,6 +11,26 @@ Bsrc PRE_SRC VSS I = {iu}*(1 + v(ds))
 Bsnk VDD PRE_SNK I = {iu}*(1 + v(dk))
 .ends gd_dac
 
+* comparison nodes as resistors to their rails, so that the idle half's node stays defined
+.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
+RS XS VSS 5k
+RK XK VDD 5k
+RFS FRS VDD 5k
+RFK FRK VSS 5k
+RFLS FLAGS VSS 1meg
+RFLK FLAGK VSS 1meg
+.ends gd_cmp
+
+.subckt gd_bias VDD VSS IBIAS VBN VBP VCN VCP IDAC IPOR
+RB IBIAS VSS 100k
+RN VBN VSS 100k
+RP VBP VDD 100k
+RCN VCN VSS 100k
+RCP VCP VDD 100k
+RD IDAC VSS 100k
+RI IPOR VSS 100k
+.ends gd_bias
+
 .subckt sg13_hv_nmos d g s b w=1u l=1u ng=1
 R1 d s 5k
 .ends sg13_hv_nmos
