@@ -85,13 +85,23 @@ XMPC PRE_SNK ya psc VDD sg13_hv_pmos w=13.2u l=1u m=32
 * and tracks it over the corners. Each half was fitted on the extracted
 * cell with the other half's code held, at three corners: XDN at 0.297 x the group's w
 * gives PRE_SRC its shortest settling on LIM_SRC steps, XDP at 0.28 x the least
-* disturbance of PRE_SRC while LIM_SNK steps (2 % more or less w adds about 0.2 %).
+* disturbance of PRE_SRC while LIM_SNK steps with PRE_SNK in compliance.
 XDN0 srcb0 xb srcb0 VSS sg13_hv_nmos w=21.85u l=13u
 XDN1 srcb1 xb srcb1 VSS sg13_hv_nmos w=43.7u l=13u
 XDN2 srcb2 xb srcb2 VSS sg13_hv_nmos w=87.4u l=13u
-XDP0 LIM_SNK0 yb LIM_SNK0 VDD sg13_hv_pmos w=23.3u l=7u
-XDP1 LIM_SNK1 yb LIM_SNK1 VDD sg13_hv_pmos w=46.6u l=7u
-XDP2 LIM_SNK2 yb LIM_SNK2 VDD sg13_hv_pmos w=93.2u l=7u
+* XDP swings between psc and VDD, not between the code's rails, so that it gives back
+* charge only when the units dump it. While the sink half is idle its output is collapsed,
+* psc sits near VDD and the units stay in triode; XDP on LIM_SNK left PRE_SRC 11 % low
+* after LIM_SNK 0 -> 7 there.
+XDP0 pdd0 yb pdd0 VDD sg13_hv_pmos w=23.3u l=7u
+XDP1 pdd1 yb pdd1 VDD sg13_hv_pmos w=46.6u l=7u
+XDP2 pdd2 yb pdd2 VDD sg13_hv_pmos w=93.2u l=7u
+XCP0 pdd0 snkb0 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XCP1 pdd1 snkb1 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XCP2 pdd2 snkb2 VDD VDD sg13_hv_pmos w=2u l=0.5u
+XCS0 pdd0 LIM_SNK0 psc VDD sg13_hv_pmos w=2u l=0.5u
+XCS1 pdd1 LIM_SNK1 psc VDD sg13_hv_pmos w=2u l=0.5u
+XCS2 pdd2 LIM_SNK2 psc VDD sg13_hv_pmos w=2u l=0.5u
 
 * code complements
 XI0P srcb0 LIM_SRC0 VDD VDD sg13_hv_pmos w=2u l=0.5u

@@ -53,7 +53,7 @@ set block_gap 2.0
 # beside a bias line (xa, xb, yb) couples tens of fF into it and slows every code change.
 set bus_pitch 0.6
 set bus(p) {nb ya yb xa IREF FLR_SRC FRF_SNK fd psc PRE_SNK psd0 psd1 psd2 VDD
-    snkb0 snkb1 snkb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 srcb0 srcb1 srcb2 LIM_SRC0 LIM_SRC1 LIM_SRC2}
+    pdd0 pdd1 pdd2 snkb0 snkb1 snkb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 srcb0 srcb1 srcb2 LIM_SRC0 LIM_SRC1 LIM_SRC2}
 set bus(n) {nb ya yb xa FLR_SNK frfd xb ndd nsc PRE_SRC FRF_SRC nsd0 nsd1 nsd2 td0 td1 td2 td3
     td4 VSS LIM_SRC0 LIM_SRC1 LIM_SRC2 srcb0 srcb1 srcb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 snkb0 snkb1
     snkb2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
@@ -475,7 +475,13 @@ foreach half {src snk} code {LIM_SRC LIM_SNK} {
 # charge compensation on yb, in fingers of the smallest: a taller finger puts p+ too far
 # from its well tie (LU.a, 20 um)
 foreach i {0 1 2} nf {1 2 4} {
-    set x [single p pmos $pcomp_w $pcomp_l $nf [expr {$x + $block_gap}] $yedge(p) [list LIM_SNK$i yb LIM_SNK$i]]
+    set x [single p pmos $pcomp_w $pcomp_l $nf [expr {$x + $block_gap}] $yedge(p) [list pdd$i yb pdd$i]]
+}
+
+# compensation switches, to VDD with the group on and to psc with it off
+foreach i {0 1 2} {
+    set x [single p pmos $inv_p_w $inv_p_l 1 [expr {$x + $block_gap}] $yedge(p) [list pdd$i snkb$i VDD]]
+    set x [single p pmos $inv_p_w $inv_p_l 1 [expr {$x + $block_gap}] $yedge(p) [list pdd$i LIM_SNK$i psc]]
 }
 
 # PRE_SNK cascode (C) and the feed's (F), one row

@@ -131,21 +131,33 @@ fed from yb, the gate line of the PRE_SNK units.
 A group that switches on takes channel charge from its gate line (xb or yb). A MOS
 capacitor of the unit's type on that line, whose channel forms as its group turns on,
 gives the charge back: XDN0..XDN2 on xb, their channels on the complements of LIM_SRC, and
-XDP0..XDP2 on yb, their channels on LIM_SNK. Each half was fitted on the extracted cell with
-the other half's code held, at typical, slow_cold and fast_hot. XDN is 0.297 times its
-group's width, which gives PRE_SRC its shortest settling on its own code steps, and XDP is
-0.28 times, which disturbs PRE_SRC least while LIM_SNK steps. The disturbance of PRE_SRC is
-a spike of about 1 % within 50 ns of each LIM_SNK edge, which enters through ya, the
-cascode gate line, and no capacitor on xb or yb reaches it. The table gives the extracted
-cell at commit ecf9891 (blk_dac_iso in the core configuration, blk_dac in the whole-circuit
-configuration, each run alone at each corner).
+XDP0..XDP2 on yb. Each half was fitted on the extracted cell with the other half's code
+held, at typical, slow_cold and fast_hot. XDN is 0.297 times its group's width, which gives
+PRE_SRC its shortest settling on its own code steps, and XDP is 0.28 times, which disturbed
+PRE_SRC least while LIM_SNK stepped with PRE_SNK in compliance.
+
+While one half is in limit the other has no sensed current, so its comparison node leaves
+the diode's level and its output collapses, with the cascode and the units in triode. Its
+units then dump no charge when their group switches, and a capacitor driven from the code
+would disturb the other half alone. XDP's channels are therefore switched between psc and
+VDD (XCS0..XCS2 to psc while the group is off, XCP0..XCP2 to VDD while it is on), so they
+move only as far as psc moves. In compliance that is 0.35 to 0.45 V, where the capacitor's
+channel is nearly gone at psc, and in collapse psc sits near VDD and nothing moves. XDN
+keeps its channels on the code complements: xb feeds nothing of PRE_SNK.
+
+blk_dac_iso holds one half in limit at code 3 on gd_cmp's own comparison nodes while the
+other, idle half's code steps. The table gives the extracted cell of this revision
+(blk_dac_iso in the core configuration, blk_dac in the whole-circuit configuration, each run
+alone at each corner). snk_dev_pct is a spike within 50 ns of each LIM_SRC edge, which
+enters through ya, the cascode gate line. The settling figures have the stepping half's
+output in compliance.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| PRE_SRC, peak deviation while LIM_SNK steps 0 -> 7 -> 0 (src_dev_pct) | +0.88 % | +1.26 % | +1.13 % |
-| PRE_SNK, peak deviation while LIM_SRC steps 0 -> 7 -> 0 (snk_dev_pct) | -1.69 % | -1.83 % | +1.20 % |
-| PRE_SRC settling to 0.5 %, LIM_SRC 0 -> 7, 7 -> 0, 3 -> 4 | 242, 108, 343 ns | 254, 96, 322 ns | 54, 173, 342 ns |
-| PRE_SNK settling to 0.5 %, LIM_SNK 0 -> 7, 7 -> 0, 3 -> 4 | 1003, 1177, 30 ns | 797, 987, 27 ns | 1307, 1453, 36 ns |
+| PRE_SRC, peak deviation while LIM_SNK steps 0 -> 7 -> 0 (src_dev_pct) | +0.67 % | +0.69 % | -0.59 % |
+| PRE_SNK, peak deviation while LIM_SRC steps 0 -> 7 -> 0 (snk_dev_pct) | -2.65 % | -2.59 % | +2.39 % |
+| PRE_SRC settling to 0.5 %, LIM_SRC 0 -> 7, 7 -> 0, 3 -> 4 | 249, 108, 349 ns | 258, 94, 327 ns | 53, 170, 351 ns |
+| PRE_SNK settling to 0.5 %, LIM_SNK 0 -> 7, 7 -> 0, 3 -> 4 | 1641, 1703, 48 ns | 1409, 1479, 53 ns | 1929, 1983, 51 ns |
 
 I_U at TRIM 16 read 24.07 to 24.41 uA in the crossing runs (`runs/crossings.md`,
 schematic), one trim step being 1 % of it. The hand estimate of the ratio's mismatch at
