@@ -54,7 +54,7 @@ set gbk_v = "$&g"
 alterparam gbs = $gbs_v
 alterparam gbk = $gbk_v
 reset
-tran 10n 107u
+tran 25n 107u
 wrdata step_wave.txt i(vam)
 end
 .endc
