@@ -1,4 +1,4 @@
-blk_cmp: sink against source trip of the current comparator at the LIM 3 preload
+blk_cmp: sink against source trip of the current comparator at its preload (LIM 3 unless set)
 .include cells/gd_bias.sp
 .include cells/gd_cmp.sp
 .param ipre=100u ifloor=2u ipull=12u
@@ -18,14 +18,16 @@ Vta testa 0 0
 Cfs flags 0 50f
 Cfk flagk 0 50f
 
-* source half
+* source half, swept about the preload by Ids
 Isen vdd xs dc {ipre}
+Ids vdd xs dc 0
 Vmp xs xsp 0
 Ipre xsp 0 {ipre}
 Iflr vdd xs {ifloor}
 Ifrs frs 0 {ifloor}
-* sink half
+* sink half, swept by Idk
 Isnk xk 0 dc {ipre}
+Idk xk 0 dc 0
 Ipk vdd xk {ipre}
 Iflk xk 0 {ifloor}
 Ifrk vdd frk {ifloor}
@@ -38,13 +40,13 @@ Vips ips 0 {ipull}
 Vipk ipk 0 {-ipull}
 
 .control
-dc Isen 96u 106u 0.02u
-meas dc trip_src when i(vpp)=v(ips)
-meas dc ipre_a find i(vmp) at=100u
-dc Isnk 96u 106u 0.02u
-meas dc trip_snk when i(vpn)=v(ipk)
-let src = 1e6*dc1.trip_src
-let snk = 1e6*trip_snk
+dc Ids -4u 6u 0.02u
+meas dc excess_src when i(vpp)=v(ips)
+meas dc ipre_a find i(vmp) at=0
+dc Idk -4u 6u 0.02u
+meas dc excess_snk when i(vpn)=v(ipk)
+let src = 1e6*(dc1.ipre_a + dc1.excess_src)
+let snk = 1e6*(dc1.ipre_a + excess_snk)
 let diff = 100*(snk - src)/(1e6*dc1.ipre_a)
 let pre = 1e6*dc1.ipre_a
 echo "preload_ua = $&pre"

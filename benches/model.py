@@ -1,4 +1,5 @@
-"""model: the model's parameters from block runs at the corner, and its limit against the transistors'."""
+"""model: the model's parameters from block runs at the corner, and its limit against the
+transistors' at the code points."""
 from __future__ import annotations
 
 import math
@@ -6,8 +7,6 @@ import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 for path in (ROOT, ROOT / "benches"):
@@ -25,10 +24,17 @@ CC = 14e-12            # gd_miller: two 7 pF cap_cmim
 G_DIRECT = 0.3         # gd_cmp: 3 of 10 direct, 7 behind the lag
 TAU_LAG = 1.28e-6      # gd_cmp: rppd 320 kOhm, cap_cmim 4 pF
 I_FLAG = 7e-6          # gd_cmp: flag threshold of the pull
-PULL_HIGH = 12e-6      # comparator runs: the loop's steady pull
+PULL_HIGH = 12e-6      # comparator runs: two pulls about the loop's steady pull
 PULL_LOW = 7e-6
+PRELOAD_CODES = (0, 7)  # comparator runs: the LIM 0 and LIM 7 preloads
 TRIM_MID = 16
 LIM_CODE = 3
+SIDES = ("src", "snk")
+
+# code points against the transistors: name, LIM (both halves), TRIM
+POINTS = (("lim0", 0, TRIM_MID), ("lim3", LIM_CODE, TRIM_MID), ("lim7", 7, TRIM_MID),
+          ("trim0", LIM_CODE, 0), ("trim31", LIM_CODE, 31))
+AGREEMENT = "agreement.csv"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -100,18 +106,66 @@ def model_parameters(blocks, vdd):
                       / (31 * blocks["pre_src_ua"]))
     p["TAU_DAC"] = blocks["tau_dac_us"] * 1e-6
 
-    # comparator: trips at two pulls give G and the trip at zero pull
-    for side in ("src", "snk"):
-        hi = blocks[f"trip_{side}_12_ua"] * 1e-6
-        lo = blocks[f"trip_{side}_7_ua"] * 1e-6
-        if not hi > lo:
-            raise MeasError(f"comparator {side}: trip at {PULL_HIGH * 1e6:g} uA of pull "
-                            f"({hi * 1e6:g} uA) not above the one at {PULL_LOW * 1e6:g} uA")
-        g = (PULL_HIGH - PULL_LOW) / (hi - lo)
-        preload = blocks["cmp_preload_ua"] * 1e-6
+    # comparator: trips at two preloads and two pulls give G and the trip's two parts
+    for side in SIDES:
+        trips = {}
+        for code in PRELOAD_CODES:
+            for pull in (PULL_HIGH, PULL_LOW):
+                tag = cmp_tag(code, pull)
+                preload = blocks[f"cmp_{tag}_preload_ua"] * 1e-6
+                trips[preload, pull] = blocks[f"trip_{side}_{tag}_ua"] * 1e-6
+        g, scale, fixed = comparator_fit(trips, f"comparator {side}")
         p[f"G_{side.upper()}"] = g
-        p[f"TRIP_{side.upper()}"] = (hi - PULL_HIGH / g) / preload - 1
+        p[f"TRIP_SCALE_{side.upper()}"] = scale
+        p[f"TRIP_FIXED_{side.upper()}"] = fixed
+
+    # output stage held in limit
+    p["V_HOLD"] = trimbench.DV_FOLLOW
+    for side in SIDES:
+        off, hold = blocks[f"off_{side}_ua"], blocks[f"hold_{side}_ua"]
+        if not (off > 0 and hold > 0):
+            raise MeasError(f"stage {side}: off side {off:g} uA and pull {hold:g} uA must both "
+                            "be positive")
+        p[f"I_OFF_{side.upper()}"] = off * 1e-6
+        p[f"I_HOLD_{side.upper()}"] = hold * 1e-6
     return p
+
+
+def cmp_tag(code, pull):
+    return f"lim{code}_{pull * 1e6:.0f}"
+
+
+def comparator_fit(trips, what="comparator"):
+    """(G, scale, fixed) of one comparator half from its trips (A) at two preloads and two
+    pulls, trips[preload, pull]: trip = (1 + scale) preload + fixed + pull / G.
+
+    1/G is the mean of the two preloads' slopes in pull, and each preload's trip at zero
+    pull the mean of its two pulls'. MeasError unless there are exactly two preloads and
+    two pulls, all finite, and the trip rises with the pull at each preload."""
+    preloads = sorted({key[0] for key in trips})
+    pulls = sorted({key[1] for key in trips})
+    if len(preloads) != 2 or len(pulls) != 2 or len(trips) != 4:
+        raise MeasError(f"{what}: need trips at two preloads and two pulls, got {len(trips)} "
+                        f"at {len(preloads)} preloads and {len(pulls)} pulls")
+    if not all(math.isfinite(v) for v in [*preloads, *pulls, *trips.values()]):
+        raise MeasError(f"{what}: a preload, pull or trip is not finite")
+    if not (preloads[0] > 0 and pulls[0] >= 0):
+        raise MeasError(f"{what}: preloads must be positive and pulls not negative")
+    (low, high), (weak, strong) = preloads, pulls
+    slopes = []
+    for preload in preloads:
+        rise = trips[preload, strong] - trips[preload, weak]
+        if not rise > 0:
+            raise MeasError(f"{what}: at {preload * 1e6:g} uA of preload the trip at "
+                            f"{strong * 1e6:g} uA of pull ({trips[preload, strong] * 1e6:g} uA) "
+                            f"is not above the one at {weak * 1e6:g} uA")
+        slopes.append(rise / (strong - weak))
+    inverse_g = sum(slopes) / 2
+    zero = {pre: sum(trips[pre, pull] - pull * inverse_g for pull in pulls) / 2
+            for pre in preloads}
+    scale = (zero[high] - zero[low]) / (high - low) - 1
+    fixed = zero[low] - (1 + scale) * low
+    return 1 / inverse_g, scale, fixed
 
 
 def params_svh(p):
@@ -121,8 +175,12 @@ def params_svh(p):
 
 
 def comparison(model_ma, transistor_ma):
-    """Per side error of the model against the transistors (%), and the worse."""
-    errs = {side: err_pct(model_ma[side], transistor_ma[side]) for side in ("src", "snk")}
+    """The model's error against the transistors (%) at each of the transistors' points,
+    and the worst. MeasError when the model lacks a point."""
+    missing = sorted(set(transistor_ma) - set(model_ma))
+    if missing or not transistor_ma:
+        raise MeasError(f"model: no figure at {missing or 'any point'}")
+    errs = {key: err_pct(model_ma[key], transistor_ma[key]) for key in transistor_ma}
     return errs, worst_abs(list(errs.values()))
 
 
@@ -151,16 +209,30 @@ def block_runs(run):
                                      ["ratio_err_pct"])["ratio_err_pct"]
     b["ratio_snk_pct"] = run.figures("sense_snk", "benches/blk_sense_snk.sp",
                                      ["ratio_err_pct"])["ratio_err_pct"]
-    for pull in (PULL_HIGH, PULL_LOW):
-        tag = f"{pull * 1e6:.0f}"
-        f = run.figures(f"cmp_{tag}", "benches/blk_cmp.sp",
-                        ["preload_ua", "trip_src_ua", "trip_snk_ua"], {"ipull": f"{pull:g}"})
-        b[f"trip_src_{tag}_ua"] = f["trip_src_ua"]
-        b[f"trip_snk_{tag}_ua"] = f["trip_snk_ua"]
-        b["cmp_preload_ua"] = f["preload_ua"]
     b.update(run.figures("dac", "benches/model_dac.sp",
                          ["pre_src_ua", "pre_snk_ua", "pre_src_t0_ua", "pre_src_t31_ua",
                           "tau_dac_us"]))
+
+    # comparator at the DAC's own unit times (LIM + 1)
+    unit = b["pre_src_ua"] * 1e-6 / (LIM_CODE + 1)
+    for code in PRELOAD_CODES:
+        for pull in (PULL_HIGH, PULL_LOW):
+            tag = cmp_tag(code, pull)
+            f = run.figures(f"cmp_{tag}", "benches/blk_cmp.sp",
+                            ["preload_ua", "trip_src_ua", "trip_snk_ua"],
+                            {"ipre": f"{(code + 1) * unit:.6g}", "ipull": f"{pull:g}"})
+            b[f"cmp_{tag}_preload_ua"] = f["preload_ua"]
+            b[f"trip_src_{tag}_ua"] = f["trip_src_ua"]
+            b[f"trip_snk_{tag}_ua"] = f["trip_snk_ua"]
+
+    # output stage held in limit at the LIM 3 limit, as the limit is measured
+    for side, sign in (("src", 1), ("snk", -1)):
+        f = run.figures(f"stage_{side}", "benches/model_stage.sp", ["off_ua", "hold_ua"],
+                        {"side": sign, "ilim": f"{trimbench.I_LIM:g}",
+                         "dv": f"{trimbench.DV_FOLLOW:g}"})
+        b[f"off_{side}_ua"] = f["off_ua"]
+        b[f"hold_{side}_ua"] = f["hold_ua"]
+
     b["av_db"] = run.figures("gain", "benches/gain.sp", ["av_db"])["av_db"]
     b["pm_100p_deg"], b["fu_100p_hz"] = run.loop("loop_100p", "100p")
     b["pm_1n_deg"], b["fu_1n_hz"] = run.loop("loop_1n", "1n")
@@ -170,13 +242,35 @@ def block_runs(run):
 
 
 def transistor_limits(cfg):
-    """The IP's limit current (mA) at 1 Ohm, LIM 3, TRIM 16, each side, at the corner."""
+    """The IP's limit current (mA) at 1 Ohm, {(side, point): mA}, at each code point with
+    LIM_SRC and LIM_SNK both at the point's LIM, at the corner."""
     out = {}
-    for side in ("src", "snk"):
-        k, i = trimbench.sweep(cfg, side, TRIM_MID, rail=False)
-        r = trimbench.load_r(k)
-        out[side] = 1e3 * float(trimbench.interp_at(r, i, trimbench.R_MIN))
+    for side in SIDES:
+        for point, lim, trim in POINTS:
+            k, i = trimbench.sweep(cfg, side, trim, rail=False, lim_src=lim, lim_snk=lim)
+            r = trimbench.load_r(k)
+            out[side, point] = 1e3 * float(trimbench.interp_at(r, i, trimbench.R_MIN))
     return out
+
+
+def model_limits(fig):
+    """{(side, point): mA} from the model run's figures; MeasError when one is missing."""
+    names = {(side, point): f"model_{side}_{point}_ma" for side in SIDES for point, _, _ in POINTS}
+    missing = [name for name in names.values() if name not in fig]
+    if missing:
+        raise MeasError(f"model run: no {', '.join(missing)}")
+    return {key: fig[name] for key, name in names.items()}
+
+
+def agreement_table(model_ma, transistor_ma, errs):
+    """The comparison as CSV, one row a side and point."""
+    rows = ["side,point,lim,trim,transistor_ma,model_ma,err_pct"]
+    for side in SIDES:
+        for point, lim, trim in POINTS:
+            key = side, point
+            rows.append(f"{side},{point},{lim},{trim},{transistor_ma[key]:.5f},"
+                        f"{model_ma[key]:.5f},{errs[key]:.4f}")
+    return "\n".join(rows) + "\n"
 
 
 def run_model(cfg, params):
@@ -191,9 +285,10 @@ def run_model(cfg, params):
     (cfg.dir / "tb_model.log").write_text(res.stdout + res.stderr)
     if res.returncode != 0:
         raise MeasError(f"vvp exit status {res.returncode}")
-    return read_figures(res.stdout, ["model_src_ma", "model_snk_ma", "pre_src_pct",
-                                     "pre_snk_pct", "delay_src_us", "delay_snk_us",
-                                     "slew_vus", "gbw_mhz"], "model run")
+    names = [f"model_{side}_{point}_ma" for side in SIDES for point, _, _ in POINTS]
+    names += ["pre_src_pct", "pre_snk_pct", "delay_src_us", "delay_snk_us", "slew_vus",
+              "gbw_mhz"]
+    return read_figures(res.stdout, names, "model run")
 
 
 def main():
@@ -203,21 +298,35 @@ def main():
     for k, v in blocks.items():
         print(f"model: block {k} {v:.6g}", file=sys.stderr)
     params = model_parameters(blocks, cfg.vdd)
+    for k, v in params.items():
+        print(f"model: parameter {k} {v:.6g}", file=sys.stderr)
     fig = run_model(cfg, params)
     transistors = transistor_limits(cfg)
-    model_ma = {"src": fig["model_src_ma"], "snk": fig["model_snk_ma"]}
+    model_ma = model_limits(fig)
     errs, worst = comparison(model_ma, transistors)
-    print(f"model: transistors {transistors['src']:.4f} / {transistors['snk']:.4f} mA, model "
-          f"{model_ma['src']:.4f} / {model_ma['snk']:.4f} mA", file=sys.stderr)
-    lines = [f"ilim_err_pct = {worst:.4f}",
-             f"ilim_src_err_pct = {errs['src']:.4f}",
-             f"ilim_snk_err_pct = {errs['snk']:.4f}",
-             f"transistor_src_ma = {transistors['src']:.5f}",
-             f"transistor_snk_ma = {transistors['snk']:.5f}"]
-    lines += [f"{k} = {v:.5g}" for k, v in fig.items()]
-    lines += [f"av_db = {params['A0_DB']:.4g}",
-              f"g_src = {params['G_SRC']:.4g}",
-              f"g_snk = {params['G_SNK']:.4g}"]
+    (cfg.dir / AGREEMENT).write_text(agreement_table(model_ma, transistors, errs))
+    for (side, point), err in errs.items():
+        print(f"model: {side} {point}: transistors {transistors[side, point]:.4f} mA, model "
+              f"{model_ma[side, point]:.4f} mA, {err:+.3f} %", file=sys.stderr)
+
+    lines = [f"ilim_err_pct = {worst:.4f}"]
+    for side in SIDES:
+        side_worst = worst_abs([errs[side, point] for point, _, _ in POINTS])
+        lines.append(f"ilim_{side}_err_pct = {side_worst:.4f}")
+    for side in SIDES:
+        for point, _, _ in POINTS:
+            lines += [f"{side}_{point}_err_pct = {errs[side, point]:.4f}",
+                      f"transistor_{side}_{point}_ma = {transistors[side, point]:.5f}",
+                      f"model_{side}_{point}_ma = {model_ma[side, point]:.5f}"]
+    lines += [f"{k} = {v:.5g}" for k, v in fig.items() if not k.startswith("model_")]
+    lines += [f"av_db = {params['A0_DB']:.4g}"]
+    for side in SIDES:
+        upper = side.upper()
+        lines += [f"g_{side} = {params[f'G_{upper}']:.4g}",
+                  f"trip_scale_{side}_pct = {100 * params[f'TRIP_SCALE_{upper}']:.4f}",
+                  f"trip_fixed_{side}_ua = {1e6 * params[f'TRIP_FIXED_{upper}']:.4f}",
+                  f"off_{side}_ua = {1e6 * params[f'I_OFF_{upper}']:.3f}",
+                  f"hold_{side}_ua = {1e6 * params[f'I_HOLD_{upper}']:.3f}"]
     print("\n".join(lines))
 
 

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module gd_model #(
-  // defaults: the block runs at typical; the model bench sets each corner's
+  // defaults: the block runs at typical; the model bench sets each corner's own
 
   // supply and time step
   parameter real VDD        = 3.3,
@@ -16,7 +16,7 @@ module gd_model #(
   parameter real I_Q        = 0.5e-3,
   parameter real I_OUT_MAX  = 150e-3,
 
-  // sense mirrors: I_sense = I_out / N
+  // sense mirrors: I_sense = I_side / N, I_side the current of the sensed side
   parameter real N_SRC      = 200.0,
   parameter real N_SNK      = 200.0,
 
@@ -28,15 +28,26 @@ module gd_model #(
   parameter real TAU_DAC    = 0.95e-6,
   parameter real I_FLOOR    = 2.0e-6,
 
-  // comparator: pull = G (I_sense - trip), a share of G behind the lag
-  parameter real G_SRC      = 10.6,
-  parameter real G_SNK      = 10.1,
-  parameter real TRIP_SRC   = -0.0022,
-  parameter real TRIP_SNK   = -0.0009,
-  parameter real G_DIRECT   = 0.3,
-  parameter real TAU_LAG    = 1.28e-6,
-  parameter real I_PULL_MAX = 2.0e-3,
-  parameter real I_FLAG     = 7.0e-6
+  // output stage in limit, the input V_HOLD away: the off side's current and the pull that
+  // holds the gain node
+  parameter real V_HOLD     = 0.25,
+  parameter real I_OFF_SRC  = 0.1745e-3,
+  parameter real I_OFF_SNK  = 0.1446e-3,
+  parameter real I_HOLD_SRC = 8.67e-6,
+  parameter real I_HOLD_SNK = 8.67e-6,
+
+  // comparator: pull = G (I_sense - trip), a share of G behind the lag,
+  // trip = (1 + TRIP_SCALE) preload + TRIP_FIXED
+  parameter real G_SRC          = 10.59,
+  parameter real G_SNK          = 10.08,
+  parameter real TRIP_SCALE_SRC = 0.0,
+  parameter real TRIP_SCALE_SNK = 0.0,
+  parameter real TRIP_FIXED_SRC = -0.221e-6,
+  parameter real TRIP_FIXED_SNK = -0.090e-6,
+  parameter real G_DIRECT       = 0.3,
+  parameter real TAU_LAG        = 1.28e-6,
+  parameter real I_PULL_MAX     = 2.0e-3,
+  parameter real I_FLAG         = 7.0e-6
 ) (
   input  real        inp,
   input  real        inn,
@@ -60,6 +71,12 @@ module gd_model #(
   localparam real A0     = 10.0 ** (A0_DB / 20.0);
   localparam real R1     = A0 / GM1;
   localparam real I_SLEW = SLEW_VPUS * 1e6 * CC;
+
+  // The pull holds one gain node against I_HOLD of the input stage's drive, which the
+  // model's single node takes as its drive at V_HOLD, so the pull is scaled to that.
+  localparam real I_DRIVE_HOLD    = GM1 * V_HOLD < I_SLEW ? GM1 * V_HOLD : I_SLEW;
+  localparam real PULL_WEIGHT_SRC = I_DRIVE_HOLD / I_HOLD_SRC;
+  localparam real PULL_WEIGHT_SNK = I_DRIVE_HOLD / I_HOLD_SNK;
 
   function automatic real clip(input real x, input real lo, input real hi);
     return x < lo ? lo : (x > hi ? hi : x);
@@ -87,11 +104,15 @@ module gd_model #(
     return (code + 1.0) * IUNIT * (1.0 + (trim_code - 16.0) * TRIM_STEP) * gain;
   endfunction
 
+  function automatic real trip(input real pre, input real scale, input real fixed);
+    return (1.0 + scale) * pre + fixed;
+  endfunction
+
   // state
   real x = VMID;
   real pre_src, pre_snk;
   real lag_src = -I_FLOOR, lag_snk = -I_FLOOR;
-  real i_stage, i_in, e_src, e_snk, pull_src, pull_snk, c_out, out_prev, gm;
+  real i_stage, i_in, i_src, i_snk, e_src, e_snk, pull_src, pull_snk, c_out, out_prev, gm;
 
   initial begin
     out      = VMID;
@@ -110,9 +131,13 @@ module gd_model #(
     pre_src += DT / TAU_DAC * (preload(lim_src, trim, GAIN_SRC) - pre_src);
     pre_snk += DT / TAU_DAC * (preload(lim_snk, trim, GAIN_SNK) - pre_snk);
 
+    // sensed sides: each carries the load it drives and the off side's current
+    i_src = (iout > 0.0 ? iout : 0.0) + I_OFF_SRC;
+    i_snk = (iout < 0.0 ? -iout : 0.0) + I_OFF_SNK;
+
     // comparator halves: sense excess over the trip, floored at the standing current
-    e_src = clip((iout > 0.0 ? iout : 0.0) / N_SRC - pre_src * (1.0 + TRIP_SRC), -I_FLOOR, 1.0);
-    e_snk = clip((iout < 0.0 ? -iout : 0.0) / N_SNK - pre_snk * (1.0 + TRIP_SNK), -I_FLOOR, 1.0);
+    e_src = clip(i_src / N_SRC - trip(pre_src, TRIP_SCALE_SRC, TRIP_FIXED_SRC), -I_FLOOR, 1.0);
+    e_snk = clip(i_snk / N_SNK - trip(pre_snk, TRIP_SCALE_SNK, TRIP_FIXED_SNK), -I_FLOOR, 1.0);
     lag_src += DT / TAU_LAG * (e_src - lag_src);
     lag_snk += DT / TAU_LAG * (e_snk - lag_snk);
     pull_src = clip(G_SRC * (G_DIRECT * e_src + (1.0 - G_DIRECT) * lag_src), 0.0, I_PULL_MAX);
@@ -125,7 +150,8 @@ module gd_model #(
     end
 
     // gain node, output-referred: one pole at GBW / A0, the pulls against the drive
-    x += DT / CC * (i_in - (x - VMID) / R1 - pull_src + pull_snk);
+    x += DT / CC * (i_in - (x - VMID) / R1 - PULL_WEIGHT_SRC * pull_src
+                    + PULL_WEIGHT_SNK * pull_snk);
     x = clip(x, -VDD, 2.0 * VDD);
 
     // output stage into the load, OUT implicit about the last step

@@ -8,6 +8,11 @@ module tb_model;
   localparam real DV     = 0.25;
   localparam real R_OVL  = DV / (1.1 * I_NOM);
 
+  // code points against the transistors, LIM 3 TRIM 16 apart (the limit task's)
+  string point_name[4] = '{"lim0", "lim7", "trim0", "trim31"};
+  int    point_lim[4]  = '{0, 7, 3, 3};
+  int    point_trim[4] = '{16, 16, 0, 31};
+
   real        inp = VMID, out, iout, iload = 0.0, cload = 1e-9, gload = 1e-3;
   logic [2:0] lim = 3'd3;
   logic [4:0] trim = 5'd16;
@@ -38,13 +43,27 @@ module tb_model;
     inp   = VMID + sign * DV;
     cload = 1e-9;
     gload = 1e-3;
-    #20000;
+    #10000;
     gload = 1.0 / R_OVL;
-    #40000 at_ovl = sign * iout;
+    #20000 at_ovl = sign * iout;
     gload = 1.0;
-    #40000 at_short = sign * iout;
-    gload = 1e-3;
-    #20000;
+    #20000 at_short = sign * iout;
+  endtask
+
+  // limit at 1 Ohm after each code change, 15 us apiece, printed as model_SIDE_POINT_ma
+  task automatic codes(input real sign);
+    string side;
+    side  = sign > 0 ? "src" : "snk";
+    inp   = VMID + sign * DV;
+    cload = 1e-9;
+    gload = 1.0;
+    foreach (point_name[p]) begin
+      lim  = point_lim[p];
+      trim = point_trim[p];
+      #15000 $display("model_%s_%s_ma = %.5f", side, point_name[p], 1e3 * sign * iout);
+    end
+    lim  = 3'd3;
+    trim = 5'd16;
   endtask
 
   // time from a 1 Ohm short until the output current stays within 20 % of its final value
@@ -68,8 +87,6 @@ module tb_model;
       #20000 disable watch;
     join
     t20   = (last_out - t_close) * 1e-3;
-    gload = 1e-3;
-    #20000;
   endtask
 
   // slew (V/us) between VMID - 0.3 V and VMID + 0.3 V, 100 pF, no resistive load
@@ -83,7 +100,6 @@ module tb_model;
     wait (out > VMID - 0.3) t1 = $realtime;
     wait (out > VMID + 0.3) t2 = $realtime;
     rise_vus = 0.6 / ((t2 - t1) * 1e-3);
-    #10000;
   endtask
 
   // unity-gain bandwidth from the follower's small-step time constant
@@ -97,7 +113,6 @@ module tb_model;
     t1  = $realtime;
     wait (out > v0 + 0.00632);
     gbw_mhz = 1.0 / (2.0 * 3.141592653589793 * ($realtime - t1) * 1e-3);
-    #20000;
   endtask
 
   real src_short, src_ovl, snk_short, snk_ovl, d_src, d_snk, sr, gbw;
@@ -105,6 +120,8 @@ module tb_model;
   initial begin
     limit(1.0, src_short, src_ovl);
     limit(-1.0, snk_short, snk_ovl);
+    codes(1.0);
+    codes(-1.0);
     i_final = src_short;
     delay(1.0, 1e-9, d_src);
     i_final = snk_short;
@@ -112,8 +129,8 @@ module tb_model;
     slew(sr);
     bandwidth(gbw);
 
-    $display("model_src_ma = %.5f", 1e3 * src_short);
-    $display("model_snk_ma = %.5f", 1e3 * snk_short);
+    $display("model_src_lim3_ma = %.5f", 1e3 * src_short);
+    $display("model_snk_lim3_ma = %.5f", 1e3 * snk_short);
     $display("pre_src_pct = %.4f", worse(pct(src_short), pct(src_ovl)));
     $display("pre_snk_pct = %.4f", worse(pct(snk_short), pct(snk_ovl)));
     $display("delay_src_us = %.4f", d_src);

@@ -6,11 +6,24 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import model  # noqa: E402
+import sweep  # noqa: E402
 from meas.wave import MeasError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+
+def cmp_blocks(side, g=10.0, scale=0.0, fixed=0.0, low=25.0, high=200.0):
+    """Comparator trips (uA) of one half at the LIM 0 and LIM 7 preloads and both pulls."""
+    b = {}
+    for code, preload in ((0, low), (7, high)):
+        for pull in (12.0, 7.0):
+            tag = f"lim{code}_{pull:.0f}"
+            b[f"cmp_{tag}_preload_ua"] = preload
+            b[f"trip_{side}_{tag}_ua"] = (1 + scale) * preload + fixed + pull / g
+    return b
 
 
 def blocks(**change):
@@ -19,8 +32,9 @@ def blocks(**change):
          "ratio_src_pct": 0.0, "ratio_snk_pct": 0.0,
          "pre_src_ua": 100.0, "pre_snk_ua": 100.0, "pre_src_t0_ua": 84.0,
          "pre_src_t31_ua": 115.0, "tau_dac_us": 1.0,
-         "trip_src_12_ua": 101.2, "trip_src_7_ua": 100.7,
-         "trip_snk_12_ua": 101.2, "trip_snk_7_ua": 100.7, "cmp_preload_ua": 100.0}
+         "off_src_ua": 175.0, "hold_src_ua": 8.5, "off_snk_ua": 145.0, "hold_snk_ua": 9.0}
+    b.update(cmp_blocks("src"))
+    b.update(cmp_blocks("snk"))
     b.update(change)
     return b
 
@@ -28,12 +42,19 @@ def blocks(**change):
 def test_parameters_known_answer():
     p = model.model_parameters(blocks(), 3.3)
     assert p["G_SRC"] == pytest.approx(10.0)
-    assert p["TRIP_SRC"] == pytest.approx(0.0, abs=1e-9)
+    assert p["TRIP_SCALE_SRC"] == pytest.approx(0.0, abs=1e-9)
+    assert p["TRIP_FIXED_SRC"] == pytest.approx(0.0, abs=1e-15)
     assert p["IUNIT"] == pytest.approx(25e-6)
     assert p["TRIM_STEP"] == pytest.approx(0.01)
     assert p["N_SRC"] == pytest.approx(200.0)
     # output pole: f_u / tan(30 deg) at 1 nF
     assert p["GM_OUT"] == pytest.approx(2 * math.pi * 3.0e5 / math.tan(math.radians(30)) * 1e-9)
+    # stage in limit, each side its own
+    assert p["I_OFF_SRC"] == pytest.approx(175e-6)
+    assert p["I_OFF_SNK"] == pytest.approx(145e-6)
+    assert p["I_HOLD_SRC"] == pytest.approx(8.5e-6)
+    assert p["I_HOLD_SNK"] == pytest.approx(9.0e-6)
+    assert p["V_HOLD"] == pytest.approx(0.25)
 
 
 def test_parameters_sense_ratio_sign():
@@ -43,15 +64,89 @@ def test_parameters_sense_ratio_sign():
     assert p["N_SNK"] == pytest.approx(400.0)
 
 
-def test_parameters_trip_offset_sign():
-    p = model.model_parameters(blocks(trip_snk_12_ua=102.2, trip_snk_7_ua=101.7), 3.3)
-    assert p["G_SNK"] == pytest.approx(10.0)
-    assert p["TRIP_SNK"] == pytest.approx(0.01)
+def test_parameters_trip_parts_sign():
+    # sink half: trips 2 % over the preload and 0.5 uA under it; the source half untouched
+    p = model.model_parameters(blocks(**cmp_blocks("snk", g=8.0, scale=0.02, fixed=-0.5)), 3.3)
+    assert p["G_SNK"] == pytest.approx(8.0)
+    assert p["TRIP_SCALE_SNK"] == pytest.approx(0.02)
+    assert p["TRIP_FIXED_SNK"] == pytest.approx(-0.5e-6)
+    assert p["G_SRC"] == pytest.approx(10.0)
+    assert p["TRIP_FIXED_SRC"] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_parameters_swapped_trips_fail():
+    b = blocks()
+    strong, weak = b["trip_src_lim7_12_ua"], b["trip_src_lim7_7_ua"]
+    b["trip_src_lim7_12_ua"], b["trip_src_lim7_7_ua"] = weak, strong
     with pytest.raises(MeasError):
-        model.model_parameters(blocks(trip_src_12_ua=100.7, trip_src_7_ua=101.2), 3.3)
+        model.model_parameters(b, 3.3)
+
+
+@pytest.mark.parametrize("key", ["off_snk_ua", "hold_src_ua"])
+def test_parameters_stage_not_positive_fails(key):
+    with pytest.raises(MeasError):
+        model.model_parameters(blocks(**{key: 0.0}), 3.3)
+
+
+def trips(g=10.0, scale=0.0, fixed=0.0, preloads=(25e-6, 200e-6), pulls=(12e-6, 7e-6)):
+    return {(pre, pull): (1 + scale) * pre + fixed + pull / g
+            for pre in preloads for pull in pulls}
+
+
+def test_comparator_fit_known_answer():
+    g, scale, fixed = model.comparator_fit(trips(g=10.5, scale=0.004, fixed=-0.2e-6))
+    assert g == pytest.approx(10.5)
+    assert scale == pytest.approx(0.004)
+    assert fixed == pytest.approx(-0.2e-6)
+
+
+def test_comparator_fit_fixed_against_proportional():
+    # a trip 0.2 uA high at both preloads is fixed, not 0.8 % or 0.1 % of either preload
+    g, scale, fixed = model.comparator_fit(trips(fixed=0.2e-6))
+    assert scale == pytest.approx(0.0, abs=1e-12)
+    assert fixed == pytest.approx(0.2e-6)
+    g, scale, fixed = model.comparator_fit(trips(scale=0.008))
+    assert scale == pytest.approx(0.008)
+    assert fixed == pytest.approx(0.0, abs=1e-15)
+
+
+def test_comparator_fit_either_order():
+    one = trips(g=9.0, scale=-0.003, fixed=0.3e-6)
+    reverse = dict(reversed(list(one.items())))
+    assert model.comparator_fit(reverse) == pytest.approx(model.comparator_fit(one))
+
+
+def test_comparator_fit_mean_of_two_gains():
+    # 1/G is the mean of the preloads' slopes: G 8 at one, 12 at the other gives 9.6
+    t = trips(g=8.0, preloads=(25e-6,))
+    t.update(trips(g=12.0, preloads=(200e-6,)))
+    g, _, _ = model.comparator_fit(t)
+    assert g == pytest.approx(1 / ((1 / 8 + 1 / 12) / 2))
+
+
+def test_comparator_fit_swapped_pulls_fail():
+    t = trips()
+    t[25e-6, 12e-6], t[25e-6, 7e-6] = t[25e-6, 7e-6], t[25e-6, 12e-6]
+    with pytest.raises(MeasError):
+        model.comparator_fit(t)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.pop((200e-6, 7e-6)),
+    lambda t: t.update({(100e-6, 7e-6): 101e-6}),
+    lambda t: t.update({(200e-6, 7e-6): float("nan")}),
+    lambda t: t.update({(200e-6, 7e-6): float("inf")}),
+])
+def test_comparator_fit_missing_or_garbled(change):
+    t = trips()
+    change(t)
+    with pytest.raises(MeasError):
+        model.comparator_fit(t)
+
+
+def test_comparator_fit_one_preload_fails():
+    with pytest.raises(MeasError):
+        model.comparator_fit(trips(preloads=(100e-6, 100e-6)))
 
 
 def test_parameters_no_output_pole_fails():
@@ -60,11 +155,29 @@ def test_parameters_no_output_pole_fails():
 
 
 def test_comparison_worst_in_both_orders():
-    errs, worst = model.comparison({"src": 21.0, "snk": 19.0}, {"src": 20.0, "snk": 20.0})
-    assert errs["src"] == pytest.approx(5.0)
+    transistors = {("src", "lim0"): 5.0, ("snk", "lim7"): 40.0}
+    errs, worst = model.comparison({("src", "lim0"): 5.25, ("snk", "lim7"): 38.8}, transistors)
+    assert errs["src", "lim0"] == pytest.approx(5.0)
+    assert errs["snk", "lim7"] == pytest.approx(-3.0)
     assert worst == pytest.approx(5.0)
-    errs, worst = model.comparison({"src": 20.2, "snk": 18.0}, {"src": 20.0, "snk": 20.0})
+    errs, worst = model.comparison({("src", "lim0"): 5.1, ("snk", "lim7"): 36.0}, transistors)
     assert worst == pytest.approx(-10.0)
+
+
+def test_comparison_missing_point_fails():
+    with pytest.raises(MeasError):
+        model.comparison({("src", "lim0"): 5.0}, {("src", "lim0"): 5.0, ("snk", "lim0"): 5.0})
+
+
+def test_model_limits_every_point():
+    fig = {f"model_{side}_{point}_ma": float(lim + 1) for side in model.SIDES
+           for point, lim, _ in model.POINTS}
+    limits = model.model_limits(fig)
+    assert len(limits) == 10
+    assert limits["snk", "lim7"] == 8.0
+    del fig["model_src_trim31_ma"]
+    with pytest.raises(MeasError):
+        model.model_limits(fig)
 
 
 def test_read_figures():
@@ -102,3 +215,73 @@ def test_block_deck_without_end_fails():
 def test_params_svh():
     text = model.params_svh({"VDD": 3.3, "G_SRC": 10.5})
     assert text == "  .VDD(3.3),\n  .G_SRC(10.5)\n"
+
+
+def sweep_text(drop=None, extra=""):
+    lines = []
+    for side in ("src", "snk"):
+        for lim in range(8):
+            lines += [f"limit {side} {lim} {t} {5 * (lim + 1) * (1 + (t - 16) / 100):.5f}"
+                      for t in range(32)]
+            lines.append(f"cross {side} {lim} 20.{lim}")
+            lines.append(f"step {side} {lim} {5 * (lim + 1):.3f} {5.5 * (lim + 1):.3f} 1.0")
+    if drop:
+        lines = [ln for ln in lines if not ln.startswith(drop)]
+    return "noise\n" + "\n".join(lines) + "\n" + extra
+
+
+def test_sweep_parse_known_answer():
+    limits, cross, steps = sweep.parse(sweep_text())
+    assert limits["src"][7, 16] == pytest.approx(40.0)
+    assert limits["snk"][3, 0] == pytest.approx(16.8)
+    assert cross["snk"][5] == pytest.approx(20.5)
+    assert steps["src"][2] == (2, 15.0, 16.5, 1.0)
+
+
+@pytest.mark.parametrize("drop, extra", [("cross snk 4", ""), ("limit src 0 31", ""),
+                                         ("step snk 7", ""), (None, "cross src 2\n"),
+                                         (None, "cross src 2 abc\n"), (None, "cross src 2 nan\n"),
+                                         (None, "limit src 9 0 1.0\n")])
+def test_sweep_parse_missing_or_garbled(drop, extra):
+    with pytest.raises(MeasError):
+        sweep.parse(sweep_text(drop, extra))
+
+
+AGREEMENT_HEAD = "side,point,lim,trim,transistor_ma,model_ma,err_pct\n"
+
+
+def test_read_agreement(tmp_path):
+    path = tmp_path / "agreement.csv"
+    path.write_text(AGREEMENT_HEAD + "src,lim0,0,16,5.00000,5.10000,2.0000\n"
+                    "snk,trim31,3,31,24.00000,23.76000,-1.0000\n")
+    rows = sweep.read_agreement(path)
+    assert rows[0] == ("src", "lim0", 0, 16, 5.0, 5.1, 2.0)
+    assert rows[1][2:4] == (3, 31)
+    assert rows[1][6] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    AGREEMENT_HEAD,
+    "side,point,lim,trim,model_ma,transistor_ma,err_pct\nsrc,lim0,0,16,5.0,5.1,2.0\n",
+    AGREEMENT_HEAD + "src,lim0,0,16,5.0,5.1\n",
+    AGREEMENT_HEAD + "top,lim0,0,16,5.0,5.1,2.0\n",
+    AGREEMENT_HEAD + "src,lim0,0,16,5.0,abc,2.0\n",
+    # the error's sign swapped
+    AGREEMENT_HEAD + "src,lim0,0,16,5.0,5.1,-2.0\n",
+])
+def test_read_agreement_garbled(tmp_path, text):
+    path = tmp_path / "agreement.csv"
+    path.write_text(text)
+    with pytest.raises(MeasError):
+        sweep.read_agreement(path)
+
+
+def test_read_agreement_missing(tmp_path):
+    with pytest.raises(MeasError):
+        sweep.read_agreement(tmp_path / "agreement.csv")
+
+
+def test_view_of():
+    assert sweep.view_of("* gd_bias\n* gd_cmp, extracted by the project\n") == "extracted core"
+    assert sweep.view_of("* gd_cmp\n.subckt gd_cmp A B\n") == "schematic"
