@@ -119,8 +119,9 @@ def model_parameters(blocks, vdd):
         p[f"TRIP_SCALE_{side.upper()}"] = scale
         p[f"TRIP_FIXED_{side.upper()}"] = fixed
 
-    # output stage held in limit
-    p["V_HOLD"] = trimbench.DV_FOLLOW
+    # output stage held in limit: the input is the follower's offset less the limit's drop
+    # across the short
+    p["V_HOLD"] = trimbench.DV_FOLLOW - trimbench.I_LIM * trimbench.R_MIN
     for side in SIDES:
         off, hold = blocks[f"off_{side}_ua"], blocks[f"hold_{side}_ua"]
         if not (off > 0 and hold > 0):

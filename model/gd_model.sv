@@ -28,9 +28,9 @@ module gd_model #(
   parameter real TAU_DAC    = 0.95e-6,
   parameter real I_FLOOR    = 2.0e-6,
 
-  // output stage in limit, the input V_HOLD away: the off side's current and the pull that
+  // output stage in limit, INP V_HOLD from OUT: the off side's current and the pull that
   // holds the gain node
-  parameter real V_HOLD     = 0.25,
+  parameter real V_HOLD     = 0.23,
   parameter real I_OFF_SRC  = 0.1745e-3,
   parameter real I_OFF_SNK  = 0.1446e-3,
   parameter real I_HOLD_SRC = 8.67e-6,

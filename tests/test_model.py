@@ -54,7 +54,8 @@ def test_parameters_known_answer():
     assert p["I_OFF_SNK"] == pytest.approx(145e-6)
     assert p["I_HOLD_SRC"] == pytest.approx(8.5e-6)
     assert p["I_HOLD_SNK"] == pytest.approx(9.0e-6)
-    assert p["V_HOLD"] == pytest.approx(0.25)
+    # follower 0.25 V away less 20 mA across 1 Ohm
+    assert p["V_HOLD"] == pytest.approx(0.23)
 
 
 def test_parameters_sense_ratio_sign():
