@@ -19,9 +19,9 @@ up to 0.1 uA of sensed current (0.4 % at LIM 0, fast_hot).
 The comparator itself is a fixed-offset device. From the block runs at the LIM 0 and LIM 7
 preloads its trip at zero pull is the preload less 0.07 to 0.25 uA, with a proportional
 part below 0.001 %. The former fit at one preload of 100 uA had turned that offset into
--0.22 % (source) and -0.09 % (sink) of every preload. Fitting the comparator from two preloads alone (no change to the
-stage) still left the source at LIM 0 at +3.66 % (typical), +2.45 % (slow_cold) and
-+4.94 % (fast_hot).
+-0.22 % (source) and -0.09 % (sink) of every preload. Fitting the comparator from two
+preloads alone (no change to the stage) still left the source at LIM 0 at +3.66 %
+(typical), +2.45 % (slow_cold) and +4.94 % (fast_hot).
 
 Fix: a block run (bench deck model_stage) holds the amplifier in limit by a swept drive on
 one gain node, with the follower 0.25 V away and OUT 20 mV off VDD/2 (20 mA across 1 Ohm),
