@@ -220,8 +220,10 @@ reason for none) and what covers it in this repository.
      - serious
      - ``ilim_err_pct`` is the worst of LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3,
        source and sink, each against a transistor sweep of the same run; the comparator's
-       trip is fitted from block runs at two preloads.
-     - ``model`` bench, row ``model_agreement``; ``doc/notes/model-over-codes.md``
+       trip is fitted from block runs at two preloads. The larger part of the excess was the
+       output stage's off side, whose 0.14 to 0.21 mA in limit is sensed with the load; a
+       block run (``benches/model_stage.sp``) now gives it to the model.
+     - ``model`` bench, row ``model_agreement``; ``doc/notes/model-over-the-codes.md``
    * - E5
      - The tester procedure read TRIM[4:0], which was no pin, and applied the load before
        TEST, a state that no transistor run covered.

@@ -15,32 +15,37 @@ Currents are positive out of the IP unless a table says otherwise.
 
 The trim bench runs the production trim and then measures the trimmed limit at the
 corner. The trim itself always runs at 27 C, VDD 3.3 V and VDDD 1.2 V on the run's process
-and mismatch seed, with TEST = 1, LIM = 3, the follower at VDD/2, 20 mA sunk from OUT and
+and mismatch seed, with TEST = 1, LIM_SRC = LIM_SNK = 3, the follower at VDD/2, 20 mA sunk from OUT and
 1 nF on OUT. Each of the five SAR trials is a transient in which FLAG_SRC is read 15 us
 after the trial code's edge. The limit is measured at the corner's supply and temperature
-with TEST = 0 and LIM = 3, the follower at VDD/2 + 0.25 V for the source and VDD/2 - 0.25 V
-for the sink, and the load to VDD/2 swept by one DC sweep from 1 kOhm to 1 Ohm.
+with TEST = 0 and both codes at 3, the follower at VDD/2 + 0.25 V for the source and
+VDD/2 - 0.25 V for the sink, and the load to VDD/2 swept by one DC sweep from 1 kOhm to
+1 Ohm. At the corners (not in the mismatch samples) four more sweeps at the trimmed code
+read each side with the two codes apart.
 
 | figure | definition | rows |
 |---|---|---|
 | code | trim code (0 to 31) that the SAR leaves, bits from the MSB, each kept while FLAG_SRC > VDDD/2 at the strobe | |
-| fail | 1 when the code is 0 or 31, or when FLAG_SRC gave the same answer in all five trials | |
+| fail | 1 when the code is 0 or 31, or when FLAG_SRC gave the same answer in all five trials | trim_fail, trim_fail_mismatch |
 | sar_runs | trials that the SAR ran (5) | |
-| sar_unsettled | trials whose FLAG_SRC still crossed VDDD/2 in the 4 us before the strobe; such a trial can land one code either way | |
+| sar_unsettled | trials whose FLAG_SRC still crossed VDDD/2 in the 4 us before the strobe; such a trial can land one code either way | trim_sar_unsettled, trim_sar_unsettled_mismatch |
 | src_err_pct | 100 (I - 20 mA) / 20 mA of the source current with TRIM = code, at 1 Ohm and at 0.25 V / 22 mA (1.1 x the limit), the one of larger magnitude, sign kept | limit_source, limit_source_mismatch, limit_source_5pct |
 | snk_err_pct | the same for the sink current, into OUT | limit_sink, limit_sink_mismatch, limit_sink_5pct |
 | src_pre_pct, snk_pre_pct | as src_err_pct and snk_err_pct with TRIM = 16 (untrimmed) | |
 | src_rail_pct | source error with TRIM = code after the far end of the 1 Ohm load moves on, in the same sweep, from VDD/2 to VSS | short_to_rail_source |
 | snk_rail_pct | the same for the sink, the far end moved to VDD | short_to_rail_sink |
+| split_src_pct | as src_err_pct at LIM_SRC 7, LIM_SNK 0, against 40 mA (1.1 x is 44 mA) | limit_split_source |
+| split_snk_pct | as snk_err_pct at LIM_SRC 0, LIM_SNK 7, against 40 mA | limit_split_sink |
+| split_low_pct | the source at LIM_SRC 0, LIM_SNK 7 and the sink at LIM_SRC 7, LIM_SNK 0, each against 5 mA, the one of larger magnitude | limit_split_low |
 
 ### step
 
-The step bench holds the follower at VDD/2 + 0.25 V with LIM 3, TRIM 16 and a load of
+The step bench holds the follower at VDD/2 + 0.25 V with both codes at 3, TRIM 16 and a load of
 `cl` (1 nF by default) and 1 kOhm to VDD/2. Bench conductances to VDD/2 close with 10 ns
 edges and hold for 10 us: case a is 10 Ohm at 2 us, b is 1.05 x the DC limit at 17 us and
 c is 1 Ohm at 32 us. INP then steps to VDD/2 - 0.25 V at 45 us, and the sink cases d, e
 and f follow at 50, 65 and 80 us. At 93 us INP returns to VDD/2 + 0.25 V, 10 Ohm closes at
-96 us, LIM goes from 3 to 4 at 101 us on one 10 ns edge, and the load opens at 106 us. Two
+96 us, both codes go from 3 to 4 at 101 us on one 10 ns edge, and the load opens at 106 us. Two
 operating points with 1 Ohm closed, before the transient, give the DC limit of each side
 at the corner. They set the loads of b and e, so that those stay light overloads at every
 corner. `benches/post_step.py` makes the figures.
@@ -56,12 +61,22 @@ corner. `benches/post_step.py` makes the figures.
 | lim34_after_ma | the mean output current over the last 1 us before the load opens | |
 | ilim_dc_src_ma, ilim_dc_snk_ma | the DC limits at 1 Ohm | |
 
+With `case` 1 the bench runs another transient. LIM_SRC stays at 3 and LIM_SNK starts at 0.
+1 Ohm to VDD/2 closes at 2 us, so the source sits in limit, LIM_SNK steps to 7 at 10 us and
+back to 0 at 20 us, and the run ends at 30 us.
+
+| figure | definition | rows |
+|---|---|---|
+| code_change_pct | the output current's largest deviation, sign kept, in the 5 us after each LIM_SNK step from its mean over the 1 us before the first, in % of 20 mA | code_change_undisturbed |
+| code_change_before_ma | that mean | |
+
 ### pm, gain, swing, iq and offset
 
 | bench | setup | figure | definition | rows |
 |---|---|---|---|---|
 | pm | follower at VDD/2; `cl` and `rl` to VDD/2; the loop broken at INN by a series AC source, T = -v(OUT)/v(INN) | pm_deg, pm_fc_khz | 180 - abs(angle T) at abs(T) = 1, the worst crossing, and its frequency (`benches/post_loop.py`) | phase_margin |
-| gain | open loop; INP at VDD/2; a DC-only servo (1 MH, 1 F, corner 0.16 mHz) holds OUT at VDD/2; 1 nF and 1 kOhm to VDD/2 | av_db | 20 log10 abs(v(OUT)/v(INP)) at 0.1 Hz | dc_gain |
+| gain | open loop; INP at VDD/2; a DC-only servo (1 GH, 1 F, corner 5 uHz) holds OUT at VDD/2; 1 nF and 1 kOhm to VDD/2 | av_db | 20 log10 abs(v(OUT)/v(INP)) at 0.1 Hz | dc_gain |
+| | | servo_ratio | abs(v(INN)/v(OUT)) at 0.1 Hz, the servo's feedback; above 1e-7 the run stops with an error | |
 | swing | LIM 7; open loop with INN at VDD/2 and INP 0.2 V above it for 0 to 40 us and 0.2 V below for 40 to 80 us; a bench source draws 20 mA out of OUT, then pushes 20 mA in; 100 pF | high_mv, low_mv | VDD - V(OUT) at 39.9 us, and V(OUT) at 79.9 us | swing_source, swing_sink |
 | iq | LIM 3; follower at VDD/2; 1 nF and 1 kOhm to VDD/2; a 20 us transient | idd_ma | the mean VDD current over 19 to 20 us, with the 10 uA of the IBIAS source | quiescent |
 | | | iddd_ua, iload_ua | the mean VDDD current, and the current in the 1 kOhm load | |
@@ -91,15 +106,15 @@ to gmin stepping.
 
 | bench | setup | figure | definition | rows |
 |---|---|---|---|---|
-| sense | each regulated-cascode loop broken at its booster input, a gate, T = -v(RDS)/v(BIN); twelve points: quiescent at LIM 3, 40 mA at LIM 7 with TEST = 1, the other half in limit at LIM 7 into 4 Ohm, and the range ends (source OUT at 1.0 V and VDD - 0.2 V, sink at 0.2 V and VDD/2 + 0.3 V) at 20 mA and, for the sink, at 40 mA | src_pm_deg, snk_pm_deg | the worst margin over the points of each side, with its crossing frequency in src_pm_fc_khz and snk_pm_fc_khz | sense_stability_source, sense_stability_sink |
+| sense | each regulated-cascode loop broken at its booster input, a gate, T = -v(RDS)/v(BIN); twelve points: quiescent at LIM 3, 40 mA at LIM 7 with TEST = 1, the other half in limit at LIM 7 into 4 Ohm, and the range ends (source OUT at 1.0 V and VDD - 0.2 V, sink at 0.2 V and VDD/2 + 0.3 V) at 20 mA and, for the sink, at 40 mA (the bottom one at 0.35 V, which the slices can reach at 40 mA); each point's OUT must be within 20 mV of its aim and its load current within 2 % (the opposite-limit points: within 15 % of 40 mA), or the run stops with an error | src_pm_deg, snk_pm_deg | the worst margin over the points of each side, with its crossing frequency in src_pm_fc_khz and snk_pm_fc_khz | sense_stability_source, sense_stability_sink |
 | lloop | the limit loop broken at the comparator's sense input by a current injected between two ammeters, T = -i(vy)/i(vx); follower at VDD/2 + 0.25 V (source) or - 0.25 V (sink); load of 1.05 x the DC limit found at 1 Ohm, with 1 kOhm and `cl` to VDD/2; `case` 1 and 2 source at LIM 0 and 7, 3 and 4 sink | pm_deg, pm_fc_khz | margin at the crossing, and its frequency | limit_loop_pm |
 
 ### function, model, logic and flow
 
 | bench | figure | definition | rows |
 |---|---|---|---|
-| function | err_mv | the whole circuit with its pins from gd_trim_ctrl, a follower at VDD/2 + 0.25 V and then VDD/2 - 0.25 V through a 10 Ohm short that closes and opens: the worse abs(OUT - INP) 10 us after each release | function_typical, function |
-| model | ilim_err_pct | the model's limit against the transistors' at LIM 3, TRIM 16, the model's parameters taken from block runs at the same corner | model_agreement |
+| function | err_mv | the whole circuit with its pins from gd_trim_ctrl, a follower at VDD/2 + 0.25 V and then VDD/2 - 0.25 V through a 10 Ohm short that closes and opens, LIM_SRC_PIN 3 and LIM_SNK_PIN 5 for the source short, 5 and 3 for the sink short: the worse abs(OUT - INP) 10 us after each release | function_typical, function |
+| model | ilim_err_pct | the model's limit against the transistors' at LIM 0, 3 and 7 (TRIM 16) and at TRIM 0 and 31 (LIM 3), source and sink, the one of larger magnitude; the model's parameters taken from block runs at the same corner | model_agreement |
 | model | pre_src_pct, pre_snk_pct | the model's untrimmed limit at LIM 3, TRIM 16, against 20 mA | model_untrimmed_source, model_untrimmed_sink |
 | logic | failures, reset_unknowns | the failures of gd_trim_ctrl's Icarus bench around the model, and the unknown outputs of its reset test | logic_bench, logic_reset |
 | flow | violations | after the stock flow on `rtl/gd_trim_ctrl.sv`, the router's DRC violations left, the nets that break the antenna rule, and the max slew, capacitance and fanout violations of the final report | flow_violations |
@@ -120,6 +135,22 @@ run as records.
 | blk_cmp | gd_cmp with gd_bias; a LIM-3 preload of 100 uA and the 2 uA floors from bench sources; the pulls held at their levels in limit | trip_src_ua, trip_snk_ua | the sense current at which each half's pull reaches 12 uA, the loop's steady pull | |
 | | | trip_diff_pct | 100 (trip_snk - trip_src) / preload | cmp_trip |
 | blk_dac (core) | gd_dac at LIM 3, TRIM 16; each output into its comparator diode, whose sense stand-in is set to the preload plus 1.2 uA, the steady excess | match_pct | 100 (PRE_SNK - PRE_SRC) / PRE_SRC | dac_match |
+| blk_dac_iso (core) | gd_dac into gd_cmp's comparison nodes (gd_bias biasing both), TRIM 16; the held half at code 3 with its sense stand-in at the preload plus the steady excess, the other half idle (no sensed current, so its output collapses as in the IP) while its code steps 0 -> 7 -> 0 | src_dev_pct | PRE_SRC's largest deviation, sign kept, after the first LIM_SNK step from its value before it, in % | dac_code_isolation |
+| | | snk_dev_pct | the same for PRE_SNK while LIM_SRC steps | |
+
+### rail_short
+
+A record, no row. The follower at VDD/2 + 0.25 V (source) or - 0.25 V (sink), both codes at
+3, TRIM 16, 1 nF and 1 kOhm to VDD/2 and 1 Ohm to a far end, which moves from VDD/2 to the
+far rail (VSS for the source, VDD for the sink) at 10 us with a 10 ns edge. The ammeter
+carries the IP's own current, not the capacitor's.
+
+| figure | definition |
+|---|---|
+| src_before_ma, snk_before_ma | the mean current over the 1 us before the jump |
+| src_peak_ma, snk_peak_ma | the largest current within 5 us after it |
+| src_after_ma, snk_after_ma | the mean over 15 to 16 us |
+| src_over_ns, snk_over_ns | the time from the jump until the current last falls below 1.2 x its value at 15 to 16 us |
 
 A search in a sense bench that fails prints no figure for its level, so that the row reads
 as not measured.
