@@ -1,6 +1,6 @@
 * gain: open-loop DC gain into 1 kOhm to VDD/2
 .param lim_src=3 lim_snk=3 trim=16 test=0
-.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
+.param lim_src_b=3 lim_src_c=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp

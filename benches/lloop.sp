@@ -4,7 +4,7 @@
 .param side={case < 2.5 ? 1 : 0}
 .param lim={case == 1 ? 0 : (case == 3 ? 0 : 7)}
 .param lim_src={lim} lim_snk={lim} trim=16 test=0
-.param lim_src_b={lim} lim_snk_b={lim} lim_snk_c={lim} tlc=1 tlk=2
+.param lim_src_b={lim} lim_src_c={lim} lim_snk_b={lim} lim_snk_c={lim} tlc=1 tlk=2
 .param point=1 rload=1 record=0
 .csparam case={case}
 .csparam record={record}

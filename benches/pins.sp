@@ -1,9 +1,12 @@
 * register pins, 10 ns edges
-* The including deck sets lim_src, lim_snk, trim and test. LIM_SRC changes to lim_src_b
-* at tlc; LIM_SNK changes to lim_snk_b at tlc and to lim_snk_c at tlk.
-VS2 s2s 0 pwl(0 {vddd*bit(lim_src,2)} {tlc} {vddd*bit(lim_src,2)} {tlc+10n} {vddd*bit(lim_src_b,2)})
-VS1 s1s 0 pwl(0 {vddd*bit(lim_src,1)} {tlc} {vddd*bit(lim_src,1)} {tlc+10n} {vddd*bit(lim_src_b,1)})
-VS0 s0s 0 pwl(0 {vddd*bit(lim_src,0)} {tlc} {vddd*bit(lim_src,0)} {tlc+10n} {vddd*bit(lim_src_b,0)})
+* The including deck sets lim_src, lim_snk, trim and test. Each code changes to its _b
+* value at tlc and to its _c value at tlk.
+VS2 s2s 0 pwl(0 {vddd*bit(lim_src,2)} {tlc} {vddd*bit(lim_src,2)} {tlc+10n} {vddd*bit(lim_src_b,2)}
++ {tlk} {vddd*bit(lim_src_b,2)} {tlk+10n} {vddd*bit(lim_src_c,2)})
+VS1 s1s 0 pwl(0 {vddd*bit(lim_src,1)} {tlc} {vddd*bit(lim_src,1)} {tlc+10n} {vddd*bit(lim_src_b,1)}
++ {tlk} {vddd*bit(lim_src_b,1)} {tlk+10n} {vddd*bit(lim_src_c,1)})
+VS0 s0s 0 pwl(0 {vddd*bit(lim_src,0)} {tlc} {vddd*bit(lim_src,0)} {tlc+10n} {vddd*bit(lim_src_b,0)}
++ {tlk} {vddd*bit(lim_src_b,0)} {tlk+10n} {vddd*bit(lim_src_c,0)})
 RS2 s2s lim_src2 1k
 RS1 s1s lim_src1 1k
 RS0 s0s lim_src0 1k

@@ -1,6 +1,6 @@
 * pm: phase margin of the follower at unity gain
 .param lim_src=3 lim_snk=3 trim=16 test=0
-.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
+.param lim_src_b=3 lim_src_c=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 .param cl=1n rl=1k
 .include benches/harness.sp
 .include benches/pins.sp

@@ -71,13 +71,20 @@ def code_change_figures(t, i, t_steps=T_CODE, window=T_WINDOW, i_nominal=I_NOMIN
             "code_change_before_ma": before * 1e3}
 
 
-def figures_code(run_dir):
+def figures_code(run_dir, sign=1):
+    """Case 1 (sign 1, the source in limit) or 2 (sign -1, the sink, its current into OUT)."""
     t, (i,) = wave.read_wrdata(Path(run_dir) / "step_code_wave.txt", nvec=1)
-    return code_change_figures(t, i)
+    return code_change_figures(t, sign * i)
 
 
 if __name__ == "__main__":
-    case = os.environ.get("SIGNOFF_CASE", "0")
-    run = figures_code if float(case) == 1 else figures
-    for k, v in run(os.environ.get("SIGNOFF_DIR", ".")).items():
+    case = float(os.environ.get("SIGNOFF_CASE", "0"))
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    if case == 0:
+        out = figures(run_dir)
+    elif case in (1, 2):
+        out = figures_code(run_dir, 1 if case == 1 else -1)
+    else:
+        raise SystemExit(f"post_step: no case {case:g}")
+    for k, v in out.items():
         print(f"{k} = {v:.6g}")

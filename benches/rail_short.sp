@@ -1,6 +1,6 @@
 * rail_short: the 1 Ohm short in limit jumps from VDD/2 to the far rail
 .param lim_src=3 lim_snk=3 trim=16 test=0
-.param lim_src_b=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
+.param lim_src_b=3 lim_src_c=3 lim_snk_b=3 lim_snk_c=3 tlc=1 tlk=2
 * side 1: sourcing, the far end to VSS; side 0: sinking, the far end to VDD
 .param side=1
 .include benches/harness.sp

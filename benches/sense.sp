@@ -1,6 +1,7 @@
 * sense: phase margin of each regulated-cascode loop of the sense mirrors
 .param lim=3 trim=16 test=0
-.param lim_src={lim} lim_snk={lim} lim_src_b={lim} lim_snk_b={lim} lim_snk_c={lim} tlc=1 tlk=2
+.param lim_src={lim} lim_snk={lim} lim_src_b={lim} lim_src_c={lim} lim_snk_b={lim}
+.param lim_snk_c={lim} tlc=1 tlk=2
 * OUT at out_v + out_k VDD, the load to ret_k VDD; side 1 breaks the source loop
 .param point=1 side=1 out_v=0 out_k=0.5 ret_k=0.5 iload=0 rload=1k gain=1
 .param record=0

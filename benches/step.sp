@@ -1,10 +1,13 @@
 * step: overload steps of the follower, source and sink, and a change of limit code
 * case 1: the source held in limit at 1 Ohm while LIM_SNK steps 0 -> 7 -> 0
+* case 2: the sink held in limit at 1 Ohm while LIM_SRC steps 0 -> 7 -> 0
 .param case=0
 .csparam case={case}
-.param lim_src=3 lim_snk={case == 1 ? 0 : 3} trim=16 test=0
-.param lim_src_b={case == 1 ? 3 : 4} lim_snk_b={case == 1 ? 7 : 4} lim_snk_c={case == 1 ? 0 : 4}
-.param tlc={case == 1 ? 10u : 101u} tlk={case == 1 ? 20u : 200u}
+.param inlim={case > 0.5 ? 1 : 0}
+.param lim_src={case == 2 ? 0 : 3} lim_snk={case == 1 ? 0 : 3} trim=16 test=0
+.param lim_src_b={case == 1 ? 3 : (case == 2 ? 7 : 4)} lim_src_c={case == 2 ? 0 : (case == 1 ? 3 : 4)}
+.param lim_snk_b={case == 1 ? 7 : (case == 2 ? 3 : 4)} lim_snk_c={case == 1 ? 0 : (case == 2 ? 3 : 4)}
+.param tlc={case > 0.5 ? 10u : 101u} tlk={case > 0.5 ? 20u : 200u}
 .param cl=1n
 * 1.05 x the dc limit, set in .control, so that cases b and e stay light at every corner
 .param gbs=0.084 gbk=0.084
@@ -16,7 +19,7 @@
 * follower 0.25 V above, then below VDD/2
 Vin ins0 0 pwl(0 {vdd/2+0.25} 45u {vdd/2+0.25} 45.1u {vdd/2-0.25} 93u {vdd/2-0.25}
 + 93.1u {vdd/2+0.25})
-Vofs ins ins0 dc 0
+Vofs ins ins0 dc {case == 2 ? -0.5 : 0}
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
 + lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
@@ -30,14 +33,14 @@ Rl out mid 1k
 Vg gsh 0 pwl(0 0 2u 0 2.01u 0.1 12u 0.1 12.01u 0 17u 0 17.01u {gbs} 27u {gbs} 27.01u 0
 + 32u 0 32.01u 1 42u 1 42.01u 0 50u 0 50.01u 0.1 60u 0.1 60.01u 0 65u 0 65.01u {gbk}
 + 75u {gbk} 75.01u 0 80u 0 80.01u 1 90u 1 90.01u 0 96u 0 96.01u 0.1 106u 0.1 106.01u 0)
-Bsh out mid I = v(out,mid)*v(gsh)*(1-{case})
-* 1 Ohm for the dc limit, on for the operating points only, and from 2 us in case 1
+Bsh out mid I = v(out,mid)*v(gsh)*(1-{inlim})
+* 1 Ohm for the dc limit, on for the operating points only, and from 2 us in cases 1 and 2
 Vgdc gdc 0 dc 0
-Vgck gck 0 pwl(0 0 2u 0 2.01u {case})
+Vgck gck 0 pwl(0 0 2u 0 2.01u {inlim})
 Bdc out mid I = v(out,mid)*(v(gdc)+v(gck))
 
 .control
-if case = 1
+if case > 0.5
   tran 10n 30u
   wrdata step_code_wave.txt i(vam)
 else

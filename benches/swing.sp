@@ -1,6 +1,6 @@
 * swing: output swing while 20 mA is forced out of and into OUT at LIM 7
 .param lim_src=7 lim_snk=7 trim=16 test=0
-.param lim_src_b=7 lim_snk_b=7 lim_snk_c=7 tlc=1 tlk=2
+.param lim_src_b=7 lim_src_c=7 lim_snk_b=7 lim_snk_c=7 tlc=1 tlk=2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp

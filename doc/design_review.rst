@@ -14,7 +14,10 @@ benches, layout and extraction, model, logic and flow, documents and set-up), an
 those of the reading of the plan for independent limits and the thermal shutdown
 ("guepard-drive: architecture and budgets", section 9) by a reviewer who had no part in it.
 E3, E4, W1 and W5 concern the redrawn sense cells and the thermal shutdown, which are not
-built yet, so they have no row here.
+built yet, so they have no row here. X1 to X5 are the findings of a reading, by a reviewer
+who had no part in it, of the change that switches the DAC's PMOS charge compensation
+between psc and VDD (``doc/notes/dac-idle-half-collapse.md``), with runs on the extracted
+core.
 Each row gives the failing case in the project's terms, its severity, the fix (or the
 reason for none) and what covers it in this repository.
 
@@ -286,3 +289,38 @@ reason for none) and what covers it in this repository.
      - The proof runs with PATH=/usr/local/bin:/usr/bin:/bin; make exports the venv's bin
        first.
      - the set-up run named in the README
+   * - X1
+     - The sink half enters limit from idle: the compensation capacitors of the groups
+       that are off sit on psc and add their charge to the units' on yb, so the 1 Ohm sink
+       short settles later (1.22 to 1.44 us at typical, 1.35 to 1.60 us at fast_hot).
+     - moderate
+     - Kept: ``overload_settle`` (2 us) holds at every corner. Gating each capacitor on
+       the half's in-limit state would remove the cost but needs an in-limit signal from
+       ``gd_cmp``; not built.
+     - step bench ``settle_f_us``, row ``overload_settle``; the note's table
+   * - X2
+     - psc's drop below VDD in compliance was quoted as 0.35 to 0.45 V; the extracted
+       DAC reads 0.45 to 0.56 V (LIM_SNK 7 to 0, typical).
+     - minor
+     - The note and the block reference give the measured drop.
+     - ``doc/blocks.md``, ``doc/notes/dac-idle-half-collapse.md``
+   * - X3
+     - No whole-circuit case changes LIM_SNK while the sink is in limit, though the change
+       slowed PRE_SNK's own settling on a code step (block run, 0 to 7: 1.4 to 2.0 us, was
+       1.0 to 1.3 us).
+     - minor
+     - Not run on the whole circuit; the block figures stand in ``doc/blocks.md``.
+     - ``blk_dac`` settling figures
+   * - X4
+     - The reverse direction (sink in limit while LIM_SRC steps) was judged by no row.
+     - minor
+     - The step bench's case 2 and a project row.
+     - row ``code_change_undisturbed_sink``
+   * - X5
+     - ``blk_dac_iso`` loads each half as the IP does, but its held half is fed by a
+       fixed current, so a rise of its preload above the floor and the excess clips the
+       reading, and it never has an idle half enter limit.
+     - minor
+     - Accepted for a block row: a clipped reading still fails beyond 2 %; the entry is
+       covered on the whole circuit by X1's cover.
+     - ``core.toml`` row ``dac_code_isolation``

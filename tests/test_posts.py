@@ -744,3 +744,20 @@ def test_code_change_as_script(tmp_path):
     r = subprocess.run([sys.executable, str(BENCHES / "post_step.py")], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and r.stdout == ""
+
+
+def test_code_change_case_2_reads_the_sink_current_into_out(tmp_path):
+    t, i = _code_wave(0.6, 0.9)
+    _write_real(tmp_path / "step_code_wave.txt", t, -i)          # sinking: negative
+    out = post_step.figures_code(tmp_path, sign=-1)
+    assert out["code_change_pct"] == pytest.approx(4.5, abs=0.05)
+    assert out["code_change_before_ma"] == pytest.approx(20.0, abs=1e-6)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CASE="2")
+    r = subprocess.run([sys.executable, str(BENCHES / "post_step.py")], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    assert _figures(r.stdout)["code_change_pct"] == pytest.approx(4.5, abs=0.05)
+    env["SIGNOFF_CASE"] = "3"
+    r = subprocess.run([sys.executable, str(BENCHES / "post_step.py")], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and r.stdout == ""

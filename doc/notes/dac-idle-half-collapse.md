@@ -27,7 +27,7 @@ are needed only where the units dump charge.
 Fix (one attempt): XDP's channels now swing between psc and VDD instead of between the
 code's rails. Two small PMOS switches a group tie its capacitor to VDD while the group is
 on (gate on the complement of the code bit) and to psc while it is off (gate on the code
-bit). In compliance psc sits 0.35 to 0.45 V below VDD, where the capacitor's channel is
+bit). In compliance psc sits 0.45 to 0.56 V below VDD (LIM_SNK 7 to 0, typical, extracted), where the capacitor's channel is
 nearly gone, so it returns about the same charge as before. In collapse psc sits near VDD
 and the capacitor does not move, just as the units do not. Widths are unchanged. XDN was
 left as it is: a copy with its channels on switched nodes as well did not reduce the
@@ -58,3 +58,24 @@ cell gains six PMOS switches (2 um by 0.5 um) and three lines on the PMOS bus. O
 whole circuit at typical the trim bench's rows, the step bench's default case
 (settle 1.44 us, ripple 0.044 %) and lloop (66.7 degrees at the worst point) stay met,
 and `signoff run signoff/core.toml` passes (dac_match, cmp_trip, DRC, LVS).
+
+## Cost on entering limit
+
+A reading of the change by worked cases, with runs on the extracted core (1 nF, LIM 3),
+found its price. While the sink half is idle, the XDP of every group that is off sits on
+psc, which is at VDD. When the sink enters limit, psc falls to its working level and those
+capacitors draw charge off yb in the same direction as the units that turn on, so every
+code below 7 behaves almost like code 7 on entry. yb dips -66 mV instead of -34 mV at
+LIM_SNK 0 (block run, typical), and the 1 Ohm sink short of the step bench (case f) became
+the slowest case of `overload_settle`:
+
+| corner | settle_us before | after |
+|---|---|---|
+| typical | 1.218 us | 1.440 us |
+| slow_cold | 1.126 us | 1.309 us |
+| fast_hot | 1.353 us | 1.601 us |
+| ff, 125 C, 3.0 V | 1.362 us | 1.611 us |
+
+The row (2 us) holds at every corner, so the change is kept. Gating each XDP on its code
+bit and on the half's in-limit state would remove the cost, but needs a 3.3 V in-limit
+signal from gd_cmp, which the plan does not have yet.
