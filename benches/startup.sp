@@ -1,5 +1,5 @@
 * startup: power-up of the whole circuit, and a short with no logic supply
-.option num_threads=1
+.option num_threads=1 reltol=1e-4
 .include cells/guepard_drive.sp
 
 * supplies and ibias sources

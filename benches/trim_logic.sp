@@ -72,10 +72,10 @@ Rtest test_q test 1k
 shell rm -f gd_trim_ctrl_cosim.vvp
 shell iverilog -g2012 -s gd_trim_ctrl_cosim -o gd_trim_ctrl_cosim.vvp $ROOT/rtl/gd_trim_ctrl_cosim.sv $ROOT/rtl/gd_trim_ctrl.sv || echo "Error: gd_trim_ctrl did not compile"
 * DONE rises at about 83 us with the RTL's SETTLE of 160
-* The step is held to 10 ns. With free steps the transistors rejected one across the
+* The step is held to 5 ns. With longer steps the transistors rejected one across the
 * logic's output at 1.45 us, after d_cosim had already run Icarus to it, and the shim
 * printed a time reversal, which voids the run.
-tran 50n 90u 0 10n
+tran 50n 90u 0 5n
 
 * registers: both codes 3 and TEST_A held from the load on, DONE risen
 let hi = v(vddd)/2

@@ -25,7 +25,9 @@ def one(folder, pattern):
 def limit_against_load(trim_dir, dst):
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     for side, label in (("src", "source"), ("snk", "sink")):
-        paths = sorted(Path(trim_dir).glob(f"lim_{side}_t*.txt"))
+        # the split-code sweeps (lim_SIDE_tNN_sXkY) are not drawn
+        paths = sorted(p for p in Path(trim_dir).glob(f"lim_{side}_t*.txt")
+                       if p.stem[len(f"lim_{side}_t"):].isdigit())
         if not paths:
             raise wave.MeasError(f"{trim_dir}: no lim_{side}_t*.txt")
         for path in paths:

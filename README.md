@@ -2,8 +2,9 @@
 
 guepard-drive is an analog output-buffer IP on IHP SG13G2 (hv MOS, rppd, cap_cmim): a
 rail-to-rail class-AB buffer for 3.0 to 3.6 V and -40 to 125 C that drives 100 pF to 1 nF
-cables with 1 kOhm to mid-supply, and holds its source and sink current to a programmable,
-trimmed limit (5 to 40 mA in 5 mA steps; 20 mA at code 3) with no series sense resistor.
+cables with 1 kOhm to mid-supply, and holds its source and sink current each to its own
+programmable, trimmed limit (LIM_SRC and LIM_SNK, 5 to 40 mA in 5 mA steps; 20 mA at code
+3) with no series sense resistor.
 Two of its 20 output slices feed a 1/20 replica whose drain a regulated cascode holds at
 the output voltage, so the sensed current is 1/200 of the output current; a current
 comparator sets it against a preload from a trimmed current DAC and pulls on the gain node
@@ -90,12 +91,15 @@ would stand in `signoff/pending`, which CI prints; it is empty. Only a last line
 - ngspice 45 with the OSDI PSP models and its d_cosim code model with the Icarus shim
   (ivlng), Icarus Verilog 13, Magic 8.3, Netgen, KLayout, Yosys with read_slang, OpenROAD
   and OpenSTA with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the
-  IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), GNU make, and python3 with numpy
-  and the klayout module (pytest, matplotlib and klayout come from `make setup`).
+  IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), GNU make, and python3 with its
+  venv module. `make setup` makes a virtual environment in `build/venv` and installs numpy,
+  pytest, matplotlib and klayout there, never into the system Python (Debian's python3
+  refuses a system-wide pip); the Makefile puts its bin first on PATH for pytest and every
+  `signoff` call, since the configurations call a bare `python3`.
 
 ## The two commands
 
-- `make sim`: sets up the Python packages and runs the main job, the function bench at
+- `make sim`: sets up the venv and runs the main job, the function bench at
   typical (the whole circuit with gd_trim_ctrl through d_cosim, as a follower through a
   10 Ohm overload, source then sink), and plots OUT and the output current to
   `doc/function_typical.png`.

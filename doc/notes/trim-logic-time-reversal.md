@@ -19,3 +19,8 @@ function bench. Five variants, run to 5 us (pins 5 and 2, 3 and 3, 7 and 0, TEST
 and 1.5 us), printed no reversal, against two of three with free steps. The whole deck
 then ran in 58 s of CPU and read code 14, DONE at 82.95 us, TRIM_FAIL 0, the trim bench's
 code on the same view.
+
+With the drawn DAC split and extracted, the 10 ns hold no longer sufficed: `make
+trim-logic` on commit 88d71df printed the reversal again at 1.448 us. Scratch copies of the
+deck run to 5 us with the step held to 10, 5 and 2 ns printed it at 10 ns only, so the
+deck now holds the step to 5 ns.
