@@ -24,7 +24,8 @@ the blocks, from the floorplan's routing lengths.
 | INP, INN | in | VSS - 0.1 V to 1.9 V at 3.0 V | amplifier inputs |
 | OUT | out | rail to rail | buffer output |
 | IBIAS | in | | 10 uA sunk from the bench source |
-| LIM2..LIM0 | in | VDDD | limit code, 5 to 40 mA in 5 mA steps |
+| LIM_SRC2..LIM_SRC0 | in | VDDD | source limit code, 5 to 40 mA in 5 mA steps |
+| LIM_SNK2..LIM_SNK0 | in | VDDD | sink limit code, 5 to 40 mA in 5 mA steps |
 | TRIM4..TRIM0 | in | VDDD | trim code |
 | TEST | in | VDDD | test mode: cuts the pull, keeps the flags |
 | FLAG_SRC, FLAG_SNK | out | VDDD | limit flags |
@@ -179,7 +180,11 @@ and 3 above about 0.4 MHz; the ten floors it also copies are taken back by a mir
 DAC's reference FRS. What remains, G times the excess, flows through a one-way diode whose
 node is clamped about 0.1 V short of conduction below the limit, and is copied 1:1 into GP
 to pull it up. The sink half is the mirror image and pulls GN down. The flags rise when the
-pull exceeds 7 uA, the loop's steady pull less G times half a trim step.
+pull exceeds 7 uA, the loop's steady pull less G times half a trim step. The model's block
+run of the output stage in limit (`benches/model_stage.sp`) reads that steady pull at 8.2
+to 8.7 uA rather than the 12 uA assumed for the threshold, so the search lands a little
+low; the trimmed limits read -2.1 to +1.7 % at the three corners (CI run of commit
+2d75bc3).
 
 | port | function |
 |---|---|
@@ -199,8 +204,9 @@ shifts a VDD-level flag to VDDD (ports VDD, VSS, VDDD, A, Y); VDDD at 0 gives Y 
 draws static current.
 
 gd_por (ports VDD, VSS, VDDD, IB, POR) holds POR high at the VDD level while VDDD is absent
-or below about 0.6 to 0.85 V over the corners, and drives the nine shifters' force inputs,
-so that LIM = 0, TRIM = 16 and TEST = 0 until the logic supply is valid. It draws the 2 uA
+or below about 0.6 to 0.85 V over the corners, and drives the twelve shifters' force
+inputs, so that LIM_SRC = LIM_SNK = 0, TRIM = 16 and TEST = 0 until the logic supply is
+valid. It draws the 2 uA
 of IB plus at most 1 uA; a 0.5 uA source added while POR is high gives its hysteresis
 (`runs/crossings.md` gives the thresholds).
 

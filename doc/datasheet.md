@@ -110,14 +110,16 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 3f71c75 (`.ci/run` in a fresh clone with
-an empty HOME, 2026-12-22), which ended on SIGNOFF PASS for both configurations. The view
-"extracted core" is the whole circuit with the four drawn cells simulated from their
-extracted, finger-merged netlists (capacitance only) and the rest from its schematic with
-estimated wire loads. "Extracted block" is one drawn cell alone. "Model" is
+The figures below come from the CI run of commit 2d75bc3 (`.ci/run` in a fresh clone, run
+with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
+2026-12-22), which ended on SIGNOFF PASS for both configurations, unless a row names another
+run. The view "extracted core" is the whole circuit with the four drawn cells simulated
+from their extracted, finger-merged netlists (capacitance only) and the rest from its
+schematic with estimated wire loads. "Extracted block" is one drawn cell alone. "Model" is
 `model/gd_model.sv` with its parameters from block runs at the same corner. Corners:
 typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passives, VDDD
-1.08 V), fast_hot (ff, 3.6 V, 125 C, fast passives, VDDD 1.32 V).
+1.08 V), fast_hot (ff, 3.6 V, 125 C, fast passives, VDDD 1.32 V). "LIM" without a side
+means both codes at that value.
 
 ### Current limit
 
@@ -128,30 +130,49 @@ typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passive
 | untrimmed sink limit | as above | +2.39 % | -1.10 % | +3.80 % | | extracted core |
 | source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
 | sink limit after trim | as above | -1.15 % | -2.08 % | +1.73 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.04 to +1.69 % / -3.28 to +3.69 % | | | +-10 % (stretch +-5 %) | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.24 to +1.80 % / -3.77 to +3.38 % | | | +-10 % (stretch +-5 %) | extracted core |
+| source limit, split codes | LIM_SRC 7, LIM_SNK 0, after trim, against 40 mA | -0.56 % | -1.19 % | +1.26 % | +-10 % | extracted core |
+| sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.42 % | -1.30 % | +1.63 % | +-10 % | extracted core |
+| 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.53 % | -6.36 % | +-10 % | extracted core |
+| source limit while LIM_SNK steps | LIM_SRC 3, 1 Ohm, 1 nF, LIM_SNK 0 -> 7 -> 0, largest deviation in 5 us after each step, of 20 mA | -1.18 % | -1.12 % | -1.23 % | +-5 % | extracted core |
+| sink limit while LIM_SRC steps | LIM_SNK 3, as above with the halves exchanged | -0.13 % | -0.13 % | -0.14 % | +-5 % | extracted core |
 | source limit, OUT shorted to VSS | trimmed, 1 Ohm to VSS | +2.22 % | +1.79 % | +3.29 % | +-10 % | extracted core |
 | sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.03 % | +4.02 % | +6.67 % | +-10 % | extracted core |
-| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.22 us | 1.12 us | 1.35 us | 2 us | extracted core |
-| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.027 % | 0.094 % | 0.039 % | 5 % | extracted core |
-| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 67.0 deg | 64.9 deg | 62.6 deg | 60 deg | extracted core |
-| model against transistors | limit at LIM 3, TRIM 16, 1 Ohm, the worse side | +0.91 % | +0.73 % | +1.22 % | +-5 % | model |
-| untrimmed limit, source / sink | LIM 3, TRIM 16 | +3.08 / +3.23 % | +1.26 / +1.16 % | +4.48 / +4.81 % | -16 to +15 % | model |
-| limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.96 us | 0.89 us | 1.18 us | | model |
+| current spike, short jumping to the far rail | in limit, 1 Ohm from VDD/2 to the far rail in 10 ns, source / sink peak | 103 / 109 mA | 98 / 111 mA | 102 / 101 mA | | extracted core (`runs/short-to-rail.md`, commit 3cc4443) |
+| duration of that spike | until the current stays within 1.2 x the limit, source / sink | 71 / 51 ns | 80 / 53 ns | 66 / 51 ns | | as above |
+| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.44 us | 1.31 us | 1.60 us | 2 us | extracted core |
+| overload settle at LIM 0 / LIM 7 | as above, 1 nF, both codes at 0 or at 7 | 2.33 / 1.63 us | 2.95 / 1.63 us | 1.82 / 1.90 us | none (2 us holds at the 20 mA code) | extracted core (step bench with `--at lim_src --at lim_snk`, commit 2d75bc3; fast_hot at LIM 0 from a copy of the deck at reltol 1e-4) |
+| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.044 % | 0.162 % | 0.069 % | 5 % | extracted core |
+| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 66.7 deg | 64.6 deg | 62.5 deg | 60 deg | extracted core |
+| model against transistors | LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3, 1 Ohm, both sides, the worst | +0.13 % | +0.39 % | +0.31 % | +-5 % | model |
+| untrimmed limit, source / sink | LIM 3, TRIM 16 | +2.19 / +2.48 % | +0.62 / +0.53 % | +3.32 / +3.90 % | -16 to +15 % | model |
+| limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.95 us | 0.88 us | 1.16 us | | model |
+
+The model's overload step at every code is in `runs/model-sweep.md` (`make model-sweep` on
+commit 2d75bc3). At LIM 0 the transistors settle more slowly than at the 20 mA code: the
+10 Ohm and 1 Ohm overloads drive the output five to fifty times past a 5 mA limit, and the
+gain node has further to travel. The 5 mA side of the split
+codes reads about 6.5 % low at 1.1 x the limit and within 1 % at 1 Ohm: at 5 mA the
+limit's knee takes a larger share of the light overload.
 
 ### Amplifier
 
 | parameter | conditions | typical | slow_cold | fast_hot | limit | view |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | 1 kOhm to VDD/2 | 95.0 dB | 96.6 dB | 99.8 dB | 60 dB | extracted core |
+| open-loop DC gain | 1 kOhm to VDD/2, at 0.1 Hz | 93.9 dB | 95.2 dB | 97.9 dB | 60 dB | extracted core |
 | phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 75.6 deg | 78.1 deg | 72.2 deg | 45 deg | extracted core |
 | unity-gain bandwidth | follower, 100 pF (the model, from the pm bench's crossing) | 0.44 MHz | 0.40 MHz | 0.47 MHz | | model |
 | slew rate | follower, 100 pF, 0.6 V about VDD/2 | 0.89 V/us | 0.80 V/us | 0.99 V/us | | extracted core |
 | sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.4 / 80.6 deg | 86.9 / 82.1 deg | 72.9 / 77.8 deg | 45 deg | extracted core |
 | output swing at 20 mA, high / low | LIM 7, 3.0 V, slow, -40 C | | 178 / 100 mV | | 300 mV | extracted core |
 | quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C | 0.868 mA | | | 1.5 mA | extracted core |
-| start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.3 us | 15.4 us | 13.2 us | 20 us | extracted core |
+| start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.4 us | 15.4 us | 13.2 us | 20 us | extracted core |
 | follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.049 mV | 0.035 mV | 0.015 mV | 5 mV typical, 10 mV | extracted core |
 | input offset sigma | 30 mismatch seeds, typical | 2.2 mV | | | 3 mV (stretch) | extracted core |
+
+The open-loop gain reads about 1 dB lower than in earlier releases: the gain bench's DC
+servo now feeds back 2.5e-9 of OUT at 0.1 Hz, against -2.5e-6 before, which had overstated
+the gain.
 
 ### Drawn blocks alone
 
@@ -161,45 +182,49 @@ typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passive
 | source sense ratio, range ends | OUT at 1.0 V / VDD - 0.2 V | +0.02 / -0.50 % | -0.07 / -0.54 % | +0.08 / -0.57 % | +-1 % | extracted block |
 | sink sense ratio | pair at 2 mA, OUT at VDD/2 | +0.047 % | +0.127 % | -0.011 % | +-0.5 % | extracted block |
 | sink sense ratio, range ends | OUT at 0.2 V / VDD/2 + 0.3 V | +0.01 / +0.06 % | +0.00 / +0.14 % | +0.35 / -0.00 % | +-1 % | extracted block |
-| DAC match, PRE_SNK against PRE_SRC | LIM 3, TRIM 16 | +0.007 % | +0.001 % | +0.045 % | +-0.5 % | extracted block |
+| DAC match, PRE_SNK against PRE_SRC | LIM 3, TRIM 16 | +0.007 % | +0.001 % | +0.046 % | +-0.5 % | extracted block |
+| DAC code isolation | PRE_SRC at LIM_SRC 3 while the idle sink half's code steps 0 -> 7 -> 0, largest deviation | +0.67 % | +0.69 % | -0.59 % | +-2 % | extracted block |
 | comparator trip, sink against source | LIM 3 preload, 12 uA of pull | +0.19 % | +0.12 % | +0.24 % | +-0.5 % | extracted block |
 
 ### Trim logic
 
 | parameter | conditions | value | limit | view |
 |---|---|---|---|---|
-| bench failures | SAR from untrimmed -13 %, nominal and +14 %, stuck flags, TRIM_OVR, skewed LIM_PIN and TRIM_PIN changes | 0 | 0 | RTL around the model (Icarus) |
+| bench failures | SAR from untrimmed -13 %, nominal and +14 %, stuck flags, TRIM_OVR, skewed changes of LIM_SRC_PIN, LIM_SNK_PIN and TRIM_PIN, reset and test mode of both codes | 0 | 0 | RTL around the model (Icarus) |
 | unknown outputs after reset | inputs at x and then z during reset | 0 | 0 | RTL (Icarus) |
 | routing and DRC violations | stock OpenROAD flow, sg13g2_stdcell | 0 | 0 | routed |
-| worst slack, slow corner | 1.08 V, 125 C, 10 MHz, 5 % derate | 0.31 ns (hold) | 0 | routed |
-| worst slack, fast corner | 1.32 V, -40 C, 10 MHz, 5 % derate | 0.10 ns (hold) | 0 | routed |
-| trim code through d_cosim | the logic trims the transistors at typical | 14 (the trim bench: 14) | | extracted core with the RTL (`runs/trim-logic.md`) |
+| worst slack, slow corner | 1.08 V, 125 C, 10 MHz, 5 % derate | 0.18 ns | 0 | routed |
+| worst slack, fast corner | 1.32 V, -40 C, 10 MHz, 5 % derate | 0.10 ns | 0 | routed |
+| trim code through d_cosim | the logic trims the transistors at typical in the tester's order | 14 (the trim bench: 14) | | extracted core with the RTL (`runs/trim-logic.md`, commit 2d75bc3) |
 
-At typical and fast_hot the untrimmed limit lies 3 to 5 % above 20 mA in the model and 2
-to 4 % above it in the transistors. A fixed part of the excess (the comparator's steady
-pull over its gain) makes the lower codes read higher in relative terms, +6 % at LIM 0 in
-the model (`runs/model-sweep.md`). The trim is made at LIM 3 only.
+The untrimmed limit lies 2 to 4 % above 20 mA at typical and fast_hot, in the model and
+in the transistors alike. In limit the output stage's off side still carries 0.14 to
+0.21 mA, which the sense pair sees with the load, so the low codes read lower in relative
+terms than the high ones for the source: +1.6 % at LIM 0 against +2.2 % at LIM 3 in the
+model at typical (the transistors: +1.5 %), and +2.8 % against +2.5 % for the sink
+(`runs/model-sweep.md`). The trim is made at LIM 3 only.
 
 ## Curves
 
 The limit against the load, at the 20 mA code, untrimmed (TRIM 16) and at the trimmed code
-14 (trim bench at typical, transistors with the extracted core, `make datasheet-plots` on
-commit 3f71c75):
+14 (trim bench at typical, transistors with the extracted core; `tools/plot_datasheet.py`,
+the script of `make datasheet-plots`, over the CI run of commit 2d75bc3):
 
 ![limit against load](limit_vs_load.png)
 
 The overload step into 1 nF and 1 kOhm, a 1 Ohm short closing at time zero (step bench at
-typical, TRIM 16, same view and make target):
+typical, TRIM 16, same view and run):
 
 ![overload step](overload_step.png)
 
-The open-loop gain and phase with 1 nF and 1 kOhm (pm bench at typical, same view and make
-target):
+The open-loop gain and phase with 1 nF and 1 kOhm (pm bench at typical, same view and
+run):
 
 ![open-loop gain and phase](open_loop.png)
 
 The limit against the codes at 1 Ohm, from the model with its parameters from the block
-runs at typical (`make model-sweep` on commit 3f71c75; table in `runs/model-sweep.md`):
+runs at typical on the extracted core (`make model-sweep` on commit 2d75bc3; table in
+`runs/model-sweep.md`):
 
 ![limit against LIM and TRIM](model_limit_codes.png)
 
@@ -208,7 +233,14 @@ runs at typical (`make model-sweep` on commit 3f71c75; table in `runs/model-swee
 The sense mirrors, the comparator and the DAC are drawn in Magic from the kit's device
 generators (`layout/`, `make layout`), with the replicas at the centroid of their slice
 pairs and the DAC units in common-centroid groups. Every bench simulates their extracted
-netlists.
+netlists. Their sizes, from the GDS that `make layout` writes (commit 2d75bc3):
+
+| cell | width x height | area |
+|---|---|---|
+| gd_sense_src | 60.2 x 105.0 um | 6,322 um2 |
+| gd_sense_snk | 62.1 x 126.4 um | 7,844 um2 |
+| gd_cmp | 143.4 x 185.6 um | 26,615 um2 |
+| gd_dac | 515.1 x 237.0 um | 122,109 um2 |
 
 | gd_sense_src | gd_sense_snk |
 |---|---|
@@ -218,9 +250,9 @@ netlists.
 |---|---|
 | ![gd_cmp](gd_cmp_layout.png) | ![gd_dac](gd_dac_layout.png) |
 
-The trim logic after the stock OpenROAD flow on sg13g2_stdcell, 224 cells after synthesis
-with 4,556 um2 of cell area on a die of 140 x 140 um (the flow's own picture, `make
-datasheet-plots` on commit 3f71c75):
+The trim logic after the stock OpenROAD flow on sg13g2_stdcell, 254 cells after synthesis
+with 5,301 um2 of cell area on a die of 140 x 140 um (the flow's own picture, from the flow
+run of the CI run of commit 2d75bc3):
 
 ![gd_trim_ctrl routed](gd_trim_ctrl_layout.png)
 
@@ -232,13 +264,25 @@ listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|
-| CPU time of one step run and one start-up run | 66 s and 33 s, extracted core, commit 5c006ed | 60 s and 30 s | `runs/cpu.md` |
+| CPU time of one start-up run | 57 s, extracted core, commit 2d75bc3 (reltol 1e-4 since that commit) | 30 s | `runs/cpu.md` |
+| overload settle at LIM 0 (no row: the specification's row is at the 20 mA code) | 2.33 us typical, 2.95 us slow_cold | 2 us at the 20 mA code | above |
+| sink limit with OUT shorted to VDD at typical process, 3.6 V, -40 C (no corner of the specification) | +9.93 % | 10 % at the corners | `runs/short-to-rail.md` |
 | sense ratio at the range ends with wire resistance (own check, not the signed-off view) | +1.7 to +1.9 % | 1 % (the range-end project row, on the C-only view) | `doc/notes/sense-wiring-resistance.md` |
-| DAC settling after a LIM change, extracted | 1.5 us (LIM 0 to 7; 50 ns on the schematic) | none | `doc/notes/dac-layout-code-coupling.md` |
+| PRE_SNK settling after its own code step while the sink is in limit, extracted DAC | 1.4 to 2.0 us (LIM_SNK 0 to 7 and back; 1.0 to 1.3 us before the switched compensation) | none | `doc/blocks.md`, `doc/notes/dac-idle-half-collapse.md` |
 | the logic's density rules (the flow's KLayout deck, not the router) | 15 whole-block density errors, no spacing or width error | none at block level | `doc/notes/flow-drc-density.md` |
-| model's limit delay against the transistors' settle time | 0.89 to 1.18 us against 1.12 to 1.35 us | none | above |
+| model's limit delay against the transistors' settle time | 0.88 to 1.16 us against 1.31 to 1.60 us | none | above |
 | SAR from an untrimmed limit of -15 % | trims from -13 % (code 30); at -15 % the search ends on 31 and raises TRIM_FAIL | trim range -16 to +15 % of the unit | `rtl/tb_gd_trim_ctrl.sv` |
 
 The trim range is a percentage of the DAC's unit current, so an untrimmed limit 15 % low
 would need 17.6 % more current, beyond code 31. Such a part is rejected by TRIM_FAIL at
 test.
+
+## Not built yet
+
+- The thermal shutdown.
+- The layout of the amplifier (gd_input, gd_classab, gd_miller), the output slices, the
+  bias (gd_bias), the power-on detector (gd_por) and the level shifters (gd_lsup,
+  gd_lsdn): these are simulated from their schematics with estimated wire loads.
+- The assembly of the IP as one drawn macro, with its LEF.
+- A sink balance trim. One trim serves both halves, so the sink keeps the difference of the
+  two chains' mismatch (`doc/notes/sink-spread-by-block.md`).

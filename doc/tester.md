@@ -67,16 +67,23 @@ These are the binding rows' limits (20 mA within 10 %). At typical the trim benc
 14 and then reads -1.4 % (source) and -1.1 % (sink), the worse of 1 Ohm and 1.1 x the
 limit, on the schematic with the extracted core; the worst of the three corners after trim
 is -2.0 % and -2.1 % (slow_cold), and the worst of 12 mismatch seeds at -40 and 125 C is
--2.0 % and +3.7 % (CI run of commit 3f71c75, `runs/signoff-table.md`). The same trim run by `gd_trim_ctrl`
-through d_cosim on the transistors at typical also ends on code 14 (`runs/trim-logic.md`).
+-2.2 % and -3.8 % (CI run of commit 2d75bc3, `runs/signoff-table.md`). The same trim run by
+`gd_trim_ctrl` through d_cosim on the transistors at typical, in the order above, also ends
+on code 14 (`runs/trim-logic.md`).
+
+The split codes need no trim of their own. After the trim at LIM 3 the source at LIM_SRC 7
+and the sink at LIM_SNK 7 read within 1.7 % of 40 mA, and the 5 mA side within 6.8 % of
+5 mA, at the three corners.
+
+The thermal shutdown is not built yet, so the procedure has no step for it.
 
 ## Misses
 
-No row of the specification is missed in the CI run of commit 3f71c75, and
+No row of the specification is missed in the CI run of commit 2d75bc3, and
 `signoff/pending` holds none. Two limits of this procedure are known. A part whose
 untrimmed limit is 15 % or more below 20 mA cannot be trimmed, since code 31 adds only
 15 % of the unit current; the search then ends on 31 with TRIM_FAIL (the logic bench trims
 from -13 %, code 30). The trim is made at LIM 3 only, and the other codes follow from the
-DAC's ratios (the model puts the untrimmed LIM 0 at +6 % where LIM 3 is at +3 %,
-`runs/model-sweep.md`). The datasheet lists the other recorded misses with their best
-figures.
+DAC's ratios (the model puts the untrimmed LIM 0 at +1.6 % for the source and +2.8 % for
+the sink where LIM 3 is at +2.2 % and +2.5 %, `runs/model-sweep.md`). The datasheet lists
+the other recorded misses with their best figures.

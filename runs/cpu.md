@@ -1,5 +1,44 @@
 # CPU time
 
+## Per-run tally, commit 2d75bc3
+
+The whole circuit holds 402 MOS instances in its schematic: 69 in the amplifier (gd_bias
+11, gd_input 12, gd_classab 10, 18 slices of 2) and 333 in the limit path (the two sense
+cells 24, gd_dac 64, gd_cmp 36, gd_por 9, twelve gd_lsup of 16 and two gd_lsdn of 4). The
+split codes added 60 of them to the 342 before: three shifters (48) and, in gd_dac, three
+code inverters (6) and the compensation's six switches.
+
+| run | what | CPU | wall |
+|---|---|---|---|
+| whole CI, commit 2d75bc3 | `bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, timed by `/usr/bin/time` (venv, unit tests, `make layout`, `signoff run` of signoff/guepard.toml: 43 rows, 27 trim runs, 30 offset samples, 3 model runs, the logic benches, the stock flow, four faults; and of signoff/core.toml: DRC, LVS, 10 block rows, the layout fault) | 5945 s user, 77 s sys (99 CPU-minutes) | 1103 s |
+
+One ngspice run of each bench, the run.sp of the CI run's folder run again alone with
+`ngspice -b` (the start-up file that signoff writes, one thread), ten at a time on the 8
+cores after the CI had finished:
+
+| bench | run | ngspice, one run | budget a run |
+|---|---|---|---|
+| function | typical | 67.4 s | 2 min |
+| step | typical, 1 nF | 48.7 s | 1 min |
+| step | typical, case 1 | 22.3 s | 1 min |
+| startup | typical | 64.0 s | 0.5 min: over |
+| swing | slow_cold | 26.1 s | 0.5 min |
+| sense | typical, twelve points | 21.0 s | 0.5 min |
+| iq | typical | 10.6 s | 0.5 min |
+| pm | typical, 1 nF, 1 kOhm | 6.2 s | 0.5 min |
+| gain | typical | 5.8 s | 0.5 min |
+| lloop | typical, case 1, 1 nF | 3.9 s | 0.5 min |
+
+The step run alone, before the ten ran together, took 54.9 s and the start-up run 57.1 s.
+The step bench is inside its budget since its print step went from 10 to 25 ns (its figures
+moved by less than 0.1 %). The start-up run is over: the twelve shifters made it stop at
+the default reltol (`doc/notes/startup-timestep-shifters.md`), and at 1e-4 it takes about
+twice the 33 s it took before. The model bench at typical took 167 s of CPU on the extracted
+core (`signoff sim signoff/guepard.toml model --corner typical -j 1`, commit 3cc4443),
+inside its 3 minutes. TRIM_RUNS_LINE
+
+## Earlier records
+
 Runs on this machine (8 cores), 2026-12-22: the four drawn cells (gd_sense_src,
 gd_sense_snk, gd_cmp, gd_dac) simulated from their extracted, finger-merged netlists, the
 rest of the IP from its schematic.
