@@ -469,25 +469,20 @@ module lim_case (
   endfunction
 
   // a new code must have been on its own pins at two successive edges lately
-  always @(lim_src)
-    if (rst_n === 1'b1) begin
-      if (held && lim_src !== 3'd3)
-        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC left 3 for %b under TEST at %0.1f ns", NAME,
-                                       lim_src, $realtime));
-      else if (!seen_twice(lim_src, src_history) && !(forced && lim_src === 3'd3))
-        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SRC shows %b at %0.1f ns, never two samples on its pins",
-                                       NAME, lim_src, $realtime));
-    end
+  task automatic check_change(input string bus, input logic [2:0] code,
+                              input logic [23:0] history);
+    if (rst_n !== 1'b1)
+      return;
+    if (held && code !== 3'd3)
+      tb_gd_trim_ctrl.fail($sformatf("%s: %s left 3 for %b under TEST at %0.1f ns", NAME, bus,
+                                     code, $realtime));
+    else if (!seen_twice(code, history) && !(forced && code === 3'd3))
+      tb_gd_trim_ctrl.fail($sformatf("%s: %s shows %b at %0.1f ns, never two samples on its pins",
+                                     NAME, bus, code, $realtime));
+  endtask
 
-  always @(lim_snk)
-    if (rst_n === 1'b1) begin
-      if (held && lim_snk !== 3'd3)
-        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SNK left 3 for %b under TEST at %0.1f ns", NAME,
-                                       lim_snk, $realtime));
-      else if (!seen_twice(lim_snk, snk_history) && !(forced && lim_snk === 3'd3))
-        tb_gd_trim_ctrl.fail($sformatf("%s: LIM_SNK shows %b at %0.1f ns, never two samples on its pins",
-                                       NAME, lim_snk, $realtime));
-    end
+  always @(lim_src) check_change("LIM_SRC", lim_src, src_history);
+  always @(lim_snk) check_change("LIM_SNK", lim_snk, snk_history);
 
   task automatic check_codes(input string what, input logic [2:0] src, input logic [2:0] snk);
     if (lim_src !== src || lim_snk !== snk)
