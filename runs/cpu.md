@@ -35,7 +35,11 @@ moved by less than 0.1 %). The start-up run is over: the twelve shifters made it
 the default reltol (`doc/notes/startup-timestep-shifters.md`), and at 1e-4 it takes about
 twice the 33 s it took before. The model bench at typical took 167 s of CPU on the extracted
 core (`signoff sim signoff/guepard.toml model --corner typical -j 1`, commit 3cc4443),
-inside its 3 minutes. TRIM_RUNS_LINE
+inside its 3 minutes.
+One trim corner run (`signoff sim signoff/guepard.toml trim --corner typical --samples 0 -j
+1`, commit 2d75bc3: five SAR transients, the limit, untrimmed and rail sweeps and the four
+split sweeps) took 160 s of CPU, inside its 3 minutes. A mismatch sample skips the split
+sweeps; its own time was not measured alone here.
 
 ## Earlier records
 
