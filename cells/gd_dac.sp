@@ -96,6 +96,8 @@ XDN2 srcb2 xb srcb2 VSS sg13_hv_nmos w=87.4u l=13u
 XDP0 pdd0 yb pdd0 VDD sg13_hv_pmos w=23.3u l=7u
 XDP1 pdd1 yb pdd1 VDD sg13_hv_pmos w=46.6u l=7u
 XDP2 pdd2 yb pdd2 VDD sg13_hv_pmos w=93.2u l=7u
+* w 2u l 0.5u: the code inverters' pmos; off at 3.6 V and 125 C each leaks 0.13 nA into
+* psc, under 0.002 % of PRE_SNK at LIM_SNK 0
 XCP0 pdd0 snkb0 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XCP1 pdd1 snkb1 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XCP2 pdd2 snkb2 VDD VDD sg13_hv_pmos w=2u l=0.5u
@@ -104,6 +106,7 @@ XCS1 pdd1 LIM_SNK1 psc VDD sg13_hv_pmos w=2u l=0.5u
 XCS2 pdd2 LIM_SNK2 psc VDD sg13_hv_pmos w=2u l=0.5u
 
 * code complements
+* w 2u and 1u: drive only switch gates and compensation channels, no static current
 XI0P srcb0 LIM_SRC0 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI0N srcb0 LIM_SRC0 VSS VSS sg13_hv_nmos w=1u l=0.6u
 XI1P srcb1 LIM_SRC1 VDD VDD sg13_hv_pmos w=2u l=0.5u

@@ -142,12 +142,13 @@ the diode's level and its output collapses, with the cascode and the units in tr
 units then dump no charge when their group switches, and a capacitor driven from the code
 would disturb the other half alone. XDP's channels are therefore switched between psc and
 VDD (XCS0..XCS2 to psc while the group is off, XCP0..XCP2 to VDD while it is on), so they
-move only as far as psc moves. In compliance that is 0.45 to 0.56 V (LIM_SNK 7 to 0, typical, extracted), where the capacitor's
-channel is nearly gone at psc, and in collapse psc sits near VDD and nothing moves. XDN
-keeps its channels on the code complements: xb feeds nothing of PRE_SNK.
+move only as far as psc moves. In compliance that is 0.45 to 0.56 V (LIM_SNK 7 to 0,
+typical, extracted), where the capacitor's channel is nearly gone at psc, and in collapse
+psc sits near VDD and nothing moves. XDN keeps its channels on the code complements: xb
+feeds nothing of PRE_SNK.
 
 blk_dac_iso holds one half in limit at code 3 on gd_cmp's own comparison nodes while the
-other, idle half's code steps. The table gives the extracted cell of this revision
+other, idle half's code steps. The table gives the extracted cell of commit 81cac7b
 (blk_dac_iso in the core configuration, blk_dac in the whole-circuit configuration, each run
 alone at each corner). snk_dev_pct is a spike within 50 ns of each LIM_SRC edge, which
 enters through ya, the cascode gate line. The settling figures have the stepping half's
