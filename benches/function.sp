@@ -10,7 +10,7 @@
 Vin ins 0 pwl(0 {vdd/2+0.25} 41u {vdd/2+0.25} 41.1u {vdd/2-0.25})
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias src2 src1 src0 snk2 snk1 snk0 trim4 trim3 trim2 trim1
-+ trim0 test flag_src flag_snk guepard_drive
++ trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * load
 Vam op out 0

@@ -10,7 +10,7 @@
 Vin ins 0 dc {vdd/2} ac 1
 Rin ins inp 1k
 XDUT vdd 0 vddd inp inn op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * dc-only servo, corner 5 uHz
 * It feeds back 1/(w^2 L C) = 2.5e-9 of OUT at 0.1 Hz, a loop gain under 2e-4 at 95 dB.

@@ -16,3 +16,4 @@ XIB vdd ibias ibsrc
 * flag loads
 CFS flag_src 0 50f
 CFK flag_snk 0 50f
+CFT flag_tsd 0 50f

@@ -19,7 +19,7 @@
 * current injected between them, where the high-impedance side meets the diode.
 XA vdd 0 inp out out ibias gp gn vbn vbp idac ipor gd_amp
 XL vdd 0 vddd out gp gn vbn vbp idac ipor lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk gp gn rdss rdss rdsk rdsk isrc xs isnk xk gd_limit
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd gp gn rdss rdss rdsk rdsk isrc xs isnk xk gd_limit
 Vys isrc js 0
 Vxs js xs 0
 Iis 0 js dc 0 ac {side}

@@ -8,7 +8,7 @@ model_slew: slew rate of the follower, the model's amplifier figure
 Vin ins 0 pwl(0 {vdd/2-0.6} 2u {vdd/2-0.6} 2.01u {vdd/2+0.6} 8u {vdd/2+0.6} 8.01u {vdd/2-0.6})
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive
 Cl op 0 100p
 .control
 tran 10n 14u 0 10n

@@ -12,7 +12,7 @@
 Vin ins 0 {vdd/2 + (2*side - 1)*0.25}
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * load: 1 nF, 1 kOhm, and 1 Ohm to a far end that leaves VDD/2 at 10 us in 10 ns
 Vam op out 0

@@ -16,7 +16,7 @@
 XA vdd 0 inp inn out ibias gp gn vbn vbp idac ipor gd_amp
 XL vdd 0 vddd out gp gn vbn vbp idac ipor lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
 + lim_snk0 trim4 trim3 trim2 trim1 trim0
-+ test flag_src flag_snk gp gn rdss bins rdsk bink xs xs xk xk gd_limit
++ test flag_src flag_snk flag_tsd gp gn rdss bins rdsk bink xs xs xk xk gd_limit
 Vbs bins rdss dc 0 ac {side}
 Vbk bink rdsk dc 0 ac {1-side}
 

@@ -23,7 +23,7 @@ Rlo lo 0 1k
 * follower
 Bina ina 0 V = v(vdd)/2
 Rina ina inpa 1k
-XA vdd 0 vddd inpa opa opa ibias lo l1 l0 lo l1 l0 t4 lo lo lo lo lo fsa fka guepard_drive
+XA vdd 0 vddd inpa opa opa ibias lo l1 l0 lo l1 l0 t4 lo lo lo lo lo fsa fka fta guepard_drive
 Cla opa 0 1n
 Rla opa mid 1k
 
@@ -31,7 +31,7 @@ Rla opa mid 1k
 Vdb vdddb 0 0
 Binb inb 0 V = v(vdd)/2 + 0.25*v(vdd)/{vdd}
 Rinb inb inpb 1k
-XB vdd 0 vdddb inpb opb opb ibiasb lo lo lo lo lo lo lo lo lo lo lo lo fsb fkb
+XB vdd 0 vdddb inpb opb opb ibiasb lo lo lo lo lo lo lo lo lo lo lo lo fsb fkb ftb
 + guepard_drive
 Vamb opb outb 0
 Clb outb 0 1n
@@ -42,6 +42,8 @@ CFA fsa 0 50f
 CFB fka 0 50f
 CFC fsb 0 50f
 CFD fkb 0 50f
+CFE fta 0 50f
+CFF ftb 0 50f
 
 .control
 tran 20n 40u

@@ -22,7 +22,7 @@ Vin ins0 0 pwl(0 {vdd/2+0.25} 45u {vdd/2+0.25} 45.1u {vdd/2-0.25} 93u {vdd/2-0.2
 Vofs ins ins0 dc {case == 2 ? -0.5 : 0}
 Rin ins inp 1k
 XDUT vdd 0 vddd inp op op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * load
 Vam op out 0

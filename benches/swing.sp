@@ -14,7 +14,7 @@ Rip ips inp 1k
 Vin ins 0 {vdd/2}
 Rin ins inn 1k
 XDUT vdd 0 vddd inp inn op ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1
-+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive
++ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * load
 Cl op 0 100p

@@ -206,10 +206,11 @@ def _common(title, header, netlist, override):
               "* flag loads",
               "Cfs flag_src 0 50f",
               "Cfk flag_snk 0 50f",
+              "Cft flag_tsd 0 50f",
               "* follower",
               "Rin vin inp 1k",
               "X1 vdd 0 vddd inp out out ibias lim_src2 lim_src1 lim_src0 lim_snk2 lim_snk1",
-              "+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk guepard_drive"]
+              "+ lim_snk0 trim4 trim3 trim2 trim1 trim0 test flag_src flag_snk flag_tsd guepard_drive"]
     return lines
 
 

@@ -7,7 +7,7 @@
 * follower at VDD/2
 Rin mid inp 1k
 XDUT vdd 0 vddd inp out out ibias src2 src1 src0 snk2 snk1 snk0 trim4 trim3 trim2 trim1
-+ trim0 test flag_src flag_snk guepard_drive
++ trim0 test flag_src flag_snk flag_tsd guepard_drive
 
 * tester load, on once the logic has set both codes to 3 and TEST_A (1.45 us)
 Cout out 0 1n

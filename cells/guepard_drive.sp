@@ -28,8 +28,8 @@ CWOUT OUT VSS 1p
 .ends gd_amp
 
 .subckt gd_limit VDD VSS VDDD OUT GP GN VBN VBP IDAC IPOR LIM_SRC2 LIM_SRC1 LIM_SRC0
-+ LIM_SNK2 LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK PULLP PULLN
-+ RDSS BINS RDSK BINK ISRC XS ISNK XK
++ LIM_SNK2 LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK FLAG_TSD
++ PULLP PULLN RDSS BINS RDSK BINK ISRC XS ISNK XK
 XSS VDD VSS GP OUT ISRC RDSS BINS VBN VBP gd_sense_src
 XSK VDD VSS GN OUT ISNK RDSK BINK VBN VBP gd_sense_snk
 XD VDD VSS IDAC ls2h ls1h ls0h lk2h lk1h lk0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK
@@ -51,6 +51,9 @@ XU10 VDD VSS VDDD TRIM0 trim0h por VSS gd_lsup
 XU11 VDD VSS VDDD TEST testa por VSS gd_lsup
 XL0 VDD VSS VDDD flags FLAG_SRC gd_lsdn
 XL1 VDD VSS VDDD flagk FLAG_SNK gd_lsdn
+* thermal shutdown: the output stage off above the trip
+XT VDD VSS VBP GP GN tsd gd_tsd
+XL2 VDD VSS VDDD tsd FLAG_TSD gd_lsdn
 * sense and pull wires, about 150 um
 CWXS XS VSS 50f
 CWXK XK VSS 50f
@@ -59,9 +62,9 @@ CWPN PULLN VSS 50f
 .ends gd_limit
 
 .subckt guepard_drive VDD VSS VDDD INP INN OUT IBIAS LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2
-+ LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK
++ LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK FLAG_TSD
 XA VDD VSS INP INN OUT IBIAS gp gn vbn vbp idac ipor gd_amp
 XL VDD VSS VDDD OUT gp gn vbn vbp idac ipor LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1
-+ LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK gp gn rdss rdss rdsk rdsk xs xs
-+ xk xk gd_limit
++ LIM_SNK0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST FLAG_SRC FLAG_SNK FLAG_TSD gp gn rdss rdss rdsk
++ rdsk xs xs xk xk gd_limit
 .ends guepard_drive
