@@ -29,26 +29,26 @@ Ctsd tsd 0 20f
 * point, outside the window where the detector has two states
 dc temp -40 220 0.5
 let half = v(vdd)/2
-meas dc trip_c when v(tsd)=half rise=1
+meas dc t_rise when v(tsd)=half rise=1
 let itsd_ua = -1e6*i(vdt)
 meas dc itsd_27 find itsd_ua at=27
 meas dc itsd_max max itsd_ua from=-40 to=120
 let gp_drop = 1000*(v(vdd)-v(gp))
 let gn_up = 1000*v(gn)
-meas dc gp_drop_mv find gp_drop at=220
-meas dc gn_mv find gn_up at=220
+meas dc gp_hot find gp_drop at=220
+meas dc gn_hot find gn_up at=220
 * figures of the rising sweep, kept past the next analysis
-set trip = $&trip_c
+set trip = $&t_rise
 set itsd = $&itsd_27
 set itsd_max = $&itsd_max
-set gp_drop = $&gp_drop_mv
-set gn = $&gn_mv
+set gp_drop = $&gp_hot
+set gn = $&gn_hot
 dc temp 220 -40 -0.5
 let half = v(vdd)/2
-meas dc release_c when v(tsd)=half fall=1
-let hyst = $trip - release_c
+meas dc t_fall when v(tsd)=half fall=1
+let hyst = $trip - t_fall
 echo "trip_c = $trip"
-echo "release_c = $&release_c"
+echo "release_c = $&t_fall"
 echo "hysteresis_c = $&hyst"
 echo "itsd_ua = $itsd"
 echo "itsd_max_ua = $itsd_max"

@@ -7,13 +7,14 @@ XMP1 pg pg VDD VDD sg13_hv_pmos w=32u l=2u ng=2
 XMP2 nd pg sp sp sg13_hv_pmos w=256u l=2u ng=16
 * rppd 156 kOhm: I = dVgs / R1, 0.7 uA at 27 C
 XR1 VDD sp VSS rppd w=0.5u l=300u
-* w 4u l 4u: equal currents in both legs; sources on R2, gates at about 1.2 V
-XMN1 nd nd v VSS sg13_hv_nmos w=4u l=4u ng=1
-XMN2 pg nd v VSS sg13_hv_nmos w=4u l=4u ng=1
+* w 8u l 8u: equal currents in both legs, 1.2 mV offset sigma (2 C of trip through the
+* log of their ratio); sources on R2, gates at about 1.3 V
+XMN1 nd nd v VSS sg13_hv_nmos w=8u l=8u ng=1
+XMN2 pg nd v VSS sg13_hv_nmos w=8u l=8u ng=1
 
 * ptat voltage
 * 2 I through R2 + R3: v = 2 (R2 + R3) / R1 x dVgs, a ratio of rppd; 0.46 V at the trip
-XR2 v h VSS rppd w=0.5u l=456u
+XR2 v h VSS rppd w=0.5u l=462u
 * R3 shorted by MNH below the trip: raises v by 8 % once tripped, about 13 C of hysteresis
 XR3 h VSS VSS rppd w=0.5u l=40u
 * w 2u: 0.4 kOhm against R3's 21 kOhm
