@@ -29,6 +29,7 @@ the blocks, from the floorplan's routing lengths.
 | TRIM4..TRIM0 | in | VDDD | trim code |
 | TEST | in | VDDD | test mode: cuts the pull, keeps the flags |
 | FLAG_SRC, FLAG_SNK | out | VDDD | limit flags |
+| FLAG_TSD | out | VDDD | thermal shutdown: high while the output stage is held off |
 
 ## gd_bias
 
@@ -210,6 +211,34 @@ inputs, so that LIM_SRC = LIM_SNK = 0, TRIM = 16 and TEST = 0 until the logic su
 valid. It draws the 2 uA
 of IB plus at most 1 uA; a 0.5 uA source added while POR is high gives its hysteresis
 (`runs/crossings.md` gives the thresholds).
+
+## gd_tsd
+
+gd_tsd (ports VDD, VSS, VBP, GP, GN, TSD) turns the output stage off when the die is too
+hot. A PMOS pair in weak inversion, XMP1 of one unit and XMP2 of eight with its source on
+rppd R1 and its n-well on that source, runs at equal currents set by the NMOS legs XMN1
+and XMN2, so R1 carries dVsg = n (kT/q) ln 8, about 0.15 V at 160 C, and the core current
+is dVsg / R1 (0.7 uA at 27 C). Both legs return through R2 + R3, which holds
+v = 2 (R2 + R3) / R1 x dVsg: a voltage proportional to absolute temperature whose scale is
+a ratio of rppd and of device sizes, so rppd's 10 % spread and IBIAS do not enter it. The
+comparator XMNC, biased at 1 uA from gd_bias through VBP, sets that rising voltage against
+its own gate voltage, which falls with temperature. Above the crossing its drain falls, TSD
+rises, GP is pulled to VDD by XMPU and GN to VSS by XMND, and the output goes
+high-impedance. The tripped state opens XMNH, which puts R3 (8 % of R2) back in series and
+raises v, so the release lies about 12 C under the trip. The core starts through XMNS while
+its NMOS gate is low (XMPX, 0.5 uA from VBP, against XMNX). The block draws about 1.8 uA at
+27 C and 2.8 uA at most below the trip, 19 MOS in all. FLAG_TSD reaches the logic through a
+third gd_lsdn.
+
+Spread by hand: at the trip, v (0.46 V) rises about 1.0 mV/K and XMNC's gate voltage falls
+about 1.3 mV/K, so the crossing moves about 2.3 mV/K. The kit's ss and ff corners move the
+hv NMOS threshold by about +-45 mV, which alone moves the trip by about +-20 C; the
+gate-voltage difference moves by under 1 % (a few mV) in weak inversion. The first cut,
+with an NMOS difference in moderate inversion, spread 52 C between ss and ff
+(`doc/notes/tsd-process-spread.md`). From the block bench (`signoff sim
+signoff/guepard.toml blk_tsd --corner C`, schematic, commit 389080c): trip 168.2, 182.8
+and 150.7 C and release 155.3, 170.8 and 137.3 C at typical, slow_cold and fast_hot; over
+12 mismatch seeds at typical the release has a sigma of 2.0 C.
 
 ## Layout
 
