@@ -2,6 +2,7 @@
 sweep finds at the corner."""
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -33,7 +34,8 @@ def deck_at(deck, header, netlist, temp, params=None):
     """A whole-circuit deck with the run's header and netlist, at temp (C) set after the
     header so that it wins over the corner's."""
     text = modelbench.block_deck(deck, header, netlist, params)
-    lines = text.splitlines()
+    lines = [re.sub(r"^(\.include\s+)(benches/)", rf"\g<1>{ROOT}/\2", ln, flags=re.I)
+             for ln in text.splitlines()]
     lines.insert(2, f".temp {temp:.3f}")
     return "\n".join(lines) + "\n"
 

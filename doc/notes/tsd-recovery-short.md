@@ -12,14 +12,17 @@ on the schematic view of gd_tsd, the four core cells extracted.
 | 2 | XMPU 8u: GP held 0.3 V under VDD, closer to the slices' turn-on | 2.010 us | not run | not run |
 | 3 | XMPU 5u: GP about 0.45 V under VDD (off current 8.9 uA) | 2.007 us | not run | not run |
 
-Cause: FLAG_TSD falls within 50 ns of the start, and GP then slews from VDD at the input
-stage's full current, so the output current ramps at about 22 mA/us and crosses 20 mA at
-1.45 us. The limit loop needs about 0.35 us from there to hold it (both comparison nodes
-have sat without sensed current through the shutdown), so the current overshoots to
-25.4 mA (27 %) and re-enters the 20 % band at 2.0 us. Where GP waits while tripped barely
-moves this (attempts 2 and 3), since the slow part is the loop's engagement, not the
-first few hundred millivolts of GP's travel. Attempts 2 and 3 were not kept: they buy
-0.01 us for up to ten times the off current.
+Cause, from the slow_cold run with GP, GN and the comparison nodes saved: FLAG_TSD falls
+within 50 ns of the start and GP drops from VDD to 2.45 V as the pull lets go; from there
+it slews at about 0.7 V/us (the amplifier's slew into the Miller capacitor and the slices'
+gates), so the output current ramps at about 22 mA/us and crosses 20 mA at 1.45 us. The
+source half's comparison node XS has sat at 6 mV through the shutdown, with no sensed
+current against its preload, and rises only with the sensed current: it reaches its
+in-limit level (about 0.6 V) at 1.65 us, when the pull starts. The current overshoots to
+25.6 mA at 1.7 us and, with 7 of the comparator's gain of 10 behind its 1.28 us lag, falls
+back into the 20 % band only at 2.0 us. Where GP waits while tripped barely moves this
+(attempts 2 and 3), since GP reaches 2.45 V within 50 ns in every case. Attempts 2 and 3
+were not kept: they buy 0.01 us for up to ten times the off current.
 
 The comparison node held near its in-limit point while its half has no sensed current
 (the idle-half hold, "guepard-drive: architecture and budgets", section 11) is the fix
