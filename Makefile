@@ -89,6 +89,14 @@ datasheet-plots: layout
 	$(PYTHON) tools/plot_datasheet.py build/ds/trim/spec/trim/typical \
 	  build/ds/step/spec/step/typical_cl_1n build/ds/pm/spec/pm/typical_cl_1n_rl_1k \
 	  build/ds/flow/spec/flow/typical doc
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) blk_tsd --corner $$corner --out build/ds/tsd_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/plot_tsd.py doc/tsd_hysteresis.png \
+	  "gd_tsd with gd_bias (blk_tsd), extracted gd_tsd; PSP models extrapolated above 125 C" \
+	  typical build/ds/tsd_typical/spec/blk_tsd/typical \
+	  slow_cold build/ds/tsd_slow_cold/spec/blk_tsd/slow_cold \
+	  fast_hot build/ds/tsd_fast_hot/spec/blk_tsd/fast_hot
 
 clean:
 	rm -rf build

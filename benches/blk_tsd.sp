@@ -28,6 +28,7 @@ Ctsd tsd 0 20f
 * rising from -40 C, then falling from 220 C; each sweep starts from its own operating
 * point, outside the window where the detector has two states
 dc temp -40 220 0.5
+wrdata tsd_up.txt v(tsd) v(gp) v(gn)
 let half = v(vdd)/2
 meas dc t_rise when v(tsd)=half rise=1
 let itsd_ua = -1e6*i(vdt)
@@ -44,6 +45,7 @@ set itsd_max = $&itsd_max
 set gp_drop = $&gp_hot
 set gn = $&gn_hot
 dc temp 220 -40 -0.5
+wrdata tsd_down.txt v(tsd) v(gp) v(gn)
 let half = v(vdd)/2
 meas dc t_fall when v(tsd)=half fall=1
 let hyst = $trip - t_fall
