@@ -71,6 +71,11 @@ def recovery_figures(t, err, iout, flag, vddd, short):
             "recovery_limit_ma": final * 1e3}
 
 
+def off_figure(src_ua, snk_ua):
+    """The larger magnitude of the two off currents."""
+    return abs(worst_abs([src_ua, snk_ua]))
+
+
 def off_current(cfg, temp, side):
     """Output current (A, positive out of OUT) with the detector tripped, and the flag."""
     name = f"off_{side}"
@@ -103,7 +108,7 @@ def main():
     hot = round(trip + ABOVE_TRIP, 3)
     fig["off_src_ua"] = off_current(cfg, hot, "src") * 1e6
     fig["off_snk_ua"] = off_current(cfg, hot, "snk") * 1e6
-    fig["off_ua"] = abs(worst_abs([fig["off_src_ua"], fig["off_snk_ua"]]))
+    fig["off_ua"] = off_figure(fig["off_src_ua"], fig["off_snk_ua"])
     warm = round(release - BELOW_RELEASE, 3)
     fig.update(recovery(cfg, warm, short=False))
     fig.update(recovery(cfg, warm, short=True))
