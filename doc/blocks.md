@@ -211,10 +211,49 @@ valid. It draws the 2 uA
 of IB plus at most 1 uA; a 0.5 uA source added while POR is high gives its hysteresis
 (`runs/crossings.md` gives the thresholds).
 
+## gd_tsd
+
+Thermal shutdown (ports VDD, VSS, VBP, GP, GN, TSD). A PMOS pair in weak inversion, XMP1
+and XMP2 at 1:8 with equal currents set by the NMOS pair XMN1 and XMN2, puts a gate-voltage
+difference proportional to absolute temperature across XR1. Twice that current through XR2
+(and XR3 once tripped) gives v, a ratio of rppd times the difference, which the 16u/4u NMOS
+XMNC compares with its own gate voltage at a constant 1 uA from VBP. Above the trip TSD
+rises, XMPU pulls GP to VDD and XMND pulls GN to VSS. XMNH then opens, adding XR3 to v, so
+that the release lies 12 to 14 C below the trip (table below).
+
+The cell is drawn in `layout/gd_tsd.tcl` (DRC clean, matching its schematic, 116.9 x
+107.6 um). XMP2 sits in two halves of eight 16 um fingers on either side of XMP1, each in
+its own well on sp (XMP1's well is on VDD), with a dummy on sp at each end. XMN1 and XMN2
+are side by side between end dummies. The three rppd resistors are 75, 114 and 10 units of
+0.5 x 4 um in series, all at one pitch, so that each unit's head resistance scales every
+resistor alike and the ratios hold. That head resistance (about 140 Ohm a unit) raises
+each resistor by about 7 % on extraction, so the cell's current falls by about 5 % and the
+thresholds move up by 0.5 to 1.5 C.
+
+| corner | view | trip (C) | release (C) | hysteresis (C) | supply current at 27 C (uA) |
+|---|---|---|---|---|---|
+| typical | schematic | 167.7 | 154.3 | 13.4 | 1.87 |
+| typical | extracted (C) | 168.2 | 155.3 | 13.0 | 1.78 |
+| slow_cold | schematic | 182.8 | 170.8 | 12.0 | 1.73 |
+| slow_cold | extracted (C) | 183.2 | 171.3 | 12.0 | 1.65 |
+| fast_hot | schematic | 149.2 | 135.3 | 13.9 | 2.04 |
+| fast_hot | extracted (C) | 150.2 | 136.8 | 13.5 | 1.93 |
+
+The figures are from `signoff sim signoff/guepard.toml blk_tsd --corner CORNER`, with and
+without `--schematic`, after `make layout` on commit 6676135; the block bench sweeps the
+temperature from -40 to 220 C and back at each corner's process and supply. The row
+tsd_trip_block of `signoff/core.toml` (at most 190 C on the extracted cell) read 168.2,
+183.2 and 150.2 C in `signoff run signoff/core.toml` on the same commit, which ended on
+SIGNOFF PASS. With the layout key of `signoff/guepard.toml`, the whole-circuit benches simulate this
+extraction; the iq bench at typical (`signoff sim signoff/guepard.toml iq --corner
+typical`, same commit) read 0.870 mA with it.
+
+![gd_tsd layout](gd_tsd_layout.png)
+
 ## Layout
 
-The four drawn cells are built by the Magic scripts in `layout/` from the kit's device
-generators. gd_sense_src, gd_sense_snk and gd_cmp are drawn as rows of devices, each with a
+The five drawn cells are built by the Magic scripts in `layout/` from the kit's device
+generators. gd_sense_src, gd_sense_snk, gd_cmp and gd_tsd are drawn as rows of devices, each with a
 wiring channel above it. Every terminal of a row rises in metal2 to a metal3 track of its
 net in the channel, a gate first jogging left in metal1, and metal4 trunks on the left join
 each net's tracks across the channels and carry the port labels. gd_dac places its matched
