@@ -233,12 +233,37 @@ third gd_lsdn.
 Spread by hand: at the trip, v (0.46 V) rises about 1.0 mV/K and XMNC's gate voltage falls
 about 1.3 mV/K, so the crossing moves about 2.3 mV/K. The kit's ss and ff corners move the
 hv NMOS threshold by about +-45 mV, which alone moves the trip by about +-20 C; the
-gate-voltage difference moves by under 1 % (a few mV) in weak inversion. The first cut,
-with an NMOS difference in moderate inversion, spread 52 C between ss and ff
-(`doc/notes/tsd-process-spread.md`). From the block bench (`signoff sim
-signoff/guepard.toml blk_tsd --corner C`, schematic, commit 389080c): trip 168.2, 182.8
-and 150.7 C and release 155.3, 170.8 and 137.3 C at typical, slow_cold and fast_hot; over
-12 mismatch seeds at typical the release has a sigma of 2.0 C.
+gate-voltage difference moves by under 1 % (a few mV) in weak inversion, and at ss it
+rises a little, against the threshold. The first cut, with an NMOS difference in moderate
+inversion, spread 52 C between ss and ff (`doc/notes/tsd-process-spread.md`).
+
+The cell is drawn in `layout/gd_tsd.tcl` (116.9 x 107.6 um). XMP2 sits in two halves of
+eight 16 um fingers on either side of XMP1, each in its own well on sp (XMP1's well is on
+VDD), with a dummy on sp at each end. XMN1 and XMN2 are side by side between end dummies.
+The three rppd resistors are 75, 116 and 10 units of 0.5 x 4 um in series, all at one
+pitch, so that each unit's head resistance scales every resistor alike and the ratios
+hold. That head resistance (about 140 Ohm a unit) raises each resistor by about 7 % on
+extraction, so the cell's current falls by about 5 % and the thresholds move up by up to
+1 C.
+
+| corner | view | trip (C) | release (C) | hysteresis (C) | supply current at 27 C (uA) |
+|---|---|---|---|---|---|
+| typical | schematic | 168.2 | 155.3 | 13.0 | 1.84 |
+| typical | extracted (C) | 168.2 | 155.8 | 12.5 | 1.75 |
+| slow_cold | schematic | 182.8 | 170.8 | 12.0 | 1.70 |
+| slow_cold | extracted (C) | 182.8 | 170.8 | 12.0 | 1.63 |
+| fast_hot | schematic | 150.7 | 137.3 | 13.5 | 2.00 |
+| fast_hot | extracted (C) | 151.2 | 137.8 | 13.4 | 1.89 |
+
+The figures come from the block bench (`signoff sim signoff/guepard.toml blk_tsd --corner
+CORNER`, extracted after `make layout` on the commit that merged the drawing, and on the
+schematic at R2 of 462 um before the
+cell was drawn, commit 389080c), which sweeps the temperature from -40 to 220 C and back at
+each corner's process and supply. Over the 12 mismatch seeds at typical the release has a
+sigma of 2.0 C (schematic). The PSP models are fitted from -40 to 125 C ("SG13G2 Process
+Specification", section 1.2), so every figure above 125 C is an extrapolation of them.
+
+![gd_tsd layout](gd_tsd_layout.png)
 
 ## Layout
 
