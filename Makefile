@@ -17,7 +17,7 @@ SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 # drawn cells: layout/CELL.tcl in Magic, EXTBlock added, extracted by signoff, fingers
 # merged into build/layout/CELL.merged.spice (the view that the benches simulate)
 LAYOUT_CELLS := gd_sense_src gd_sense_snk gd_cmp gd_dac
-CONFIGS := signoff/guepard.toml signoff/core.toml
+CONFIGS := signoff/guepard.toml signoff/core.toml signoff/sense_rc.toml
 KLAYOUT_PYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
