@@ -121,6 +121,89 @@ proc gd::mos {name type w l nf x y nets} {
     return $a
 }
 
+# matched single-finger units of one size in one guard ring, each on its own diffusion at
+# one pitch; fingers lists D G S of each unit from the left, and a unit with all three on
+# one net is a dummy tied to that rail. A gate net is strapped in metal1 over the top gate
+# contacts of each run of neighbouring units; one net may lie in two runs (on either side
+# of another net's run), whose straps leave the ring on the left and on the right.
+proc gd::units {name type w l x y fingers} {
+    variable dev
+    variable row
+    set nf [llength $fingers]
+    set params [sg13g2::sg13_hv_${type}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates 0 \
+            doverlap 0 viagate 0 full_metal 0 gtc 0] {
+        dict set params $key $value
+    }
+    set a [gd::place sg13_hv_$type $name $params $x $y]
+
+    set terms {}
+    set runs {}
+    set last {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lassign [lindex $fingers $k] dnet gnet snet
+        set d [gd::pin $name D$k]
+        set s [gd::pin $name S$k]
+        set g [gd::pin $name G$k]
+        lappend terms [list stub $dnet {*}$d] [list stub $snet {*}$s]
+        if {$dnet eq $gnet && $gnet eq $snet} {
+            # dummy: both gate contacts join the outer strip in metal1
+            set strips [lsort -real -index 0 [list $d $s]]
+            lassign [lindex $strips [expr {$k == 0 ? 0 : 1}]] xs ys
+            lassign $g xg yg
+            foreach sign {1 -1} {
+                set yc [expr {$ys + $sign * ($yg - $ys)}]
+                gd::rect metal1 [expr {$xs - 0.15}] [expr {$ys + $sign * ($w / 2.0 - 0.12)}] \
+                    [expr {$xs + 0.15}] [expr {$yc + $sign * 0.08}]
+                gd::hwire metal1 $yc $xs $xg 0.16
+            }
+            set last {}
+            continue
+        }
+        if {$gnet eq $last} {
+            lset runs end 2 $k
+        } else {
+            lappend runs [list $gnet $k $k]
+        }
+        set last $gnet
+    }
+
+    # gate straps; a net in one run goes out on the left, one level up if another net
+    # is split around it
+    set count {}
+    foreach r $runs {
+        dict incr count [lindex $r 0]
+    }
+    set split [expr {[llength $runs] > [dict size $count]}]
+    set seen {}
+    foreach r $runs {
+        lassign $r net k1 k2
+        lassign [gd::pin $name G$k1] x1 yg
+        lassign [gd::pin $name G$k2] x2
+        lassign [gd::pin $name S$k1] -> ys
+        # the bottom contacts too, which alone are under the metal1 area rule
+        gd::hwire metal1 $yg [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.16
+        gd::hwire metal1 [expr {2 * $ys - $yg}] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.16
+        if {[dict get $count $net] > 2} {
+            error "$name: gate net $net in more than two runs"
+        } elseif {[dict get $count $net] == 2} {
+            if {[dict exists $seen $net]} {
+                lappend terms [list gate $net $x2 $yg 0 right]
+            } else {
+                lappend terms [list gate $net $x1 $yg 0 left]
+            }
+            dict set seen $net 1
+        } else {
+            lappend terms [list gate $net $x1 $yg $split left]
+        }
+    }
+    set body [lindex [lindex $fingers 0] 0]
+    lappend terms [list body $body [lindex $a 2] [expr {[lindex $a 3] - 0.6}]]
+    dict set dev $name [dict create outline $a terms $terms]
+    lappend row $name
+    return $a
+}
+
 # rppd from the kit's generator (extra generator settings in more), turned to lie
 # horizontally with its outline's lower left at x, y; returns the outline
 proc gd::place_rppd {name w l x y {more {}}} {
@@ -218,13 +301,23 @@ proc gd::channel {nets} {
                     gd::vwire metal2 $x $y $yt 0.2
                 }
                 gate {
-                    # gate strap up through the ring's open top, then left of the ring
-                    set xg [expr {[lindex $outline 0] - 0.7}]
-                    gd::vwire metal1 $x $y $jog 0.3
-                    gd::hwire metal1 $jog $xg [expr {$x + 0.15}] 0.3
-                    gd::via via1 $xg $jog
+                    # gate strap up through the ring's open top, then beside the ring; a
+                    # second strap runs one level higher and further out
+                    lassign [lrange $t 4 end] level side
+                    if {$level eq ""} {
+                        set level 0
+                    }
+                    set yj [expr {$jog + 0.6 * $level}]
+                    if {$side eq "right"} {
+                        set xg [expr {[lindex $outline 2] + 0.7 + 0.6 * $level}]
+                    } else {
+                        set xg [expr {[lindex $outline 0] - 0.7 - 0.6 * $level}]
+                    }
+                    gd::vwire metal1 $x $y $yj 0.3
+                    gd::hwire metal1 $yj [expr {min($xg, $x - 0.15)}] [expr {max($xg, $x + 0.15)}] 0.3
+                    gd::via via1 $xg $yj
                     set x $xg
-                    gd::vwire metal2 $x $jog $yt 0.3
+                    gd::vwire metal2 $x $yj $yt 0.3
                 }
                 body {
                     gd::via via1 $x $y
@@ -246,6 +339,28 @@ proc gd::channel {nets} {
     }
     set row {}
     return [expr {$ycur - $track_pitch + $track_width / 2.0 + 0.8}]
+}
+
+# a sense wire: the track of tap, drawn in an earlier row and given no trunk, runs to x
+# and rises in metal4 to the newest track of net, so that it carries no current of net
+proc gd::kelvin {tap net x} {
+    variable tracks
+    variable track_width
+    set index [lsearch -index 0 $tracks $tap]
+    if {$index < 0} {
+        error "no track for $tap"
+    }
+    lassign [lindex $tracks $index] -> yt xt
+    set tracks [lreplace $tracks $index $index]
+    set index [lsearch -index 0 -all $tracks $net]
+    if {$index eq ""} {
+        error "no track for $net"
+    }
+    set yn [lindex $tracks [lindex $index end] 1]
+    gd::hwire metal3 $yt [expr {min($xt, $x) - 0.3}] [expr {max($xt, $x) + 0.3}] $track_width
+    gd::via via3 $x $yt
+    gd::vwire metal4 $x $yt $yn 0.3
+    gd::via via3 $x $yn
 }
 
 # a metal3 track of its own (for wiring that is not a row terminal)

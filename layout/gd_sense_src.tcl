@@ -1,12 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# slice pair, two halves of 10 x 4u on either side of the replica
+# slice pair, two halves of 10 x 4u on either side of the replica, which is one more
+# unit of the same size
 set pair_w 4
 set pair_l 0.5
 set pair_nf 10
-# replica, one finger of the slices' unit
-set replica_w 4
-set replica_l 0.5
 # standing bias 2u/2u and its 1u/2u cancel
 set bias_p_w 2
 set bias_n_w 1
@@ -55,12 +53,13 @@ foreach {name w l nf nets} [list \
         XMSC $bias_n_w $bias_l 1 {D ISRC G VBN S VSS B VSS} \
         XMAT $tail_w $tail_l 1 {D tb G VBN S VSS B VSS} \
         XMA1 $pair_a_w $pair_a_l 2 {D ma G BIN S tb B VSS} \
-        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUT S tb B VSS} \
+        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUTK S tb B VSS} \
         XMB2 $load_w $load_l 1 {D VGC G VBN S VSS B VSS}] {
     set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 0.5}] $nets]
     set x [expr {[lindex $a 2] + $gap_n}]
 }
-set y [gd::channel {VSS ISRC tb ma ba VGC VBN BIN OUT}]
+# OUTK: the booster's OUT input, tapped at the pair's drains below
+set y [gd::channel {VSS ISRC tb ma ba VGC VBN BIN OUTK}]
 
 # booster and bias PMOS
 set x $x0
@@ -74,18 +73,15 @@ foreach {name w l nf nets} [list \
 }
 set y [gd::channel {VDD ma ba VGC RDS VBP}]
 
-# slice pair around the replica, dummies at both ends
-set x $x0
-foreach {name w l nf nets} [list \
-        XDL $pair_w $pair_l 1 {D VDD G VDD S VDD B VDD} \
-        XMPS_L $pair_w $pair_l $pair_nf {D OUT G GP S VDD B VDD} \
-        XMPR $replica_w $replica_l 1 {D RDS G GP S VDD B VDD} \
-        XMPS_R $pair_w $pair_l $pair_nf {D OUT G GP S VDD B VDD} \
-        XDR $pair_w $pair_l 1 {D VDD G VDD S VDD B VDD}] {
-    set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
-    set x [expr {[lindex $a 2] + $gap_p}]
-}
+# slice pair around the replica in one ring, a dummy at each end
+set half [lrepeat $pair_nf {OUT GP VDD}]
+gd::units XMP pmos $pair_w $pair_l $x0 [expr {$y + 1.0}] \
+    [list {VDD VDD VDD} {*}$half {RDS GP VDD} {*}$half {VDD VDD VDD}]
 set y [gd::channel {VDD OUT RDS GP}]
+
+# kelvin taps at the pair's centroid, over the replica: the booster's OUT input on the
+# drain track, and the replica's source stub on the source track
+gd::kelvin OUTK OUT [lindex [gd::pin XMP G[expr {$pair_nf + 1}]] 0]
 
 # regulated cascode on its own well
 gd::mos XMC pmos $cascode_w $cascode_l $cascode_nf $x0 [expr {$y + 2.5}] {D ISRC G VGC S RDS B RDS}
