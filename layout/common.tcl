@@ -352,15 +352,21 @@ proc gd::kelvin {tap net x} {
     }
     lassign [lindex $tracks $index] -> yt xt
     set tracks [lreplace $tracks $index $index]
-    set index [lsearch -index 0 -all $tracks $net]
-    if {$index eq ""} {
-        error "no track for $net"
-    }
-    set yn [lindex $tracks [lindex $index end] 1]
+    set yn [gd::track_y $net]
     gd::hwire metal3 $yt [expr {min($xt, $x) - 0.3}] [expr {max($xt, $x) + 0.3}] $track_width
     gd::via via3 $x $yt
     gd::vwire metal4 $x $yt $yn 0.3
     gd::via via3 $x $yn
+}
+
+# the newest track of a net
+proc gd::track_y {net} {
+    variable tracks
+    set index [lsearch -index 0 -all $tracks $net]
+    if {$index eq ""} {
+        error "no track for $net"
+    }
+    return [lindex $tracks [lindex $index end] 1]
 }
 
 # a metal3 track of its own (for wiring that is not a row terminal)
@@ -370,8 +376,9 @@ proc gd::add_track {net y xmax} {
 }
 
 # metal4 trunks from x0 leftwards, one per net in order; each track runs left to its
-# trunk; ports are labelled on the trunks, in the order given
-proc gd::trunks {x0 nets ports} {
+# trunk; ports are labelled on the trunks, in the order given, or where placed gives a
+# layer and point for the net
+proc gd::trunks {x0 nets ports {placed {}}} {
     variable tracks
     variable trunk_pitch
     variable trunk_width
@@ -413,10 +420,14 @@ proc gd::trunks {x0 nets ports} {
     }
     set index 1
     foreach net $ports {
+        set layer metal4
         set x [dict get $tx $net]
         set y [lindex [dict get $span $net] 0]
+        if {[dict exists $placed $net]} {
+            lassign [dict get $placed $net] layer x y
+        }
         gd::area [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        label $net c metal4
+        label $net c $layer
         port make $index
         incr index
     }

@@ -36,9 +36,11 @@ set res_l 29
 set gap_n 1.6
 set gap_p 2.2
 
-# wide tracks for the pair's 2 mA, so that the wiring drops little
+# wide tracks for the pair's 2 mA, so that the wiring drops little; RDS as wide, so
+# that the replica's drain via is a pair finger's
 gd::wide OUT 2.0
 gd::wide VDD 2.0
+gd::wide RDS 2.0
 
 load gd_sense_src
 set x0 20.0
@@ -81,7 +83,12 @@ set y [gd::channel {VDD OUT RDS GP}]
 
 # kelvin taps at the pair's centroid, over the replica: the booster's OUT input on the
 # drain track, and the replica's source stub on the source track
-gd::kelvin OUTK OUT [lindex [gd::pin XMP G[expr {$pair_nf + 1}]] 0]
+set replica [expr {$pair_nf + 1}]
+gd::kelvin OUTK OUT [lindex [gd::pin XMP G$replica] 0]
+
+# The RDS port sits on the replica's drain stub, so that BIN, joined to it in the top,
+# reads the replica's drain and none of the cascode's current path.
+set rds_port [list metal3 [lindex [gd::pin XMP D$replica] 0] [gd::track_y RDS]]
 
 # regulated cascode on its own well
 gd::mos XMC pmos $cascode_w $cascode_l $cascode_nf $x0 [expr {$y + 2.5}] {D ISRC G VGC S RDS B RDS}
@@ -93,7 +100,7 @@ set cap [gd::cap XCB $cap_w $cap_w $cap_n $cap_n $x0 [expr {$y + 2.0}]]
 # trunks and ports
 set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
     {bz ba VGC tb ma RDS ISRC OUT GP VDD VSS BIN VBN VBP} \
-    {VDD VSS GP OUT ISRC RDS BIN VBN VBP}]
+    {VDD VSS GP OUT ISRC RDS BIN VBN VBP} [dict create RDS $rds_port]]
 
 gd::cap_plates $cap $trunk_x ba bz
 
