@@ -1,12 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# slice pair, two halves of 10 x 2.5u on either side of the replica
+# slice pair, two halves of 10 x 2.5u on either side of the replica, which is one more
+# unit of the same size
 set pair_w 2.5
 set pair_l 0.9
 set pair_nf 10
-# replica, one finger of the slices' unit
-set replica_w 2.5
-set replica_l 0.9
 # standing bias 1u/2u and its 2u/2u cancel
 set bias_n_w 1
 set bias_p_w 2
@@ -40,9 +38,11 @@ set gap_n 1.6
 set gap_p 2.2
 set gap_well 3.8
 
-# wide tracks for the pair's 2 mA, so that the wiring drops little
+# wide tracks for the pair's 2 mA, so that the wiring drops little; RDS as wide, so
+# that the replica's drain via is a pair finger's
 gd::wide OUT 2.0
 gd::wide VSS 2.0
+gd::wide RDS 2.0
 
 load gd_sense_snk
 set x0 20.0
@@ -70,24 +70,27 @@ foreach {name w l nf nets space} [list \
         XMAT $tail_w $tail_l 1 {D tb G VBP S VDD B VDD} $gap_p \
         XMB2 $load_w $load_l 1 {D VGC G VBP S VDD B VDD} $gap_well \
         XMA1 $pair_a_w $pair_a_l 2 {D ma G BIN S tb B tb} $gap_p \
-        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUT S tb B tb} $gap_p] {
+        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUTK S tb B tb} $gap_p] {
     set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
     set x [expr {[lindex $a 2] + $space}]
 }
-set y [gd::channel {VDD ISNK VBP tb VGC ma ba BIN OUT}]
+# OUTK: the booster's OUT input, tapped at the pair's drains above
+set y [gd::channel {VDD ISNK VBP tb VGC ma ba BIN OUTK}]
 
-# slice pair around the replica, dummies at both ends
-set x $x0
-foreach {name w l nf nets} [list \
-        XDL $pair_w $pair_l 1 {D VSS G VSS S VSS B VSS} \
-        XMNS_L $pair_w $pair_l $pair_nf {D OUT G GN S VSS B VSS} \
-        XMNR $replica_w $replica_l 1 {D RDS G GN S VSS B VSS} \
-        XMNS_R $pair_w $pair_l $pair_nf {D OUT G GN S VSS B VSS} \
-        XDR $pair_w $pair_l 1 {D VSS G VSS S VSS B VSS}] {
-    set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 1.2}] $nets]
-    set x [expr {[lindex $a 2] + $gap_n}]
-}
+# slice pair around the replica in one ring, a dummy at each end
+set half [lrepeat $pair_nf {OUT GN VSS}]
+gd::units XMN nmos $pair_w $pair_l $x0 [expr {$y + 1.2}] \
+    [list {VSS VSS VSS} {*}$half {RDS GN VSS} {*}$half {VSS VSS VSS}]
 set y [gd::channel {VSS OUT RDS GN}]
+
+# kelvin taps at the pair's centroid, over the replica: the booster's OUT input on the
+# drain track, and the replica's source stub on the source track
+set replica [expr {$pair_nf + 1}]
+gd::kelvin OUTK OUT [lindex [gd::pin XMN G$replica] 0]
+
+# The RDS port sits on the replica's drain stub, so that BIN, joined to it in the top,
+# reads the replica's drain and none of the cascode's current path.
+set rds_port [list metal3 [lindex [gd::pin XMN D$replica] 0] [gd::track_y RDS]]
 
 # regulated cascode, two rows
 gd::mos XMC_A nmos $cascode_w $cascode_l $cascode_nf $x0 [expr {$y + 0.5}] {D ISNK G VGC S RDS B VSS}
@@ -101,7 +104,7 @@ set cap [gd::cap XCB $cap_w $cap_w $cap_n $cap_n $x0 [expr {$y + 2.0}]]
 # trunks and ports
 set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
     {bz ba VGC tb ma RDS ISNK OUT GN VDD VSS BIN VBN VBP} \
-    {VDD VSS GN OUT ISNK RDS BIN VBN VBP}]
+    {VDD VSS GN OUT ISNK RDS BIN VBN VBP} [dict create RDS $rds_port]]
 
 gd::cap_plates $cap $trunk_x ba bz
 
