@@ -54,8 +54,8 @@ XMP2B zk xkf VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 * floor cancel
 * w 2u: diode of the dac's 2 uA floor reference
 XMNF FRK FRK VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-* w 20u: 10 x 2 uA out of zk
-XMNC zk FRK VSS VSS sg13_hv_nmos w=20u l=2u ng=4
+* w 20u: 10 x 2 uA out of zk, ten units of the diode's 2u
+XMNC zk FRK VSS VSS sg13_hv_nmos w=20u l=2u ng=10
 
 * one-way diode and pull
 XMNO zk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1

@@ -34,41 +34,29 @@ proc gd::chain {name w l n x y nets} {
 load gd_cmp
 set x0 45.0
 
-# source-half mirror, 8u/2u fingers: the diode XMN1 near the centroid of its ten copies,
-# the direct 3x XMN2A split 1 + 2 beside it and the lagged 7x XMN2B split 4 + 3 outside
-set x $x0
-foreach {name nf nets} {
-        XDN1L 1 {D VSS G VSS S VSS B VSS}
-        XMN2B_L 4 {D zs G xsf S VSS B VSS}
-        XMN2A_L 1 {D zs G XS S VSS B VSS}
-        XMN1 1 {D XS G XS S VSS B VSS}
-        XMN2A_R 2 {D zs G XS S VSS B VSS}
-        XMN2B_R 3 {D zs G xsf S VSS B VSS}
-        XDN1R 1 {D VSS G VSS S VSS B VSS}} {
-    set a [gd::mos $name nmos 8 2 $nf $x 0.5 $nets]
-    set x [expr {[lindex $a 2] + $gap_n}]
-}
+# source-half mirror in one ring, 8u/2u units: the diode XMN1 near the centroid of its
+# ten copies, the direct 3x XMN2A split 1 + 2 beside it and the lagged 7x XMN2B split
+# 4 + 3 outside, a dummy at each end
+set lagged {zs xsf VSS}
+set direct {zs XS VSS}
+gd::units XMNM nmos 8 2 $x0 0.5 [list {VSS VSS VSS} \
+    {*}[lrepeat 4 $lagged] $direct {XS XS VSS} {*}[lrepeat 2 $direct] {*}[lrepeat 3 $lagged] \
+    {VSS VSS VSS}]
 set y [gd::channel {VSS zs xsf XS}]
 
-# sink-half floor cancel: the 2u/2u diode XMNF between the halves of XMNC (4 x 5u/2u)
-# draws 10 x 2 uA out of zk
-set x $x0
-foreach {name w nf nets} {
-        XDN2L 5 1 {D VSS G VSS S VSS B VSS}
-        XMNC_L 5 2 {D zk G FRK S VSS B VSS}
-        XMNF 2 1 {D FRK G FRK S VSS B VSS}
-        XMNC_R 5 2 {D zk G FRK S VSS B VSS}
-        XDN2R 5 1 {D VSS G VSS S VSS B VSS}} {
-    set a [gd::mos $name nmos $w 2 $nf $x [expr {$y + 0.5}] $nets]
-    set x [expr {[lindex $a 2] + $gap_n}]
-}
+# sink-half floor cancel in one ring, 2u/2u units: the diode XMNF between the halves of
+# XMNC (10 units) draws 10 x 2 uA out of zk
+set copies [lrepeat 5 {zk FRK VSS}]
+gd::units XMNK nmos 2 2 $x0 [expr {$y + 0.5}] \
+    [list {VSS VSS VSS} {*}$copies {FRK FRK VSS} {*}$copies {VSS VSS VSS}]
 set y [gd::channel {VSS zk FRK}]
 
-# sink-half one-way diode and pull copy side by side, clamp, flag and inverters
-set x $x0
+# sink-half one-way diode and pull copy side by side in one ring with end dummies,
+# then the clamp, flag and inverters
+set a [gd::units XMNOP nmos 5 0.6 $x0 [expr {$y + 0.5}] \
+    {{VSS VSS VSS} {zk zk VSS} {pdk zk VSS} {VSS VSS VSS}}]
+set x [expr {[lindex $a 2] + $gap_n}]
 foreach {name w l nf nets} {
-        XMNO 5 0.6 1 {D zk G zk S VSS B VSS}
-        XMNP 5 0.6 1 {D pdk G zk S VSS B VSS}
         XMSWK 2 0.6 1 {D PULLN G testab S pdk B VSS}
         XMCLK 4 0.6 1 {D VDD G vclk S zk B VSS}
         XMRK1 5 0.6 1 {D r1k G r1k S VSS B VSS}
@@ -85,11 +73,12 @@ foreach {name w l nf nets} {
 }
 set y [gd::channel {VSS zk pdk PULLN testab VDD vclk r1k flk FLAGK TESTA vcls VBN fls flsb FLAGS}]
 
-# source-half one-way diode and pull copy side by side, clamp, flag and inverters
-set x $x0
+# source-half one-way diode and pull copy in one ring, the diode's two units at the
+# centre, a dummy at each end; then the clamp, flag and inverters
+set a [gd::units XMPOP pmos 5 0.5 $x0 [expr {$y + 1.0}] \
+    {{VDD VDD VDD} {pds zs VDD} {zs zs VDD} {zs zs VDD} {pds zs VDD} {VDD VDD VDD}}]
+set x [expr {[lindex $a 2] + $gap_p}]
 foreach {name w l nf nets} {
-        XMPO 5 0.5 2 {D zs G zs S VDD B VDD}
-        XMPP 5 0.5 2 {D pds G zs S VDD B VDD}
         XMSWS 4 0.5 1 {D PULLP G TESTA S pds B VDD}
         XMCLS 8 0.5 1 {D VSS G vcls S zs B VDD}
         XMRS1 5 0.5 2 {D r1s G r1s S VDD B VDD}
@@ -106,34 +95,20 @@ foreach {name w l nf nets} {
 }
 set y [gd::channel {VDD zs pds PULLP TESTA VSS vcls r1s fls flsb FLAGS testab FLAGK flk VBP vclk}]
 
-# source-half floor cancel: the 4u/2u diode XMPF between the halves of XMPC (10 x 4u/2u)
-# puts 10 x 2 uA back into zs
-set x $x0
-foreach {name nf nets} {
-        XDP1L 1 {D VDD G VDD S VDD B VDD}
-        XMPC_L 5 {D zs G FRS S VDD B VDD}
-        XMPF 1 {D FRS G FRS S VDD B VDD}
-        XMPC_R 5 {D zs G FRS S VDD B VDD}
-        XDP1R 1 {D VDD G VDD S VDD B VDD}} {
-    set a [gd::mos $name pmos 4 2 $nf $x [expr {$y + 1.0}] $nets]
-    set x [expr {[lindex $a 2] + $gap_p}]
-}
+# source-half floor cancel in one ring, 4u/2u units: the diode XMPF between the halves
+# of XMPC (10 units) puts 10 x 2 uA back into zs
+set copies [lrepeat 5 {zs FRS VDD}]
+gd::units XMPK pmos 4 2 $x0 [expr {$y + 1.0}] \
+    [list {VDD VDD VDD} {*}$copies {FRS FRS VDD} {*}$copies {VDD VDD VDD}]
 set y [gd::channel {VDD zs FRS}]
 
-# sink-half mirror, 8u/2u fingers: the two-finger diode XMP1 at the centroid, the direct
-# XMP2A split 3 + 3 beside it and the lagged XMP2B split 7 + 7 outside
-set x $x0
-foreach {name nf nets} {
-        XDP2L 1 {D VDD G VDD S VDD B VDD}
-        XMP2B_L 7 {D zk G xkf S VDD B VDD}
-        XMP2A_L 3 {D zk G XK S VDD B VDD}
-        XMP1 2 {D XK G XK S VDD B VDD}
-        XMP2A_R 3 {D zk G XK S VDD B VDD}
-        XMP2B_R 7 {D zk G xkf S VDD B VDD}
-        XDP2R 1 {D VDD G VDD S VDD B VDD}} {
-    set a [gd::mos $name pmos 8 2 $nf $x [expr {$y + 1.0}] $nets]
-    set x [expr {[lindex $a 2] + $gap_p}]
-}
+# sink-half mirror in one ring, 8u/2u units: the two-unit diode XMP1 at the centroid,
+# the direct XMP2A split 3 + 3 beside it and the lagged XMP2B split 7 + 7 outside, a
+# dummy at each end
+set lagged [lrepeat 7 {zk xkf VDD}]
+set direct [lrepeat 3 {zk XK VDD}]
+gd::units XMPM pmos 8 2 $x0 [expr {$y + 1.0}] [list {VDD VDD VDD} \
+    {*}$lagged {*}$direct {XK XK VDD} {XK XK VDD} {*}$direct {*}$lagged {VDD VDD VDD}]
 set y [gd::channel {VDD zk xkf XK}]
 
 # lag resistors, 320 kOhm each: 16 segments of 0.5u x 38.5u in series
