@@ -13,8 +13,8 @@ circuit). E1 to E9 are the findings of the review of the signed release (circuit
 benches, layout and extraction, model, logic and flow, documents and set-up), and W1 to W5
 those of the reading of the plan for independent limits and the thermal shutdown
 ("guepard-drive: architecture and budgets", section 9) by a reviewer who had no part in it.
-E3, E4, W1 and W5 concern the redrawn sense cells and the thermal shutdown, which are not
-built yet, so they have no row here. X1 to X5 are the findings of a reading, by a reviewer
+W1 and W5 concern the thermal shutdown, which is not built yet, so they have no row
+here. X1 to X5 are the findings of a reading, by a reviewer
 who had no part in it, of the change that switches the DAC's PMOS charge compensation
 between psc and VDD (``doc/notes/dac-idle-half-collapse.md``), with runs on the extracted
 core.
@@ -227,6 +227,27 @@ reason for none) and what covers it in this repository.
        output stage's off side, whose 0.14 to 0.21 mA in limit is sensed with the load; a
        block run (``benches/model_stage.sp``) now gives it to the model.
      - ``model`` bench, row ``model_agreement``; ``doc/notes/model-over-the-codes.md``
+   * - E3
+     - Sense ratio at the range ends on Magic's RC extraction, typical: source at VDD-0.2 V
+       +1.84 %, sink at 0.2 V +1.81 %, against the 1 % row that the capacitance-only view
+       meets; the booster's OUT input tapped the OUT trunk.
+     - serious
+     - The booster's OUT input and the replica's source are Kelvin taps at the centre of
+       the pair's drains and sources, and the RDS port sits on the replica's drain stub,
+       so that BIN reads the replica's drain. With resistance the range ends read -0.76 to
+       +0.18 % and VDD/2 -0.11 to +0.08 % at the three corners.
+     - ``signoff/sense_rc.toml`` (the six sense rows on the RC extraction, in CI);
+       ``runs/sense-wiring.md``
+   * - E4
+     - Each device of a matched group sat in its own guard ring, the replica 4.1 um from
+       its pair's nearest gates behind two ring bars, so diffusion-length and STI stress
+       could shift it systematically; the comparator's diodes likewise.
+     - serious
+     - Pair and replica are single-finger units at one pitch inside one ring, the replica
+       in the middle, a dummy unit at each end; in ``gd_cmp`` each half's mirror, floor
+       cancel and one-way diode with its pull copy likewise.
+     - ``layout/common.tcl`` (``gd::units``); DRC, LVS and the block rows of
+       ``signoff/core.toml``
    * - E5
      - The tester procedure read TRIM[4:0], which was no pin, and applied the load before
        TEST, a state that no transistor run covered.

@@ -144,7 +144,7 @@ short near 20.2 mA each way.
 | `benches/` | one ngspice deck a bench (names as in the limits), `harness.sp` (supplies, IBIAS) and `pins.sp` (register pins), post scripts and the command benches (`trim.py`, `model.py`, `logic.py`, `flow.py`) |
 | `meas/` | measurement code used by the benches |
 | `tests/` | pytest tests of the measurement code, the command benches' parsing and the cells; `tests/faults/` holds the planted faults |
-| `signoff/` | `guepard.toml` (the whole IP), `core.toml` (the drawn blocks), the locked limits' copies, `pending` |
+| `signoff/` | `guepard.toml` (the whole IP), `core.toml` (the drawn blocks), `sense_rc.toml` (the sense cells with wire resistance), the locked limits' copies, `pending` |
 | `doc/` | datasheet (`datasheet.md`), production trim (`tester.md`), block reference (`blocks.md`), bench reference (`benches.md`), review table (`design_review.rst`), design notes (`notes/`), plots |
 | `runs/` | records of runs: sign-off table, CPU times, crossings, model sweep, the logic's trim |
 

@@ -267,7 +267,6 @@ listed here with its best figure.
 | CPU time of one start-up run | 57 s, extracted core, commit 2d75bc3 (reltol 1e-4 since that commit) | 30 s | `runs/cpu.md` |
 | overload settle at LIM 0 (no row: the specification's row is at the 20 mA code) | 2.33 us typical, 2.95 us slow_cold | 2 us at the 20 mA code | above |
 | sink limit with OUT shorted to VDD at typical process, 3.6 V, -40 C (no corner of the specification) | +9.93 % | 10 % at the corners | `runs/short-to-rail.md` |
-| sense ratio at the range ends with wire resistance (own check, not the signed-off view) | +1.7 to +1.9 % | 1 % (the range-end project row, on the C-only view) | `doc/notes/sense-wiring-resistance.md` |
 | PRE_SNK settling after its own code step while the sink is in limit, extracted DAC | 1.4 to 2.0 us (LIM_SNK 0 to 7 and back; 1.0 to 1.3 us before the switched compensation) | none | `doc/blocks.md`, `doc/notes/dac-idle-half-collapse.md` |
 | the logic's density rules (the flow's KLayout deck, not the router) | 15 whole-block density errors, no spacing or width error | none at block level | `doc/notes/flow-drc-density.md` |
 | model's limit delay against the transistors' settle time | 0.88 to 1.16 us against 1.31 to 1.60 us | none | above |
