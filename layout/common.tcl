@@ -123,7 +123,8 @@ proc gd::mos {name type w l nf x y nets} {
 
 # matched single-finger units of one size in one guard ring, each on its own diffusion at
 # one pitch; fingers lists D G S of each unit from the left, and a unit with all three on
-# one net is a dummy tied to that rail. A gate net is strapped in metal1 over the top gate
+# one net is a dummy tied to that rail. The first unit is a dummy, and its rail is the
+# ring's net. A gate net is strapped in metal1 over the top gate
 # contacts of each run of neighbouring units; one net may lie in two runs (on either side
 # of another net's run), whose straps leave the ring on the left and on the right.
 proc gd::units {name type w l x y fingers} {
@@ -314,7 +315,8 @@ proc gd::channel {nets} {
                         set xg [expr {[lindex $outline 0] - 0.7 - 0.6 * $level}]
                     }
                     gd::vwire metal1 $x $y $yj 0.3
-                    gd::hwire metal1 $yj [expr {min($xg, $x - 0.15)}] [expr {max($xg, $x + 0.15)}] 0.3
+                    gd::hwire metal1 $yj [expr {min($xg, $x - 0.15)}] \
+                        [expr {max($xg, $x + 0.15)}] 0.3
                     gd::via via1 $xg $yj
                     set x $xg
                     gd::vwire metal2 $x $yj $yt 0.3
