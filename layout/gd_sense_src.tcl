@@ -1,12 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# slice pair, two halves of 10 x 4u on either side of the replica
+# slice pair, two halves of 10 x 4u on either side of the replica, which is one more
+# unit of the same size
 set pair_w 4
 set pair_l 0.5
 set pair_nf 10
-# replica, one finger of the slices' unit
-set replica_w 4
-set replica_l 0.5
 # standing bias 2u/2u and its 1u/2u cancel
 set bias_p_w 2
 set bias_n_w 1
@@ -38,9 +36,11 @@ set res_l 29
 set gap_n 1.6
 set gap_p 2.2
 
-# wide tracks for the pair's 2 mA, so that the wiring drops little
+# wide tracks for the pair's 2 mA, so that the wiring drops little; RDS as wide, so
+# that the replica's drain via is a pair finger's
 gd::wide OUT 2.0
 gd::wide VDD 2.0
+gd::wide RDS 2.0
 
 load gd_sense_src
 set x0 20.0
@@ -55,12 +55,13 @@ foreach {name w l nf nets} [list \
         XMSC $bias_n_w $bias_l 1 {D ISRC G VBN S VSS B VSS} \
         XMAT $tail_w $tail_l 1 {D tb G VBN S VSS B VSS} \
         XMA1 $pair_a_w $pair_a_l 2 {D ma G BIN S tb B VSS} \
-        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUT S tb B VSS} \
+        XMA2 $pair_a_w $pair_a_l 2 {D ba G OUTK S tb B VSS} \
         XMB2 $load_w $load_l 1 {D VGC G VBN S VSS B VSS}] {
     set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 0.5}] $nets]
     set x [expr {[lindex $a 2] + $gap_n}]
 }
-set y [gd::channel {VSS ISRC tb ma ba VGC VBN BIN OUT}]
+# OUTK: the booster's OUT input, tapped at the pair's drains below
+set y [gd::channel {VSS ISRC tb ma ba VGC VBN BIN OUTK}]
 
 # booster and bias PMOS
 set x $x0
@@ -74,18 +75,20 @@ foreach {name w l nf nets} [list \
 }
 set y [gd::channel {VDD ma ba VGC RDS VBP}]
 
-# slice pair around the replica, dummies at both ends
-set x $x0
-foreach {name w l nf nets} [list \
-        XDL $pair_w $pair_l 1 {D VDD G VDD S VDD B VDD} \
-        XMPS_L $pair_w $pair_l $pair_nf {D OUT G GP S VDD B VDD} \
-        XMPR $replica_w $replica_l 1 {D RDS G GP S VDD B VDD} \
-        XMPS_R $pair_w $pair_l $pair_nf {D OUT G GP S VDD B VDD} \
-        XDR $pair_w $pair_l 1 {D VDD G VDD S VDD B VDD}] {
-    set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
-    set x [expr {[lindex $a 2] + $gap_p}]
-}
+# slice pair around the replica in one ring, a dummy at each end
+set half [lrepeat $pair_nf {OUT GP VDD}]
+gd::units XMP pmos $pair_w $pair_l $x0 [expr {$y + 1.0}] \
+    [list {VDD VDD VDD} {*}$half {RDS GP VDD} {*}$half {VDD VDD VDD}]
 set y [gd::channel {VDD OUT RDS GP}]
+
+# kelvin taps at the pair's centroid, over the replica: the booster's OUT input on the
+# drain track, and the replica's source stub on the source track
+set replica [expr {$pair_nf + 1}]
+gd::kelvin OUTK OUT [lindex [gd::pin XMP G$replica] 0]
+
+# The RDS port sits on the replica's drain stub, so that BIN, joined to it in the top,
+# reads the replica's drain and none of the cascode's current path.
+set rds_port [list metal3 [lindex [gd::pin XMP D$replica] 0] [gd::track_y RDS]]
 
 # regulated cascode on its own well
 gd::mos XMC pmos $cascode_w $cascode_l $cascode_nf $x0 [expr {$y + 2.5}] {D ISRC G VGC S RDS B RDS}
@@ -97,7 +100,7 @@ set cap [gd::cap XCB $cap_w $cap_w $cap_n $cap_n $x0 [expr {$y + 2.0}]]
 # trunks and ports
 set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
     {bz ba VGC tb ma RDS ISRC OUT GP VDD VSS BIN VBN VBP} \
-    {VDD VSS GP OUT ISRC RDS BIN VBN VBP}]
+    {VDD VSS GP OUT ISRC RDS BIN VBN VBP} [dict create RDS $rds_port]]
 
 gd::cap_plates $cap $trunk_x ba bz
 
