@@ -47,7 +47,11 @@ module gd_model #(
   parameter real G_DIRECT       = 0.3,
   parameter real TAU_LAG        = 1.28e-6,
   parameter real I_PULL_MAX     = 2.0e-3,
-  parameter real I_FLAG         = 7.0e-6
+  parameter real I_FLAG         = 7.0e-6,
+
+  // thermal shutdown: off above the trip until the die cools below the release
+  parameter real TSD_TRIP_C     = 167.7,
+  parameter real TSD_RELEASE_C  = 154.3
 ) (
   input  real        inp,
   input  real        inn,
@@ -58,10 +62,12 @@ module gd_model #(
   input  logic [2:0] lim_snk,
   input  logic [4:0] trim,
   input  logic       test_a,
+  input  real        temperature = 27.0,
   output real        out,
   output real        iout,
   output logic       flag_src,
-  output logic       flag_snk
+  output logic       flag_snk,
+  output logic       flag_tsd
 );
 
   localparam real PI     = 3.141592653589793;
@@ -119,11 +125,18 @@ module gd_model #(
     iout     = 0.0;
     flag_src = 1'b0;
     flag_snk = 1'b0;
+    flag_tsd = 1'b0;
     pre_src  = preload(3'd0, 5'd16, GAIN_SRC);
     pre_snk  = preload(3'd0, 5'd16, GAIN_SNK);
   end
 
   always #(DT_NS) begin
+    // thermal shutdown with hysteresis
+    if (temperature > TSD_TRIP_C)
+      flag_tsd = 1'b1;
+    else if (temperature < TSD_RELEASE_C)
+      flag_tsd = 1'b0;
+
     // input stage: transconductance into the gain node, clipped at the slew current
     i_in = clip(GM1 * (inp - inn), -I_SLEW, I_SLEW);
 
@@ -154,17 +167,28 @@ module gd_model #(
                     + PULL_WEIGHT_SNK * pull_snk);
     x = clip(x, -VDD, 2.0 * VDD);
 
+    // gd_tsd holds GP and GN at the rails while tripped. The gain node is held at OUT, so
+    // the stage restarts from zero drive at the release.
+    if (flag_tsd) x = out;
+
     // output stage into the load, OUT implicit about the last step
     c_out    = cload > 1e-15 ? cload : 1e-15;
     out_prev = out;
-    i_stage  = stage(x - out_prev);
-    gm       = stage_gm(x - out_prev);
-    out      = (c_out / DT * out_prev + i_stage + gm * out_prev + gload * VMID - iload)
-               / (c_out / DT + gm + gload);
-    i_stage  = stage(x - out);
-    if (i_stage > I_OUT_MAX || i_stage < -I_OUT_MAX) begin
-      i_stage = clip(i_stage, -I_OUT_MAX, I_OUT_MAX);
-      out     = (c_out / DT * out_prev + i_stage + gload * VMID - iload) / (c_out / DT + gload);
+    if (flag_tsd) begin
+      // both output devices off, their leakage taken as zero
+      i_stage = 0.0;
+      out     = (c_out / DT * out_prev + gload * VMID - iload) / (c_out / DT + gload);
+    end else begin
+      i_stage = stage(x - out_prev);
+      gm      = stage_gm(x - out_prev);
+      out     = (c_out / DT * out_prev + i_stage + gm * out_prev + gload * VMID - iload)
+                / (c_out / DT + gm + gload);
+      i_stage = stage(x - out);
+      if (i_stage > I_OUT_MAX || i_stage < -I_OUT_MAX) begin
+        i_stage = clip(i_stage, -I_OUT_MAX, I_OUT_MAX);
+        out     = (c_out / DT * out_prev + i_stage + gload * VMID - iload)
+                  / (c_out / DT + gload);
+      end
     end
     out  = clip(out, 0.0, VDD);
     iout = i_stage;
