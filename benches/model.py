@@ -36,25 +36,40 @@ POINTS = (("lim0", 0, TRIM_MID), ("lim3", LIM_CODE, TRIM_MID), ("lim7", 7, TRIM_
           ("trim0", LIM_CODE, 0), ("trim31", LIM_CODE, 31))
 AGREEMENT = "agreement.csv"
 
+# shutdown check: the model's ramp reads each threshold within two of its 0.01 C steps, and
+# the output must be off when tripped and back in limit after the release
+TSD_TOLERANCE_C = 0.05
+TSD_OFF_MA = 1e-3
+TSD_RESTART_PCT = 1.0
+TSD_FIGURES = ("tsd_trip_c", "tsd_off_ma", "tsd_release_c", "tsd_restart_ma")
+
+# a meas result and its echo, printed to 7 and 6 digits
+ECHO_REL = 1e-5
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(text, names, what):
+def read_figures(text, names, what, echoed=False):
     """{name: value} of the `name = number` lines in text; MeasError when one of names is
-    missing, repeated or not a finite number."""
+    missing, repeated or not a finite number. With echoed, a name may be printed again (a
+    deck that echoes its meas results) if every print agrees within ECHO_REL."""
     found = {}
     for line in text.splitlines():
         m = FIGURE.match(line)
         if not m or m.group(1) not in names:
             continue
-        if m.group(1) in found:
-            raise MeasError(f"{what}: {m.group(1)} printed twice")
         try:
             v = float(m.group(2))
         except ValueError:
             raise MeasError(f"{what}: {m.group(1)} = {m.group(2)!r} is not a number") from None
         if not math.isfinite(v):
             raise MeasError(f"{what}: {m.group(1)} is not finite")
+        if m.group(1) in found:
+            first = found[m.group(1)]
+            if not echoed:
+                raise MeasError(f"{what}: {m.group(1)} printed twice")
+            if abs(v - first) > ECHO_REL * max(abs(v), abs(first)):
+                raise MeasError(f"{what}: {m.group(1)} printed as {first:g} and as {v:g}")
         found[m.group(1)] = v
     missing = [n for n in names if n not in found]
     if missing:
@@ -129,6 +144,13 @@ def model_parameters(blocks, vdd):
                             "be positive")
         p[f"I_OFF_{side.upper()}"] = off * 1e-6
         p[f"I_HOLD_{side.upper()}"] = hold * 1e-6
+
+    # thermal shutdown as gd_tsd trips and releases at the corner's process and supply
+    trip, release = blocks["tsd_trip_c"], blocks["tsd_release_c"]
+    if not release < trip:
+        raise MeasError(f"thermal shutdown: release {release:g} C is not below trip {trip:g} C")
+    p["TSD_TRIP_C"] = trip
+    p["TSD_RELEASE_C"] = release
     return p
 
 
@@ -194,8 +216,8 @@ class Runner:
         trimbench.run_deck(self.cfg.dir, name, text, [], self.cfg.temp)
         return (self.cfg.dir / f"{name}.log").read_text(errors="replace")
 
-    def figures(self, name, deck, names, params=None):
-        return read_figures(self.deck(name, deck, params), names, name)
+    def figures(self, name, deck, names, params=None, echoed=False):
+        return read_figures(self.deck(name, deck, params), names, name, echoed)
 
     def loop(self, name, cl):
         self.deck(name, "benches/pm.sp", {"cl": cl, "rl": "1T"})
@@ -239,6 +261,10 @@ def block_runs(run):
     b["pm_1n_deg"], b["fu_1n_hz"] = run.loop("loop_1n", "1n")
     s = run.figures("slew", "benches/model_slew.sp", ["slew_rise_vus", "slew_fall_vus"])
     b["slew_vus"] = 0.5 * (s["slew_rise_vus"] + s["slew_fall_vus"])
+
+    # thermal shutdown, the temperature swept up and down from the corner's operating point
+    t = run.figures("tsd", "benches/blk_tsd.sp", ["trip_c", "release_c"], echoed=True)
+    b["tsd_trip_c"], b["tsd_release_c"] = t["trip_c"], t["release_c"]
     return b
 
 
@@ -261,6 +287,23 @@ def model_limits(fig):
     if missing:
         raise MeasError(f"model run: no {', '.join(missing)}")
     return {key: fig[name] for key, name in names.items()}
+
+
+def check_shutdown(fig, trip_c, release_c, limit_ma):
+    """MeasError unless the model run tripped and released within TSD_TOLERANCE_C of its
+    parameters trip_c and release_c, carried no more than TSD_OFF_MA while tripped, and came
+    back within TSD_RESTART_PCT of its limit at 1 Ohm (limit_ma) after the release."""
+    missing = [name for name in TSD_FIGURES if name not in fig]
+    if missing:
+        raise MeasError(f"shutdown: no {', '.join(missing)}")
+    for name, want in (("tsd_trip_c", trip_c), ("tsd_release_c", release_c)):
+        if not abs(fig[name] - want) <= TSD_TOLERANCE_C:
+            raise MeasError(f"shutdown: {name} = {fig[name]:g}, the parameter is {want:g}")
+    if not abs(fig["tsd_off_ma"]) <= TSD_OFF_MA:
+        raise MeasError(f"shutdown: {fig['tsd_off_ma']:g} mA out while tripped")
+    if not abs(err_pct(fig["tsd_restart_ma"], limit_ma)) <= TSD_RESTART_PCT:
+        raise MeasError(f"shutdown: {fig['tsd_restart_ma']:g} mA after the release, the limit "
+                        f"is {limit_ma:g} mA")
 
 
 def agreement_table(model_ma, transistor_ma, errs):
@@ -288,7 +331,7 @@ def run_model(cfg, params):
         raise MeasError(f"vvp exit status {res.returncode}")
     names = [f"model_{side}_{point}_ma" for side in SIDES for point, _, _ in POINTS]
     names += ["pre_src_pct", "pre_snk_pct", "delay_src_us", "delay_snk_us", "slew_vus",
-              "gbw_mhz"]
+              "gbw_mhz", *TSD_FIGURES]
     return read_figures(res.stdout, names, "model run")
 
 
@@ -302,6 +345,7 @@ def main():
     for k, v in params.items():
         print(f"model: parameter {k} {v:.6g}", file=sys.stderr)
     fig = run_model(cfg, params)
+    check_shutdown(fig, params["TSD_TRIP_C"], params["TSD_RELEASE_C"], fig["model_src_lim3_ma"])
     transistors = transistor_limits(cfg)
     model_ma = model_limits(fig)
     errs, worst = comparison(model_ma, transistors)
@@ -320,6 +364,8 @@ def main():
                       f"transistor_{side}_{point}_ma = {transistors[side, point]:.5f}",
                       f"model_{side}_{point}_ma = {model_ma[side, point]:.5f}"]
     lines += [f"{k} = {v:.5g}" for k, v in fig.items() if not k.startswith("model_")]
+    lines += [f"transistor_tsd_trip_c = {blocks['tsd_trip_c']:.3f}",
+              f"transistor_tsd_release_c = {blocks['tsd_release_c']:.3f}"]
     lines += [f"av_db = {params['A0_DB']:.4g}"]
     for side in SIDES:
         upper = side.upper()

@@ -8,6 +8,13 @@ module tb_model;
   localparam real DV     = 0.25;
   localparam real R_OVL  = DV / (1.1 * I_NOM);
 
+  // shutdown check: ramps of 0.01 C a ns from the top of the operating range, given up at
+  // 250 C and at the bottom of the range
+  localparam real T_START   = 125.0;
+  localparam real T_STEP    = 0.01;
+  localparam real T_HIGHEST = 250.0;
+  localparam real T_LOWEST  = -40.0;
+
   // code points against the transistors, LIM 3 TRIM 16 apart (the limit task's)
   string point_name[4] = '{"lim0", "lim7", "trim0", "trim31"};
   int    point_lim[4]  = '{0, 7, 3, 3};
@@ -17,14 +24,15 @@ module tb_model;
   logic [2:0] lim = 3'd3;
   logic [4:0] trim = 5'd16;
   logic       test_a = 1'b0;
-  logic       flag_src, flag_snk;
+  logic       flag_src, flag_snk, flag_tsd;
+  real        temperature = 27.0;
 
   gd_model #(
 `include "gd_model_params.svh"
   ) dut (
     .inp(inp), .inn(out), .iload(iload), .cload(cload), .gload(gload),
-    .lim_src(lim), .lim_snk(lim), .trim(trim), .test_a(test_a),
-    .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk)
+    .lim_src(lim), .lim_snk(lim), .trim(trim), .test_a(test_a), .temperature(temperature),
+    .out(out), .iout(iout), .flag_src(flag_src), .flag_snk(flag_snk), .flag_tsd(flag_tsd)
   );
 
   real i_short, i_ovl, i_final, t_close, t_settle, t_cross1, t_cross2;
@@ -115,6 +123,32 @@ module tb_model;
     gbw_mhz = 1.0 / (2.0 * 3.141592653589793 * ($realtime - t1) * 1e-3);
   endtask
 
+  // Thermal shutdown in the source limit at 1 Ohm: the temperature ramps up until the flag
+  // rises, 10 C further, down until it falls, then 2 C lower. Each figure is printed only
+  // where its event happened, so a missing trip or release fails the bench.
+  task automatic shutdown();
+    inp         = VMID + DV;
+    cload       = 1e-9;
+    gload       = 1.0;
+    temperature = T_START;
+    #10000;
+
+    while (flag_tsd !== 1'b1 && temperature < T_HIGHEST) #1 temperature += T_STEP;
+    if (flag_tsd !== 1'b1) return;
+    $display("tsd_trip_c = %.3f", temperature);
+
+    repeat (1000) #1 temperature += T_STEP;
+    $display("tsd_off_ma = %.5f", 1e3 * iout);
+
+    while (flag_tsd !== 1'b0 && temperature > T_LOWEST) #1 temperature -= T_STEP;
+    if (flag_tsd !== 1'b0) return;
+    $display("tsd_release_c = %.3f", temperature);
+
+    repeat (200) #1 temperature -= T_STEP;
+    #10000 $display("tsd_restart_ma = %.5f", 1e3 * iout);
+    temperature = 27.0;
+  endtask
+
   real src_short, src_ovl, snk_short, snk_ovl, d_src, d_snk, sr, gbw;
 
   initial begin
@@ -128,6 +162,7 @@ module tb_model;
     delay(-1.0, 1e-9, d_snk);
     slew(sr);
     bandwidth(gbw);
+    shutdown();
 
     $display("model_src_lim3_ma = %.5f", 1e3 * src_short);
     $display("model_snk_lim3_ma = %.5f", 1e3 * snk_short);

@@ -32,7 +32,8 @@ def blocks(**change):
          "ratio_src_pct": 0.0, "ratio_snk_pct": 0.0,
          "pre_src_ua": 100.0, "pre_snk_ua": 100.0, "pre_src_t0_ua": 84.0,
          "pre_src_t31_ua": 115.0, "tau_dac_us": 1.0,
-         "off_src_ua": 175.0, "hold_src_ua": 8.5, "off_snk_ua": 145.0, "hold_snk_ua": 9.0}
+         "off_src_ua": 175.0, "hold_src_ua": 8.5, "off_snk_ua": 145.0, "hold_snk_ua": 9.0,
+         "tsd_trip_c": 167.7, "tsd_release_c": 154.3}
     b.update(cmp_blocks("src"))
     b.update(cmp_blocks("snk"))
     b.update(change)
@@ -87,6 +88,76 @@ def test_parameters_swapped_trips_fail():
 def test_parameters_stage_not_positive_fails(key):
     with pytest.raises(MeasError):
         model.model_parameters(blocks(**{key: 0.0}), 3.3)
+
+
+def test_parameters_shutdown_from_the_block():
+    p = model.model_parameters(blocks(tsd_trip_c=182.75, tsd_release_c=170.75), 3.0)
+    assert p["TSD_TRIP_C"] == pytest.approx(182.75)
+    assert p["TSD_RELEASE_C"] == pytest.approx(170.75)
+
+
+@pytest.mark.parametrize("trip, release", [(154.3, 167.7), (160.0, 160.0)])
+def test_parameters_shutdown_release_not_below_trip_fails(trip, release):
+    with pytest.raises(MeasError):
+        model.model_parameters(blocks(tsd_trip_c=trip, tsd_release_c=release), 3.3)
+
+
+def shutdown_figures(**change):
+    fig = {"tsd_trip_c": 167.72, "tsd_off_ma": 0.0, "tsd_release_c": 154.29,
+           "tsd_restart_ma": 20.43}
+    fig.update(change)
+    return fig
+
+
+def test_check_shutdown_known_answer():
+    model.check_shutdown(shutdown_figures(), 167.7, 154.3, 20.44)
+
+
+@pytest.mark.parametrize("change", [
+    {"tsd_trip_c": 167.8},
+    {"tsd_trip_c": 154.29, "tsd_release_c": 167.72},
+    {"tsd_release_c": 154.2},
+    {"tsd_off_ma": 0.01},
+    {"tsd_off_ma": -0.01},
+    {"tsd_restart_ma": 20.43 / 2},
+    {"tsd_restart_ma": -20.43},
+    {"tsd_restart_ma": 0.0},
+])
+def test_check_shutdown_wrong_figure_fails(change):
+    with pytest.raises(MeasError):
+        model.check_shutdown(shutdown_figures(**change), 167.7, 154.3, 20.44)
+
+
+@pytest.mark.parametrize("name", model.TSD_FIGURES)
+def test_check_shutdown_missing_figure_fails(name):
+    fig = shutdown_figures()
+    del fig[name]
+    with pytest.raises(MeasError):
+        model.check_shutdown(fig, 167.7, 154.3, 20.44)
+
+
+BLOCK_SHUTDOWN = ("trip_c              =  1.677009e+02\n"
+                  "release_c           =  1.542638e+02\n"
+                  "trip_c = 167.701\nrelease_c = 154.264\nhysteresis_c = 13.4369\n")
+
+
+def test_read_figures_echoed():
+    # blk_tsd prints each meas result, then echoes it
+    assert model.read_figures(BLOCK_SHUTDOWN, ["trip_c", "release_c"], "tsd", echoed=True) == {
+        "trip_c": pytest.approx(167.701), "release_c": pytest.approx(154.264)}
+    with pytest.raises(MeasError):
+        model.read_figures(BLOCK_SHUTDOWN, ["trip_c", "release_c"], "tsd")
+
+
+@pytest.mark.parametrize("text", [
+    BLOCK_SHUTDOWN.replace("trip_c = 167.701", "trip_c = 167.8"),
+    BLOCK_SHUTDOWN.replace("release_c = 154.264", "release_c = -154.264"),
+    "trip_c = 167.701\nrelease_c = \n",
+    "trip_c              =  1.677009e+02\ntrip_c = 167.701\n",
+])
+def test_read_figures_echoed_disagreeing_or_missing(text):
+    with pytest.raises(MeasError):
+        model.read_figures(text, ["trip_c", "release_c"], "tsd", echoed=True)
 
 
 def trips(g=10.0, scale=0.0, fixed=0.0, preloads=(25e-6, 200e-6), pulls=(12e-6, 7e-6)):
