@@ -116,6 +116,9 @@ to gmin stepping.
 | function | err_mv | the whole circuit with its pins from gd_trim_ctrl, a follower at VDD/2 + 0.25 V and then VDD/2 - 0.25 V through a 10 Ohm short that closes and opens, LIM_SRC_PIN 3 and LIM_SNK_PIN 5 for the source short, 5 and 3 for the sink short: the worse abs(OUT - INP) 10 us after each release | function_typical, function |
 | model | ilim_err_pct | the model's limit against the transistors' at LIM 0, 3 and 7 (TRIM 16) and at TRIM 0 and 31 (LIM 3), source and sink, the one of larger magnitude; the model's parameters taken from block runs at the same corner | model_agreement |
 | model | pre_src_pct, pre_snk_pct | the model's untrimmed limit at LIM 3, TRIM 16, against 20 mA | model_untrimmed_source, model_untrimmed_sink |
+| model | tsd_trip_c, tsd_release_c | the model's trip and release on a temperature ramp of 0.01 C a ns from 125 C, the source in limit at 1 Ohm, with TSD_TRIP_C and TSD_RELEASE_C from blk_tsd at the same corner. The bench fails unless each is within 0.05 C of its parameter | |
+| model | tsd_off_ma, tsd_restart_ma | the model's output current 10 C above the trip, and 10 us after the release at the release less 2 C. The bench fails above 1 uA while tripped, or more than 1 % away from model_src_lim3_ma after the release | |
+| model | transistor_tsd_trip_c, transistor_tsd_release_c | blk_tsd's trip_c and release_c at the corner, which the model takes | |
 | logic | failures, reset_unknowns | the failures of gd_trim_ctrl's Icarus bench around the model, and the unknown outputs of its reset test | logic_bench, logic_reset |
 | flow | violations | after the stock flow on `rtl/gd_trim_ctrl.sv`, the router's DRC violations left, the nets that break the antenna rule, and the max slew, capacitance and fanout violations of the final report | flow_violations |
 | flow | slack_slow_ns, slack_fast_ns | the worst setup or hold slack with the slow (fast) Liberty alone, 5 % derate, clocks propagated | flow_slack_slow, flow_slack_fast |

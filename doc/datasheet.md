@@ -204,6 +204,39 @@ terms than the high ones for the source: +1.6 % at LIM 0 against +2.2 % at LIM 3
 model at typical (the transistors: +1.5 %), and +2.8 % against +2.5 % for the sink
 (`runs/model-sweep.md`). The trim is made at LIM 3 only.
 
+### Thermal shutdown in the model
+
+The model has a die-temperature input (`temperature`, in C, 27 C when left unconnected) and
+shuts down as gd_tsd does. Above TSD_TRIP_C the output stage has no drive, its current
+falls to zero (the stage's leakage is taken as zero) and `flag_tsd`, the model's FLAG_TSD,
+is high. The flag stays high until the temperature falls below TSD_RELEASE_C, and the
+amplifier then restarts by itself. While tripped the gain node is held at OUT, so the
+model restarts from zero drive. It leaves out the time that the input stage needs to bring
+GP and GN back from the rails. Between release and trip the model keeps its state. It
+starts untripped anywhere below the trip, while a part powered between release and trip
+may start off.
+
+The model bench takes both temperatures from blk_tsd at the corner's process and supply
+(the defaults are the typical figures, 167.7 and 154.3 C). With the source in limit at
+1 Ohm, the model's Icarus bench ramps the temperature from 125 C at 0.01 C a ns until the
+flag rises, 10 C further, then down until the flag falls and 2 C below. The bench fails
+unless the model trips and releases within 0.05 C of its parameters, carries at most 1 uA
+while tripped, and is back within 1 % of its limit 10 us after the release. No row judges
+these figures.
+
+| parameter | conditions | typical | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| trip | blk_tsd, temperature rising | 167.70 C | 182.75 C | 149.23 C | schematic (gd_tsd with gd_bias) |
+| release | blk_tsd, temperature falling | 154.26 C | 170.75 C | 135.31 C | schematic (gd_tsd with gd_bias) |
+| trip | the model's ramp | 167.72 C | 182.76 C | 149.25 C | model |
+| release | the model's ramp | 154.25 C | 170.74 C | 135.29 C | model |
+| output current while tripped | 10 C above the trip | 0 | 0 | 0 | model |
+| output current after the release | 10 us at the release less 2 C, 1 Ohm | 20.44 mA | 20.12 mA | 20.66 mA | model |
+
+The figures come from `signoff sim signoff/guepard.toml model --corner CORNER` at each
+corner on commit 94616ed (transistor_tsd_trip_c and transistor_tsd_release_c for the block,
+tsd_trip_c, tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
+
 ## Curves
 
 The limit against the load, at the 20 mA code, untrimmed (TRIM 16) and at the trimmed code

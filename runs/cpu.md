@@ -41,6 +41,25 @@ One trim corner run (`signoff sim signoff/guepard.toml trim --corner typical --s
 split sweeps) took 160 s of CPU, inside its 3 minutes. A mismatch sample skips the split
 sweeps; its own time was not measured alone here.
 
+## Model bench with the thermal shutdown, commit 94616ed
+
+`signoff sim signoff/guepard.toml model --corner CORNER -j 1`, timed by `/usr/bin/time`,
+typical and slow_cold side by side, then fast_hot (extracted core, gd_tsd from its
+schematic):
+
+| corner | CPU | wall |
+|---|---|---|
+| typical | 283 s | 285 s |
+| slow_cold | 292 s | 294 s |
+| fast_hot | 156 s | 157 s |
+
+The same bench on commit ad30760, before the model had its shutdown, took 280 s at
+typical. The shutdown adds one blk_tsd run (under 1 s) and about 1.3 s of Icarus (the
+model's Icarus run alone, 10.6 s before and 11.8 s after). Most of the rise from 167 s
+(commit 3cc4443) is in the whole-circuit decks since gd_tsd joined the top
+(`doc/notes/whole-circuit-op-tsd.md`), so the bench is over its budget of 3 CPU-minutes a
+corner ("guepard-drive: architecture and budgets", section 9) at typical and slow_cold.
+
 ## Earlier records
 
 Runs on this machine (8 cores), 2026-12-22: the four drawn cells (gd_sense_src,
