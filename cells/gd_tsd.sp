@@ -14,7 +14,7 @@ XMN2 pg nd v VSS sg13_hv_nmos w=8u l=8u ng=1
 
 * ptat voltage
 * 2 I through R2 + R3: v = 2 (R2 + R3) / R1 x dVgs, a ratio of rppd; 0.46 V at the trip
-XR2 v h VSS rppd w=0.5u l=464u
+XR2 v h VSS rppd w=0.5u l=460u
 * R3 shorted by MNH below the trip: raises v by 8 % once tripped, about 13 C of hysteresis
 XR3 h VSS VSS rppd w=0.5u l=40u
 * w 2u: 0.4 kOhm against R3's 21 kOhm

@@ -31,11 +31,12 @@ set pull_p_nf 2
 set pull_p_l 0.5
 set pull_n_w 5
 set pull_n_l 0.6
-# rppd 0.5u wide: 300u, 464u and 40u drawn as 75, 116 and 10 units of 4u
+# rppd 0.5u wide: 300u, 460u and 40u drawn as 15, 23 and 2 units of 20u, long so that
+# few heads (about 140 Ohm each) and few devices enter the extracted view
 set res_w 0.5
-set res_unit 4
+set res_unit 20
 set r1_l 300
-set r2_l 464
+set r2_l 460
 set r3_l 40
 
 # guard ring spacing, pmos wells 0.62u apart (NW.b) and 1.8u on other nets
@@ -157,7 +158,7 @@ foreach {name nf nets space} [list \
 }
 set y [gd::channel {VDD sp nd pg}]
 
-# resistors in 4u units at one pitch: R1, then R2 in two rows with R3 after its first part
+# resistors in 20u units at one pitch: R1, then R2 in two rows with R3 after its first part
 gd::series XR1 $res_w $res_unit $units(r1) $x0 [expr {$y + 1.0}] {A VDD B sp}
 set y [gd::channel {VDD sp}]
 set first [expr {$units(r2) / 2 + 1}]
