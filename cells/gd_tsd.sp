@@ -37,7 +37,9 @@ XMNC c v VSS VSS sg13_hv_nmos w=16u l=4u ng=1
 * l 2u: little crossover current while c moves
 XMP3 TSD c VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 XMN3 TSD c VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMP4 tb TSD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+* w 32u: holds tb, and so XMPU, off while TSD's weak inverter is undecided (at power-up,
+* and in the simulator's gmin stepping, which fails when XMPU turns on)
+XMP4 tb TSD VDD VDD sg13_hv_pmos w=32u l=0.5u ng=4
 XMN4 tb TSD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * output stage off

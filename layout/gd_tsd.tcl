@@ -20,11 +20,14 @@ set start_s_l 1
 # hysteresis switch 2u/0.6u
 set hyst_w 2
 set hyst_l 0.6
-# flag inverters 1u/2u, then 1u/0.5u and 1u/0.6u
+# flag inverter 1u/2u, then tb's 1u/0.6u pull-down and its pull-up of 4 x 8u/0.5u, which
+# holds XMPU off while TSD is undecided
 set inv_w 1
 set inv_l 2
-set inv_p_l 0.5
 set inv_n_l 0.6
+set inv_p_l 0.5
+set hold_w 8
+set hold_nf 4
 # output stage off: 2 x 8u/0.5u on GP, 5u/0.6u on GN
 set pull_p_w 8
 set pull_p_nf 2
@@ -136,7 +139,7 @@ foreach {name w l nf nets} [list \
         XMPX $start_w $start_l 1 {D x G VBP S VDD B VDD} \
         XMPC $cmp_p_w $cmp_p_l 1 {D c G VBP S VDD B VDD} \
         XMP3 $inv_w $inv_l 1 {D TSD G c S VDD B VDD} \
-        XMP4 $inv_w $inv_p_l 1 {D tb G TSD S VDD B VDD} \
+        XMP4 $hold_w $inv_p_l $hold_nf {D tb G TSD S VDD B VDD} \
         XMPU $pull_p_w $pull_p_l $pull_p_nf {D GP G tb S VDD B VDD}] {
     set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
     set x [expr {[lindex $a 2] + $gap_p}]
