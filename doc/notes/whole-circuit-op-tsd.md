@@ -20,8 +20,20 @@ sweep deck, with the typical run's netlist, run alone by `ngspice -b`:
 | as in the cell, .nodeset on TSD and tb at the untripped state | transient | 30.4 s |
 | as in the cell, .nodeset on every gd_tsd node at its 27 C bias | transient | 33.2 s |
 
-Fix: not made yet. The model's shutdown changed neither gd_tsd nor the trim bench's decks,
-and the model bench stays at 283 s (typical), 292 s (slow_cold) and 156 s (fast_hot) of
-CPU on commit 94616ed, over its budget of 3 minutes a corner at typical and slow_cold. The
-shutdown's block run and temperature ramp account for about 2 s of that. A .nodeset table
-of the whole circuit's bias, as the sense and lloop benches have, was not tried.
+Cause, found by taking gd_tsd apart in the source sweep at LIM 3 and the first SAR trial
+(typical, extracted core, decks of a trim run rerun alone by `ngspice -b`): only XMPU, the
+PMOS that pulls GP to VDD, spoils the stepping. With its gate tied to VDD both decks converge
+by dynamic gmin stepping (13.1 and 12.3 s); with XMND's gate tied off instead they still fail.
+Under the large gmin of the first steps every weakly driven node sits near VSS, TSD among
+them, and tb, the output of a 1u/0.5u inverter of TSD, cannot rise against gmin either, so
+XMPU conducts and holds GP at VDD. The output stage is then off while the deck's load
+(the tester's 20 mA sink in a SAR trial, the source sweep's resistor) pulls OUT, and the
+solution jumps when tb finally rises as gmin falls. Stronger flag inverters throughout
+(TSD's as well) still failed, since TSD then rose early too; XMPU at 2u converged but
+cannot carry the class-AB pair's 0.3 mA.
+
+Fix: tb's pull-up XMP4 is 32u/0.5u (four fingers of 8u), so tb, and with it XMPU's gate,
+reaches VDD while gmin is still large and TSD's inverter is undecided, and the tripped
+state is reached only when TSD rises. The same holds XMPU off at power-up. The source sweep
+then converges by dynamic gmin stepping in 14.1 s (30 s before) and the SAR trial in 11.7 s
+(29 s before); the trip, release and hysteresis of the block did not move.
