@@ -33,7 +33,9 @@ let half = v(vdd)/2
 meas dc t_rise when v(tsd)=half rise=1
 let itsd_ua = -1e6*i(vdt)
 meas dc itsd_27 find itsd_ua at=27
-meas dc itsd_max max itsd_ua from=-40 to=120
+* the block's own current up to 0.2 C under the trip, where the pulls are still off
+let below = t_rise - 0.2
+meas dc itsd_max max itsd_ua from=-40 to=$&below
 let gp_drop = 1000*(v(vdd)-v(gp))
 let gn_up = 1000*v(gn)
 meas dc gp_hot find gp_drop at=220

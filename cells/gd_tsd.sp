@@ -7,18 +7,19 @@ XMP1 pg pg VDD VDD sg13_hv_pmos w=32u l=2u ng=2
 XMP2 nd pg sp sp sg13_hv_pmos w=256u l=2u ng=16
 * rppd 156 kOhm: I = dVgs / R1, 0.7 uA at 27 C
 XR1 VDD sp VSS rppd w=0.5u l=300u
-* w 8u l 8u: equal currents in both legs, 1.2 mV offset sigma (2 C of trip through the
-* log of their ratio); sources on R2, gates at about 1.3 V
-XMN1 nd nd v VSS sg13_hv_nmos w=8u l=8u ng=1
-XMN2 pg nd v VSS sg13_hv_nmos w=8u l=8u ng=1
+* w 16u l 16u: equal currents in both legs; their 0.6 mV offset sigma moves v by about
+* as much (1 C of trip, 1.4 C at ff); sources on R2, gates at about 1.3 V
+XMN1 nd nd v VSS sg13_hv_nmos w=16u l=16u ng=1
+XMN2 pg nd v VSS sg13_hv_nmos w=16u l=16u ng=1
 
 * ptat voltage
 * 2 I through R2 + R3: v = 2 (R2 + R3) / R1 x dVgs, a ratio of rppd; 0.46 V at the trip
 XR2 v h VSS rppd w=0.5u l=460u
-* R3 shorted by MNH below the trip: raises v by 8 % once tripped, about 13 C of hysteresis
+* R3 shorted by MNH below the trip: raises v by 8 % once tripped, about 12 C of hysteresis
 XR3 h VSS VSS rppd w=0.5u l=40u
-* w 2u: 0.4 kOhm against R3's 21 kOhm
-XMNH h tb VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+* w 4u, gate on c: opens as c falls, so the hysteresis closes at the comparator itself,
+* before TSD moves; 0.5 to 0.9 kOhm against R3's 21 kOhm
+XMNH h c VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
 * start-up
 * w 1u l 2u: 0.5 uA from gd_bias pulls x up while the core is off
@@ -30,7 +31,7 @@ XMNS pg x VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * w 2u l 2u: 1 uA from gd_bias, constant in temperature, so the falling gate voltage
 * is MNC's at a fixed current (about -1.3 mV/K)
 XMPC c VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-* w 16u l 4u: weak inversion, 1.1 mV offset sigma (0.5 C)
+* w 16u l 4u: weak inversion, 0.9 mV offset sigma (0.3 C)
 XMNC c v VSS VSS sg13_hv_nmos w=16u l=4u ng=1
 
 * flag and its complement

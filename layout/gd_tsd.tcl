@@ -5,9 +5,9 @@ set ptat_w 16
 set ptat_l 2
 set p1_nf 2
 set p2_nf 16
-# nmos pair 8u/8u, equal currents in both legs
-set pair_w 8
-set pair_l 8
+# nmos pair 16u/16u, equal currents in both legs
+set pair_w 16
+set pair_l 16
 # comparator 16u/4u and its 2u/2u source
 set cmp_n_w 16
 set cmp_n_l 4
@@ -17,8 +17,8 @@ set cmp_p_l 2
 set start_w 1
 set start_l 2
 set start_s_l 1
-# hysteresis switch 2u/0.6u
-set hyst_w 2
+# hysteresis switch 4u/0.6u, its gate on c
+set hyst_w 4
 set hyst_l 0.6
 # flag inverter 1u/2u, then tb's 1u/0.6u pull-down and its pull-up of 4 x 8u/0.5u, which
 # holds XMPU off while TSD is undecided
@@ -124,7 +124,7 @@ foreach {name w l nf nets} [list \
         XMNC $cmp_n_w $cmp_n_l 1 {D c G v S VSS B VSS} \
         XMNX $start_w $start_l 1 {D x G nd S VSS B VSS} \
         XMNS $start_w $start_s_l 1 {D pg G x S VSS B VSS} \
-        XMNH $hyst_w $hyst_l 1 {D h G tb S VSS B VSS} \
+        XMNH $hyst_w $hyst_l 1 {D h G c S VSS B VSS} \
         XMN3 $inv_w $inv_l 1 {D TSD G c S VSS B VSS} \
         XMN4 $inv_w $inv_n_l 1 {D tb G TSD S VSS B VSS} \
         XMND $pull_n_w $pull_n_l 1 {D GN G TSD S VSS B VSS}] {
