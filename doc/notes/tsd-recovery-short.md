@@ -24,7 +24,19 @@ back into the 20 % band only at 2.0 us. Where GP waits while tripped barely move
 (attempts 2 and 3), since GP reaches 2.45 V within 50 ns in every case. Attempts 2 and 3
 were not kept: they buy 0.01 us for up to ten times the off current.
 
+A reading of the shutdown by a reviewer who had no part in it (row T2 of
+`doc/design_review.rst`) put the miss where it belongs. The comparison node XS sits
+collapsed in every state below the limit, not only after a trip, and at slow_cold's
+process and supply the limit loop is slow at these temperatures whatever the start: the
+step bench at 168.8 C with no trip shows the same 26 mA overshoot on the 1 Ohm source short
+(settled in 1.45 us), and its 1 Ohm sink short misses on its own at 2.03 us. The trip adds
+about 0.55 us, the ramp of GP from VDD, and the loop's late engagement does the rest. On
+the extracted gd_tsd the recovery reads 2.029 us at slow_cold (`signoff sim
+signoff/guepard.toml tsd --corner slow_cold`).
+
 The comparison node held near its in-limit point while its half has no sensed current
 (the idle-half hold, "guepard-drive: architecture and budgets", section 11) is the fix
-that acts where the delay arises; until it is built the row stays in `signoff/pending`
-with its figure.
+that acts where the delay arises; the reviewer's estimate with the pull engaging at
+1.48 us is a peak of about 23 mA and 1.3 to 1.5 us. Until it is built the row stays in
+`signoff/pending` with its figure, and the overload rows above the rated 125 C are not
+judged anywhere.
