@@ -13,11 +13,13 @@ circuit). E1 to E9 are the findings of the review of the signed release (circuit
 benches, layout and extraction, model, logic and flow, documents and set-up), and W1 to W5
 those of the reading of the plan for independent limits and the thermal shutdown
 ("guepard-drive: architecture and budgets", section 9) by a reviewer who had no part in it.
-W1 and W5 concern the thermal shutdown, which is not built yet, so they have no row
-here. X1 to X5 are the findings of a reading, by a reviewer
+X1 to X5 are the findings of a reading, by a reviewer
 who had no part in it, of the change that switches the DAC's PMOS charge compensation
 between psc and VDD (``doc/notes/dac-idle-half-collapse.md``), with runs on the extracted
-core.
+core. T1 to T5 are the findings of a reading of the thermal shutdown gd_tsd in the top, by
+a reviewer who had no part in it, with held-out runs on the extracted block and core (60
+mismatch seeds at each corner, start-up ramps of 10 us and 1 ms at both temperature ends,
+supply steps of 0.6 V in 1 ns, the skewed process corners).
 Each row gives the failing case in the project's terms, its severity, the fix (or the
 reason for none) and what covers it in this repository.
 
@@ -286,6 +288,19 @@ reason for none) and what covers it in this repository.
      - No circuit change (the limit takes over within 0.1 us); the datasheet gives the
        spike from a recorded run, every drawn cell's size and the parts not built.
      - ``rail_short`` bench, ``runs/short-to-rail.md``, ``doc/datasheet.md``
+   * - W1
+     - A shutdown window of 140 to 175 C untrimmed: hv thresholds move about +-45 mV at ss
+       and ff, so the trip spreads about +-20 C, and one set by IBIAS times an rppd spreads
+       +-43 C; with 20 C of hysteresis the release can fall below 125 C, where the detector
+       would have two states and a part powered there could start off.
+     - serious
+     - ``gd_tsd``: a PMOS gate-voltage difference in weak inversion across rppd ratios
+       against an NMOS gate voltage at a constant current from gd_bias, no trim; release
+       at least 130 C and trip at most 190 C at every corner, hysteresis 10 to 25 C. The
+       first cut spread 52 C between ss and ff (``doc/notes/tsd-process-spread.md``).
+     - rows ``tsd_trip``, ``tsd_release``, ``tsd_release_mismatch``,
+       ``tsd_release_mismatch_fast_hot``, ``tsd_hysteresis``; ``core.toml`` row
+       ``tsd_trip_block``
    * - W2
      - LIM_SNK steps while the source is in limit: PRE_SRC's reference is fed from nodes
        that the PMOS half's switching moves, and the charge compensation was fitted with
@@ -310,6 +325,16 @@ reason for none) and what covers it in this repository.
      - The proof runs with PATH=/usr/local/bin:/usr/bin:/bin; make exports the venv's bin
        first.
      - the set-up run named in the README
+   * - W5
+     - A trip ends with the fault still present at the release temperature, above every
+       temperature where the settle and margin rows run; a recovery row at 27 C into the
+       follower load would miss it.
+     - serious
+     - Recovery judged at the corner's release less 2 C, into the follower load and into
+       1 Ohm at LIM 3 with the peak printed. The short case misses at slow_cold, where the
+       limit loop engages late at 169 C whatever the start (T2).
+     - rows ``tsd_recovery``, ``tsd_recovery_short`` (pending);
+       ``doc/notes/tsd-recovery-short.md``
    * - X1
      - The sink half enters limit from idle: the compensation capacitors of the groups
        that are off sit on psc and add their charge to the units' on yb, so the 1 Ohm sink
@@ -345,3 +370,42 @@ reason for none) and what covers it in this repository.
      - Accepted for a block row: a clipped reading still fails beyond 2 %; the entry is
        covered on the whole circuit by X1's cover.
      - ``core.toml`` row ``dac_code_isolation``
+   * - T1
+     - Release at fast_hot with mismatch: over 60 seeds mean 137.2 C, sigma 2.6 C, least
+       130.8 C, so about 2.8 sigma above the 130 C row, which ran at typical only. The
+       NMOS legs' offset (8u/8u) carried most of the spread.
+     - moderate
+     - NMOS legs 16u/16u (release sigma at fast_hot 1.5 C over CI's 12 seeds, least
+       138.3 C, schematic); the mismatch row also at fast_hot.
+     - row ``tsd_release_mismatch_fast_hot``
+   * - T2
+     - ``tsd_recovery_short`` misses at slow_cold, and its note blamed the trip: the
+       comparison node XS sits collapsed in every state below the limit, and at 169 C the
+       1 Ohm step with no trip overshoots alike (its sink case misses on its own, 2.03 us).
+     - moderate
+     - The note and the pending reason say so; the idle-half hold of section 11 of the plan
+       is the fix.
+     - ``doc/notes/tsd-recovery-short.md``; ``signoff/pending``
+   * - T3
+     - Just under the trip the flag inverter conducts crossover current and XMND starts to
+       sink from GN before the hysteresis closes, since the feedback waited for TSD to reach
+       tb's threshold: the block drew 18 to 21 uA at fast_hot within 0.02 C of the trip,
+       against 15 uA.
+     - minor
+     - The hysteresis switch XMNH is driven from c, the comparator's own node, so the
+       feedback closes as c starts to fall; the block's supply is judged up to 0.2 C under
+       the trip.
+     - row ``tsd_supply``
+   * - T4
+     - Size comments off: XMNH's on-resistance (0.8 to 1.9 kOhm at 2u, not 0.4), the
+       crossing's slope (about 3 mV/K from 38 mV for 12.5 C, not 2.3), XMNC's offset sigma
+       (0.88 mV), the MOS count (16 in the cell).
+     - minor
+     - XMNH 4u; comments and the block reference corrected.
+     - ``cells/gd_tsd.sp``; ``doc/blocks.md``
+   * - T5
+     - README, datasheet (pins, misses, parts not built) and ``runs/cpu.md`` lagged the
+       merged block.
+     - minor
+     - Updated with the records of the sign-off run.
+     - ``README.md``, ``doc/datasheet.md``, ``runs/cpu.md``
