@@ -222,46 +222,47 @@ is dVsg / R1 (0.7 uA at 27 C). Both legs return through R2 + R3, which holds
 v = 2 (R2 + R3) / R1 x dVsg: a voltage proportional to absolute temperature whose scale is
 a ratio of rppd and of device sizes, so rppd's 10 % spread and IBIAS do not enter it. The
 comparator XMNC, biased at 1 uA from gd_bias through VBP, sets that rising voltage against
-its own gate voltage, which falls with temperature. Above the crossing its drain falls, TSD
-rises, GP is pulled to VDD by XMPU and GN to VSS by XMND, and the output goes
-high-impedance. The tripped state opens XMNH, which puts R3 (8 % of R2) back in series and
-raises v, so the release lies about 12 C under the trip. The core starts through XMNS while
-its NMOS gate is low (XMPX, 0.5 uA from VBP, against XMNX). The block draws about 1.8 uA at
-27 C and 2.8 uA at most below the trip, 19 MOS in all. FLAG_TSD reaches the logic through a
-third gd_lsdn.
+its own gate voltage, which falls with temperature. Above the crossing its drain c falls,
+TSD rises, GP is pulled to VDD by XMPU and GN to VSS by XMND, and the output goes
+high-impedance. XMNH, driven from c, opens as c falls and puts R3 (9 % of R2) back in
+series, which raises v and closes the hysteresis at the comparator itself, so the release
+lies about 12 C under the trip. tb's strong pull-up holds XMPU off while TSD is undecided,
+at power-up and in the simulator's operating-point search
+(`doc/notes/whole-circuit-op-tsd.md`). The core starts through XMNS while its NMOS gate is
+low (XMPX, 0.5 uA from VBP, against XMNX). The block draws about 1.8 uA at 27 C, 16 MOS in
+all (20 as drawn, with the dummies). FLAG_TSD reaches the logic through a third gd_lsdn.
 
-Spread by hand: at the trip, v (0.46 V) rises about 1.0 mV/K and XMNC's gate voltage falls
-about 1.3 mV/K, so the crossing moves about 2.3 mV/K. The kit's ss and ff corners move the
-hv NMOS threshold by about +-45 mV, which alone moves the trip by about +-20 C; the
-gate-voltage difference moves by under 1 % (a few mV) in weak inversion, and at ss it
-rises a little, against the threshold. The first cut, with an NMOS difference in moderate
-inversion, spread 52 C between ss and ff (`doc/notes/tsd-process-spread.md`).
+Spread by hand: the 8 % step of v that the hysteresis makes (about 38 mV) spans 12 C, so
+the crossing moves about 3 mV/K. The kit's ss and ff corners move the hv NMOS threshold by
+about +-45 mV, which alone moves the trip by about +-15 C; the gate-voltage difference
+moves by under 1 % (a few mV) in weak inversion, and at ss it rises a little, against the
+threshold. The first cut, with an NMOS difference in moderate inversion, spread 52 C
+between ss and ff (`doc/notes/tsd-process-spread.md`). Mismatch: XMNC's offset sigma is
+0.9 mV and the NMOS legs', which moves v by about as much, 0.6 mV, so the trip and release
+spread by 1.3 to 1.5 C sigma over the seeds.
 
-The cell is drawn in `layout/gd_tsd.tcl` (116.9 x 107.6 um). XMP2 sits in two halves of
-eight 16 um fingers on either side of XMP1, each in its own well on sp (XMP1's well is on
-VDD), with a dummy on sp at each end. XMN1 and XMN2 are side by side between end dummies.
-The three rppd resistors are 75, 116 and 10 units of 0.5 x 4 um in series, all at one
-pitch, so that each unit's head resistance scales every resistor alike and the ratios
-hold. That head resistance (about 140 Ohm a unit) raises each resistor by about 7 % on
-extraction, so the cell's current falls by about 5 % and the thresholds move up by up to
-1 C.
+The cell is drawn in `layout/gd_tsd.tcl`. XMP2 sits in two halves of eight 16 um fingers
+on either side of XMP1, each in its own well on sp (XMP1's well is on VDD), with a dummy on
+sp at each end. XMN1 and XMN2 are side by side between end dummies. The three rppd
+resistors are 15, 23 and 2 units of 0.5 x 20 um in series, all at one pitch, so that each
+unit's head resistance (about 140 Ohm) scales every resistor alike and the ratios hold.
 
-| corner | view | trip (C) | release (C) | hysteresis (C) | supply current at 27 C (uA) |
-|---|---|---|---|---|---|
-| typical | schematic | 168.2 | 155.3 | 13.0 | 1.84 |
-| typical | extracted (C) | 168.2 | 155.8 | 12.5 | 1.75 |
-| slow_cold | schematic | 182.8 | 170.8 | 12.0 | 1.70 |
-| slow_cold | extracted (C) | 182.8 | 170.8 | 12.0 | 1.63 |
-| fast_hot | schematic | 150.7 | 137.3 | 13.5 | 2.00 |
-| fast_hot | extracted (C) | 151.2 | 137.8 | 13.4 | 1.89 |
+| corner | view | trip (C) | release (C) | hysteresis (C) | supply at 27 C (uA) | supply, most below the trip (uA) |
+|---|---|---|---|---|---|---|
+| typical | schematic | 169.8 | 158.3 | 11.5 | 1.82 | 3.6 |
+| typical | extracted (C) | 170.3 | 158.3 | 12.0 | 1.80 | 5.5 |
+| slow_cold | schematic | 184.3 | 173.3 | 11.0 | 1.69 | 3.4 |
+| slow_cold | extracted (C) | 184.3 | 173.3 | 11.0 | 1.68 | 3.4 |
+| fast_hot | schematic | 152.8 | 140.8 | 12.0 | 1.98 | 5.3 |
+| fast_hot | extracted (C) | 153.2 | 141.3 | 12.0 | 1.96 | 11.8 |
 
 The figures come from the block bench (`signoff sim signoff/guepard.toml blk_tsd --corner
-CORNER`, extracted after `make layout` on the commit that merged the drawing, and on the
-schematic at R2 of 462 um before the
-cell was drawn, commit 389080c), which sweeps the temperature from -40 to 220 C and back at
-each corner's process and supply. Over the 12 mismatch seeds at typical the release has a
-sigma of 2.0 C (schematic). The PSP models are fitted from -40 to 125 C ("SG13G2 Process
-Specification", section 1.2), so every figure above 125 C is an extrapolation of them.
+CORNER`, with and without `--schematic`, on commit 003a79d after `make layout`), which
+sweeps the temperature from -40 to 220 C and back in 0.5 C steps at each corner's process
+and supply. Over 12 mismatch seeds of the extracted cell the release reads 155.8 to
+160.3 C at typical and 138.3 to 143.3 C at fast_hot (sigma 1.3 and 1.5 C). The PSP
+models are fitted from -40 to 125 C ("SG13G2 Process Specification", section 1.2), so
+every figure above 125 C is an extrapolation of them.
 
 ![gd_tsd layout](gd_tsd_layout.png)
 
