@@ -10,7 +10,8 @@ the output voltage, so the sensed current is 1/200 of the output current; a curr
 comparator sets it against a preload from a trimmed current DAC and pulls on the gain node
 when the load asks for more. A small synchronous block, gd_trim_ctrl, holds the codes in
 registers and trims the limit at production test by successive approximation on the
-comparator's flag.
+comparator's flag. A thermal shutdown, gd_tsd, turns the output stage off above about
+150 to 185 C (by process corner) and restarts it about 12 C lower, with no trim.
 
 ```
             VDD (3.0 to 3.6 V)                                           VDDD (1.2 V)
@@ -32,6 +33,8 @@ comparator's flag.
                │ gd_lsdn   │ unit      │                       └────────▲─────────┘
                │           └───────────┘                                │
                └────────────────────────────────────────────────────────┘ FLAG_SRC
+   gd_tsd: PTAT gate-voltage difference x rppd ratio against a gate voltage; above the
+   trip GP to VDD, GN to VSS ──► FLAG_TSD (third gd_lsdn)
    IBIAS (10 uA in) ─► gd_bias ─► every block
 ```
 
@@ -116,7 +119,7 @@ shifters (the datasheet lists them).
 - `make test`: the unit tests (`tests/`), `make layout`, and the whole sign-off run of
   each configuration in `signoff/`; `.ci/run` calls it.
 
-`make layout` draws the four core cells from their Magic scripts into `build/layout/`,
+`make layout` draws the five drawn cells from their Magic scripts into `build/layout/`,
 extracts them (capacitance only) and merges each device's fingers back, which gives the
 netlists that every bench simulates; `make sim` and `make test` run it first. Records too
 long for CI are make targets whose results are committed: `make model-sweep` (the model's
@@ -139,9 +142,9 @@ short near 20.2 mA each way.
 | `rtl/` | the trim logic `gd_trim_ctrl.sv`, its d_cosim wrapper, its Icarus bench and reset test |
 | `model/` | the real-number model `gd_model.sv`, its benches and the sweep of the codes |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the trim logic |
-| `layout/` | one Magic Tcl script a drawn cell (`gd_sense_src`, `gd_sense_snk`, `gd_cmp`, `gd_dac`) and the procedures they share (`common.tcl`) |
+| `layout/` | one Magic Tcl script a drawn cell (`gd_sense_src`, `gd_sense_snk`, `gd_cmp`, `gd_dac`, `gd_tsd`) and the procedures they share (`common.tcl`) |
 | `tools/` | the finger merge, the EXTBlock step, the layout plots, the records' writers and the datasheet plots |
-| `benches/` | one ngspice deck a bench (names as in the limits), `harness.sp` (supplies, IBIAS) and `pins.sp` (register pins), post scripts and the command benches (`trim.py`, `model.py`, `logic.py`, `flow.py`) |
+| `benches/` | one ngspice deck a bench (names as in the limits), `harness.sp` (supplies, IBIAS) and `pins.sp` (register pins), post scripts and the command benches (`trim.py`, `model.py`, `tsd.py`, `logic.py`, `flow.py`) |
 | `meas/` | measurement code used by the benches |
 | `tests/` | pytest tests of the measurement code, the command benches' parsing and the cells; `tests/faults/` holds the planted faults |
 | `signoff/` | `guepard.toml` (the whole IP), `core.toml` (the drawn blocks), `sense_rc.toml` (the sense cells with wire resistance), the locked limits' copies, `pending` |
