@@ -17,9 +17,10 @@ XMN2 pg nd v VSS sg13_hv_nmos w=16u l=16u ng=1
 XR2 v h VSS rppd w=0.5u l=460u
 * R3 shorted by MNH below the trip: raises v by 8 % once tripped, about 12 C of hysteresis
 XR3 h VSS VSS rppd w=0.5u l=40u
-* w 4u, gate on c: opens as c falls, so the hysteresis closes at the comparator itself,
-* before TSD moves; 0.5 to 0.9 kOhm against R3's 21 kOhm
-XMNH h c VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
+* w 4u: 0.5 to 0.9 kOhm against R3's 21 kOhm. Its gate is tb, not c: driven from c, the
+* loop's snap follows the comparator node, which gmin pulls low in an operating-point
+* search, and the whole circuit's search then failed
+XMNH h tb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
 * start-up
 * w 1u l 2u: 0.5 uA from gd_bias pulls x up while the core is off
@@ -35,9 +36,9 @@ XMPC c VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMNC c v VSS VSS sg13_hv_nmos w=16u l=4u ng=1
 
 * flag and its complement
-* l 2u: little crossover current while c moves
-XMP3 TSD c VDD VDD sg13_hv_pmos w=1u l=2u ng=1
-XMN3 TSD c VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+* l 4u: at most a few uA of crossover current while c moves
+XMP3 TSD c VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMN3 TSD c VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 * w 32u: holds tb, and so XMPU, off while TSD's weak inverter is undecided (at power-up,
 * and in the simulator's gmin stepping, which fails when XMPU turns on)
 XMP4 tb TSD VDD VDD sg13_hv_pmos w=32u l=0.5u ng=4
@@ -46,6 +47,9 @@ XMN4 tb TSD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * output stage off
 * w 16u: the class-AB pair's current from GP at 0.3 V or less, at the trip, 3.0 V
 XMPU GP tb VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2
-* w 5u: the same into VSS from GN
-XMND GN TSD VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+* w 5u: the same into VSS from GN; driven from tb, as XMPU is, so that neither pull acts
+* before the hysteresis has closed
+XMND GN tn VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMP6 tn tb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMN6 tn tb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 .ends gd_tsd

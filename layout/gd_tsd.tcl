@@ -17,13 +17,13 @@ set cmp_p_l 2
 set start_w 1
 set start_l 2
 set start_s_l 1
-# hysteresis switch 4u/0.6u, its gate on c
+# hysteresis switch 4u/0.6u
 set hyst_w 4
 set hyst_l 0.6
-# flag inverter 1u/2u, then tb's 1u/0.6u pull-down and its pull-up of 4 x 8u/0.5u, which
-# holds XMPU off while TSD is undecided
+# flag inverter 1u/4u, then tb's 1u/0.6u pull-down and its pull-up of 4 x 8u/0.5u, which
+# holds XMPU off while TSD is undecided; tn, tb inverted for XMND, 1u/0.5u and 1u/0.6u
 set inv_w 1
-set inv_l 2
+set inv_l 4
 set inv_n_l 0.6
 set inv_p_l 0.5
 set hold_w 8
@@ -124,14 +124,15 @@ foreach {name w l nf nets} [list \
         XMNC $cmp_n_w $cmp_n_l 1 {D c G v S VSS B VSS} \
         XMNX $start_w $start_l 1 {D x G nd S VSS B VSS} \
         XMNS $start_w $start_s_l 1 {D pg G x S VSS B VSS} \
-        XMNH $hyst_w $hyst_l 1 {D h G c S VSS B VSS} \
+        XMNH $hyst_w $hyst_l 1 {D h G tb S VSS B VSS} \
         XMN3 $inv_w $inv_l 1 {D TSD G c S VSS B VSS} \
         XMN4 $inv_w $inv_n_l 1 {D tb G TSD S VSS B VSS} \
-        XMND $pull_n_w $pull_n_l 1 {D GN G TSD S VSS B VSS}] {
+        XMN6 $inv_w $inv_n_l 1 {D tn G tb S VSS B VSS} \
+        XMND $pull_n_w $pull_n_l 1 {D GN G tn S VSS B VSS}] {
     set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 0.5}] $nets]
     set x [expr {[lindex $a 2] + $gap_n}]
 }
-set y [gd::channel {VSS c v x nd pg h tb TSD GN}]
+set y [gd::channel {VSS c v x nd pg h tb TSD tn GN}]
 
 # bias copies from VBP, flag and pull-up
 set x $x0
@@ -140,11 +141,12 @@ foreach {name w l nf nets} [list \
         XMPC $cmp_p_w $cmp_p_l 1 {D c G VBP S VDD B VDD} \
         XMP3 $inv_w $inv_l 1 {D TSD G c S VDD B VDD} \
         XMP4 $hold_w $inv_p_l $hold_nf {D tb G TSD S VDD B VDD} \
+        XMP6 $inv_w $inv_p_l 1 {D tn G tb S VDD B VDD} \
         XMPU $pull_p_w $pull_p_l $pull_p_nf {D GP G tb S VDD B VDD}] {
     set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
     set x [expr {[lindex $a 2] + $gap_p}]
 }
-set y [gd::channel {VDD x VBP c TSD tb GP}]
+set y [gd::channel {VDD x VBP c TSD tb tn GP}]
 
 # ptat pair, ABA along x: XMP2's n-well is on sp and XMP1's on VDD, so each half of XMP2
 # has its own well on either side of XMP1, with a dummy on sp at each end
@@ -175,7 +177,7 @@ set y [gd::channel {r2m h}]
 
 # trunks and ports
 gd::trunks [expr {$x0 - 2.0}] \
-    {v nd pg sp r2m h c x tb TSD GP GN VBP VDD VSS} \
+    {v nd pg sp r2m h c x tb tn TSD GP GN VBP VDD VSS} \
     {VDD VSS VBP GP GN TSD}
 
 gd::finish gd_tsd gd_tsd.gds
