@@ -392,16 +392,19 @@ reason for none) and what covers it in this repository.
        tb's threshold: the block drew 18 to 21 uA at fast_hot within 0.02 C of the trip,
        against 15 uA.
      - minor
-     - The hysteresis switch XMNH is driven from c, the comparator's own node, so the
-       feedback closes as c starts to fall; the block's supply is judged up to 0.2 C under
-       the trip.
+     - The flag inverter at l 4u; XMND driven from tb through its own inverter, so neither
+       pull acts before the hysteresis closes. Driving XMNH from c, the reviewer's first
+       proposal, closed the loop at the comparator but made the whole circuit's operating
+       point fall back to a transient one at most seeds, since gmin holds c low in the
+       search (``doc/notes/whole-circuit-op-tsd.md``). The block's supply is judged up to
+       0.2 C under the trip.
      - row ``tsd_supply``
    * - T4
      - Size comments off: XMNH's on-resistance (0.8 to 1.9 kOhm at 2u, not 0.4), the
        crossing's slope (about 3 mV/K from 38 mV for 12.5 C, not 2.3), XMNC's offset sigma
-       (0.88 mV), the MOS count (16 in the cell).
+       (0.88 mV), the MOS count (16 in the cell then).
      - minor
-     - XMNH 4u; comments and the block reference corrected.
+     - XMNH 4u; comments and the block reference corrected (18 MOS with XMND's inverter).
      - ``cells/gd_tsd.sp``; ``doc/blocks.md``
    * - T5
      - README, datasheet (pins, misses, parts not built) and ``runs/cpu.md`` lagged the

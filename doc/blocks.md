@@ -223,14 +223,14 @@ v = 2 (R2 + R3) / R1 x dVsg: a voltage proportional to absolute temperature whos
 a ratio of rppd and of device sizes, so rppd's 10 % spread and IBIAS do not enter it. The
 comparator XMNC, biased at 1 uA from gd_bias through VBP, sets that rising voltage against
 its own gate voltage, which falls with temperature. Above the crossing its drain c falls,
-TSD rises, GP is pulled to VDD by XMPU and GN to VSS by XMND, and the output goes
-high-impedance. XMNH, driven from c, opens as c falls and puts R3 (9 % of R2) back in
-series, which raises v and closes the hysteresis at the comparator itself, so the release
-lies about 12 C under the trip. tb's strong pull-up holds XMPU off while TSD is undecided,
-at power-up and in the simulator's operating-point search
+TSD rises, tb falls, and GP is pulled to VDD by XMPU and GN to VSS by XMND (through tn,
+tb inverted), so the output goes high-impedance. tb also opens XMNH, which puts R3 (9 % of
+R2) back in series and raises v, so the release lies about 13 C under the trip. Both pulls
+follow tb, so neither acts before the hysteresis has closed. tb's strong pull-up holds XMPU
+off while TSD is undecided, at power-up and in the simulator's operating-point search
 (`doc/notes/whole-circuit-op-tsd.md`). The core starts through XMNS while its NMOS gate is
-low (XMPX, 0.5 uA from VBP, against XMNX). The block draws about 1.8 uA at 27 C, 16 MOS in
-all (20 as drawn, with the dummies). FLAG_TSD reaches the logic through a third gd_lsdn.
+low (XMPX, 0.5 uA from VBP, against XMNX). The block draws about 1.8 uA at 27 C, 18 MOS in
+all (22 as drawn, with the dummies). FLAG_TSD reaches the logic through a third gd_lsdn.
 
 Spread by hand: the 8 % step of v that the hysteresis makes (about 38 mV) spans 12 C, so
 the crossing moves about 3 mV/K. The kit's ss and ff corners move the hv NMOS threshold by

@@ -32,8 +32,26 @@ solution jumps when tb finally rises as gmin falls. Stronger flag inverters thro
 (TSD's as well) still failed, since TSD then rose early too; XMPU at 2u converged but
 cannot carry the class-AB pair's 0.3 mA.
 
-Fix: tb's pull-up XMP4 is 32u/0.5u (four fingers of 8u), so tb, and with it XMPU's gate,
-reaches VDD while gmin is still large and TSD's inverter is undecided, and the tripped
-state is reached only when TSD rises. The same holds XMPU off at power-up. The source sweep
-then converges by dynamic gmin stepping in 14.1 s (30 s before) and the SAR trial in 11.7 s
-(29 s before); the trip, release and hysteresis of the block did not move.
+Fix, first part: tb's pull-up XMP4 is 32u/0.5u (four fingers of 8u), so tb, and with it
+XMPU's gate, reaches VDD while gmin is still large and TSD's inverter is undecided. The
+source sweep at typical then converged by dynamic gmin stepping in 14.1 s (30 s before) and
+the SAR trial in 11.7 s (29 s before). The same holds XMPU off at power-up.
+
+A sign-off run that followed (commit 003a79d, with the hysteresis switch XMNH moved from tb
+to c after the block's review) still fell back on 70 of 94 decks of the trim bench, most
+of them SAR trials and source sweeps of the mismatch seeds at -40 C. Runs of the block
+alone with a conductance from every node to ground in place of gmin showed why: with
+1 uA of pull-up, the comparator node c reads tripped for any gmin above about 1e-7 S (c at
+0.2 V at 1e-5 S, 1.1 V at 1e-6 S, VDD at 1e-7 S), so the search crosses the detector's
+switching point late, when the rest of the circuit has nearly settled. Driven from c, XMNH
+closes the hysteresis right there, and the detector snaps, with XMPU and GP, inside the
+search. With XMNH's gate on VSS (no hysteresis) the same SAR trial converged in 10 s, with
+XMNH back on tb in 6.6 s.
+
+Fix, second part: XMNH is driven from tb again, and XMND from tb through an inverter of its
+own (tn), so that both pulls and the hysteresis follow the strongly driven tb and none of
+them follows c. The flag inverter is 1u/4u, which keeps its crossover current near the trip
+to a few uA. Seventeen decks that had fallen back in that run, taken from every kind of
+trim deck, corner and seed, then converged by dynamic gmin stepping with the new cell (SAR
+trials 6.6 to 7.6 s, source sweeps about 12 s, rerun alone by `ngspice -b`). The trip,
+release and hysteresis of the block moved by under 1 C.
