@@ -29,11 +29,12 @@ XMNX x nd VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMNS pg x VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * comparator
-* w 2u l 2u: 1 uA from gd_bias, constant in temperature, so the falling gate voltage
-* is MNC's at a fixed current (about -1.3 mV/K)
-XMPC c VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-* w 16u l 4u: weak inversion, 0.9 mV offset sigma (0.3 C)
-XMNC c v VSS VSS sg13_hv_nmos w=16u l=4u ng=1
+* w 10u l 2u: 5 uA from gd_bias, constant in temperature, so the falling gate voltage is
+* MNC's at a fixed current (about -1.3 mV/K). At 1 uA the simulator's gmin held c low in
+* an operating-point search, so the detector read tripped there and the search failed
+XMPC c VBP VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+* w 80u l 4u: the same density as at 1 uA in 16u, weak inversion; 0.4 mV offset sigma
+XMNC c v VSS VSS sg13_hv_nmos w=80u l=4u ng=5
 
 * flag and its complement
 * l 4u: at most a few uA of crossover current while c moves

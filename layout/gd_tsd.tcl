@@ -8,10 +8,11 @@ set p2_nf 16
 # nmos pair 16u/16u, equal currents in both legs
 set pair_w 16
 set pair_l 16
-# comparator 16u/4u and its 2u/2u source
+# comparator 5 x 16u/4u and its 10u/2u source
 set cmp_n_w 16
 set cmp_n_l 4
-set cmp_p_w 2
+set cmp_n_nf 5
+set cmp_p_w 10
 set cmp_p_l 2
 # start-up 1u/2u, 1u/2u and 1u/1u
 set start_w 1
@@ -121,7 +122,7 @@ set y [gd::channel {VSS v nd pg}]
 # comparator, start-up, hysteresis switch, flag and pull-down
 set x $x0
 foreach {name w l nf nets} [list \
-        XMNC $cmp_n_w $cmp_n_l 1 {D c G v S VSS B VSS} \
+        XMNC $cmp_n_w $cmp_n_l $cmp_n_nf {D c G v S VSS B VSS} \
         XMNX $start_w $start_l 1 {D x G nd S VSS B VSS} \
         XMNS $start_w $start_s_l 1 {D pg G x S VSS B VSS} \
         XMNH $hyst_w $hyst_l 1 {D h G tb S VSS B VSS} \
