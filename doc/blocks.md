@@ -221,7 +221,7 @@ and XMN2, so R1 carries dVsg = n (kT/q) ln 8, about 0.15 V at 160 C, and the cor
 is dVsg / R1 (0.7 uA at 27 C). Both legs return through R2 + R3, which holds
 v = 2 (R2 + R3) / R1 x dVsg: a voltage proportional to absolute temperature whose scale is
 a ratio of rppd and of device sizes, so rppd's 10 % spread and IBIAS do not enter it. The
-comparator XMNC, biased at 1 uA from gd_bias through VBP, sets that rising voltage against
+comparator XMNC, biased at 5 uA from gd_bias through VBP, sets that rising voltage against
 its own gate voltage, which falls with temperature. Above the crossing its drain c falls,
 TSD rises, tb falls, and GP is pulled to VDD by XMPU and GN to VSS by XMND (through tn,
 tb inverted), so the output goes high-impedance. tb also opens XMNH, which puts R3 (9 % of
@@ -238,8 +238,8 @@ about +-45 mV, which alone moves the trip by about +-15 C; the gate-voltage diff
 moves by under 1 % (a few mV) in weak inversion, and at ss it rises a little, against the
 threshold. The first cut, with an NMOS difference in moderate inversion, spread 52 C
 between ss and ff (`doc/notes/tsd-process-spread.md`). Mismatch: XMNC's offset sigma is
-0.9 mV and the NMOS legs', which moves v by about as much, 0.6 mV, so the trip and release
-spread by 1.3 to 1.5 C sigma over the seeds.
+0.4 mV and the NMOS legs', which moves v by about as much, 0.6 mV; the trip and release
+spread by 1.3 to 1.7 C sigma over the seeds.
 
 The cell is drawn in `layout/gd_tsd.tcl`. XMP2 sits in two halves of eight 16 um fingers
 on either side of XMP1, each in its own well on sp (XMP1's well is on VDD), with a dummy on

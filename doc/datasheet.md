@@ -27,6 +27,13 @@ reaches the level shifters (`gd_lsup`) of the analog part. In test mode it searc
 power-on detector (`gd_por`) holds the shifters at both codes 0, TRIM 16 and the pull enabled
 until VDDD is valid, so the output current is limited to 5 mA while the logic is unpowered.
 
+A thermal shutdown (`gd_tsd`) turns the output stage off when the die is too hot. It sets a
+voltage proportional to absolute temperature, a gate-voltage difference of two PMOS in weak
+inversion scaled by a ratio of rppd, against the gate voltage of an NMOS at a constant
+current, so that neither IBIAS nor rppd's absolute value sets the trip, and it needs no
+trim. Above the trip it pulls GP to VDD and GN to VSS through its own devices, so OUT goes
+high-impedance, and raises FLAG_TSD; it restarts the amplifier by itself about 13 C lower.
+
 ```
             VDD (3.0 to 3.6 V)                                           VDDD (1.2 V)
    INP ─┐   ┌──────────────┐  GP  ┌────────────┐
@@ -47,6 +54,8 @@ until VDDD is valid, so the output current is limited to 5 mA while the logic is
                │ gd_lsdn   │ unit      │                       └────────▲─────────┘
                │           └───────────┘                                │
                └────────────────────────────────────────────────────────┘ FLAG_SRC
+   gd_tsd: PTAT gate-voltage difference x rppd ratio against a gate voltage; above the
+   trip GP to VDD, GN to VSS ──► FLAG_TSD (third gd_lsdn)
    IBIAS (10 uA in) ─► gd_bias ─► every block
 ```
 
@@ -70,6 +79,7 @@ until VDDD is valid, so the output current is limited to 5 mA while the logic is
 | DONE | output | VDDD | the trim search has finished |
 | TRIM_FAIL | output | VDDD | the search ended on code 0 or 31 |
 | FLAG_SRC, FLAG_SNK | output | VDDD | the source or sink half is pulling (in limit) |
+| FLAG_TSD | output | VDDD | the thermal shutdown holds the output stage off |
 
 Inside the IP, LIM_SRC2..0, LIM_SNK2..0, TRIM4..0 and TEST of the analog top
 (`cells/guepard_drive.sp`) are driven by the logic's registers LIM_SRC, LIM_SNK, TRIM and
@@ -311,7 +321,6 @@ test.
 
 ## Not built yet
 
-- The thermal shutdown.
 - The layout of the amplifier (gd_input, gd_classab, gd_miller), the output slices, the
   bias (gd_bias), the power-on detector (gd_por) and the level shifters (gd_lsup,
   gd_lsdn): these are simulated from their schematics with estimated wire loads.

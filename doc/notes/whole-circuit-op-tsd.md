@@ -55,3 +55,20 @@ to a few uA. Seventeen decks that had fallen back in that run, taken from every 
 trim deck, corner and seed, then converged by dynamic gmin stepping with the new cell (SAR
 trials 6.6 to 7.6 s, source sweeps about 12 s, rerun alone by `ngspice -b`). The trip,
 release and hysteresis of the block moved by under 1 C.
+
+The CI run of the next commit (d90aa59, with that cell) still lost the sense bench at
+slow_cold and one limit-loop case at slow_cold to a failed transient operating point, and
+the sense bench's range top missed its aim (OUT 2.718 V for 2.8 V) when its stale nodeset
+table was left out. With XMPU's gate tied off, the same sense deck reached every point by
+gmin stepping, so the detector still read tripped somewhere in the search: with its 1 uA
+reference, c falls under any gmin above about 1e-7 S whatever drives the pulls.
+
+Fix, third part: the comparator's reference is 5 uA (XMPC 10u/2u) and XMNC five times wider
+(80u/4u), at the same current density, so the trip is where it was and c stays high under
+five times more gmin, early in the search, while the rest of the circuit is still soft.
+XMPC carries its current only once XMNC conducts, near the trip, so the block still draws
+1.8 uA at 27 C. The sense deck at slow_cold then reached every point with no transient
+fallback, as did the limit-loop case, a SAR trial and a source sweep of a -40 C seed that had
+fallen back before (`ngspice -b` on the CI run's decks with the new extracted cell). The
+nodeset tables of the sense and lloop benches were written again from record runs of this
+cell.
