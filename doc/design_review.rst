@@ -396,8 +396,9 @@ reason for none) and what covers it in this repository.
        pull acts before the hysteresis closes. Driving XMNH from c, the reviewer's first
        proposal, closed the loop at the comparator but made the whole circuit's operating
        point fall back to a transient one at most seeds, since gmin holds c low in the
-       search (``doc/notes/whole-circuit-op-tsd.md``). The block's supply is judged up to
-       0.2 C under the trip.
+       search (``doc/notes/whole-circuit-op-tsd.md``); for the same reason the comparator's
+       reference is 5 uA, which it draws only near the trip. The block's supply is judged up
+       to 0.2 C under the trip.
      - row ``tsd_supply``
    * - T4
      - Size comments off: XMNH's on-resistance (0.8 to 1.9 kOhm at 2u, not 0.4), the
