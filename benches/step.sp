@@ -57,6 +57,9 @@ set gbk_v = "$&g"
 alterparam gbs = $gbs_v
 alterparam gbk = $gbk_v
 reset
+* reltol 1e-4: at the default the step out of the light sink overload (75 us) collapsed
+* the time step at typical with 100 pF
+option reltol=1e-4
 tran 25n 107u
 wrdata step_wave.txt i(vam)
 end
