@@ -44,21 +44,21 @@ From the CI run of commit 0e97cda (`.ci/run` in a fresh clone, run with `env -i
 PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, so with Debian's
 python3 first on PATH and an empty HOME, 2026-12-23), 22 minutes of wall time.
 `signoff/core.toml` and `signoff/sense_rc.toml` ended on `SIGNOFF PASS`;
-`signoff/guepard.toml` ended on `SIGNOFF FAIL`, because the step bench at typical with
-100 pF stopped on a time step collapse (`doc/notes/step-timestep-tsd.md`): its two rows
-there come from the bench's rerun at every corner and load on the next commit (`signoff
-sim signoff/guepard.toml step`, reltol 1e-4 in its main transient). `make sim` passed in a fresh clone of commit 88d71df run the same
-way. In `signoff/guepard.toml` every bench simulates the five drawn cells (gd_sense_src,
-gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from their extracted netlists and the rest from its
-schematic with estimated wire loads ("extracted core" below); `signoff/core.toml` judges
-each drawn block alone on its extracted netlist ("extracted block"), and
-`signoff/sense_rc.toml` the sense cells on Magic's extraction with wire resistance
-("extracted block, RC"). "Model" is `model/gd_model.sv` with its parameters from block
-runs at the same corner; the logic is judged as RTL in Icarus and after the stock
-OpenROAD flow ("routed"). Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
--40 C), fast_hot (ff, 3.6 V, 125 C). Every corner's figure is in `doc/datasheet.md`, the
-full tables in `runs/signoff-table.md`. The thermal shutdown's figures lie above 125 C,
-where the kit's models are extrapolated.
+`signoff/guepard.toml` ended on `SIGNOFF FAIL`, because the step bench at typical with 100
+pF stopped on a time step collapse (`doc/notes/step-timestep-tsd.md`): its two rows there
+come from the bench's rerun at every corner and load on the next commit (`signoff sim
+signoff/guepard.toml step`, reltol 1e-4 in its main transient). `make sim` passed in a
+fresh clone of commit 88d71df run the same way. In `signoff/guepard.toml` every bench
+simulates the five drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from
+their extracted netlists and the rest from its schematic with estimated wire loads
+("extracted core" below); `signoff/core.toml` judges each drawn block alone on its
+extracted netlist ("extracted block"), and `signoff/sense_rc.toml` the sense cells on
+Magic's extraction with wire resistance ("extracted block, RC"). "Model" is
+`model/gd_model.sv` with its parameters from block runs at the same corner; the logic is
+judged as RTL in Icarus and after the stock OpenROAD flow ("routed"). Corners: typical
+(tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), fast_hot (ff, 3.6 V, 125 C). Every
+corner's figure is in `doc/datasheet.md`, the full tables in `runs/signoff-table.md`. The
+thermal shutdown's figures lie above 125 C, where the kit's models are extrapolated.
 
 | row | limit | worst (where) | view | status |
 |---|---|---|---|---|
