@@ -120,12 +120,15 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 2d75bc3 (`.ci/run` in a fresh clone, run
+The figures below come from the CI run of commit 0e97cda (`.ci/run` in a fresh clone, run
 with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
-2026-12-22), which ended on SIGNOFF PASS for both configurations, unless a row names another
-run. The view "extracted core" is the whole circuit with the four drawn cells simulated
-from their extracted, finger-merged netlists (capacitance only) and the rest from its
-schematic with estimated wire loads. "Extracted block" is one drawn cell alone. "Model" is
+2026-12-23), unless a row names another run; its step bench at typical with 100 pF stopped
+on a time step collapse, and the step figures come from the bench's rerun at every corner
+and load on the next commit (`signoff sim signoff/guepard.toml step`). The view "extracted
+core" is the whole circuit with the five drawn cells simulated from their extracted,
+finger-merged netlists (capacitance only) and the rest from its schematic with estimated
+wire loads. "Extracted block" is one drawn cell alone, "extracted block, RC" the same with
+wire resistance. "Model" is
 `model/gd_model.sv` with its parameters from block runs at the same corner. Corners:
 typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passives, VDDD
 1.08 V), fast_hot (ff, 3.6 V, 125 C, fast passives, VDDD 1.32 V). "LIM" without a side
@@ -139,23 +142,23 @@ means both codes at that value.
 | untrimmed source limit | LIM 3, TRIM 16, 1 Ohm and 1.1 x, the worse | +2.15 % | -0.99 % | +3.21 % | | extracted core |
 | untrimmed sink limit | as above | +2.39 % | -1.10 % | +3.80 % | | extracted core |
 | source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
-| sink limit after trim | as above | -1.15 % | -2.08 % | +1.73 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.24 to +1.80 % / -3.77 to +3.38 % | | | +-10 % (stretch +-5 %) | extracted core |
+| sink limit after trim | as above | -1.12 % | -2.01 % | +1.72 % | +-10 % | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.17 to +1.50 % / -4.65 to +3.28 % | | | +-10 % (stretch +-5 %) | extracted core |
 | source limit, split codes | LIM_SRC 7, LIM_SNK 0, after trim, against 40 mA | -0.56 % | -1.19 % | +1.26 % | +-10 % | extracted core |
-| sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.42 % | -1.30 % | +1.63 % | +-10 % | extracted core |
-| 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.53 % | -6.36 % | +-10 % | extracted core |
+| sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.41 % | -1.27 % | +1.63 % | +-10 % | extracted core |
+| 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.50 % | -6.36 % | +-10 % | extracted core |
 | source limit while LIM_SNK steps | LIM_SRC 3, 1 Ohm, 1 nF, LIM_SNK 0 -> 7 -> 0, largest deviation in 5 us after each step, of 20 mA | -1.18 % | -1.12 % | -1.23 % | +-5 % | extracted core |
 | sink limit while LIM_SRC steps | LIM_SNK 3, as above with the halves exchanged | -0.13 % | -0.13 % | -0.14 % | +-5 % | extracted core |
 | source limit, OUT shorted to VSS | trimmed, 1 Ohm to VSS | +2.22 % | +1.79 % | +3.29 % | +-10 % | extracted core |
-| sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.03 % | +4.02 % | +6.67 % | +-10 % | extracted core |
+| sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.06 % | +4.09 % | +6.66 % | +-10 % | extracted core |
 | current spike, short jumping to the far rail | in limit, 1 Ohm from VDD/2 to the far rail in 10 ns, source / sink peak | 103 / 109 mA | 98 / 111 mA | 102 / 101 mA | | extracted core (`runs/short-to-rail.md`, commit 3cc4443) |
 | duration of that spike | until the current stays within 1.2 x the limit, source / sink | 71 / 51 ns | 80 / 53 ns | 66 / 51 ns | | as above |
-| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.44 us | 1.31 us | 1.60 us | 2 us | extracted core |
+| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.44 us | 1.32 us | 1.60 us | 2 us | extracted core |
 | overload settle at LIM 0 / LIM 7 | as above, 1 nF, both codes at 0 or at 7 | 2.33 / 1.63 us | 2.95 / 1.63 us | 1.82 / 1.90 us | none (2 us holds at the 20 mA code) | extracted core (step bench with `--at lim_src --at lim_snk`, commit 2d75bc3; fast_hot at LIM 0 from a copy of the deck at reltol 1e-4) |
 | ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.044 % | 0.162 % | 0.069 % | 5 % | extracted core |
-| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 66.7 deg | 64.6 deg | 62.5 deg | 60 deg | extracted core |
-| model against transistors | LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3, 1 Ohm, both sides, the worst | +0.13 % | +0.39 % | +0.31 % | +-5 % | model |
-| untrimmed limit, source / sink | LIM 3, TRIM 16 | +2.19 / +2.48 % | +0.62 / +0.53 % | +3.32 / +3.90 % | -16 to +15 % | model |
+| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 66.2 deg | 64.2 deg | 61.9 deg | 60 deg | extracted core |
+| model against transistors | LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3, 1 Ohm, both sides, the worst | +0.12 % | +0.38 % | +0.31 % | +-5 % | model |
+| untrimmed limit, source / sink | LIM 3, TRIM 16 | +2.19 / +2.51 % | +0.62 / +0.59 % | +3.32 / +3.90 % | -16 to +15 % | model |
 | limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.95 us | 0.88 us | 1.16 us | | model |
 
 The model's overload step at every code is in `runs/model-sweep.md` (`make model-sweep` on
@@ -169,15 +172,15 @@ limit's knee takes a larger share of the light overload.
 
 | parameter | conditions | typical | slow_cold | fast_hot | limit | view |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | 1 kOhm to VDD/2, at 0.1 Hz | 93.9 dB | 95.2 dB | 97.9 dB | 60 dB | extracted core |
-| phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 75.6 deg | 78.1 deg | 72.2 deg | 45 deg | extracted core |
+| open-loop DC gain | 1 kOhm to VDD/2, at 0.1 Hz | 93.9 dB | 95.3 dB | 97.6 dB | 60 dB | extracted core |
+| phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 75.6 deg | 78.1 deg | 72.1 deg | 45 deg | extracted core |
 | unity-gain bandwidth | follower, 100 pF (the model, from the pm bench's crossing) | 0.44 MHz | 0.40 MHz | 0.47 MHz | | model |
 | slew rate | follower, 100 pF, 0.6 V about VDD/2 | 0.89 V/us | 0.80 V/us | 0.99 V/us | | extracted core |
-| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.4 / 80.6 deg | 86.9 / 82.1 deg | 72.9 / 77.8 deg | 45 deg | extracted core |
+| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.2 / 80.5 deg | 86.9 / 82.3 deg | 72.6 / 77.7 deg | 45 deg | extracted core |
 | output swing at 20 mA, high / low | LIM 7, 3.0 V, slow, -40 C | | 178 / 100 mV | | 300 mV | extracted core |
-| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C | 0.868 mA | | | 1.5 mA | extracted core |
+| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C, with gd_tsd | 0.870 mA | | | 1.5 mA | extracted core |
 | start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.4 us | 15.4 us | 13.2 us | 20 us | extracted core |
-| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.049 mV | 0.035 mV | 0.015 mV | 5 mV typical, 10 mV | extracted core |
+| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.045 mV | 0.030 mV | 0.034 mV | 5 mV typical, 10 mV | extracted core |
 | input offset sigma | 30 mismatch seeds, typical | 2.2 mV | | | 3 mV (stretch) | extracted core |
 
 The open-loop gain reads about 1 dB lower than in earlier releases: the gain bench's DC
@@ -194,7 +197,10 @@ the gain.
 | sink sense ratio, range ends | OUT at 0.2 V / VDD/2 + 0.3 V | +0.01 / +0.06 % | +0.00 / +0.14 % | +0.35 / -0.00 % | +-1 % | extracted block |
 | DAC match, PRE_SNK against PRE_SRC | LIM 3, TRIM 16 | +0.007 % | +0.001 % | +0.046 % | +-0.5 % | extracted block |
 | DAC code isolation | PRE_SRC at LIM_SRC 3 while the idle sink half's code steps 0 -> 7 -> 0, largest deviation | +0.67 % | +0.69 % | -0.59 % | +-2 % | extracted block |
-| comparator trip, sink against source | LIM 3 preload, 12 uA of pull | +0.19 % | +0.12 % | +0.24 % | +-0.5 % | extracted block |
+| comparator trip, sink against source | LIM 3 preload, 12 uA of pull | +0.22 % | +0.19 % | +0.24 % | +-0.5 % | extracted block |
+| source sense ratio with wire resistance | VDD/2, then OUT at 1.0 V / VDD - 0.2 V | -0.02, -0.01 / -0.69 % | -0.11, -0.10 / -0.72 % | +0.05, +0.05 / -0.76 % | +-0.5 %, +-1 % | extracted block, RC |
+| sink sense ratio with wire resistance | VDD/2, then OUT at 0.2 V / VDD/2 + 0.3 V | +0.01, -0.17 / +0.02 % | +0.08, -0.17 / +0.10 % | -0.04, +0.18 / -0.03 % | +-0.5 %, +-1 % | extracted block, RC |
+| thermal shutdown trip | gd_tsd with gd_bias, temperature rising | 170.2 C | 184.7 C | 152.7 C | 190 C | extracted block |
 
 ### Trim logic
 
@@ -214,6 +220,36 @@ terms than the high ones for the source: +1.6 % at LIM 0 against +2.2 % at LIM 3
 model at typical (the transistors: +1.5 %), and +2.8 % against +2.5 % for the sink
 (`runs/model-sweep.md`). The trim is made at LIM 3 only.
 
+### Thermal shutdown
+
+| parameter | conditions | typical | slow_cold | fast_hot | limit | view |
+|---|---|---|---|---|---|---|
+| trip | temperature rising from -40 C, gd_tsd with gd_bias | 170.2 C | 184.7 C | 152.7 C | 190 C | extracted core |
+| release | temperature falling from 220 C | 156.8 C | 172.3 C | 139.3 C | at least 130 C | extracted core |
+| release, 12 mismatch seeds | at typical and at fast_hot | 152.8 to 159.3 C | | 134.8 to 141.8 C | at least 130 C | extracted core |
+| hysteresis | trip less release | 13.5 C | 12.5 C | 13.5 C | 10 to 25 C | extracted core |
+| supply of gd_tsd | at 27 C / the most up to 0.2 C under the trip | 1.8 / 11.7 uA | 1.7 / 10.4 uA | 2.0 / 11.1 uA | 15 uA | extracted core |
+| output current while tripped | 10 C above the trip, 1 Ohm to VDD/2, follower asking to source or sink, the larger | 0.69 uA | 0.82 uA | 0.64 uA | 100 uA | extracted core |
+| recovery into the follower load | started tripped 2 C under the release, 1 nF and 1 kOhm, error within 10 mV | 1.15 us | 1.46 us | 0.87 us | 20 us | extracted core |
+| recovery into a short | as above, 1 Ohm to VDD/2, LIM 3, within 20 % of the final limited current | 1.71 us | 2.01 us | 1.45 us | 2 us | extracted core |
+| peak current of that recovery | | 27.4 mA | 26.3 mA | 28.6 mA | | extracted core |
+
+The temperatures come from the block bench `blk_tsd`, which sweeps gd_tsd with gd_bias
+from -40 to 220 C and back in 0.5 C steps, each sweep from its own operating point, at the
+corner's process and supply; the whole-circuit figures from the `tsd` command, which reads
+the corner's trip and release from the same block sweep and runs the IP there. Every figure
+is above 125 C, where the kit's PSP and rppd models are extrapolated: the kit's process
+specification gives their temperature coefficients for -40 to 125 C ("SG13G2 Process
+Specification", section 1.2). Between release and trip the detector has two states; the
+release stays above 125 C at every corner and seed run, so wherever the other figures of
+this datasheet hold (up to 125 C) the detector is untripped. The recovery into a short
+misses its 2 us at slow_cold (`doc/notes/tsd-recovery-short.md`). The shutdown acts in test
+mode too, and the production test checks only its flag's path (`doc/tester.md`).
+
+![FLAG_TSD against temperature](tsd_hysteresis.png)
+
+The curve: `make datasheet-plots` (its blk_tsd step) on commit 0e97cda, extracted gd_tsd.
+
 ### Thermal shutdown in the model
 
 The model has a die-temperature input (`temperature`, in C, 27 C when left unconnected) and
@@ -227,7 +263,7 @@ starts untripped anywhere below the trip, while a part powered between release a
 may start off.
 
 The model bench takes both temperatures from blk_tsd at the corner's process and supply
-(the defaults are the typical figures, 167.7 and 154.3 C). With the source in limit at
+(the model's defaults, 167.7 and 154.3 C, are the first cut's typical figures). With the source in limit at
 1 Ohm, the model's Icarus bench ramps the temperature from 125 C at 0.01 C a ns until the
 flag rises, 10 C further, then down until the flag falls and 2 C below. The bench fails
 unless the model trips and releases within 0.05 C of its parameters, carries at most 1 uA
@@ -236,16 +272,16 @@ these figures.
 
 | parameter | conditions | typical | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| trip | blk_tsd, temperature rising | 167.70 C | 182.75 C | 149.23 C | schematic (gd_tsd with gd_bias) |
-| release | blk_tsd, temperature falling | 154.26 C | 170.75 C | 135.31 C | schematic (gd_tsd with gd_bias) |
-| trip | the model's ramp | 167.72 C | 182.76 C | 149.25 C | model |
-| release | the model's ramp | 154.25 C | 170.74 C | 135.29 C | model |
+| trip | blk_tsd, temperature rising | 170.23 C | 184.73 C | 152.74 C | extracted block (gd_tsd with gd_bias) |
+| release | blk_tsd, temperature falling | 156.77 C | 172.25 C | 139.26 C | extracted block (gd_tsd with gd_bias) |
+| trip | the model's ramp | 170.25 C | 184.74 C | 152.76 C | model |
+| release | the model's ramp | 156.76 C | 172.24 C | 139.24 C | model |
 | output current while tripped | 10 C above the trip | 0 | 0 | 0 | model |
 | output current after the release | 10 us at the release less 2 C, 1 Ohm | 20.44 mA | 20.12 mA | 20.66 mA | model |
 
-The figures come from `signoff sim signoff/guepard.toml model --corner CORNER` at each
-corner on commit 94616ed (transistor_tsd_trip_c and transistor_tsd_release_c for the block,
-tsd_trip_c, tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
+The figures come from the model bench at each corner in the CI run of commit 0e97cda
+(transistor_tsd_trip_c and transistor_tsd_release_c for the block, tsd_trip_c,
+tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
 
 ## Curves
 
@@ -273,17 +309,22 @@ runs at typical on the extracted core (`make model-sweep` on commit 2d75bc3; tab
 
 ## Layout
 
-The sense mirrors, the comparator and the DAC are drawn in Magic from the kit's device
-generators (`layout/`, `make layout`), with the replicas at the centroid of their slice
-pairs and the DAC units in common-centroid groups. Every bench simulates their extracted
-netlists. Their sizes, from the GDS that `make layout` writes (commit 2d75bc3):
+The sense mirrors, the comparator, the DAC and the thermal shutdown are drawn in Magic from
+the kit's device generators (`layout/`, `make layout`). In each sense cell the slice pair
+and its replica are single-finger units at one pitch in one guard ring, the replica in the
+middle and a dummy at each end, and the booster's OUT input and the replica's source are
+Kelvin taps at the pair's centroid; the comparator's diodes and their copies are drawn the
+same way; the DAC units sit in common-centroid groups; gd_tsd's PTAT pair is common
+centroid along one axis, with its rppd in equal units. Every bench simulates their
+extracted netlists. Their sizes, from the GDS that `make layout` writes (commit 0e97cda):
 
 | cell | width x height | area |
 |---|---|---|
-| gd_sense_src | 60.2 x 105.0 um | 6,322 um2 |
-| gd_sense_snk | 62.1 x 126.4 um | 7,844 um2 |
-| gd_cmp | 143.4 x 185.6 um | 26,615 um2 |
+| gd_sense_src | 61.6 x 108.2 um | 6,666 um2 |
+| gd_sense_snk | 64.2 x 131.2 um | 8,423 um2 |
+| gd_cmp | 143.4 x 182.6 um | 26,185 um2 |
 | gd_dac | 515.1 x 237.0 um | 122,109 um2 |
+| gd_tsd | 95.1 x 171.4 um | 16,305 um2 |
 
 | gd_sense_src | gd_sense_snk |
 |---|---|
@@ -293,6 +334,10 @@ netlists. Their sizes, from the GDS that `make layout` writes (commit 2d75bc3):
 |---|---|
 | ![gd_cmp](gd_cmp_layout.png) | ![gd_dac](gd_dac_layout.png) |
 
+| gd_tsd |
+|---|
+| ![gd_tsd](gd_tsd_layout.png) |
+
 The trim logic after the stock OpenROAD flow on sg13g2_stdcell, 254 cells after synthesis
 with 5,301 um2 of cell area on a die of 140 x 140 um (the flow's own picture, from the flow
 run of the CI run of commit 2d75bc3):
@@ -301,12 +346,14 @@ run of the CI run of commit 2d75bc3):
 
 ## Misses
 
-Every binding row, stretch row and project row is met in the CI run above, and
-`signoff/pending` holds no row. What stays outside a limit, or was only estimated, is
-listed here with its best figure.
+Every binding row and stretch row is met in the CI run above, and every project row but
+one, which stands in `signoff/pending`. What stays outside a limit, or was only estimated,
+is listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|
+| recovery from a thermal trip into 1 Ohm at LIM 3, slow_cold (project row tsd_recovery_short) | 2.01 us | 2 us | `doc/notes/tsd-recovery-short.md`, `signoff/pending` |
+| overload settle above the rated 125 C (no row): the 1 Ohm sink short at slow_cold's process and supply at 169 C | 2.03 us | 2 us at the rated corners | `doc/design_review.rst`, row T2 |
 | CPU time of one start-up run | 57 s, extracted core, commit 2d75bc3 (reltol 1e-4 since that commit) | 30 s | `runs/cpu.md` |
 | overload settle at LIM 0 (no row: the specification's row is at the 20 mA code) | 2.33 us typical, 2.95 us slow_cold | 2 us at the 20 mA code | above |
 | sink limit with OUT shorted to VDD at typical process, 3.6 V, -40 C (no corner of the specification) | +9.93 % | 10 % at the corners | `runs/short-to-rail.md` |
