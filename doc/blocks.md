@@ -246,23 +246,25 @@ on either side of XMP1, each in its own well on sp (XMP1's well is on VDD), with
 sp at each end. XMN1 and XMN2 are side by side between end dummies. The three rppd
 resistors are 15, 23 and 2 units of 0.5 x 20 um in series, all at one pitch, so that each
 unit's head resistance (about 140 Ohm) scales every resistor alike and the ratios hold.
+The cell measures 95.1 x 171.4 um.
 
 | corner | view | trip (C) | release (C) | hysteresis (C) | supply at 27 C (uA) | supply, most below the trip (uA) |
 |---|---|---|---|---|---|---|
-| typical | schematic | 169.8 | 158.3 | 11.5 | 1.82 | 3.6 |
-| typical | extracted (C) | 170.3 | 158.3 | 12.0 | 1.80 | 5.5 |
-| slow_cold | schematic | 184.3 | 173.3 | 11.0 | 1.69 | 3.4 |
-| slow_cold | extracted (C) | 184.3 | 173.3 | 11.0 | 1.68 | 3.4 |
-| fast_hot | schematic | 152.8 | 140.8 | 12.0 | 1.98 | 5.3 |
-| fast_hot | extracted (C) | 153.2 | 141.3 | 12.0 | 1.96 | 11.8 |
+| typical | schematic | 169.8 | 156.8 | 13.0 | 1.82 | 8.9 |
+| typical | extracted (C) | 170.2 | 156.8 | 13.5 | 1.81 | 11.7 |
+| slow_cold | schematic | 184.7 | 171.8 | 12.9 | 1.69 | 10.9 |
+| slow_cold | extracted (C) | 184.7 | 172.3 | 12.5 | 1.68 | 10.4 |
+| fast_hot | schematic | 152.7 | 138.8 | 14.0 | 1.98 | 13.2 |
+| fast_hot | extracted (C) | 152.7 | 139.3 | 13.5 | 1.96 | 11.1 |
 
-The figures come from the block bench (`signoff sim signoff/guepard.toml blk_tsd --corner
-CORNER`, with and without `--schematic`, on commit 003a79d after `make layout`), which
-sweeps the temperature from -40 to 220 C and back in 0.5 C steps at each corner's process
-and supply. Over 12 mismatch seeds of the extracted cell the release reads 155.8 to
-160.3 C at typical and 138.3 to 143.3 C at fast_hot (sigma 1.3 and 1.5 C). The PSP
-models are fitted from -40 to 125 C ("SG13G2 Process Specification", section 1.2), so
-every figure above 125 C is an extrapolation of them.
+The extracted figures come from the block bench in the CI run of commit 0e97cda, the
+schematic ones from `signoff sim signoff/guepard.toml blk_tsd --corner CORNER --schematic`
+on the same commit; the bench sweeps the temperature from -40 to 220 C and back in 0.5 C
+steps at each corner's process and supply, so the supply's peak near the trip is read
+0.2 C or more before it and moves with where the steps fall. Over 12 mismatch seeds of the
+extracted cell the release reads 152.8 to 159.3 C at typical and 134.8 to 141.8 C at
+fast_hot (same run). The PSP models are fitted from -40 to 125 C ("SG13G2 Process
+Specification", section 1.2), so every figure above 125 C is an extrapolation of them.
 
 ![gd_tsd layout](gd_tsd_layout.png)
 
