@@ -109,6 +109,21 @@ to gmin stepping.
 | sense | each regulated-cascode loop broken at its booster input, a gate, T = -v(RDS)/v(BIN); twelve points: quiescent at LIM 3, 40 mA at LIM 7 with TEST = 1, the other half in limit at LIM 7 into 4 Ohm, and the range ends (source OUT at 1.0 V and VDD - 0.2 V, sink at 0.2 V and VDD/2 + 0.3 V) at 20 mA and, for the sink, at 40 mA (the bottom one at 0.35 V, which the slices can reach at 40 mA); each point's OUT must be within 20 mV of its aim and its load current within 2 % (the opposite-limit points: within 15 % of 40 mA), or the run stops with an error | src_pm_deg, snk_pm_deg | the worst margin over the points of each side, with its crossing frequency in src_pm_fc_khz and snk_pm_fc_khz | sense_stability_source, sense_stability_sink |
 | lloop | the limit loop broken at the comparator's sense input by a current injected between two ammeters, T = -i(vy)/i(vx); follower at VDD/2 + 0.25 V (source) or - 0.25 V (sink); load of 1.05 x the DC limit found at 1 Ohm, with 1 kOhm and `cl` to VDD/2; `case` 1 and 2 source at LIM 0 and 7, 3 and 4 sink | pm_deg, pm_fc_khz | margin at the crossing, and its frequency | limit_loop_pm |
 
+### tsd
+
+A command bench (`benches/tsd.py`) that first runs blk_tsd at the corner through the run's
+header and netlist to find the trip and release, then runs the whole circuit at
+temperatures set from them after the header: `benches/tsd_off.sp` 10 C above the trip,
+`benches/tsd_recovery.sp` 2 C under the release, started tripped by an `.ic` on the
+detector's output and the gain nodes, which holds them for the operating point only.
+
+| bench | figure | definition | rows |
+|---|---|---|---|
+| tsd | off_src_ua, off_snk_ua, off_ua | the output current (out of OUT positive) averaged over the last 1 us of a 5 us run, follower at VDD/2 + 0.25 V and at VDD/2 - 0.25 V into 1 Ohm to VDD/2 and 1 nF; off_ua the larger magnitude. FLAG_TSD must read high, or the run fails | tsd_off_current |
+| tsd | recovery_us | follower to VDD/2 + 0.25 V into 1 nF and 1 kOhm: the time after which abs(OUT - INP) stays within 10 mV. FLAG_TSD must start high and end low | tsd_recovery |
+| tsd | recovery_short_us, recovery_peak_ma, recovery_limit_ma | the same into 1 Ohm to VDD/2 at LIM 3: the time after which the output current stays within 20 % of its mean over the last 1 us of a 6 us run (the limit, which must be sourced), its peak, and that limit | tsd_recovery_short |
+| tsd | block_trip_c, block_release_c | the temperatures the runs were set from | |
+
 ### function, model, logic and flow
 
 | bench | figure | definition | rows |
@@ -125,8 +140,10 @@ to gmin stepping.
 
 ## Blocks
 
-The four drawn blocks have one bench each in `signoff/core.toml`, simulated on the
-extracted netlist. The other block benches in `signoff/guepard.toml` feed no row and are
+The five drawn blocks have one bench each in `signoff/core.toml`, simulated on the
+extracted netlist; blk_tsd also runs in `signoff/guepard.toml`, on the same extracted
+cell, for the shutdown's rows, and the two sense benches run again in
+`signoff/sense_rc.toml` on the extraction with wire resistance. The other block benches in `signoff/guepard.toml` feed no row and are
 run as records.
 
 | bench | setup | figure | definition | rows |
@@ -140,6 +157,9 @@ run as records.
 | blk_dac (core) | gd_dac at LIM 3, TRIM 16; each output into its comparator diode, whose sense stand-in is set to the preload plus 1.2 uA, the steady excess | match_pct | 100 (PRE_SNK - PRE_SRC) / PRE_SRC | dac_match |
 | blk_dac_iso (core) | gd_dac into gd_cmp's comparison nodes (gd_bias biasing both), TRIM 16; the held half at code 3 with its sense stand-in at the preload plus the steady excess, the other half idle (no sensed current, so its output collapses as in the IP) while its code steps 0 -> 7 -> 0 | src_dev_pct | PRE_SRC's largest deviation, sign kept, after the first LIM_SNK step from its value before it, in % | dac_code_isolation |
 | | | snk_dev_pct | the same for PRE_SNK while LIM_SRC steps | |
+| blk_tsd (core and guepard) | gd_tsd with gd_bias, its own supply source; GP and GN loaded by 10 kOhm to the far rail (the class-AB pair's 0.3 mA); `dc temp` from -40 to 220 C in 0.5 C steps, then from 220 to -40 C, each from its own operating point | trip_c, release_c, hysteresis_c | the temperature at which TSD crosses VDD/2 rising and falling, and their difference | tsd_trip, tsd_trip_block, tsd_release, tsd_release_mismatch, tsd_release_mismatch_fast_hot, tsd_hysteresis |
+| | | itsd_ua, itsd_max_ua | gd_tsd's supply current at 27 C, and its most from -40 C to 0.2 C under the trip | tsd_supply |
+| | | gp_drop_mv, gn_mv | VDD - GP and GN at 220 C, tripped | |
 
 ### rail_short
 
