@@ -1,6 +1,35 @@
 # CPU time
 
-## Per-run tally, commit 2d75bc3
+## Per-run tally, commit 0e97cda
+
+The whole circuit holds 424 MOS instances in its schematic: the 402 of the split-code
+release, gd_tsd's 18 and the third gd_lsdn's 4 (FLAG_TSD). Five drawn cells are simulated
+from their extracted, finger-merged netlists; gd_tsd adds 40 rppd units (15, 23 and 2 of
+20 um) to every whole-circuit run.
+
+| run | what | CPU | wall |
+|---|---|---|---|
+| whole CI, commit 0e97cda | `bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, timed by `/usr/bin/time` (venv, unit tests, `make layout` of five cells, `signoff run` of signoff/guepard.toml: 54 rows, 27 trim runs, 30 offset samples, 24 shutdown samples, 3 model runs, 3 tsd runs, the logic benches, the stock flow, five faults; of signoff/core.toml: DRC, LVS, 11 block rows, the layout fault; and of signoff/sense_rc.toml: RC extraction, DRC, LVS, 6 rows) | 7076 s user (118 CPU-minutes) | 1327 s |
+| the CI run of the commit before, d90aa59 | the same, when the whole circuit's operating points still fell back to transient ones in the trim, sense and lloop benches (`doc/notes/whole-circuit-op-tsd.md`) | 9118 s user (152 CPU-minutes) | 1990 s |
+
+One run of each bench below, `signoff sim signoff/guepard.toml BENCH --corner CORNER -j 1`
+on commit 9fc2172 (the cells of 0e97cda), five at a time on the 8 cores:
+
+| bench | run | CPU | budget a run |
+|---|---|---|---|
+| blk_tsd | typical, both sweeps | 18 s | 0.5 min |
+| tsd | slow_cold: blk_tsd and four whole-circuit runs (off current twice, both recoveries) | 91 s in all, about 18 s a whole-circuit run | 1 min a run |
+| trim | typical, corner run (SAR, limit, rail and split sweeps) | 287 s | 3 min (section 9 of the plan), 5 min (section 11): over the first |
+| startup | typical | 129 s | 0.5 min: over |
+| model | typical | 331 s | 3 min (section 9), 4 min (section 11): over both |
+
+The RC configuration `signoff/sense_rc.toml` took 105 s of CPU with its DRC, LVS and
+extraction (`runs/sense-wiring.md`), inside its 2 minutes. The start-up run has doubled
+since commit 2d75bc3 (57 s): the power-up transient now carries gd_tsd's core start-up
+and its 40 resistor units at reltol 1e-4; it stays a listed miss. The CI run stays within
+its 30 minutes on 8 cores, at 22 minutes.
+
+## Per-run tally, commit 2d75bc3 (split codes)
 
 The whole circuit holds 402 MOS instances in its schematic: 69 in the amplifier (gd_bias
 11, gd_input 12, gd_classab 10, 18 slices of 2) and 333 in the limit path (the two sense
