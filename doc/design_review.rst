@@ -383,8 +383,8 @@ reason for none) and what covers it in this repository.
        comparison node XS sits collapsed in every state below the limit, and at 169 C the
        1 Ohm step with no trip overshoots alike (its sink case misses on its own, 2.03 us).
      - moderate
-     - The note and the pending reason say so; the idle-half hold of section 11 of the plan
-       is the fix.
+     - The note and the pending reason say so; the idle-half hold ("guepard-drive:
+       architecture and budgets", section 11) is the fix.
      - ``doc/notes/tsd-recovery-short.md``; ``signoff/pending``
    * - T3
      - Just under the trip the flag inverter conducts crossover current and XMND starts to

@@ -356,7 +356,7 @@ is listed here with its best figure.
 | overload settle above the rated 125 C (no row): the 1 Ohm sink short at slow_cold's process and supply at 169 C | 2.03 us | 2 us at the rated corners | `doc/design_review.rst`, row T2 |
 | CPU time of one start-up run | 129 s, extracted core (57 s at commit 2d75bc3, before gd_tsd) | 30 s | `runs/cpu.md` |
 | CPU time of one model run, typical | 331 s | 4 min | `runs/cpu.md` |
-| CPU time of one trim corner run, typical | 287 s | 3 min (section 9 of the plan), 5 min (section 11) | `runs/cpu.md` |
+| CPU time of one trim corner run, typical | 287 s | 3 min ("guepard-drive: architecture and budgets", section 9), 5 min (section 11) | `runs/cpu.md` |
 | overload settle at LIM 0 (no row: the specification's row is at the 20 mA code) | 2.33 us typical, 2.95 us slow_cold | 2 us at the 20 mA code | above |
 | sink limit with OUT shorted to VDD at typical process, 3.6 V, -40 C (no corner of the specification) | +9.93 % | 10 % at the corners | `runs/short-to-rail.md` |
 | PRE_SNK settling after its own code step while the sink is in limit, extracted DAC | 1.4 to 2.0 us (LIM_SNK 0 to 7 and back; 1.0 to 1.3 us before the switched compensation) | none | `doc/blocks.md`, `doc/notes/dac-idle-half-collapse.md` |

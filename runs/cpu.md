@@ -19,9 +19,9 @@ on commit 9fc2172 (the cells of 0e97cda), five at a time on the 8 cores:
 |---|---|---|---|
 | blk_tsd | typical, both sweeps | 18 s | 0.5 min |
 | tsd | slow_cold: blk_tsd and four whole-circuit runs (off current twice, both recoveries) | 91 s in all, about 18 s a whole-circuit run | 1 min a run |
-| trim | typical, corner run (SAR, limit, rail and split sweeps) | 287 s | 3 min (section 9 of the plan), 5 min (section 11): over the first |
+| trim | typical, corner run (SAR, limit, rail and split sweeps) | 287 s | 3 min ("guepard-drive: architecture and budgets", section 9), 5 min (section 11): over the first |
 | startup | typical | 129 s | 0.5 min: over |
-| model | typical | 331 s | 3 min (section 9), 4 min (section 11): over both |
+| model | typical | 331 s | 3 min ("guepard-drive: architecture and budgets", section 9), 4 min (section 11): over both |
 
 The RC configuration `signoff/sense_rc.toml` took 105 s of CPU with its DRC, LVS and
 extraction (`runs/sense-wiring.md`), inside its 2 minutes. The start-up run has doubled
