@@ -25,7 +25,10 @@ XMNH h tb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 * start-up
 * w 1u l 2u: 0.5 uA from gd_bias pulls x up while the core is off
 XMPX x VBP VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+* w 1u l 2u: at nd's 1.3 V it sinks several times the 0.5 uA, so x sits near VSS once
+* the core runs
 XMNX x nd VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+* w 1u l 1u: pulls pg down while x is high; off, it leaks nothing the core would notice
 XMNS pg x VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * comparator
@@ -43,6 +46,7 @@ XMN3 TSD c VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 * w 32u: holds tb, and so XMPU, off while TSD's weak inverter is undecided (at power-up,
 * and in the simulator's gmin stepping, which fails when XMPU turns on)
 XMP4 tb TSD VDD VDD sg13_hv_pmos w=32u l=0.5u ng=4
+* w 1u: pulls tb down only once TSD is high and XMP4 off
 XMN4 tb TSD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * output stage off
@@ -51,6 +55,7 @@ XMPU GP tb VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2
 * w 5u: the same into VSS from GN; driven from tb, as XMPU is, so that neither pull acts
 * before the hysteresis has closed
 XMND GN tn VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+* w 1u: drive only XMND's gate
 XMP6 tn tb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMN6 tn tb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 .ends gd_tsd

@@ -77,13 +77,13 @@ and the sink at LIM_SNK 7 read within 1.7 % of 40 mA, and the 5 mA side within 6
 
 ## Thermal shutdown
 
-The shutdown's trip (150 to 183 C over the corners) lies far above any temperature the
-tester can hold, and it has no trim, so it is not exercised at production. Its trip and
-release are set by ratios of rppd and of device sizes and are covered by the corner and
-mismatch rows of the design (`doc/datasheet.md`). The test checks the flag's path only:
-FLAG_TSD must read low throughout the trim at 27 C. A part whose FLAG_TSD reads high there,
-or whose limit checks above fail with OUT near VDD/2 and no current, has its shutdown
-stuck tripped and is rejected.
+The shutdown's trip (153 to 185 C over the corners, extracted core, CI run of commit
+0e97cda) lies far above any temperature the tester can hold, and it has no trim, so it is
+not exercised at production. Its trip and release are set by ratios of rppd and of device
+sizes and are covered by the corner and mismatch rows of the design (`doc/datasheet.md`).
+The test checks the flag's path only: FLAG_TSD must read low throughout the trim at 27 C.
+A part whose FLAG_TSD reads high there, or whose limit checks above fail with OUT near
+VDD/2 and no current, has its shutdown stuck tripped and is rejected.
 
 ## Misses
 
