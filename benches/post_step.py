@@ -7,9 +7,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import wave  # noqa: E402
 
 # reference "final", or the index of the dc limit, source 0 and sink 1
-CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"), ("c", 32e-6, 42e-6, 0),
-         ("d", 50e-6, 60e-6, "final"), ("e", 65e-6, 75e-6, "final"), ("f", 80e-6, 90e-6, 1)]
-T_LIM, T_LIM_END = 101e-6, 106e-6
+# a d: 0.1 S; b e, g i, h j: 1.05, 1.3, 1.5 x the dc limit; c f: 1 Ohm
+CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"),
+         ("g", 32e-6, 42e-6, "final"), ("h", 47e-6, 57e-6, "final"), ("c", 62e-6, 72e-6, 0),
+         ("d", 80e-6, 90e-6, "final"), ("e", 95e-6, 105e-6, "final"),
+         ("i", 110e-6, 120e-6, "final"), ("j", 125e-6, 135e-6, "final"),
+         ("f", 140e-6, 150e-6, 1)]
+# the follower below VDD/2 (the sink cases) between these times
+T_SINK = (75e-6, 153e-6)
+T_LIM, T_LIM_END = 161e-6, 166e-6
 
 # case 1: LIM_SNK steps at these times while the source sits in limit
 T_CODE = (10e-6, 20e-6)

@@ -7,7 +7,9 @@ tsd_off: output current with the shutdown tripped, follower into 1 Ohm to VDD/2
 .include benches/harness.sp
 .include benches/pins.sp
 .include cells/guepard_drive.sp
-.option num_threads=1
+* gmin 1e-11: at the default the sink case's operating point failed at fast_hot with the
+* comparator's lag holds
+.option num_threads=1 gmin=1e-11
 
 * follower
 Vin ins 0 {vdd/2 + side*0.25}

@@ -12,6 +12,19 @@ XCLS xsf VSS cap_cmim w=51.6u l=51.6u
 * w 56u: the lagged 7x of G
 XMN2B zs xsf VSS VSS sg13_hv_nmos w=56u l=2u ng=7
 
+* idle hold of the lag node
+* Below the limit XS collapses and the switch XMHW ties xsf to a reference diode near its
+* level in limit, so that the lagged 7x of G starts from there and not from VSS.
+* w 4u: half of XMN1 against 0.5 uA; hs is high while XMN1 carries under 1 uA, and in
+* limit (2 to 4 uA) it is at VSS and the switch is open
+XMHS hs XS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMHRS hs VBP VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XMHW xsf hs vs VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* w 64u: eight XMN1 at 14 uA less the 2 uA through XRLS, 1.5 uA a unit. At most 1.75 uA a
+* unit keeps the pull off while the switch is closed (7 x 1.75 + 3 x 1 < 20 uA), so no
+* limit can settle with it closed.
+XMHD vs vs VSS VSS sg13_hv_nmos w=64u l=2u ng=8
+XMHB vs VBP VDD VDD sg13_hv_pmos w=28u l=2u ng=4
 * floor cancel
 * w 4u: diode of the dac's 2 uA floor reference
 XMPF FRS FRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
@@ -21,7 +34,10 @@ XMPC zs FRS VDD VDD sg13_hv_pmos w=40u l=2u ng=10
 * one-way diode and pull
 * w 10u l 0.5u: 12 uA in steady limit, mA in a hard short
 XMPO zs zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
-XMPP pds zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+XMPP pdh zs VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* w 8u: cuts the pull while the half is idle, so that no pull path stays live below the
+* limit around the held lag node
+XMSWH pds hs pdh VDD sg13_hv_pmos w=8u l=0.5u ng=2
 * w 4u: pull switch, off while TESTA is high
 XMSWS PULLP TESTA pds VDD sg13_hv_pmos w=4u l=0.5u ng=1
 
@@ -51,6 +67,14 @@ XRLK XK xkf VSS rppd w=0.5u l=616u
 XCLK xkf VDD cap_cmim w=51.6u l=51.6u
 XMP2B zk xkf VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 
+* idle hold of the lag node
+XMHK hk XK VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+* w 1u l 4u: 0.5 uA
+XMHRK hk VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMHWK xkf hk vk VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* w 128u: eight XMP1
+XMHDK vk vk VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+XMHBK vk VBN VSS VSS sg13_hv_nmos w=14u l=2u ng=2
 * floor cancel
 * w 2u: diode of the dac's 2 uA floor reference
 XMNF FRK FRK VSS VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -59,7 +83,8 @@ XMNC zk FRK VSS VSS sg13_hv_nmos w=20u l=2u ng=10
 
 * one-way diode and pull
 XMNO zk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
-XMNP pdk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMNP pdhk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMSWHK pdk hk pdhk VSS sg13_hv_nmos w=4u l=0.6u ng=1
 * gate on the complement of TESTA
 XMSWK PULLN testab pdk VSS sg13_hv_nmos w=2u l=0.6u ng=1
 

@@ -413,3 +413,9 @@ reason for none) and what covers it in this repository.
      - minor
      - Updated with the records of the sign-off run.
      - ``README.md``, ``doc/datasheet.md``, ``runs/cpu.md``
+   * - L1
+     - The plan's comparison-node hold kept the idle DAC in compliance: its code steps moved
+       the other preload 4 to 5 %, and the hold loop had 25 to 43 degrees of margin.
+     - serious
+     - Lag node held through a switch.
+     - ``doc/notes/overload-settle-heavy.md``

@@ -52,9 +52,9 @@ gd::units XMNK nmos 2 2 $x0 [expr {$y + 0.5}] \
 set y [gd::channel {VSS zk FRK}]
 
 # sink-half one-way diode and pull copy side by side in one ring with end dummies,
-# then the clamp, flag and inverters
+# then the clamp, flag, inverters and the nmos of the lag holds
 set a [gd::units XMNOP nmos 5 0.6 $x0 [expr {$y + 0.5}] \
-    {{VSS VSS VSS} {zk zk VSS} {pdk zk VSS} {VSS VSS VSS}}]
+    {{VSS VSS VSS} {zk zk VSS} {pdhk zk VSS} {VSS VSS VSS}}]
 set x [expr {[lindex $a 2] + $gap_n}]
 foreach {name w l nf nets} {
         XMSWK 2 0.6 1 {D PULLN G testab S pdk B VSS}
@@ -67,16 +67,23 @@ foreach {name w l nf nets} {
         XMRS3 1 6 1 {D vcls G VBN S VSS B VSS}
         XMFTS 7 2 1 {D fls G VBN S VSS B VSS}
         XMI1N 1 0.6 1 {D flsb G fls S VSS B VSS}
-        XMI2N 1 0.6 1 {D FLAGS G flsb S VSS B VSS}} {
+        XMI2N 1 0.6 1 {D FLAGS G flsb S VSS B VSS}
+        XMHS 4 2 1 {D hs G XS S VSS B VSS}
+        XMHW 1 0.6 1 {D xsf G hs S vs B VSS}
+        XMHD 8 2 8 {D vs G vs S VSS B VSS}
+        XMHRK 1 4 1 {D hk G VBN S VSS B VSS}
+        XMHBK 7 2 2 {D vk G VBN S VSS B VSS}
+        XMSWHK 4 0.6 1 {D pdk G hk S pdhk B VSS}} {
     set a [gd::mos $name nmos $w $l $nf $x [expr {$y + 0.5}] $nets]
     set x [expr {[lindex $a 2] + $gap_n}]
 }
-set y [gd::channel {VSS zk pdk PULLN testab VDD vclk r1k flk FLAGK TESTA vcls VBN fls flsb FLAGS}]
+set y [gd::channel {VSS zk pdk PULLN testab VDD vclk r1k flk FLAGK TESTA vcls VBN fls flsb FLAGS
+    hs XS xsf vs hk vk pdhk}]
 
 # source-half one-way diode and pull copy in one ring, the diode's two units at the
-# centre, a dummy at each end; then the clamp, flag and inverters
+# centre, a dummy at each end; then the clamp, flag, inverters and the pmos of the holds
 set a [gd::units XMPOP pmos 5 0.5 $x0 [expr {$y + 1.0}] \
-    {{VDD VDD VDD} {pds zs VDD} {zs zs VDD} {zs zs VDD} {pds zs VDD} {VDD VDD VDD}}]
+    {{VDD VDD VDD} {pdh zs VDD} {zs zs VDD} {zs zs VDD} {pdh zs VDD} {VDD VDD VDD}}]
 set x [expr {[lindex $a 2] + $gap_p}]
 foreach {name w l nf nets} {
         XMSWS 4 0.5 1 {D PULLP G TESTA S pds B VDD}
@@ -89,11 +96,18 @@ foreach {name w l nf nets} {
         XMI4P 2 0.5 1 {D testab G TESTA S VDD B VDD}
         XMI3P 2 0.5 1 {D FLAGK G flk S VDD B VDD}
         XMFTK 7 2 2 {D flk G VBP S VDD B VDD}
-        XMRK3 2 6 1 {D vclk G VBP S VDD B VDD}} {
+        XMRK3 2 6 1 {D vclk G VBP S VDD B VDD}
+        XMHRS 1 2 1 {D hs G VBP S VDD B VDD}
+        XMHB 7 2 4 {D vs G VBP S VDD B VDD}
+        XMHK 8 2 1 {D hk G XK S VDD B VDD}
+        XMHWK 2 0.5 1 {D xkf G hk S vk B VDD}
+        XMHDK 8 2 16 {D vk G vk S VDD B VDD}
+        XMSWH 4 0.5 2 {D pds G hs S pdh B VDD}} {
     set a [gd::mos $name pmos $w $l $nf $x [expr {$y + 1.0}] $nets]
     set x [expr {[lindex $a 2] + $gap_p}]
 }
-set y [gd::channel {VDD zs pds PULLP TESTA VSS vcls r1s fls flsb FLAGS testab FLAGK flk VBP vclk}]
+set y [gd::channel {VDD zs pds PULLP TESTA VSS vcls r1s fls flsb FLAGS testab FLAGK flk VBP vclk
+    hs vs XK xkf hk vk pdh}]
 
 # source-half floor cancel in one ring, 4u/2u units: the diode XMPF between the halves
 # of XMPC (10 units) puts 10 x 2 uA back into zs
@@ -122,8 +136,8 @@ set cap_k [gd::cap XCLK 25.8 25.8 4 1 $x0 [expr {[lindex $cap_s 3] + 3.0}]]
 
 # trunks and ports
 set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
-    {zs zk xsf xkf XS XK pds pdk vcls vclk r1s r1k fls flk flsb testab FRS FRK PULLP PULLN
-        TESTA FLAGS FLAGK VBN VBP VDD VSS} \
+    {zs zk xsf xkf XS XK pds pdk vcls vclk r1s r1k fls flk flsb testab hs hk vs vk pdh pdhk FRS FRK PULLP
+        PULLN TESTA FLAGS FLAGK VBN VBP VDD VSS} \
     {VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP}]
 
 gd::cap_plates $cap_s $trunk_x xsf VSS

@@ -60,10 +60,10 @@ def _write_complex(path, f, h):
 # is t_r + tau ln(E / (1.2 R - F)) for E > 0 and tau ln(-E / (F - 0.8 R)) for E < 0.
 
 DT = 10e-9
-K_END = 10700                   # 107 us
+K_END = 16700                   # 167 us
 IDLE = 0.25e-3                  # 0.25 V on the 1 kOhm load
 T_RIP = 200e-9
-SIGN = {"a": 1, "b": 1, "c": 1, "d": -1, "e": -1, "f": -1}
+SIGN = {"a": 1, "b": 1, "g": 1, "h": 1, "c": 1, "d": -1, "e": -1, "i": -1, "j": -1, "f": -1}
 DC_SRC, DC_SNK = 24e-3, -27e-3  # unequal magnitudes: a swapped index is seen too
 
 
@@ -78,13 +78,13 @@ def _grid():
 
 def _step_wave(cases, dip_ma=3.0):
     """i(vam) for the cases {name: (F, E, tau, A)} (magnitudes, A and s) and the LIM
-    3 -> 4 change window: 20 mA from 96 us, a ramp 19.5 -> 20.5 mA over 100-101 us
-    (mean 20 mA, 20.5 mA at the change), a half-sine dip of dip_ma over 101-101.5 us,
-    a ramp to 25 mA by 102.5 us, a deeper dip to 15 mA at 103.4-103.6 us (after the
-    2 us window, so not the figure), 25 mA to 106 us."""
+    3 -> 4 change window, in us from the change at T_LIM (161 us): 20 mA from -5, a ramp
+    19.5 -> 20.5 mA over -1..0 (mean 20 mA, 20.5 mA at the change), a half-sine dip of
+    dip_ma over 0..0.5, a ramp to 25 mA by 1.5, a deeper dip to 15 mA at 2.4..2.6 (after
+    the 2 us window, so not the figure), 25 mA to 5."""
     k = np.arange(K_END + 1)
     i = np.full(k.size, IDLE)
-    i[_k(45e-6) + 1:_k(93e-6) + 1] = -IDLE          # INP low: the load sinks
+    i[_k(post_step.T_SINK[0]) + 1:_k(post_step.T_SINK[1]) + 1] = -IDLE   # INP low: sinks
     for name, t_on, t_off, _ in post_step.CASES:
         F, E, tau, A = cases[name]
         s = SIGN[name]
@@ -101,18 +101,19 @@ def _step_wave(cases, dip_ma=3.0):
         amp = np.where(seg[rip] < k_off - _k(1e-6), 1.5 * A, A)
         v[rip] = F + amp * np.sin(2 * np.pi * (seg[rip] - k_rip) * DT / T_RIP)
         i[seg] = s * v
-    m = 1e-3
-    k96, k100, k101 = _k(96e-6), _k(100e-6), _k(101e-6)
+    m, us = 1e-3, 1e-6
+    t0 = post_step.T_LIM
+    k96, k100, k101 = _k(t0 - 5 * us), _k(t0 - 1 * us), _k(t0)
     i[k96 + 1:k100] = 20 * m
     seg = np.arange(k100, k101 + 1)
     i[seg] = (19.5 + (seg - k100) / (k101 - k100)) * m
-    seg = np.arange(k101 + 1, _k(101.5e-6) + 1)
+    seg = np.arange(k101 + 1, _k(t0 + 0.5 * us) + 1)
     i[seg] = (20.5 - dip_ma * np.sin(np.pi * (seg - k101) * DT / 0.5e-6)) * m
-    k1, k2 = _k(101.5e-6), _k(102.5e-6)
+    k1, k2 = _k(t0 + 0.5 * us), _k(t0 + 1.5 * us)
     seg = np.arange(k1 + 1, k2 + 1)
     i[seg] = (20.5 + 4.5 * (seg - k1) / (k2 - k1)) * m
-    i[k2 + 1:_k(106e-6) + 1] = 25 * m
-    i[_k(103.4e-6):_k(103.6e-6) + 1] = 15 * m
+    i[k2 + 1:_k(t0 + 5 * us) + 1] = 25 * m
+    i[_k(t0 + 2.4 * us):_k(t0 + 2.6 * us) + 1] = 15 * m
     return i
 
 
@@ -140,20 +141,30 @@ def _settle_us(F, E, tau, A, R):
 
 mA = 1e-3
 us = 1e-6
+# the 1.3 and 1.5 x cases g h (source) and i j (sink)
+HEAVY = {"g": (20 * mA, 8 * mA, 0.9 * us, 0.12 * mA),
+         "h": (20 * mA, 10 * mA, 1.0 * us, 0.12 * mA),
+         "i": (20.2 * mA, 7 * mA, 0.8 * us, 0.18 * mA),
+         "j": (20.4 * mA, 9 * mA, 0.9 * us, 0.22 * mA)}
 # (F, E, tau, A): the worst settle in a, the worst ripple in the sink case e
 CASES_A = {"a": (20 * mA, 15 * mA, 1.5 * us, 0.10 * mA),
            "b": (20 * mA, IDLE - 20 * mA, 0.6 * us, 0.15 * mA),
            "c": (20 * mA, 20 * mA, 0.8 * us, 0.10 * mA),
            "d": (21 * mA, 12 * mA, 0.7 * us, 0.20 * mA),
            "e": (20.5 * mA, IDLE - 20.5 * mA, 0.5 * us, 0.40 * mA),
-           "f": (25 * mA, 20 * mA, 0.6 * us, 0.10 * mA)}
+           "f": (25 * mA, 20 * mA, 0.6 * us, 0.10 * mA), **HEAVY}
 # the worst settle in the sink case f (DC reference), the worst ripple in a
 CASES_F = {"a": (20 * mA, 15 * mA, 0.5 * us, 0.40 * mA),
            "b": (20 * mA, IDLE - 20 * mA, 0.6 * us, 0.15 * mA),
            "c": (20 * mA, 20 * mA, 0.8 * us, 0.10 * mA),
            "d": (21 * mA, 12 * mA, 0.7 * us, 0.20 * mA),
            "e": (20.5 * mA, IDLE - 20.5 * mA, 0.5 * us, 0.25 * mA),
-           "f": (25 * mA, 20 * mA, 1.6 * us, 0.10 * mA)}
+           "f": (25 * mA, 20 * mA, 1.6 * us, 0.10 * mA), **HEAVY}
+# the worst settle in the sink's 1.3 x case i, the worst ripple in the source's 1.5 x h
+CASES_I = {**CASES_F, "f": (25 * mA, 20 * mA, 0.6 * us, 0.10 * mA),
+           "a": (20 * mA, 15 * mA, 0.5 * us, 0.10 * mA),
+           "i": (20.2 * mA, 9 * mA, 1.8 * us, 0.10 * mA),
+           "h": (20 * mA, 10 * mA, 1.0 * us, 0.45 * mA)}
 
 
 def _expected(cases, dc=(DC_SRC, DC_SNK)):
@@ -165,7 +176,8 @@ def _expected(cases, dc=(DC_SRC, DC_SNK)):
 
 
 @pytest.mark.parametrize("cases, worst_settle, worst_ripple",
-                         [(CASES_A, "a", "e"), (CASES_F, "f", "a")], ids=["first", "last"])
+                         [(CASES_A, "a", "e"), (CASES_F, "f", "a"), (CASES_I, "i", "h")],
+                         ids=["first", "last", "heavy"])
 def test_step_known_answers(tmp_path, cases, worst_settle, worst_ripple):
     _write_step(tmp_path, cases)
     out = post_step.figures(tmp_path)
@@ -198,6 +210,10 @@ def test_step_settle_values_by_hand(tmp_path):
     assert out["settle_c_us"] == pytest.approx(0.66677, abs=1e-3)
     # f: DC -27 mA, band 21.6-32.4 mA (magnitude): 10 ns + 0.6 us ln(20 / 7.4) = 0.60667 us
     assert out["settle_f_us"] == pytest.approx(0.60667, abs=1e-3)
+    # g (1.3 x, source): 10 ns + 0.9 us ln(8 / 4) = 0.63383 us; i (1.3 x, sink): band
+    # 4.04 mA about 20.2 mA, 10 ns + 0.8 us ln(7 / 4.04) = 0.44973 us
+    assert out["settle_g_us"] == pytest.approx(0.63383, abs=1e-3)
+    assert out["settle_i_us"] == pytest.approx(0.44973, abs=1e-3)
     # the hard shorts alone: the worse of c (0.66677) and f (0.60667)
     assert out["settle_short_us"] == pytest.approx(0.66677, abs=1e-3)
     # ripple: 3 x 0.1 / 20 = 1.5 %; e (sink): 3 x 0.4 / 20.5 = 5.8537 %
@@ -241,7 +257,7 @@ def test_step_sink_cases_are_negative_and_sign_kept(tmp_path):
         hold = i[(t > t_on + 1e-7) & (t <= t_off)]
         assert np.all(np.sign(hold) == SIGN[name]), name
     out = post_step.figures(tmp_path)
-    for name in "def":
+    for name in "deijf":
         assert 0 < out[f"settle_{name}_us"] < 3.0
         assert out[f"ripple_{name}_pct"] > 0
     # the same file with the DC sink limit given positive: f can no longer settle
@@ -251,9 +267,9 @@ def test_step_sink_cases_are_negative_and_sign_kept(tmp_path):
 
 @pytest.mark.parametrize("dip_ma", [3.0, 1.0])
 def test_step_lim34_dip(tmp_path, dip_ma):
-    """Mean over 100-101 us is 20 mA (not the 20.5 mA at the change); the minimum within
-    2 us after is 20.5 mA - dip, so the figure is dip - 0.5 mA; the deeper 15 mA dip at
-    103.5 us is outside the window."""
+    """Mean over the microsecond before the change is 20 mA (not the 20.5 mA at the
+    change); the minimum within 2 us after is 20.5 mA - dip, so the figure is dip - 0.5 mA;
+    the deeper 15 mA dip 2.5 us after is outside the window."""
     _write_step(tmp_path, CASES_A, dip_ma=dip_ma)
     out = post_step.figures(tmp_path)
     assert out["lim34_dip_ma"] == pytest.approx(dip_ma - 0.5, abs=1e-6)

@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import post_step  # noqa: E402
 import trim as trimbench  # noqa: E402
 from meas import wave  # noqa: E402
 
@@ -48,16 +49,21 @@ def limit_against_load(trim_dir, dst):
 
 def overload_step(step_dir, dst):
     t, (i,) = wave.read_wrdata(one(step_dir, "step_wave.txt"), nvec=1)
+    start = {name: t_on for name, t_on, _, _ in post_step.CASES}
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=False)
-    for ax, t0, sign, label in ((a1, 32e-6, 1, "source"), (a2, 80e-6, -1, "sink")):
-        w = (t >= t0 - 1e-6) & (t <= t0 + 11e-6)
-        ax.plot((t[w] - t0) * 1e6, sign * i[w] * 1e3, lw=1)
-        ax.set_xlabel("time after the 1 Ohm short (us)")
+    for ax, cases, sign, label in ((a1, (("g", "1.3 x"), ("c", "1 Ohm")), 1, "source"),
+                                   (a2, (("i", "1.3 x"), ("f", "1 Ohm")), -1, "sink")):
+        for name, load in cases:
+            t0 = start[name]
+            w = (t >= t0 - 1e-6) & (t <= t0 + 11e-6)
+            ax.plot((t[w] - t0) * 1e6, sign * i[w] * 1e3, lw=1, label=load)
+        ax.set_xlabel("time after the step (us)")
         ax.set_title(f"{label}", fontsize=8)
+        ax.legend(fontsize=7)
         ax.grid(alpha=0.3)
     a1.set_ylabel("output current (mA)")
-    fig.suptitle("overload step, LIM 3, TRIM 16, 1 nF and 1 kOhm, typical (step bench)",
-                 fontsize=8)
+    fig.suptitle("overload step to 1.3 x the limit and to 1 Ohm, LIM 3, TRIM 16, 1 nF and "
+                 "1 kOhm, typical (step bench)", fontsize=8)
     fig.tight_layout()
     fig.savefig(dst)
 

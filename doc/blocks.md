@@ -182,7 +182,14 @@ and 3 above about 0.4 MHz; the ten floors it also copies are taken back by a mir
 DAC's reference FRS. What remains, G times the excess, flows through a one-way diode whose
 node is clamped about 0.1 V short of conduction below the limit, and is copied 1:1 into GP
 to pull it up. The sink half is the mirror image and pulls GN down. The flags rise when the
-pull exceeds 7 uA, the loop's steady pull less G times half a trim step. The model's block
+pull exceeds 7 uA, the loop's steady pull less G times half a trim step. While a half is idle its
+comparison node collapses, and a copy of its diode against 0.5 uA (half the diode's width,
+so 1 uA in the diode) closes a switch that ties the lag node to a reference of eight diode
+units at 14 uA, 1.5 to 1.75 uA a unit, and opens a switch in series with the pull. The
+lagged 7 of G then start near their level in limit, and with the switch closed the pull
+cannot flow (7 x 1.75 + 3 x 1 uA stays under the 20 uA floor cancel), so no limit settles
+on the reference. In limit the diode carries 2 to 4 uA and both switches are in their
+limit state. The model's block
 run of the output stage in limit (`benches/model_stage.sp`) reads that steady pull at 8.2
 to 8.7 uA rather than the 12 uA assumed for the threshold, so the search lands a little
 low; the trimmed limits read -2.1 to +1.7 % at the three corners (CI run of commit
