@@ -18,12 +18,15 @@ XMN2B zs xsf VSS VSS sg13_hv_nmos w=56u l=2u ng=7
 * w 4u: half of XMN1 against 0.5 uA; hs is high while XMN1 carries under 1 uA, and in
 * limit (2 to 4 uA) it is at VSS and the switch is open
 XMHS hs XS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+* w 1u: 0.5 uA at VBP's density
 XMHRS hs VBP VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+* w 1u: 4 to 10 kOhm against 320 kOhm, little charge on opening
 XMHW xsf hs vs VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * w 64u: eight XMN1 at 14 uA less the 2 uA through XRLS, 1.5 uA a unit. At most 1.75 uA a
 * unit keeps the pull off while the switch is closed (7 x 1.75 + 3 x 1 < 20 uA), so no
 * limit can settle with it closed.
 XMHD vs vs VSS VSS sg13_hv_nmos w=64u l=2u ng=8
+* w 28u: 14 uA at VBP's density
 XMHB vs VBP VDD VDD sg13_hv_pmos w=28u l=2u ng=4
 * floor cancel
 * w 4u: diode of the dac's 2 uA floor reference
@@ -68,12 +71,15 @@ XCLK xkf VDD cap_cmim w=51.6u l=51.6u
 XMP2B zk xkf VDD VDD sg13_hv_pmos w=112u l=2u ng=14
 
 * idle hold of the lag node
+* w 8u: half of XMP1, as XMHS
 XMHK hk XK VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 * w 1u l 4u: 0.5 uA
 XMHRK hk VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* w 2u: the pmos twin of XMHW
 XMHWK xkf hk vk VDD sg13_hv_pmos w=2u l=0.5u ng=1
-* w 128u: eight XMP1
+* w 128u: eight XMP1 units at 14 uA, as XMHD
 XMHDK vk vk VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+* w 14u: 14 uA at VBN's density
 XMHBK vk VBN VSS VSS sg13_hv_nmos w=14u l=2u ng=2
 * floor cancel
 * w 2u: diode of the dac's 2 uA floor reference
@@ -84,6 +90,7 @@ XMNC zk FRK VSS VSS sg13_hv_nmos w=20u l=2u ng=10
 * one-way diode and pull
 XMNO zk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
 XMNP pdhk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+* w 4u: half of XMSWH, as XMSWK is of XMSWS
 XMSWHK pdk hk pdhk VSS sg13_hv_nmos w=4u l=0.6u ng=1
 * gate on the complement of TESTA
 XMSWK PULLN testab pdk VSS sg13_hv_nmos w=2u l=0.6u ng=1

@@ -49,6 +49,7 @@ module gd_model #(
   parameter real I_PULL_MAX     = 2.0e-3,
   parameter real I_FLAG         = 7.0e-6,
   parameter real I_IDLE         = 1.0e-6,
+  parameter real I_LAG_HOLD     = 1.5e-6,
 
   // thermal shutdown: off above the trip until the die cools below the release
   parameter real TSD_TRIP_C     = 167.7,
@@ -118,7 +119,7 @@ module gd_model #(
   // state
   real x = VMID;
   real pre_src, pre_snk;
-  real lag_src = I_IDLE - I_FLOOR, lag_snk = I_IDLE - I_FLOOR;
+  real lag_src = I_LAG_HOLD - I_FLOOR, lag_snk = I_LAG_HOLD - I_FLOOR;
   real i_stage, i_in, i_src, i_snk, e_src, e_snk, pull_src, pull_snk, c_out, out_prev, gm;
 
   initial begin
@@ -149,16 +150,18 @@ module gd_model #(
     i_src = (iout > 0.0 ? iout : 0.0) + I_OFF_SRC;
     i_snk = (iout < 0.0 ? -iout : 0.0) + I_OFF_SNK;
 
-    // comparator halves: sense excess over the trip, no lower than the idle hold allows
-    // (the diode at I_IDLE)
-    e_src = clip(i_src / N_SRC - trip(pre_src, TRIP_SCALE_SRC, TRIP_FIXED_SRC),
-                 I_IDLE - I_FLOOR, 1.0);
-    e_snk = clip(i_snk / N_SNK - trip(pre_snk, TRIP_SCALE_SNK, TRIP_FIXED_SNK),
-                 I_IDLE - I_FLOOR, 1.0);
-    lag_src += DT / TAU_LAG * (e_src - lag_src);
-    lag_snk += DT / TAU_LAG * (e_snk - lag_snk);
+    // comparator halves: sense excess over the trip, floored at the standing current. An
+    // idle half (its diode under I_IDLE) holds its lag at I_LAG_HOLD and cuts its pull.
+    e_src = clip(i_src / N_SRC - trip(pre_src, TRIP_SCALE_SRC, TRIP_FIXED_SRC), -I_FLOOR, 1.0);
+    e_snk = clip(i_snk / N_SNK - trip(pre_snk, TRIP_SCALE_SNK, TRIP_FIXED_SNK), -I_FLOOR, 1.0);
+    if (e_src < I_IDLE - I_FLOOR) lag_src = I_LAG_HOLD - I_FLOOR;
+    else lag_src += DT / TAU_LAG * (e_src - lag_src);
+    if (e_snk < I_IDLE - I_FLOOR) lag_snk = I_LAG_HOLD - I_FLOOR;
+    else lag_snk += DT / TAU_LAG * (e_snk - lag_snk);
     pull_src = clip(G_SRC * (G_DIRECT * e_src + (1.0 - G_DIRECT) * lag_src), 0.0, I_PULL_MAX);
     pull_snk = clip(G_SNK * (G_DIRECT * e_snk + (1.0 - G_DIRECT) * lag_snk), 0.0, I_PULL_MAX);
+    if (e_src < I_IDLE - I_FLOOR) pull_src = 0.0;
+    if (e_snk < I_IDLE - I_FLOOR) pull_snk = 0.0;
     flag_src = pull_src > I_FLAG;
     flag_snk = pull_snk > I_FLAG;
     if (test_a) begin
