@@ -13,7 +13,7 @@ XB vdd 0 ib vbn vbp vcn vcp idac ipor gd_bias
 XLD idac idac vdd vdd sg13_hv_pmos w=10u l=20u m=10
 XLP ipor ipor vdd vdd sg13_hv_pmos w=2u l=2u
 
-XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp gd_cmp
+XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp lims neark gd_cmp
 Vta testa 0 0
 Cfs flags 0 50f
 Cfk flagk 0 50f

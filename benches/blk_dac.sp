@@ -39,7 +39,7 @@ RT2 t2s trim2 1k
 RT1 t1s trim1 1k
 RT0 t0s trim0 1k
 
-Xdut vdut 0 iref lsrc2 lsrc1 lsrc0 lsnk2 lsnk1 lsnk0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk gd_dac
+Xdut vdut 0 iref lsrc2 lsrc1 lsrc0 lsnk2 lsnk1 lsnk0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc frfsnk vdut vdut gd_dac
 
 * PRE_SRC load
 * 260 uA stands for the sense current, above the largest preload; Vms reads positive when

@@ -47,12 +47,12 @@ RT0 tlo trim0 1k
 
 * floors into the comparison nodes, as in the IP
 Xdut vdd 0 iref lsrc2 lsrc1 lsrc0 lsnk2 lsnk1 lsnk0 trim4 trim3 trim2 trim1 trim0 psrc psnk xs xk
-+ frs frk gd_dac
++ frs frk lims neark gd_dac
 Vms xs psrc 0
 Vmk psnk xk 0
 
 * comparator, both halves
-XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp gd_cmp
+XK vdd 0 xs xk frs frk pullp pulln testa flags flagk vbn vbp lims neark gd_cmp
 Vta testa 0 0
 Cfs flags 0 50f
 Cfk flagk 0 50f

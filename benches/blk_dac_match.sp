@@ -21,7 +21,7 @@ RT2 llo trim2 1k
 RT1 llo trim1 1k
 RT0 llo trim0 1k
 
-Xdut vdd 0 iref lim2 lim1 lim0 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk xs xk frs frk gd_dac
+Xdut vdd 0 iref lim2 lim1 lim0 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk xs xk frs frk vdd vdd gd_dac
 
 * source comparison node
 XNS xs xs 0 0 sg13_hv_nmos w=8u l=2u ng=1

@@ -31,7 +31,7 @@ RT1 t1s trim1 1k
 RT0 t0s trim0 1k
 
 Xdut vdd 0 idac lim2 lim1 lim0 lim2 lim1 lim0 trim4 trim3 trim2 trim1 trim0 psrc psnk flrsrc flrsnk frfsrc
-+ frfsnk gd_dac
++ frfsnk vdd vdd gd_dac
 
 * comparison nodes: the comparator's diodes, 130 uA of sense current standing in (above
 * the largest preload at LIM 3, TRIM 31)

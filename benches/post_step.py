@@ -13,6 +13,8 @@ CASES = [("a", 2e-6, 12e-6, "final"), ("b", 17e-6, 27e-6, "final"),
          ("d", 80e-6, 90e-6, "final"), ("e", 95e-6, 105e-6, "final"),
          ("i", 110e-6, 120e-6, "final"), ("j", 125e-6, 135e-6, "final"),
          ("f", 140e-6, 150e-6, 1)]
+# case 3: the sink at 1.45, 1.5 and 1.6 x the dc limit
+CASES_HOT = [("k", 2e-6, 12e-6), ("l", 17e-6, 27e-6), ("m", 32e-6, 42e-6)]
 # the follower below VDD/2 (the sink cases) between these times
 T_SINK = (75e-6, 153e-6)
 T_LIM, T_LIM_END = 161e-6, 166e-6
@@ -62,6 +64,27 @@ def figures(run_dir):
     return out
 
 
+def figures_hot(run_dir):
+    """Case 3: the sink's settling against its final current, and against the dc limit."""
+    t, (i,) = wave.read_wrdata(Path(run_dir) / "step_hot_wave.txt", nvec=1)
+    _, (v,) = wave.read_wrdata(Path(run_dir) / "step_dc_snk.txt", nvec=1)
+    if len(v) != 1:
+        raise wave.MeasError("step_dc_snk.txt: expected one operating point")
+    dc = v[0]
+    out, settles = {}, []
+    for name, t_on, t_off in CASES_HOT:
+        s, _ = case_figures(t, i, t_on, t_off, None)
+        s_dc, _ = case_figures(t, i, t_on, t_off, dc)
+        m = (t >= t_on) & (t <= t_off)
+        out[f"settle_{name}_us"] = s * 1e6
+        out[f"settle_{name}_dc_us"] = s_dc * 1e6
+        out[f"peak_{name}_ma"] = -i[m].min() * 1e3
+        settles.append(s)
+    out["settle_us"] = wave.worst_max(settles) * 1e6
+    out["ilim_dc_snk_ma"] = dc * 1e3
+    return out
+
+
 def code_change_figures(t, i, t_steps=T_CODE, window=T_WINDOW, i_nominal=I_NOMINAL):
     """Deviation of the limited current from its mean in the microsecond before the first
     code step, the signed largest over window after each step, in % of i_nominal."""
@@ -90,6 +113,8 @@ if __name__ == "__main__":
         out = figures(run_dir)
     elif case in (1, 2):
         out = figures_code(run_dir, 1 if case == 1 else -1)
+    elif case == 3:
+        out = figures_hot(run_dir)
     else:
         raise SystemExit(f"post_step: no case {case:g}")
     for k, v in out.items():

@@ -1,4 +1,4 @@
-.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
+.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP LIMS NEARK
 * source half
 * w 8u l 2u: floor plus excess (2 to 4 uA in limit), pole above 40 MHz. At l 1u the
 * copies' channel-length modulation, 1.8 V higher, set the halves' trips 0.4 % apart
@@ -108,6 +108,19 @@ XMFK flk zk VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
 XMFTK flk VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMI3P FLAGK flk VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMI3N FLAGK flk VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* idle clamp cuts for gd_dac
+* NEARK rises while XMP1 carries over 0.5 uA, short of the 2 uA floor in limit, so that the
+* clamp gives way before the sink's pull and lag hold can move; cut from hk, it settled
+* half on below the limit at fast_hot and the sink read 1.3 % short of its load.
+* w 4u: a quarter of XMP1 against 0.125 uA; a whole copy loaded XK enough to take the
+* sink's limit-loop margin under 60 degrees at slow_cold
+XMHN NEARK XK VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+* w 1u l 16u: a quarter of XMHRK's 0.5 uA
+XMHRN NEARK VBN VSS VSS sg13_hv_nmos w=1u l=16u ng=1
+* the source in limit
+XMI5P LIMS hs VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMI5N LIMS hs VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * TESTA complement
 XMI4P testab TESTA VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1

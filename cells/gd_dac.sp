@@ -1,5 +1,5 @@
 .subckt gd_dac VDD VSS IREF LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1 LIM_SNK0
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK LIMS NEARK
 * reference and untrimmed bias
 * 10 units of 1 uA: 200 um2 each for the floors' matching
 XMP0 IREF IREF VDD VDD sg13_hv_pmos w=10u l=20u m=10
@@ -39,8 +39,10 @@ XST4 td4 TRIM4 ya VSS sg13_hv_nmos w=1u l=0.6u
 * pmos reference diode, I_U/4
 * sub-unit w 10.4u l 7u: I_U/8 at Vov 0.3 V, as every pmos unit below
 XMPD yb yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=2
-* 67 kOhm: 0.45 V, leaves the units 0.35 to 0.45 V of Vsd under the cascode
-XRP yb ya VSS rppd w=0.5u l=130u
+* 67 kOhm: 0.45 V, leaves the units 0.35 to 0.45 V of Vsd under the cascode; the middle
+* tap biases the idle clamp of psc
+XRP1 yb ym VSS rppd w=0.5u l=65u
+XRP2 ym ya VSS rppd w=0.5u l=65u
 
 * feed to the nmos reference, 5/8 I_U
 XMPFD fd yb VDD VDD sg13_hv_pmos w=10.4u l=7u m=5
@@ -78,6 +80,21 @@ XSP1 psd1 snkb1 psc VDD sg13_hv_pmos w=6u l=0.5u m=2
 XSP2 psd2 snkb2 psc VDD sg13_hv_pmos w=6u l=0.5u m=4
 * Vsdsat 0.2 V for compliance to VDD - 0.7 V
 XMPC PRE_SNK ya psc VDD sg13_hv_pmos w=13.2u l=1u m=32
+
+* idle clamp of psc
+* While both halves are idle, a follower from ym holds psc about 0.25 V under VDD (0.55 V in
+* limit) and takes the whole preload, so that on entry psc no longer slews down from VDD
+* and drags yb, and the preload with it, about 25 % high. Its gate sits 0.22 V above ya,
+* XMPC's gate, so at psc's level in limit it takes under 1 % of the preload and gives way
+* to XMPC as the sense current nears the preload; on ya it took a fifth and held XK near
+* the diode's threshold below the limit. NEARK cuts it as the sink nears its limit, LIMS
+* while the source is in limit: live there, it let a LIM_SNK step move PRE_SRC by 5 %.
+* w 13.2u l 1u: XMPC's fingers, 16 of them at twice its density
+XMPK VSS ym pk2 VDD sg13_hv_pmos w=13.2u l=1u m=16
+* w 5u l 0.5u: about 0.1 V at 200 uA (LIM 7), on the source side so that the follower's
+* channel leaves psc when cut
+XSKK psc NEARK pk1 VDD sg13_hv_pmos w=5u l=0.5u m=2
+XSKS pk1 LIMS pk2 VDD sg13_hv_pmos w=5u l=0.5u m=2
 
 * charge compensation
 * A group that switches on dumps a third of its channel charge onto xb or yb. A MOS

@@ -33,8 +33,8 @@ CWOUT OUT VSS 1p
 XSS VDD VSS GP OUT ISRC RDSS BINS VBN VBP gd_sense_src
 XSK VDD VSS GN OUT ISNK RDSK BINK VBN VBP gd_sense_snk
 XD VDD VSS IDAC ls2h ls1h ls0h lk2h lk1h lk0h trim4h trim3h trim2h trim1h trim0h XS XK XS XK
-+ frs frk gd_dac
-XK VDD VSS XS XK frs frk PULLP PULLN testa flags flagk VBN VBP gd_cmp
++ frs frk lims neark gd_dac
+XK VDD VSS XS XK frs frk PULLP PULLN testa flags flagk VBN VBP lims neark gd_cmp
 * shifters, forced to both codes 0, TRIM 16, TEST 0 until VDDD is valid
 XP VDD VSS VDDD IPOR por gd_por
 XU0 VDD VSS VDDD LIM_SRC2 ls2h por VSS gd_lsup

@@ -419,3 +419,9 @@ reason for none) and what covers it in this repository.
      - serious
      - Lag node held through a switch.
      - ``doc/notes/overload-settle-heavy.md``
+   * - L2
+     - Idle clamp of psc cut from hk: sink loads just below the limit held hk at mid-rail,
+       reading up to 1.4 % short; source entries kick ya 0.16 V.
+     - serious
+     - Follower gate 0.22 V above ya, cut at 0.5 uA (NEARK); kick kept.
+     - ``doc/notes/sink-entry-collapse.md``

@@ -64,6 +64,8 @@ foreach {name w l nf nets} {
         XMFK 5 0.6 1 {D flk G zk S VSS B VSS}
         XMI3N 1 0.6 1 {D FLAGK G flk S VSS B VSS}
         XMI4N 1 0.6 1 {D testab G TESTA S VSS B VSS}
+        XMI5N 1 0.6 1 {D LIMS G hs S VSS B VSS}
+        XMHRN 1 16 1 {D NEARK G VBN S VSS B VSS}
         XMRS3 1 6 1 {D vcls G VBN S VSS B VSS}
         XMFTS 7 2 1 {D fls G VBN S VSS B VSS}
         XMI1N 1 0.6 1 {D flsb G fls S VSS B VSS}
@@ -78,7 +80,7 @@ foreach {name w l nf nets} {
     set x [expr {[lindex $a 2] + $gap_n}]
 }
 set y [gd::channel {VSS zk pdk PULLN testab VDD vclk r1k flk FLAGK TESTA vcls VBN fls flsb FLAGS
-    hs XS xsf vs hk vk pdhk}]
+    hs XS xsf vs hk vk pdhk LIMS NEARK}]
 
 # source-half one-way diode and pull copy in one ring, the diode's two units at the
 # centre, a dummy at each end; then the clamp, flag, inverters and the pmos of the holds
@@ -94,6 +96,8 @@ foreach {name w l nf nets} {
         XMI1P 2 0.5 1 {D flsb G fls S VDD B VDD}
         XMI2P 2 0.5 1 {D FLAGS G flsb S VDD B VDD}
         XMI4P 2 0.5 1 {D testab G TESTA S VDD B VDD}
+        XMI5P 2 0.5 1 {D LIMS G hs S VDD B VDD}
+        XMHN 4 2 1 {D NEARK G XK S VDD B VDD}
         XMI3P 2 0.5 1 {D FLAGK G flk S VDD B VDD}
         XMFTK 7 2 2 {D flk G VBP S VDD B VDD}
         XMRK3 2 6 1 {D vclk G VBP S VDD B VDD}
@@ -107,7 +111,7 @@ foreach {name w l nf nets} {
     set x [expr {[lindex $a 2] + $gap_p}]
 }
 set y [gd::channel {VDD zs pds PULLP TESTA VSS vcls r1s fls flsb FLAGS testab FLAGK flk VBP vclk
-    hs vs XK xkf hk vk pdh}]
+    hs vs XK xkf hk vk pdh LIMS NEARK}]
 
 # source-half floor cancel in one ring, 4u/2u units: the diode XMPF between the halves
 # of XMPC (10 units) puts 10 x 2 uA back into zs
@@ -136,9 +140,9 @@ set cap_k [gd::cap XCLK 25.8 25.8 4 1 $x0 [expr {[lindex $cap_s 3] + 3.0}]]
 
 # trunks and ports
 set trunk_x [gd::trunks [expr {$x0 - 2.0}] \
-    {zs zk xsf xkf XS XK pds pdk vcls vclk r1s r1k fls flk flsb testab hs hk vs vk pdh pdhk FRS FRK PULLP
+    {zs zk xsf xkf XS XK pds pdk vcls vclk r1s r1k fls flk flsb testab hs hk LIMS NEARK vs vk pdh pdhk FRS FRK PULLP
         PULLN TESTA FLAGS FLAGK VBN VBP VDD VSS} \
-    {VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP}]
+    {VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP LIMS NEARK}]
 
 gd::cap_plates $cap_s $trunk_x xsf VSS
 gd::cap_plates $cap_k $trunk_x xkf VDD

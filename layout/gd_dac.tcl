@@ -53,12 +53,13 @@ set block_gap 2.0
 # beside a bias line (xa, xb, yb) couples tens of fF into it and slows every code change.
 set bus_pitch 0.6
 set bus(p) {nb ya yb xa IREF FLR_SRC FRF_SNK fd psc PRE_SNK psd0 psd1 psd2 VDD
-    pdd0 pdd1 pdd2 snkb0 snkb1 snkb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 srcb0 srcb1 srcb2 LIM_SRC0 LIM_SRC1 LIM_SRC2}
-set bus(n) {nb ya yb xa FLR_SNK frfd xb ndd nsc PRE_SRC FRF_SRC nsd0 nsd1 nsd2 td0 td1 td2 td3
+    pdd0 pdd1 pdd2 snkb0 snkb1 snkb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 srcb0 srcb1 srcb2 LIM_SRC0 LIM_SRC1 LIM_SRC2
+    pk1 pk2 ym LIMS NEARK VSS}
+set bus(n) {nb ya ym yb xa FLR_SNK frfd xb ndd nsc PRE_SRC FRF_SRC nsd0 nsd1 nsd2 td0 td1 td2 td3
     td4 VSS LIM_SRC0 LIM_SRC1 LIM_SRC2 srcb0 srcb1 srcb2 LIM_SNK0 LIM_SNK1 LIM_SNK2 snkb0 snkb1
     snkb2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
 set ports {VDD VSS IREF LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1 LIM_SNK0 TRIM4 TRIM3 TRIM2
-    TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK}
+    TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK LIMS NEARK}
 
 # the tiers face the buses: pmos above (side p, away is +y), nmos below
 set sign(p) 1
@@ -399,7 +400,8 @@ set x [matched n nmos $trim_w $trim_l $x $yedge(n) {
 foreach i {0 1 2 3 4} {
     set x [single n nmos $tsw_w $tsw_l 1 [expr {$x + $block_gap}] $yedge(n) [list td$i TRIM$i ya]]
 }
-set x [resistor n $res_w $rp_l [expr {$x + $block_gap}] $yedge(n) {ya yb}]
+set x [resistor n $res_w [expr {$rp_l / 2.0}] [expr {$x + $block_gap}] $yedge(n) {ya ym}]
+set x [resistor n $res_w [expr {$rp_l / 2.0}] [expr {$x + $block_gap}] $yedge(n) {ym yb}]
 
 # PRE_SRC units (nsc, nsd0..nsd2) around the reference (ndd); map by layout/dac_pattern.py A 3
 set x [matched n nmos $nunit_w $nunit_l [expr {$x + $block_gap}] $yedge(n) {
@@ -488,6 +490,11 @@ foreach i {0 1 2} {
 set x [matched p pmos $pcas_w $pcas_l [expr {$x + $block_gap}] $yedge(p) {
     {C C C C C C F C C C C C F C C C C C F C C C C C F C C C C C F C C C C C C}
 } {C {PRE_SNK psc} F {xa fd}} ya]
+
+# idle clamp of psc: the two cuts, then the follower in XMPC's fingers
+set x [single p pmos 5 0.5 2 [expr {$x + $block_gap}] $yedge(p) {psc NEARK pk1}]
+set x [single p pmos 5 0.5 2 [expr {$x + $block_gap}] $yedge(p) {pk1 LIMS pk2}]
+set x [single p pmos $pcas_w $pcas_l 16 [expr {$x + $block_gap}] $yedge(p) {VSS ym pk2}]
 
 # one well over the pmos tier
 gd::rect nwell -1.0 [expr {$yedge(p) - 1.0}] [expr {$x + 1.0}] [expr {$far(p) + 1.0}]

@@ -26,9 +26,11 @@ post_loop = _load("post_loop")
 from meas.wave import MeasError, loop_pm  # noqa: E402  (the scripts put ROOT on sys.path)
 
 
-def _run(script, run_dir, *args):
+def _run(script, run_dir, *args, case=None):
     """Run a post script as signoff does: from the project root, SIGNOFF_DIR set."""
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir))
+    if case is not None:
+        env["SIGNOFF_CASE"] = case
     return subprocess.run([sys.executable, str(BENCHES / script), *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
@@ -286,6 +288,88 @@ def test_step_as_script(tmp_path):
     assert got["ripple_pct"] == pytest.approx(exp["ripple_e_pct"], abs=1e-3)
     assert got["lim34_dip_ma"] == pytest.approx(2.5, abs=1e-4)
     assert set(exp) <= set(got)
+
+
+# case 3: each sink hold is -(F + E exp(-x/tau)) after a 10 ns edge from the idle -0.25 mA
+K_HOT = 4300                    # 43 us
+DC_HOT = -21e-3                 # a dc limit off the finals, so that both figures differ
+
+
+def _hot_wave(cases):
+    k = np.arange(K_HOT + 1)
+    i = np.full(k.size, -IDLE)
+    for name, t_on, t_off in post_step.CASES_HOT:
+        F, E, tau = cases[name]
+        k_on, k_off = _k(t_on), _k(t_off)
+        seg = np.arange(k_on, k_off + 1)
+        v = np.where(seg <= k_on + 1, IDLE + (F + E - IDLE) * (seg - k_on),
+                     F + E * np.exp(-(seg - k_on - 1) * DT / tau))
+        i[seg] = -v
+    return i
+
+
+def _write_hot(run_dir, cases, dc=DC_HOT):
+    t = np.array([float(f"{k * DT:.8e}") for k in range(K_HOT + 1)])
+    _write_real(run_dir / "step_hot_wave.txt", t, _hot_wave(cases))
+    _write_real(run_dir / "step_dc_snk.txt", [0.0], [dc])
+
+
+# (F, E, tau): the slowest hold first, then last
+HOT_K = {"k": (20 * mA, 6 * mA, 1.0 * us), "l": (20.2 * mA, 7 * mA, 0.6 * us),
+         "m": (20.4 * mA, 8 * mA, 0.3 * us)}
+HOT_M = {"k": (20 * mA, 6 * mA, 0.3 * us), "l": (20.2 * mA, 7 * mA, 0.6 * us),
+         "m": (20.4 * mA, 8 * mA, 1.0 * us)}
+
+
+@pytest.mark.parametrize("cases, worst", [(HOT_K, "k"), (HOT_M, "m")], ids=["first", "last"])
+def test_step_hot_known_answers(tmp_path, cases, worst):
+    _write_hot(tmp_path, cases)
+    out = post_step.figures_hot(tmp_path)
+    for name, (F, E, tau) in cases.items():
+        final = (DT + tau * math.log(E / (0.2 * F))) * 1e6
+        dc = (DT + tau * math.log(E / (1.2 * abs(DC_HOT) - F))) * 1e6
+        assert out[f"settle_{name}_us"] == pytest.approx(final, abs=2e-3), name
+        assert out[f"settle_{name}_dc_us"] == pytest.approx(dc, abs=2e-3), name
+        assert out[f"peak_{name}_ma"] == pytest.approx((F + E) * 1e3, abs=1e-6), name
+    assert out["settle_us"] == pytest.approx(out[f"settle_{worst}_us"], abs=1e-9)
+    assert out["settle_us"] == max(out[f"settle_{n}_us"] for n in "klm")
+    assert out["ilim_dc_snk_ma"] == pytest.approx(-21.0, abs=1e-9)
+
+
+def test_step_hot_by_hand(tmp_path):
+    """HOT_K's hold k worked once: 10 ns + 1.0 us ln(6 / 4) = 0.4155 us; against 21 mA,
+    10 ns + 1.0 us ln(6 / 5.2) = 0.1531 us."""
+    _write_hot(tmp_path, HOT_K)
+    out = post_step.figures_hot(tmp_path)
+    assert out["settle_k_us"] == pytest.approx(0.4155, abs=2e-3)
+    assert out["settle_k_dc_us"] == pytest.approx(0.1531, abs=2e-3)
+    assert out["peak_k_ma"] == pytest.approx(26.0, abs=1e-6)
+
+
+def test_step_hot_source_sign_is_not_a_peak(tmp_path):
+    """A wave of the wrong sign (the source's) reads a negative peak, never the sink's."""
+    _write_hot(tmp_path, HOT_K)
+    t = np.array([float(f"{k * DT:.8e}") for k in range(K_HOT + 1)])
+    _write_real(tmp_path / "step_hot_wave.txt", t, -_hot_wave(HOT_K))
+    out = post_step.figures_hot(tmp_path)
+    assert out["peak_k_ma"] < 0
+
+
+@pytest.mark.parametrize("missing", ["step_hot_wave.txt", "step_dc_snk.txt"])
+def test_step_hot_missing_file(tmp_path, missing):
+    _write_hot(tmp_path, HOT_K)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasError, match="no such file"):
+        post_step.figures_hot(tmp_path)
+    r = _run("post_step.py", tmp_path, case="3")
+    assert r.returncode != 0 and "MeasError" in r.stderr and r.stdout == ""
+
+
+def test_step_hot_dc_with_two_points(tmp_path):
+    _write_hot(tmp_path, HOT_K)
+    _write_real(tmp_path / "step_dc_snk.txt", [0.0, 1.0], [DC_HOT, DC_HOT])
+    with pytest.raises(MeasError, match="one operating point"):
+        post_step.figures_hot(tmp_path)
 
 
 @pytest.mark.parametrize("missing", ["step_wave.txt", "step_dc_src.txt", "step_dc_snk.txt"])

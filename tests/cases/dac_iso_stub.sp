@@ -2,7 +2,7 @@
 * step, src_first and snk_first 100 ns after it, src_second and snk_second 100 ns after the
 * second; kit devices as resistors
 .subckt gd_dac VDD VSS IREF LIM_SRC2 LIM_SRC1 LIM_SRC0 LIM_SNK2 LIM_SNK1 LIM_SNK0
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE_SRC PRE_SNK FLR_SRC FLR_SNK FRF_SRC FRF_SNK LIMS NEARK
 Vds ds 0 PWL(0 0 0.4u 0 0.5u {early} 0.6u 0 {t1} 0 {t1+100n} {src_first} {t1+200n} 0
 + {t2} 0 {t2+100n} {src_second} {t2+200n} 0)
 Vdk dk 0 PWL(0 0 0.4u 0 0.5u {early} 0.6u 0 {t1} 0 {t1+100n} {snk_first} {t1+200n} 0
@@ -12,7 +12,7 @@ Bsnk VDD PRE_SNK I = {iu}*(1 + v(dk))
 .ends gd_dac
 
 * comparison nodes as resistors to their rails, so that the idle half's node stays defined
-.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP
+.subckt gd_cmp VDD VSS XS XK FRS FRK PULLP PULLN TESTA FLAGS FLAGK VBN VBP LIMS NEARK
 RS XS VSS 5k
 RK XK VDD 5k
 RFS FRS VDD 5k

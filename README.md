@@ -64,7 +64,7 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 |---|---|---|---|---|
 | limit after trim, source / sink | +-10 % | -1.97 / -2.01 % (slow_cold) | extracted core | met |
 | same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.17 / -4.65 % | extracted core | met |
-| stretch: same within +-5 %, source / sink | +-5 % | -2.17 / -4.65 % | extracted core | met |
+| stretch: same within +-5 %, 12 seeds at 3.3 V, -40 and 125 C, source / sink | +-5 % | -2.17 / -4.65 % | extracted core | met |
 | split codes after trim: source at LIM_SRC 7, LIM_SNK 0 / sink at LIM_SRC 0, LIM_SNK 7, against 40 mA (project rows) | +-10 % | +1.26 / +1.63 % (fast_hot) | extracted core | met |
 | split codes, the 5 mA side (project row) | +-10 % | -6.75 % (typical) | extracted core | met |
 | source in limit while LIM_SNK steps 0 -> 7 -> 0, and the mirror case (project rows) | +-5 % of 20 mA | -1.23 / -0.14 % (fast_hot) | extracted core | met |
@@ -72,7 +72,7 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | overload settle, 20 mA code, 1 nF | <= 2 us | 1.60 us (fast_hot) | extracted core | met |
 | hard short (1 Ohm) settle, 100 pF and 1 nF (project row) | <= 2 us | 1.60 us (fast_hot; the step rerun) | extracted core | met |
 | limit-loop ripple in steady limit | <= 5 % | 0.16 % (slow_cold; the step rerun) | extracted core | met |
-| limit-loop margin at the comparator's sense input (project row) | >= 60 deg | 61.9 deg (fast_hot) | extracted core | met |
+| limit-loop margin at the comparator's sense input, at 1.05 x the DC limit (project row) | >= 60 deg | 61.9 deg (fast_hot) | extracted core | met |
 | phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 72.1 deg (fast_hot, 1 nF) | extracted core | met |
 | sense cascode margin, source / sink | >= 45 deg | 72.6 / 77.7 deg (fast_hot) | extracted core | met |
 | open-loop DC gain into 1 kOhm | >= 60 dB | 93.9 dB (typical) | extracted core | met |

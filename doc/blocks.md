@@ -122,6 +122,7 @@ the trim DAC and the PMOS reference are common to both.
 | PRE_SNK | sources (LIM_SNK + 1) I_U, from 0.5 V to VDD - 0.7 V |
 | FLR_SRC, FRF_SRC | 2 uA sourced, and its matched 2 uA sunk (cascoded) |
 | FLR_SNK, FRF_SNK | 2 uA sunk, and its matched 2 uA sourced |
+| LIMS, NEARK | 3.3 V, from gd_cmp, high while the source is in limit or the sink nears its limit: either cuts the idle clamp of psc |
 
 Only the code paths are split between the halves. The PRE_SRC groups of 8, 16 and 32
 sub-units are switched in their drains by XSN0..XSN2 on LIM_SRC0..2, and the PRE_SNK groups
@@ -147,6 +148,19 @@ move only as far as psc moves. In compliance that is 0.45 to 0.56 V (LIM_SNK 7 t
 typical, extracted), where the capacitor's channel is nearly gone at psc, and in collapse
 psc sits near VDD and nothing moves. XDN keeps its channels on the code complements: xb
 feeds nothing of PRE_SNK.
+
+While both halves are idle, a follower (XMPK, 16 of XMPC's fingers) holds psc about 0.25 V
+under VDD and takes the whole preload, 100 uA at LIM_SNK 3, through two switches in series
+on NEARK and LIMS. Without it psc sat at VDD while the sink was idle, and on entry it slewed
+down about 0.55 V as the current ramped, pulling yb about 40 mV low through the units'
+gate-drain capacitance, so PRE_SNK read about 25 % high as the sink reached the limit
+(`doc/notes/sink-entry-collapse.md`). The follower's gate is ym, the middle of the 67 kOhm
+between yb and ya, 0.22 V above XMPC's gate, so at psc's level in limit it takes under 1 %
+of the preload and XMPC takes over as the sense current nears the preload. NEARK cuts the
+clamp once the sink's diode carries 0.5 uA, a quarter of the floor, so the sink's pull and
+lag hold never see it. LIMS cuts it while the source is in limit, and the idle sink then
+collapses as before, because a clamp left live there let a LIM_SNK step move PRE_SRC by
+4.7 % (typical) to 5.6 % (fast_hot). The clamp adds its preload to the quiescent current.
 
 blk_dac_iso holds one half in limit at code 3 on gd_cmp's own comparison nodes while the
 other, idle half's code steps. The table gives the extracted cell of commit 81cac7b
@@ -186,6 +200,8 @@ pull exceeds 7 uA, the loop's steady pull less G times half a trim step. While a
 comparison node collapses, and a copy of its diode against 0.5 uA (half the diode's width,
 so 1 uA in the diode) closes a switch that ties the lag node to a reference of eight diode
 units at 14 uA, 1.5 to 1.75 uA a unit, and opens a switch in series with the pull. The
+complement of the source's idle signal (LIMS) and a whole copy of the sink's diode against
+0.5 uA (NEARK) go out to gd_dac's idle clamp. The
 lagged 7 of G then start near their level in limit, and with the switch closed the pull
 cannot flow (7 x 1.75 + 3 x 1 uA stays under the 20 uA floor cancel), so no limit settles
 on the reference. In limit the diode carries 2 to 4 uA and both switches are in their
@@ -202,6 +218,7 @@ low; the trimmed limits read -2.1 to +1.7 % at the three corners (CI run of comm
 | PULLP, PULLN | pulls into GP and GN |
 | TESTA | 3.3 V, high in test mode: cuts both pulls, keeps the flags |
 | FLAGS, FLAGK | 3.3 V flags |
+| LIMS, NEARK | 3.3 V, for gd_dac's idle clamp: LIMS high while the source is in limit (XMN1 over about 1 uA), NEARK while XMP1 carries over 0.5 uA |
 | VBN, VBP | bias |
 
 ## Level shifters and power-on detector

@@ -76,7 +76,7 @@ high-impedance, and raises FLAG_TSD; it restarts the amplifier by itself about 1
 | LIM_SRC_PIN[2:0] | input | VDDD | source limit code, (LIM_SRC + 1) x 5 mA |
 | LIM_SNK_PIN[2:0] | input | VDDD | sink limit code, (LIM_SNK + 1) x 5 mA |
 | TRIM[4:0] | output | VDDD | the trim register: the search's result, or TRIM_PIN while TRIM_OVR is high |
-| DONE | output | VDDD | the trim search has finished |
+| DONE | output | VDDD | the trim search has finished; TRIM[4:0] holds the result from one clock after DONE rises |
 | TRIM_FAIL | output | VDDD | the search ended on code 0 or 31 |
 | FLAG_SRC, FLAG_SNK | output | VDDD | the source or sink half is pulling (in limit) |
 | FLAG_TSD | output | VDDD | the thermal shutdown holds the output stage off |
@@ -93,7 +93,7 @@ TEST_A.
 | LIM_SNK[2:0] | 0 (5 mA) | LIM_SNK_PIN | as LIM_SRC, on its own pins |
 | TRIM[4:0] | 16 | the SAR register, or TRIM_PIN while TRIM_OVR is high | a pin code is taken when two successive samples agree |
 | TEST_A | 0 | TEST, synchronised | high cuts the comparator's pull; the flags still report |
-| DONE | 0 | the SAR | rises after the fifth bit, held until the next search or reset |
+| DONE | 0 | the SAR | rises on the clock edge that ends the search, held until the next search or reset; TRIM[4:0] takes the result one clock later, so in DONE's first clock it still holds the last trial code |
 | TRIM_FAIL | 0 | the SAR | set with DONE when the result is 0 or 31 |
 
 Each pin passes two synchroniser stages. The search runs while TEST is high and TRIM_OVR is
@@ -132,7 +132,10 @@ wire resistance. "Model" is
 `model/gd_model.sv` with its parameters from block runs at the same corner. Corners:
 typical (tt, 3.3 V, 27 C, VDDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, slow passives, VDDD
 1.08 V), fast_hot (ff, 3.6 V, 125 C, fast passives, VDDD 1.32 V). "LIM" without a side
-means both codes at that value.
+means both codes at that value. Every bench draws IBIAS from 10 uA beside 10 MOhm from VDD,
+about 10.25 uA at 3.3 V. Before trim the limit scales with IBIAS, so a part biased with
+10 uA from a source of at least 10 MOhm, as the pin table allows, reads lower untrimmed
+limits and trims to higher codes than the rows below give.
 
 ### Current limit
 
@@ -143,7 +146,7 @@ means both codes at that value.
 | untrimmed sink limit | as above | +2.39 % | -1.10 % | +3.80 % | | extracted core |
 | source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
 | sink limit after trim | as above | -1.12 % | -2.01 % | +1.72 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at -40 and 125 C, source / sink | -2.17 to +1.50 % / -4.65 to +3.28 % | | | +-10 % (stretch +-5 %) | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at 3.3 V, -40 and 125 C, source / sink | -2.17 to +1.50 % / -4.65 to +3.28 % | | | +-10 % (stretch +-5 %) | extracted core |
 | source limit, split codes | LIM_SRC 7, LIM_SNK 0, after trim, against 40 mA | -0.56 % | -1.19 % | +1.26 % | +-10 % | extracted core |
 | sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.41 % | -1.27 % | +1.63 % | +-10 % | extracted core |
 | 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.50 % | -6.36 % | +-10 % | extracted core |
@@ -156,7 +159,7 @@ means both codes at that value.
 | overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.44 us | 1.32 us | 1.60 us | 2 us | extracted core |
 | overload settle at LIM 0 / LIM 7 | as above, 1 nF, both codes at 0 or at 7 | 2.33 / 1.63 us | 2.95 / 1.63 us | 1.82 / 1.90 us | none (2 us holds at the 20 mA code) | extracted core (step bench with `--at lim_src --at lim_snk`, commit 2d75bc3; fast_hot at LIM 0 from a copy of the deck at reltol 1e-4) |
 | ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.044 % | 0.162 % | 0.069 % | 5 % | extracted core |
-| limit-loop phase margin | broken at the comparator's sense input, 1.05 x, LIM 0 and 7, 100 pF and 1 nF, the worst | 66.2 deg | 64.2 deg | 61.9 deg | 60 deg | extracted core |
+| limit-loop phase margin | broken at the comparator's sense input, 1.05 x the DC limit (the margin is lower under heavier overloads), LIM 0 and 7, 100 pF and 1 nF, the worst | 66.2 deg | 64.2 deg | 61.9 deg | 60 deg | extracted core |
 | model against transistors | LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3, 1 Ohm, both sides, the worst | +0.12 % | +0.38 % | +0.31 % | +-5 % | model |
 | untrimmed limit, source / sink | LIM 3, TRIM 16 | +2.19 / +2.51 % | +0.62 / +0.59 % | +3.32 / +3.90 % | -16 to +15 % | model |
 | limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.95 us | 0.88 us | 1.16 us | | model |
@@ -213,8 +216,8 @@ the gain.
 | worst slack, fast corner | 1.32 V, -40 C, 10 MHz, 5 % derate | 0.10 ns | 0 | routed |
 | trim code through d_cosim | the logic trims the transistors at typical in the tester's order | 14 (the trim bench: 14) | | extracted core with the RTL (`runs/trim-logic.md`, commit 2d75bc3) |
 
-The untrimmed limit lies 2 to 4 % above 20 mA at typical and fast_hot, in the model and
-in the transistors alike. In limit the output stage's off side still carries 0.14 to
+With the bias of these runs (about 10.25 uA into IBIAS at 3.3 V) the untrimmed limit lies
+2 to 4 % above 20 mA at typical and fast_hot, in the model and in the transistors alike. In limit the output stage's off side still carries 0.14 to
 0.21 mA, which the sense pair sees with the load, so the low codes read lower in relative
 terms than the high ones for the source: +1.6 % at LIM 0 against +2.2 % at LIM 3 in the
 model at typical (the transistors: +1.5 %), and +2.8 % against +2.5 % for the sink
@@ -322,8 +325,8 @@ extracted netlists. Their sizes, from the GDS that `make layout` writes (commit 
 |---|---|---|
 | gd_sense_src | 61.6 x 108.2 um | 6,666 um2 |
 | gd_sense_snk | 64.2 x 131.2 um | 8,423 um2 |
-| gd_cmp | 143.4 x 182.6 um | 26,185 um2 |
-| gd_dac | 515.1 x 237.0 um | 122,109 um2 |
+| gd_cmp | 193.1 x 199.8 um | 38,577 um2 |
+| gd_dac | 552.9 x 234.5 um | 129,659 um2 |
 | gd_tsd | 95.1 x 171.4 um | 16,305 um2 |
 
 | gd_sense_src | gd_sense_snk |
@@ -362,6 +365,7 @@ is listed here with its best figure.
 | PRE_SNK settling after its own code step while the sink is in limit, extracted DAC | 1.4 to 2.0 us (LIM_SNK 0 to 7 and back; 1.0 to 1.3 us before the switched compensation) | none | `doc/blocks.md`, `doc/notes/dac-idle-half-collapse.md` |
 | the logic's density rules (the flow's KLayout deck, not the router) | 15 whole-block density errors, no spacing or width error | none at block level | `doc/notes/flow-drc-density.md` |
 | model's limit delay against the transistors' settle time | 0.88 to 1.16 us against 1.31 to 1.60 us | none | above |
+| sink limit after trim with mismatch at 3.0 V, -40 C (stretch, +-5 %; the 12 seeds of the rows are read at 3.3 V only) | a seed within 5 % at 3.3 V reads beyond -5 % there (found outside the rows, which run no mismatch at 3.0 V) | 5 % (stretch) | this table |
 | SAR from an untrimmed limit of -15 % | trims from -13 % (code 30); at -15 % the search ends on 31 and raises TRIM_FAIL | trim range -16 to +15 % of the unit | `rtl/tb_gd_trim_ctrl.sv` |
 
 The trim range is a percentage of the DAC's unit current, so an untrimmed limit 15 % low

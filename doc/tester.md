@@ -13,7 +13,7 @@ power-up, writes it back through TRIM_PIN with TRIM_OVR high.
 | temperature | 27 C |
 | VDD | 3.3 V |
 | VDDD | 1.2 V |
-| IBIAS | 10 uA sunk by the IP, from a source of at least 10 MOhm |
+| IBIAS | 10 uA sunk by the IP, from a source of at least 10 MOhm; the codes and figures on this page come from 10 uA beside 10 MOhm from VDD, about 10.25 uA at 3.3 V, and before trim the limit scales with IBIAS |
 | CLK | 10 MHz |
 | amplifier | follower: INN tied to OUT, INP at VDD/2 through at most 1 kOhm |
 | load | a current sink of 20 mA from OUT to VSS, at most 1 nF on OUT, no other load |
@@ -37,7 +37,9 @@ raised, the load applied, the search.
    synchroniser). The bit is kept while FLAG_SRC is high, that is while the limit at the
    trial code is still below the 20 mA that the tester draws.
 5. Wait for DONE, which rises about 83 us after TEST (at most 100 us). Read TRIM_FAIL and
-   TRIM[4:0].
+   TRIM[4:0] one clock or more after DONE rises: TRIM holds the result from one clock after
+   DONE, and in DONE's first clock it still holds the last trial code, one step high when
+   the last bit is dropped.
 6. Reject the part if TRIM_FAIL is high or DONE has not risen after 100 us. TRIM_FAIL is
    raised on a result of 0 or 31, which a flag stuck at one level always gives, so a
    broken flag path or an untrimmed limit outside the trim range fails here.

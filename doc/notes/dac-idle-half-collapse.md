@@ -76,6 +76,6 @@ the slowest case of `overload_settle`:
 | fast_hot | 1.353 us | 1.601 us |
 | ff, 125 C, 3.0 V | 1.362 us | 1.611 us |
 
-The row (2 us) holds at every corner, so the change is kept. Gating each XDP on its code
-bit and on the half's in-limit state would remove the cost, but needs a 3.3 V in-limit
-signal from gd_cmp, which the plan does not have yet.
+The row (2 us) holds at every corner, so the change was kept. The idle clamp of psc
+(`doc/notes/sink-entry-collapse.md`) later removed most of this cost, since psc no longer
+sits at VDD while both halves are idle: case f settles in 0.31 us at typical.

@@ -24,7 +24,6 @@ cells extracted, attempt 3 and the shutdown figures of 4 on the extracted core. 
 of attempt 3 by a reviewer found the sink at ff, 125 C, 3.0 V near 1.38 x the slowest case,
 1.93 us (schematic gd_cmp), and a second stable state about 4 sigma away.
 
-What is left: the sink is slower than the source (1.5 x: 1.54 us against 0.70 us at
-typical), because XK still comes down from VDD and the collapsed PRE_SNK overshoots on
-entry (the cost on entering limit in `doc/notes/dac-idle-half-collapse.md`). Holding the
-comparison node removes that too, at the costs of attempt 1.
+What this left, the sink slower than the source (1.5 x: 1.54 us against 0.70 us at
+typical) because XK came down from VDD and the collapsed PRE_SNK overshot on entry, is taken up in
+`doc/notes/sink-entry-collapse.md`.
