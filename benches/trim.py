@@ -59,7 +59,9 @@ SPLIT = (("split_src_pct", "src", 7, 0, 40e-3),
          ("split_low_pct", "src", 0, 7, 5e-3),
          ("split_low_pct", "snk", 7, 0, 5e-3))
 
-SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
+# itl2 500: at 50 the dc sweep of the load stopped where the source entered limit and the
+# sink's idle clamp let go
+SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4 itl2=500"
 
 
 class RunError(RuntimeError):

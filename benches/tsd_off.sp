@@ -8,8 +8,9 @@ tsd_off: output current with the shutdown tripped, follower into 1 Ohm to VDD/2
 .include benches/pins.sp
 .include cells/guepard_drive.sp
 * gmin 1e-11: at the default the sink case's operating point failed at fast_hot with the
-* comparator's lag holds
-.option num_threads=1 gmin=1e-11
+* comparator's lag holds; itl1 500 and 50 gmin steps: at the defaults the source case's
+* failed there with the DAC's idle clamp
+.option num_threads=1 gmin=1e-11 itl1=500 gminsteps=50
 
 * follower
 Vin ins 0 {vdd/2 + side*0.25}

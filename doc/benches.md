@@ -42,33 +42,47 @@ read each side with the two codes apart.
 
 The step bench holds the follower at VDD/2 + 0.25 V with both codes at 3, TRIM 16 and a load of
 `cl` (1 nF by default) and 1 kOhm to VDD/2. Bench conductances to VDD/2 close with 10 ns
-edges and hold for 10 us: case a is 10 Ohm at 2 us, b is 1.05 x the DC limit at 17 us and
-c is 1 Ohm at 32 us. INP then steps to VDD/2 - 0.25 V at 45 us, and the sink cases d, e
-and f follow at 50, 65 and 80 us. At 93 us INP returns to VDD/2 + 0.25 V, 10 Ohm closes at
-96 us, both codes go from 3 to 4 at 101 us on one 10 ns edge, and the load opens at 106 us. Two
-operating points with 1 Ohm closed, before the transient, give the DC limit of each side
-at the corner. They set the loads of b and e, so that those stay light overloads at every
-corner. `benches/post_step.py` makes the figures.
+edges and hold for 10 us: case a is 10 Ohm at 2 us, b, g and h are 1.05, 1.3 and 1.5 x the
+DC limit at 17, 32 and 47 us, and c is 1 Ohm at 62 us. INP then steps to VDD/2 - 0.25 V at
+75 us, and the sink cases d, e, i, j and f follow at 80, 95, 110, 125 and 140 us. At 153 us
+INP returns to VDD/2 + 0.25 V, 10 Ohm closes at 156 us, both codes go from 3 to 4 at 161 us
+on one 10 ns edge, and the load opens at 166 us. Two operating points with 1 Ohm closed,
+before the transient, give the DC limit of each side at the corner and set the loads of b,
+e and g to j. b and e stay light overloads at every corner, and g to j ask past the 20 %
+band. `benches/post_step.py` makes the figures.
 
 | figure | definition | rows |
 |---|---|---|
-| settle_X_us | case X: the last time after the step that the output current is more than 20 % off its reference, which is its own final value (the mean over the last 1 us of the hold) for a, b, d and e and the DC limit of its side for c and f | |
-| settle_us | the worst of settle_a_us to settle_f_us | overload_settle |
+| settle_X_us | case X: the last time after the step that the output current is more than 20 % off its reference, which is its own final value (the mean over the last 1 us of the hold) for a, b, d, e and g to j, and the DC limit of its side for c and f | |
+| settle_us | the worst of the ten cases | overload_settle |
 | settle_short_us | the worse of settle_c_us and settle_f_us | overload_settle_short |
 | ripple_X_pct | case X: peak-to-peak over the last 2 us of the hold, over the mean there | |
-| ripple_pct | the worst of ripple_a_pct to ripple_f_pct | limit_loop_stability |
-| lim34_dip_ma | how far the output current falls, within 2 us of the LIM 3 to 4 change, below its mean over the 1 us before | |
+| ripple_pct | the worst of the ten cases | limit_loop_stability |
+| lim34_dip_ma | how far the output current falls, within 2 us of the LIM 3 to 4 change, below its mean over the 1 us before (negative when it rises) | |
 | lim34_after_ma | the mean output current over the last 1 us before the load opens | |
 | ilim_dc_src_ma, ilim_dc_snk_ma | the DC limits at 1 Ohm | |
 
 With `case` 1 the bench runs another transient. LIM_SRC stays at 3 and LIM_SNK starts at 0.
 1 Ohm to VDD/2 closes at 2 us, so the source sits in limit, LIM_SNK steps to 7 at 10 us and
-back to 0 at 20 us, and the run ends at 30 us.
+back to 0 at 20 us, and the run ends at 30 us. `case` 2 is its mirror: INP at VDD/2 - 0.25
+V, the sink in limit at LIM_SNK 3 while LIM_SRC steps 0 -> 7 -> 0.
 
 | figure | definition | rows |
 |---|---|---|
-| code_change_pct | the output current's largest deviation, sign kept, in the 5 us after each LIM_SNK step from its mean over the 1 us before the first, in % of 20 mA | code_change_undisturbed |
+| code_change_pct | the output current's largest deviation, sign kept, in the 5 us after each code step from its mean over the 1 us before the first, in % of 20 mA (into OUT for case 2) | code_change_undisturbed, code_change_undisturbed_sink |
 | code_change_before_ma | that mean | |
+
+With `case` 3 INP sits at VDD/2 - 0.25 V and the sink alone is stepped, to 1.45, 1.5 and
+1.6 x its DC limit (cases k, l and m, at 2, 17 and 32 us, 10 us each; the run ends at 43
+us). Its row runs it at 125 C and both supply ends, with typical and slow transistors.
+
+| figure | definition | rows |
+|---|---|---|
+| settle_X_us | case X: as in the default case, against its own final value | |
+| settle_X_dc_us | the same against the DC limit | |
+| peak_X_ma | the largest sink current of case X | |
+| settle_us | the worst of settle_k_us to settle_m_us | overload_settle_sink_hot |
+| ilim_dc_snk_ma | the sink's DC limit at 1 Ohm | |
 
 ### pm, gain, swing, iq and offset
 

@@ -289,7 +289,7 @@ tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
 ## Curves
 
 The limit against the load, at the 20 mA code, untrimmed (TRIM 16) and at the trimmed code
-14 (trim bench at typical, transistors with the extracted core; `tools/plot_datasheet.py`,
+14 (trim bench at typical, IBIAS about 10.25 uA from the benches' source, transistors with the extracted core; `tools/plot_datasheet.py`,
 the script of `make datasheet-plots`, over the CI run of commit 2d75bc3):
 
 ![limit against load](limit_vs_load.png)
