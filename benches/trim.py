@@ -59,9 +59,10 @@ SPLIT = (("split_src_pct", "src", 7, 0, 40e-3),
          ("split_low_pct", "src", 0, 7, 5e-3),
          ("split_low_pct", "snk", 7, 0, 5e-3))
 
-# itl2 500: at 50 the dc sweep of the load stopped where the source entered limit and the
-# sink's idle clamp let go
-SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4 itl2=500"
+SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
+# A load sweep that stops where a half enters limit and the DAC's idle clamp lets go is run
+# once more with itl2 500. Given to every sweep, itl2 500 made them several times slower.
+RETRY_OPTIONS = SPICE_OPTIONS + " itl2=500"
 
 
 class RunError(RuntimeError):
@@ -371,8 +372,13 @@ def sweep(cfg, side, trim, rail, lim_src=LIM_CODE, lim_snk=LIM_CODE):
     if (lim_src, lim_snk) != (LIM_CODE, LIM_CODE):
         name += f"_s{lim_src}k{lim_snk}"
     data = f"{name}.txt"
-    run_deck(cfg.dir, name, measure_deck(side, trim, cfg.header, cfg.netlist, data, rail,
-                                         lim_src, lim_snk), [data], cfg.temp)
+    text = measure_deck(side, trim, cfg.header, cfg.netlist, data, rail, lim_src, lim_snk)
+    try:
+        run_deck(cfg.dir, name, text, [data], cfg.temp)
+    except RunError as e:
+        print(f"trim: {e}; again with {RETRY_OPTIONS}", file=sys.stderr)
+        run_deck(cfg.dir, name, text.replace(SPICE_OPTIONS, RETRY_OPTIONS, 1), [data],
+                 cfg.temp)
     x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
     _check_supply(vdd, cfg.vdd, data)
     # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)

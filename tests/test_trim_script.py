@@ -1,6 +1,7 @@
 """Tests of benches/trim.py without ngspice."""
 import importlib.util
 from pathlib import Path
+import types
 
 import numpy as np
 import pytest
@@ -394,3 +395,31 @@ def test_measure_deck_split_codes():
     for b in (2, 1, 0):
         assert f"Vlim_src{b} lim_src{b}_s 0 dc {{vddd}}" in text
         assert f"Vlim_snk{b} lim_snk{b}_s 0 dc 0" in text
+
+
+@pytest.mark.parametrize("fails", [0, 1, 2])
+def test_sweep_runs_again_with_itl2_once(tmp_path, monkeypatch, fails):
+    """A sweep that stops is run once more with itl2 500; a second stop still fails."""
+    texts = []
+
+    def run(workdir, name, text, data_files, temp):
+        texts.append(text)
+        if len(texts) <= fails:
+            raise trim.RunError(f"{name}.sp: ngspice exit status 1")
+        with open(workdir / data_files[0], "w") as f:
+            for k in (2.0, 1.0, 0.0):
+                f.write(f"{k:.6e} {-0.02 * (3 - k):.6e} {k:.6e} 3.3\n")
+
+    monkeypatch.setattr(trim, "run_deck", run)
+    cfg = types.SimpleNamespace(dir=tmp_path, header="h.spice", netlist="n.spice", temp=27.0,
+                                vdd=3.3)
+    if fails == 2:
+        with pytest.raises(trim.RunError):
+            trim.sweep(cfg, "snk", 16, rail=False)
+        assert len(texts) == 2
+        return
+    k, i = trim.sweep(cfg, "snk", 16, rail=False)
+    assert len(texts) == fails + 1
+    assert ("itl2=500" in texts[-1]) == (fails == 1)
+    assert "itl2" not in texts[0]
+    assert list(i) == pytest.approx([0.02, 0.04, 0.06])
