@@ -40,15 +40,12 @@ comparator's flag. A thermal shutdown, gd_tsd, turns the output stage off above 
 
 ## Results
 
-From the CI run of commit 0e97cda (`.ci/run` in a fresh clone, run with `env -i
+From the CI run of commit 95e692c (`.ci/run` in a fresh clone, run with `env -i
 PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, so with Debian's
-python3 first on PATH and an empty HOME, 2026-12-23), 22 minutes of wall time.
+python3 first on PATH and an empty HOME, 2026-12-23), about 44 minutes of wall time.
 `signoff/core.toml` and `signoff/sense_rc.toml` ended on `SIGNOFF PASS`;
-`signoff/guepard.toml` ended on `SIGNOFF FAIL`, because the step bench at typical with 100
-pF stopped on a time step collapse (`doc/notes/step-timestep-tsd.md`): its two rows there
-come from the bench's rerun at every corner and load on the next commit (`signoff sim
-signoff/guepard.toml step`, reltol 1e-4 in its main transient). `make sim` passed in a
-fresh clone of commit 88d71df run the same way. In `signoff/guepard.toml` every bench
+`signoff/guepard.toml` met every row and ended on `SIGNOFF FAIL` on one planted fault,
+now in `signoff/pending` (below). In `signoff/guepard.toml` every bench
 simulates the five drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from
 their extracted netlists and the rest from its schematic with estimated wire loads
 ("extracted core" below); `signoff/core.toml` judges each drawn block alone on its
@@ -63,31 +60,32 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | row | limit | worst (where) | view | status |
 |---|---|---|---|---|
 | limit after trim, source / sink | +-10 % | -1.97 / -2.01 % (slow_cold) | extracted core | met |
-| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.17 / -4.65 % | extracted core | met |
-| stretch: same within +-5 %, 12 seeds at 3.3 V, -40 and 125 C, source / sink | +-5 % | -2.17 / -4.65 % | extracted core | met |
+| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.05 / -4.11 % | extracted core | met |
+| stretch: same within +-5 %, 12 seeds at 3.3 V, -40 and 125 C, source / sink | +-5 % | -2.05 / -4.11 % | extracted core | met |
 | split codes after trim: source at LIM_SRC 7, LIM_SNK 0 / sink at LIM_SRC 0, LIM_SNK 7, against 40 mA (project rows) | +-10 % | +1.26 / +1.63 % (fast_hot) | extracted core | met |
 | split codes, the 5 mA side (project row) | +-10 % | -6.75 % (typical) | extracted core | met |
-| source in limit while LIM_SNK steps 0 -> 7 -> 0, and the mirror case (project rows) | +-5 % of 20 mA | -1.23 / -0.14 % (fast_hot) | extracted core | met |
+| source in limit while LIM_SNK steps 0 -> 7 -> 0, and the mirror case (project rows) | +-5 % of 20 mA | +1.94 % (fast_hot) / -0.18 % (slow_cold) | extracted core | met |
 | SAR ended on 0 or 31, flag unsettled at the strobe, corners and 12 seeds (project rows) | 0 | 0 | extracted core | met |
-| overload settle, 20 mA code, 1 nF | <= 2 us | 1.60 us (fast_hot) | extracted core | met |
-| hard short (1 Ohm) settle, 100 pF and 1 nF (project row) | <= 2 us | 1.60 us (fast_hot; the step rerun) | extracted core | met |
-| limit-loop ripple in steady limit | <= 5 % | 0.16 % (slow_cold; the step rerun) | extracted core | met |
-| limit-loop margin at the comparator's sense input, at 1.05 x the DC limit (project row) | >= 60 deg | 61.9 deg (fast_hot) | extracted core | met |
+| overload settle, 20 mA code, 1 nF | <= 2 us | 1.49 us (slow_cold) | extracted core | met |
+| the same for the sink at 1.45, 1.5 and 1.6 x, 125 C, 3.0 and 3.6 V, typical and slow transistors (project row) | <= 2 us | 1.17 us (slow, 3.0 V) | extracted core | met |
+| hard short (1 Ohm) settle, 100 pF and 1 nF (project row) | <= 2 us | 0.81 us (fast_hot) | extracted core | met |
+| limit-loop ripple in steady limit | <= 5 % | 0.61 % (fast_hot, 100 pF) | extracted core | met |
+| limit-loop margin at the comparator's sense input, at 1.05 x the DC limit (project row) | >= 60 deg | 60.9 deg (slow_cold) | extracted core | met |
 | phase margin, 100 pF / 1 nF, with and without 1 kOhm | >= 45 deg | 72.1 deg (fast_hot, 1 nF) | extracted core | met |
-| sense cascode margin, source / sink | >= 45 deg | 72.6 / 77.7 deg (fast_hot) | extracted core | met |
-| open-loop DC gain into 1 kOhm | >= 60 dB | 93.9 dB (typical) | extracted core | met |
-| start-up | <= 20 us | 15.4 us (slow_cold) | extracted core | met |
+| sense cascode margin, source / sink | >= 45 deg | 72.6 deg (fast_hot) / 75.0 deg (typical) | extracted core | met |
+| open-loop DC gain into 1 kOhm | >= 60 dB | 95.7 dB (typical) | extracted core | met |
+| start-up | <= 20 us | 15.1 us (slow_cold) | extracted core | met |
 | swing at 20 mA, 40 mA code, 3.0 V slow -40 C: high / low | <= 300 mV | 178 / 100 mV | extracted core | met |
-| quiescent current, typical, with the thermal shutdown | <= 1.5 mA | 0.870 mA | extracted core | met |
-| whole circuit with its logic through d_cosim, follower error after overload, typical / all corners | <= 5 / 10 mV | 0.045 mV (typical) | extracted core and RTL | met |
+| quiescent current, typical, with the thermal shutdown | <= 1.5 mA | 0.987 mA | extracted core | met |
+| whole circuit with its logic through d_cosim, follower error after overload, typical / all corners | <= 5 / 10 mV | 0.020 mV (typical) | extracted core and RTL | met |
 | short of OUT to VSS / VDD in limit (project rows) | +-10 % | +3.29 / +6.66 % (fast_hot) | extracted core | met |
 | thermal shutdown trip (project row) | <= 190 C | 184.7 C (slow_cold) | extracted core | met |
 | thermal shutdown release, corners / 12 seeds at typical / 12 seeds at fast_hot (project rows) | >= 130 C | 139.3 / 152.8 / 134.8 C | extracted core | met |
 | thermal shutdown hysteresis (project row) | 10 to 25 C | 12.5 to 13.5 C | extracted core | met |
 | gd_tsd's own supply, up to 0.2 C under the trip (project row) | <= 15 uA | 11.7 uA (typical) | extracted core | met |
 | output current 10 C above the trip, 1 Ohm to VDD/2 (project row) | <= 100 uA | 0.82 uA (slow_cold) | extracted core | met |
-| recovery 2 C under the release, follower error within 10 mV (project row) | <= 20 us | 1.46 us (slow_cold) | extracted core | met |
-| recovery 2 C under the release into 1 Ohm at LIM 3, within 20 % of the limit (project row) | <= 2 us | 2.01 us (slow_cold; peak 26 mA) | extracted core | missed, in `signoff/pending` |
+| recovery 2 C under the release, follower error within 10 mV (project row) | <= 20 us | 1.45 us (slow_cold) | extracted core | met |
+| recovery 2 C under the release into 1 Ohm at LIM 3, within 20 % of the limit (project row) | <= 2 us | 1.78 us (slow_cold; peak 25 mA) | extracted core | met |
 | model against transistors, LIM 0, 3, 7 and TRIM 0, 31, both sides | +-5 % | +0.38 % (slow_cold) | model | met |
 | model's untrimmed limit, source / sink (project rows) | -16 to +15 % | +3.32 / +3.90 % (fast_hot) | model | met |
 | logic bench around the model / reset test | 0 failures / 0 unknowns | 0 / 0 | RTL | met |
@@ -96,19 +94,20 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | sense ratio at the range ends, source / sink (project rows) | +-1 % | -0.57 / +0.35 % | extracted block | met |
 | sense ratio at VDD/2 / at the range ends, with wire resistance (project rows) | +-0.5 / +-1 % | -0.11 / -0.76 % | extracted block, RC | met |
 | DAC match PRE_SNK against PRE_SRC | +-0.5 % | +0.046 % (fast_hot) | extracted block | met |
-| DAC code isolation, PRE_SRC while the idle sink half steps (project row) | +-2 % | +0.69 % (slow_cold) | extracted block | met |
+| DAC code isolation, PRE_SRC while the idle sink half steps (project row) | +-2 % | -1.32 % (slow_cold) | extracted block | met |
 | comparator sink against source trip | +-0.5 % | +0.24 % (fast_hot) | extracted block | met |
 | thermal shutdown trip, gd_tsd alone (project row) | <= 190 C | 184.7 C (slow_cold) | extracted block | met |
 | DRC, LVS of the five drawn cells | clean, match | 0 errors, match | layout | met |
 | stretch: input offset sigma, 30 seeds | <= 3 mV | 2.2 mV | extracted core | met |
 
-The five planted faults are caught: the Miller capacitors at a tenth (phase_margin, 16.4
-deg), a replica of two units, once on limit_source (-43.1 %) and once on the model's
-untrimmed limit (-50.2 %), the thermal shutdown's hysteresis switch with its gate on VSS
-(tsd_hysteresis, 0.0 C), a SAR that tries its bits LSB first (logic_bench, 7 failures),
-and a replica gate strapped to VDD in the layout (LVS). Open items, with their reasons,
-stand in `signoff/pending`, which CI prints: the shutdown's recovery into a short at
-slow_cold. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Not built
+Four of the five planted faults are caught: the Miller capacitors at a tenth
+(phase_margin, 16.4 deg), a replica of two units on limit_source (-43.1 %), the thermal
+shutdown's hysteresis switch with its gate on VSS (tsd_hysteresis, 0.0 C), a SAR that tries
+its bits LSB first (logic_bench, 7 failures), and a replica gate strapped to VDD in the
+layout (LVS). The replica of two units on the model's untrimmed limit is not: under it the
+model bench's load sweep at LIM_SRC 0 stops where the source enters limit, and its rerun
+with more iterations takes the bench past its 10 minutes. Open items, with their reasons,
+stand in `signoff/pending`, which CI prints; that fault is the only one. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Not built
 yet: the layout of the amplifier, the slices, the bias, the power-on detector and the level
 shifters (the datasheet lists them).
 

@@ -120,11 +120,9 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 0e97cda (`.ci/run` in a fresh clone, run
+The figures below come from the CI run of commit 95e692c (`.ci/run` in a fresh clone, run
 with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
-2026-12-23), unless a row names another run; its step bench at typical with 100 pF stopped
-on a time step collapse, and the step figures come from the bench's rerun at every corner
-and load on the next commit (`signoff sim signoff/guepard.toml step`). The view "extracted
+2026-12-23), unless a row names another run. The view "extracted
 core" is the whole circuit with the five drawn cells simulated from their extracted,
 finger-merged netlists (capacitance only) and the rest from its schematic with estimated
 wire loads. "Extracted block" is one drawn cell alone, "extracted block, RC" the same with
@@ -143,23 +141,25 @@ limits and trims to higher codes than the rows below give.
 |---|---|---|---|---|---|---|
 | trim code | production trim at 27 C, 3.3 V on the corner's process | 14 | 15 | 14 | 1 to 30 | extracted core |
 | untrimmed source limit | LIM 3, TRIM 16, 1 Ohm and 1.1 x, the worse | +2.15 % | -0.99 % | +3.21 % | | extracted core |
-| untrimmed sink limit | as above | +2.39 % | -1.10 % | +3.80 % | | extracted core |
+| untrimmed sink limit | as above | +2.42 % | -1.04 % | +3.79 % | | extracted core |
 | source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
 | sink limit after trim | as above | -1.12 % | -2.01 % | +1.72 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at 3.3 V, -40 and 125 C, source / sink | -2.17 to +1.50 % / -4.65 to +3.28 % | | | +-10 % (stretch +-5 %) | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at 3.3 V, -40 and 125 C, source / sink | -2.05 to +1.95 % / -4.11 to +3.71 % | | | +-10 % (stretch +-5 %) | extracted core |
 | source limit, split codes | LIM_SRC 7, LIM_SNK 0, after trim, against 40 mA | -0.56 % | -1.19 % | +1.26 % | +-10 % | extracted core |
 | sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.41 % | -1.27 % | +1.63 % | +-10 % | extracted core |
 | 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.50 % | -6.36 % | +-10 % | extracted core |
-| source limit while LIM_SNK steps | LIM_SRC 3, 1 Ohm, 1 nF, LIM_SNK 0 -> 7 -> 0, largest deviation in 5 us after each step, of 20 mA | -1.18 % | -1.12 % | -1.23 % | +-5 % | extracted core |
-| sink limit while LIM_SRC steps | LIM_SNK 3, as above with the halves exchanged | -0.13 % | -0.13 % | -0.14 % | +-5 % | extracted core |
+| source limit while LIM_SNK steps | LIM_SRC 3, 1 Ohm, 1 nF, LIM_SNK 0 -> 7 -> 0, largest deviation in 5 us after each step, of 20 mA | +1.87 % | +1.79 % | +1.94 % | +-5 % | extracted core |
+| sink limit while LIM_SRC steps | LIM_SNK 3, as above with the halves exchanged | -0.18 % | -0.18 % | -0.18 % | +-5 % | extracted core |
 | source limit, OUT shorted to VSS | trimmed, 1 Ohm to VSS | +2.22 % | +1.79 % | +3.29 % | +-10 % | extracted core |
 | sink limit, OUT shorted to VDD | trimmed, 1 Ohm to VDD | +5.06 % | +4.09 % | +6.66 % | +-10 % | extracted core |
 | current spike, short jumping to the far rail | in limit, 1 Ohm from VDD/2 to the far rail in 10 ns, source / sink peak | 103 / 109 mA | 98 / 111 mA | 102 / 101 mA | | extracted core (`runs/short-to-rail.md`, commit 3cc4443) |
 | duration of that spike | until the current stays within 1.2 x the limit, source / sink | 71 / 51 ns | 80 / 53 ns | 66 / 51 ns | | as above |
-| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05 x and 1 Ohm steps, source and sink, the worst | 1.44 us | 1.32 us | 1.60 us | 2 us | extracted core |
+| overload settle | LIM 3, 1 nF, 10 Ohm, 1.05, 1.3 and 1.5 x and 1 Ohm steps, source and sink, the worst | 1.05 us | 1.49 us | 1.17 us | 2 us | extracted core |
+| overload settle of the sink at 125 C | LIM 3, 1 nF, the sink at 1.45, 1.5 and 1.6 x, 3.0 / 3.6 V, at the corner's transistors (tt, ss) | 0.99 / 0.99 us | 1.17 / 1.16 us | | 2 us | extracted core |
+| overload settle into 1 Ohm | LIM 3, 100 pF and 1 nF, source and sink, against the DC limit | 0.71 us | 0.76 us | 0.81 us | 2 us | extracted core |
 | overload settle at LIM 0 / LIM 7 | as above, 1 nF, both codes at 0 or at 7 | 2.33 / 1.63 us | 2.95 / 1.63 us | 1.82 / 1.90 us | none (2 us holds at the 20 mA code) | extracted core (step bench with `--at lim_src --at lim_snk`, commit 2d75bc3; fast_hot at LIM 0 from a copy of the deck at reltol 1e-4) |
-| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.044 % | 0.162 % | 0.069 % | 5 % | extracted core |
-| limit-loop phase margin | broken at the comparator's sense input, 1.05 x the DC limit (the margin is lower under heavier overloads), LIM 0 and 7, 100 pF and 1 nF, the worst | 66.2 deg | 64.2 deg | 61.9 deg | 60 deg | extracted core |
+| ripple in steady limit | peak-to-peak over mean, 100 pF and 1 nF, the worse | 0.32 % | 0.21 % | 0.61 % | 5 % | extracted core |
+| limit-loop phase margin | broken at the comparator's sense input, 1.05 x the DC limit (the margin is lower under heavier overloads), LIM 0 and 7, 100 pF and 1 nF, the worst | 62.8 deg | 60.9 deg | 61.2 deg | 60 deg | extracted core |
 | model against transistors | LIM 0, 3, 7 at TRIM 16 and TRIM 0, 31 at LIM 3, 1 Ohm, both sides, the worst | +0.12 % | +0.38 % | +0.31 % | +-5 % | model |
 | untrimmed limit, source / sink | LIM 3, TRIM 16 | +2.19 / +2.51 % | +0.62 / +0.59 % | +3.32 / +3.90 % | -16 to +15 % | model |
 | limit delay | 1 Ohm short into 1 nF and 1 kOhm, within 20 % of the limit | 0.95 us | 0.88 us | 1.16 us | | model |
@@ -175,15 +175,15 @@ limit's knee takes a larger share of the light overload.
 
 | parameter | conditions | typical | slow_cold | fast_hot | limit | view |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | 1 kOhm to VDD/2, at 0.1 Hz | 93.9 dB | 95.3 dB | 97.6 dB | 60 dB | extracted core |
+| open-loop DC gain | 1 kOhm to VDD/2, at 0.1 Hz | 95.7 dB | 96.3 dB | 105.4 dB | 60 dB | extracted core |
 | phase margin | unity gain, 100 pF and 1 nF, with and without 1 kOhm, the worst | 75.6 deg | 78.1 deg | 72.1 deg | 45 deg | extracted core |
 | unity-gain bandwidth | follower, 100 pF (the model, from the pm bench's crossing) | 0.44 MHz | 0.40 MHz | 0.47 MHz | | model |
 | slew rate | follower, 100 pF, 0.6 V about VDD/2 | 0.89 V/us | 0.80 V/us | 0.99 V/us | | extracted core |
-| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.2 / 80.5 deg | 86.9 / 82.3 deg | 72.6 / 77.7 deg | 45 deg | extracted core |
+| sense cascode phase margin, source / sink | worst of quiescent, 40 mA, opposite limit and range ends | 80.2 / 75.0 deg | 86.9 / 82.3 deg | 72.6 / 77.7 deg | 45 deg | extracted core |
 | output swing at 20 mA, high / low | LIM 7, 3.0 V, slow, -40 C | | 178 / 100 mV | | 300 mV | extracted core |
-| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C, with gd_tsd | 0.870 mA | | | 1.5 mA | extracted core |
-| start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.4 us | 15.4 us | 13.2 us | 20 us | extracted core |
-| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.045 mV | 0.030 mV | 0.034 mV | 5 mV typical, 10 mV | extracted core |
+| quiescent current | VDD and IBIAS, LIM 3, 3.3 V, 27 C, with gd_tsd and the DAC's idle clamp | 0.987 mA | | | 1.5 mA | extracted core |
+| start-up | VDD ramp of 10 us, VDDD 5 us later, until OUT stays within 10 mV | 14.3 us | 15.1 us | 13.2 us | 20 us | extracted core |
+| follower error after an overload | 10 Ohm short released, 10 us later, with the logic through d_cosim | 0.020 mV | 0.017 mV | 0.013 mV | 5 mV typical, 10 mV | extracted core |
 | input offset sigma | 30 mismatch seeds, typical | 2.2 mV | | | 3 mV (stretch) | extracted core |
 
 The open-loop gain reads about 1 dB lower than in earlier releases: the gain bench's DC
@@ -199,7 +199,7 @@ the gain.
 | sink sense ratio | pair at 2 mA, OUT at VDD/2 | +0.047 % | +0.127 % | -0.011 % | +-0.5 % | extracted block |
 | sink sense ratio, range ends | OUT at 0.2 V / VDD/2 + 0.3 V | +0.01 / +0.06 % | +0.00 / +0.14 % | +0.35 / -0.00 % | +-1 % | extracted block |
 | DAC match, PRE_SNK against PRE_SRC | LIM 3, TRIM 16 | +0.007 % | +0.001 % | +0.046 % | +-0.5 % | extracted block |
-| DAC code isolation | PRE_SRC at LIM_SRC 3 while the idle sink half's code steps 0 -> 7 -> 0, largest deviation | +0.67 % | +0.69 % | -0.59 % | +-2 % | extracted block |
+| DAC code isolation | PRE_SRC at LIM_SRC 3 while the idle sink half's code steps 0 -> 7 -> 0, largest deviation | -1.29 % | -1.32 % | -1.07 % | +-2 % | extracted block |
 | comparator trip, sink against source | LIM 3 preload, 12 uA of pull | +0.22 % | +0.19 % | +0.24 % | +-0.5 % | extracted block |
 | source sense ratio with wire resistance | VDD/2, then OUT at 1.0 V / VDD - 0.2 V | -0.02, -0.01 / -0.69 % | -0.11, -0.10 / -0.72 % | +0.05, +0.05 / -0.76 % | +-0.5 %, +-1 % | extracted block, RC |
 | sink sense ratio with wire resistance | VDD/2, then OUT at 0.2 V / VDD/2 + 0.3 V | +0.01, -0.17 / +0.02 % | +0.08, -0.17 / +0.10 % | -0.04, +0.18 / -0.03 % | +-0.5 %, +-1 % | extracted block, RC |
@@ -233,9 +233,9 @@ model at typical (the transistors: +1.5 %), and +2.8 % against +2.5 % for the si
 | hysteresis | trip less release | 13.5 C | 12.5 C | 13.5 C | 10 to 25 C | extracted core |
 | supply of gd_tsd | at 27 C / the most up to 0.2 C under the trip | 1.8 / 11.7 uA | 1.7 / 10.4 uA | 2.0 / 11.1 uA | 15 uA | extracted core |
 | output current while tripped | 10 C above the trip, 1 Ohm to VDD/2, follower asking to source or sink, the larger | 0.69 uA | 0.82 uA | 0.64 uA | 100 uA | extracted core |
-| recovery into the follower load | started tripped 2 C under the release, 1 nF and 1 kOhm, error within 10 mV | 1.15 us | 1.46 us | 0.87 us | 20 us | extracted core |
-| recovery into a short | as above, 1 Ohm to VDD/2, LIM 3, within 20 % of the final limited current | 1.71 us | 2.01 us | 1.45 us | 2 us | extracted core |
-| peak current of that recovery | | 27.4 mA | 26.3 mA | 28.6 mA | | extracted core |
+| recovery into the follower load | started tripped 2 C under the release, 1 nF and 1 kOhm, error within 10 mV | 1.14 us | 1.45 us | 0.87 us | 20 us | extracted core |
+| recovery into a short | as above, 1 Ohm to VDD/2, LIM 3, within 20 % of the final limited current | 1.46 us | 1.78 us | 1.19 us | 2 us | extracted core |
+| peak current of that recovery | | 26.2 mA | 25.2 mA | 27.3 mA | | extracted core |
 
 The temperatures come from the block bench `blk_tsd`, which sweeps gd_tsd with gd_bias
 from -40 to 220 C and back in 0.5 C steps, each sweep from its own operating point, at the
@@ -245,8 +245,7 @@ is above 125 C, where the kit's PSP and rppd models are extrapolated: the kit's 
 specification gives their temperature coefficients for -40 to 125 C ("SG13G2 Process
 Specification", section 1.2). Between release and trip the detector has two states; the
 release stays above 125 C at every corner and seed run, so wherever the other figures of
-this datasheet hold (up to 125 C) the detector is untripped. The recovery into a short
-misses its 2 us at slow_cold (`doc/notes/tsd-recovery-short.md`). The shutdown acts in test
+this datasheet hold (up to 125 C) the detector is untripped. The shutdown acts in test
 mode too, and the production test checks only its flag's path (`doc/tester.md`).
 
 ![FLAG_TSD against temperature](tsd_hysteresis.png)
@@ -282,7 +281,7 @@ these figures.
 | output current while tripped | 10 C above the trip | 0 | 0 | 0 | model |
 | output current after the release | 10 us at the release less 2 C, 1 Ohm | 20.44 mA | 20.12 mA | 20.66 mA | model |
 
-The figures come from the model bench at each corner in the CI run of commit 0e97cda
+The figures come from the model bench at each corner in the CI run of commit 95e692c
 (transistor_tsd_trip_c and transistor_tsd_release_c for the block, tsd_trip_c,
 tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
 
@@ -294,13 +293,14 @@ the script of `make datasheet-plots`, over the CI run of commit 2d75bc3):
 
 ![limit against load](limit_vs_load.png)
 
-The overload step into 1 nF and 1 kOhm, a 1 Ohm short closing at time zero (step bench at
-typical, TRIM 16, same view and run):
+The overload step into 1 nF and 1 kOhm, a conductance of 1.3 x the DC limit and a 1 Ohm
+short closing at time zero (step bench at typical, TRIM 16, extracted core, the CI run of
+commit 95e692c; `tools/plot_datasheet.py`):
 
 ![overload step](overload_step.png)
 
-The open-loop gain and phase with 1 nF and 1 kOhm (pm bench at typical, same view and
-run):
+The open-loop gain and phase with 1 nF and 1 kOhm (pm bench at typical, extracted core,
+the CI run of commit 2d75bc3):
 
 ![open-loop gain and phase](open_loop.png)
 
@@ -319,7 +319,7 @@ middle and a dummy at each end, and the booster's OUT input and the replica's so
 Kelvin taps at the pair's centroid; the comparator's diodes and their copies are drawn the
 same way; the DAC units sit in common-centroid groups; gd_tsd's PTAT pair is common
 centroid along one axis, with its rppd in equal units. Every bench simulates their
-extracted netlists. Their sizes, from the GDS that `make layout` writes (commit 0e97cda):
+extracted netlists. Their sizes, from the GDS that `make layout` writes (commit 95e692c):
 
 | cell | width x height | area |
 |---|---|---|
@@ -349,14 +349,13 @@ run of the CI run of commit 2d75bc3):
 
 ## Misses
 
-Every binding row and stretch row is met in the CI run above, and every project row but
-one, which stands in `signoff/pending`. What stays outside a limit, or was only estimated,
-is listed here with its best figure.
+Every binding row, stretch row and project row is met in the CI run above.
+`signoff/pending` holds one row, a planted fault that the model's row no longer catches. The stretch rows with mismatch are read at 3.3 V only. What
+stays outside a limit, or was only estimated, is listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |
 |---|---|---|---|
-| recovery from a thermal trip into 1 Ohm at LIM 3, slow_cold (project row tsd_recovery_short) | 2.01 us | 2 us | `doc/notes/tsd-recovery-short.md`, `signoff/pending` |
-| overload settle above the rated 125 C (no row): the 1 Ohm sink short at slow_cold's process and supply at 169 C | 2.03 us | 2 us at the rated corners | `doc/design_review.rst`, row T2 |
+| overload settle above the rated 125 C (no row): the step bench at slow_cold's process and supply at 168.8 C, the worst case (the 1.05 x sink, e; the 1 Ohm sink short, 2.03 us before the DAC's idle clamp, now 0.76 us) | 1.92 us (`signoff sim signoff/guepard.toml step --corner slow_cold --at case=0 --at temp=168.8`, commit 0d6f276) | 2 us at the rated corners | `doc/design_review.rst`, row T2 |
 | CPU time of one start-up run | 129 s, extracted core (57 s at commit 2d75bc3, before gd_tsd) | 30 s | `runs/cpu.md` |
 | CPU time of one model run, typical | 331 s | 4 min | `runs/cpu.md` |
 | CPU time of one trim corner run, typical | 287 s | 3 min ("guepard-drive: architecture and budgets", section 9), 5 min (section 11) | `runs/cpu.md` |

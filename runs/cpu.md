@@ -1,5 +1,13 @@
 # CPU time
 
+## Whole CI, commit 95e692c
+
+`bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin
+HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, timed by `/usr/bin/time`: 11962 s user
+(199 CPU-minutes), 44:20.20 of wall time on the 8 cores. The IP now holds the DAC's
+idle clamp (3 MOS, 2 rppd halves) and gd_cmp's cut signals (4 MOS), and the step bench
+adds case 3 at four points.
+
 ## Per-run tally, commit 0e97cda
 
 The whole circuit holds 424 MOS instances in its schematic: the 402 of the split-code

@@ -2,7 +2,7 @@
 
 Copied from build/signoff/guepard/spec/table.md, build/signoff/core/spec/table.md and
 build/signoff/sense_rc/spec/table.md, which `signoff run` writes for each configuration;
-the run is the CI run of commit 0e97cda (`.ci/run` in a fresh clone, run with `env -i
+the run is the CI run of commit 95e692c (`.ci/run` in a fresh clone, run with `env -i
 PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, 2026-12-23). In
 signoff/guepard.toml every bench simulates the five drawn cells (gd_sense_src,
 gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from their extracted, finger-merged netlists
@@ -11,53 +11,50 @@ signoff calls that mix "on the schematic". signoff/sense_rc.toml judges the two 
 on Magic's extraction with wire resistance. The model rows judge model/gd_model.sv with its
 parameters from block runs at the same corner; the logic and flow rows run once. Every row
 is at typical, slow_cold and fast_hot unless it says otherwise. signoff/core.toml and
-signoff/sense_rc.toml ended on SIGNOFF PASS. signoff/guepard.toml ended on SIGNOFF FAIL:
-the step bench at typical with 100 pF stopped on a time step collapse, so
-overload_settle_short and limit_loop_stability had no value there
-(`doc/notes/step-timestep-tsd.md`; the bench's rerun on the next commit, `signoff sim
-signoff/guepard.toml step`, met both rows at every corner and load: 1.60 us and 0.16 % at
-worst), and tsd_recovery_short, listed in signoff/pending, read 2.010 us at slow_cold.
+signoff/sense_rc.toml ended on SIGNOFF PASS; signoff/guepard.toml met every row and ended on
+SIGNOFF FAIL on the planted fault replica_two_units_model, which signoff/pending now lists.
 
 ## signoff/guepard.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -1.9663 | % | slow_cold | -1.9663 | 1.1457 | met on the schematic |
-| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -2.0145 | % | slow_cold | -2.0145 | 1.7189 | met on the schematic |
-| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -2.1719 | % | typical temp=125 sample 4 | -2.1719 | 1.5023 | met on the schematic |
-| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -4.6462 | % | typical temp=-40 sample 3 | -4.6462 | 3.2814 | met on the schematic |
-| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -2.1719 | % | typical temp=125 sample 4 | -2.1719 | 1.5023 | met on the schematic (stretch) |
-| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | -4.6462 | % | typical temp=-40 sample 3 | -4.6462 | 3.2814 | met on the schematic (stretch) |
-| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.6017 | us | fast_hot | 1.3177 | 1.6017 | met on the schematic |
-| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 |  | % |  |  |  | not measured |
-| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 72.1 | deg | fast_hot cl=1n rl=1T | 72.1 | 87.66 | met on the schematic |
+| source limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -1.967 | % | slow_cold | -1.967 | 1.144 | met on the schematic |
+| sink limit at the 20 mA code after trim, error against 20 mA | at least -10, at most 10 | -2.0151 | % | slow_cold | -2.0151 | 1.7178 | met on the schematic |
+| as limit_source, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -2.0497 | % | typical temp=125 sample 11 | -2.0497 | 1.9547 | met on the schematic |
+| as limit_sink, 12 fixed mismatch seeds, each trimmed at 27 C and measured at -40 and 125 C | at least -10, at most 10 | -4.108 | % | typical temp=-40 sample 3 | -4.108 | 3.7143 | met on the schematic |
+| stretch: source limit within 5% after trim, with mismatch | at least -5, at most 5 | -2.0497 | % | typical temp=125 sample 11 | -2.0497 | 1.9547 | met on the schematic (stretch) |
+| stretch: sink limit within 5% after trim, with mismatch | at least -5, at most 5 | -4.108 | % | typical temp=-40 sample 3 | -4.108 | 3.7143 | met on the schematic (stretch) |
+| after an overload step at the 20 mA code into 1 nF, output current within 20% of the limit | at most 2 | 1.4903 | us | slow_cold | 1.0516 | 1.4903 | met on the schematic |
+| current-limit loop: peak-to-peak output current in steady limit, over its mean | at most 5 | 0.61093 | % | fast_hot cl=100p | 0.20752 | 0.61093 | met on the schematic |
+| unity gain, 100 pF and 1 nF, each with and without 1 kOhm to mid-supply | at least 45 | 72.09 | deg | fast_hot cl=1n rl=1T | 72.09 | 87.66 | met on the schematic |
 | phase margin of the source sense mirror's regulated-cascode loop, worst operating point | at least 45 | 72.6 | deg | fast_hot | 72.6 | 86.94 | met on the schematic |
-| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 | 77.68 | deg | fast_hot | 77.68 | 82.31 | met on the schematic |
-| open-loop DC gain into 1 kOhm | at least 60 | 93.926 | dB | typical | 93.926 | 97.603 | met on the schematic |
-| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 15.405 | us | slow_cold | 13.23 | 15.405 | met on the schematic |
+| phase margin of the sink sense mirror's regulated-cascode loop, worst operating point | at least 45 | 75.03 | deg | typical | 75.03 | 82.33 | met on the schematic |
+| open-loop DC gain into 1 kOhm | at least 60 | 95.719 | dB | typical | 95.719 | 105.39 | met on the schematic |
+| power-up of the whole circuit: time until the follower output stays within 10 mV of its input | at most 20 | 15.11 | us | slow_cold | 13.23 | 15.11 | met on the schematic |
 | VDD - OUT while a bench source draws 20 mA out, at the 40 mA code | at most 300 | 178.09 | mV | slow_cold | 178.09 | 178.09 | met on the schematic |
 | OUT - VSS while a bench source pushes 20 mA in, at the 40 mA code | at most 300 | 100.07 | mV | slow_cold | 100.07 | 100.07 | met on the schematic |
-| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.87013 | mA | typical | 0.87013 | 0.87013 | met on the schematic |
-| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.04542 | mV | typical | 0.04542 | 0.04542 | met on the schematic |
-| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.04542 | mV | typical | 0.030047 | 0.04542 | met on the schematic |
-| real-number model against transistors on limit current | at least -5, at most 5 | 0.3763 | % | slow_cold | 0.1243 | 0.3763 | met on the schematic |
-| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 2.2142 | mV | typical, sigma of 30 samples | 2.2142 | 2.2142 | met on the schematic (stretch) |
+| supply and bias current at the 20 mA code, from a transient | at most 1.5 | 0.98715 | mA | typical | 0.98715 | 0.98715 | met on the schematic |
+| whole circuit: follower error after steps and after an overload short is released | at most 5 | 0.019738 | mV | typical | 0.019738 | 0.019738 | met on the schematic |
+| whole circuit at every corner: follower error after steps and after an overload short is released | at most 10 | 0.019738 | mV | typical | 0.013406 | 0.019738 | met on the schematic |
+| real-number model against transistors on limit current | at least -5, at most 5 | 0.3775 | % | slow_cold | 0.1313 | 0.3775 | met on the schematic |
+| stretch: input offset sigma over 30 fixed mismatch seeds | at most 3 | 2.2055 | mV | typical, sigma of 30 samples | 2.2055 | 2.2055 | met on the schematic (stretch) |
 | failed checks of the trim logic's bench, SAR from either end of the range included | at most 0 | 0 |  | typical | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routing and DRC violations of the trim logic after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.1786 | ns | typical | 0.1786 | 0.1786 | met |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.0977 | ns | typical | 0.0977 | 0.0977 | met |
-| current-limit loop broken at the comparator's sense input (current injection between the sense cascode's drain and the comparison node), 1.05 x the limit; case 1, 2 source at LIM 0, 7; case 3, 4 sink at LIM 0, 7 (R1, R2, C3) | at least 60 | 61.91 | deg | fast_hot case=1 cl=100p | 61.91 | 90.13 | met on the schematic |
-| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 |  | us |  |  |  | not measured |
-| source limit after trim, OUT shorted to VSS through 1 Ohm, the follower at VDD/2 + 0.25 V | at least -10, at most 10 | 3.2876 | % | fast_hot | 1.7875 | 3.2876 | met on the schematic |
-| sink limit after trim, OUT shorted to VDD through 1 Ohm, the follower at VDD/2 - 0.25 V | at least -10, at most 10 | 6.6615 | % | fast_hot | 4.0879 | 6.6615 | met on the schematic |
-| the model's source limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range, so that one trim serves it | at least -16, at most 15 | 3.3163 | % | fast_hot | 0.6172 | 3.3163 | met on the schematic |
-| the model's sink limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range | at least -16, at most 15 | 3.8981 | % | fast_hot | 0.5909 | 3.8981 | met on the schematic |
-| source limit at LIM_SRC 7, LIM_SNK 0 after the corner's own trim, against 40 mA (worse of 1 Ohm and 1.1 x) | at least -10, at most 10 | 1.2628 | % | fast_hot | -1.192 | 1.2628 | met on the schematic |
-| sink limit at LIM_SRC 0, LIM_SNK 7 after the corner's own trim, against 40 mA (worse of 1 Ohm and 1.1 x) | at least -10, at most 10 | 1.6247 | % | fast_hot | -1.2647 | 1.6247 | met on the schematic |
-| the 5 mA side of the split cases after trim: source at LIM_SRC 0, LIM_SNK 7 and sink at LIM_SRC 7, LIM_SNK 0, the worse | at least -10, at most 10 | -6.7485 | % | typical | -6.7485 | -6.3579 | met on the schematic |
-| the source current in limit (LIM_SRC 3, 1 Ohm to VDD/2, 1 nF) while LIM_SNK steps 0 -> 7 -> 0: the largest deviation in the 5 us after each step from its value before, in % of 20 mA | at least -5, at most 5 | -1.2288 | % | fast_hot case=1 | -1.2288 | -1.1172 | met on the schematic |
-| the mirror of code_change_undisturbed: the sink current in limit (LIM_SNK 3, 1 Ohm to VDD/2, 1 nF) while LIM_SRC steps 0 -> 7 -> 0, in % of 20 mA | at least -5, at most 5 | -0.14062 | % | fast_hot case=2 | -0.14062 | -0.12662 | met on the schematic |
+| current-limit loop broken at the comparator's sense input (current injection between the sense cascode's drain and the comparison node), 1.05 x the limit; case 1, 2 source at LIM 0, 7; case 3, 4 sink at LIM 0, 7 (R1, R2, C3) | at least 60 | 60.87 | deg | slow_cold case=4 cl=100p | 60.87 | 88.19 | met on the schematic |
+| a 1 Ohm short to VDD/2, source and sink, at both loads: the output current within 20 % of the DC limit at the same corner and code | at most 2 | 0.80725 | us | fast_hot cl=1n | 0.70619 | 0.80725 | met on the schematic |
+| as overload_settle at 125 C and both supply ends, typical and slow transistors: the sink stepped at 1.45, 1.5 and 1.6 x the dc limit into 1 nF, within 20 % of its final current | at most 2 | 1.1672 | us | slow_cold case=3 temp=125 vdd=3.0 | 0.98852 | 1.1672 | met on the schematic |
+| source limit after trim, OUT shorted to VSS through 1 Ohm, the follower at VDD/2 + 0.25 V | at least -10, at most 10 | 3.2876 | % | fast_hot | 1.7898 | 3.2876 | met on the schematic |
+| sink limit after trim, OUT shorted to VDD through 1 Ohm, the follower at VDD/2 - 0.25 V | at least -10, at most 10 | 6.6628 | % | fast_hot | 4.0913 | 6.6628 | met on the schematic |
+| the model's source limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range, so that one trim serves it | at least -16, at most 15 | 3.3167 | % | fast_hot | 0.6182 | 3.3167 | met on the schematic |
+| the model's sink limit at the 20 mA code, TRIM 16, against 20 mA: within the trim range | at least -16, at most 15 | 3.8998 | % | fast_hot | 0.5919 | 3.8998 | met on the schematic |
+| source limit at LIM_SRC 7, LIM_SNK 0 after the corner's own trim, against 40 mA (worse of 1 Ohm and 1.1 x) | at least -10, at most 10 | 1.2621 | % | fast_hot | -1.1923 | 1.2621 | met on the schematic |
+| sink limit at LIM_SRC 0, LIM_SNK 7 after the corner's own trim, against 40 mA (worse of 1 Ohm and 1.1 x) | at least -10, at most 10 | 1.625 | % | fast_hot | -1.2648 | 1.625 | met on the schematic |
+| the 5 mA side of the split cases after trim: source at LIM_SRC 0, LIM_SNK 7 and sink at LIM_SRC 7, LIM_SNK 0, the worse | at least -10, at most 10 | -6.7548 | % | typical | -6.7548 | -6.3715 | met on the schematic |
+| the source current in limit (LIM_SRC 3, 1 Ohm to VDD/2, 1 nF) while LIM_SNK steps 0 -> 7 -> 0: the largest deviation in the 5 us after each step from its value before, in % of 20 mA | at least -5, at most 5 | 1.9406 | % | fast_hot case=1 | 1.7926 | 1.9406 | met on the schematic |
+| the mirror of code_change_undisturbed: the sink current in limit (LIM_SNK 3, 1 Ohm to VDD/2, 1 nF) while LIM_SRC steps 0 -> 7 -> 0, in % of 20 mA | at least -5, at most 5 | -0.18256 | % | slow_cold case=2 | -0.18256 | -0.17875 | met on the schematic |
 | the SAR ended on code 0 or 31 (TRIM_FAIL) | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | as trim_fail, the 12 fixed mismatch seeds of limit_source_mismatch | at most 0 | 0 |  | typical temp=-40 sample 1 | 0 | 0 | met on the schematic |
 | SAR trials whose flag still moved in the last 4 us before the strobe | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
@@ -69,8 +66,8 @@ worst), and tsd_recovery_short, listed in signoff/pending, read 2.010 us at slow
 | gd_tsd's own supply current, the most from -40 C to 0.2 C under its trip (the pulls still off) | at most 15 | 11.667 | uA | typical | 10.369 | 11.667 | met on the schematic |
 | trip less release | at least 10, at most 25 | 12.477 | C | slow_cold | 12.477 | 13.484 | met on the schematic |
 | output current 10 C above the corner's trip, follower asking to source and to sink into 1 Ohm to VDD/2, the larger | at most 100 | 0.8211 | uA | slow_cold | 0.637 | 0.8211 | met on the schematic |
-| started tripped (FLAG_TSD and the gain nodes held for the operating point) 2 C under the corner's release: follower to VDD/2 + 0.25 V into 1 nF and 1 kOhm, error within 10 mV | at most 20 | 1.4584 | us | slow_cold | 0.8679 | 1.4584 | met on the schematic |
-| as tsd_recovery into 1 Ohm to VDD/2 at LIM 3: the output current within 20 % of its final (limited) value; the peak is printed as tsd.recovery_peak_ma (W5) | at most 2 | 2.0105 | us | slow_cold | 1.4486 | 2.0105 | missed on the schematic |
+| started tripped (FLAG_TSD and the gain nodes held for the operating point) 2 C under the corner's release: follower to VDD/2 + 0.25 V into 1 nF and 1 kOhm, error within 10 mV | at most 20 | 1.4521 | us | slow_cold | 0.8658 | 1.4521 | met on the schematic |
+| as tsd_recovery into 1 Ohm to VDD/2 at LIM 3: the output current within 20 % of its final (limited) value; the peak is printed as tsd.recovery_peak_ma (W5) | at most 2 | 1.7752 | us | slow_cold | 1.1852 | 1.7752 | met on the schematic |
 
 ## signoff/core.toml
 
@@ -82,9 +79,9 @@ worst), and tsd_recovery_short, listed in signoff/pending, read 2.010 us at slow
 | sink sense mirror, pair at 2 mA (20 mA in), OUT = VDD/2: 100 (20 I_replica - I_pair) / I_pair, extracted | at least -0.5, at most 0.5 | 0.12746 | % | slow_cold | -0.011026 | 0.12746 | met |
 | the same ratio at the bottom of the sink sense range, OUT = 0.2 V | at least -1, at most 1 | 0.34756 | % | fast_hot | 0.0028474 | 0.34756 | met |
 | the same ratio at the top of the sink sense range, OUT = VDD/2 + 0.3 V | at least -1, at most 1 | 0.14494 | % | slow_cold | -0.00067547 | 0.14494 | met |
-| current comparator, LIM 3 preload of 100 uA from a bench source into each half: sense current at which each half's pull reaches the loop's steady 12 uA; 100 (sink trip - source trip) / preload, extracted | at least -0.5, at most 0.5 | 0.23586 | % | fast_hot | 0.18582 | 0.23586 | met |
-| LIM 3, TRIM 16: 100 (PRE_SNK - PRE_SRC) / PRE_SRC with each output at its comparison node in limit (the comparator's diodes, sense stand-ins at the preload plus the steady excess), extracted | at least -0.5, at most 0.5 | 0.045673 | % | fast_hot | 0.0013956 | 0.045673 | met |
-| LIM_SRC 3, TRIM 16, LIM_SNK stepping 0 -> 7 -> 0 (10 ns edges, 6 us each): 100 (PRE_SRC - its value before the first step) / that value at its largest, signed; both outputs on gd_cmp's comparison nodes with the floors, the source sense stand-in at the preload plus the steady excess, none into the idle sink half, extracted | at least -2, at most 2 | 0.69125 | % | slow_cold | -0.59021 | 0.69125 | met |
+| current comparator, LIM 3 preload of 100 uA from a bench source into each half: sense current at which each half's pull reaches the loop's steady 12 uA; 100 (sink trip - source trip) / preload, extracted | at least -0.5, at most 0.5 | 0.23695 | % | fast_hot | 0.18656 | 0.23695 | met |
+| LIM 3, TRIM 16: 100 (PRE_SNK - PRE_SRC) / PRE_SRC with each output at its comparison node in limit (the comparator's diodes, sense stand-ins at the preload plus the steady excess), extracted | at least -0.5, at most 0.5 | 0.045774 | % | fast_hot | 0.0014376 | 0.045774 | met |
+| LIM_SRC 3, TRIM 16, LIM_SNK stepping 0 -> 7 -> 0 (10 ns edges, 6 us each): 100 (PRE_SRC - its value before the first step) / that value at its largest, signed; both outputs on gd_cmp's comparison nodes with the floors, the source sense stand-in at the preload plus the steady excess, none into the idle sink half, extracted | at least -2, at most 2 | -1.32 | % | slow_cold | -1.32 | -1.0714 | met |
 | thermal shutdown alone with gd_bias, temperature swept up from -40 C: the temperature at which TSD crosses VDD/2, extracted; the limit is the top of the 130 to 190 C trip window that the release and trip rows of the whole circuit hold | at most 190 | 184.73 | C | slow_cold | 152.74 | 184.73 | met |
 
 ## signoff/sense_rc.toml

@@ -33,3 +33,27 @@ within 0.002 % at every point of the ramp at ff, 3.6 V, 125 C, LIM_SNK 3 and 0 (
 part way, XMP1 near 0.5 uA, short of the 2 uA floor at which the pull can act), and as in
 attempt 4 at the other two points.
 
+
+| figure (attempt 5, extracted core, CI run of commit 95e692c) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| overload_settle_sink_hot, 125 C, 3.0 / 3.6 V (tt transistors at typical, ss at slow_cold) | 0.994 / 0.989 us | 1.167 / 1.161 us | |
+| overload_settle, default case | 1.052 us | 1.490 us | 1.166 us |
+| overload_settle_short | 0.709 us | 0.756 us | 0.807 us |
+| limit_loop_stability | 0.32 % | 0.21 % | 0.61 % |
+| code_change_undisturbed (case 1) | +1.87 % | +1.79 % | +1.94 % |
+| code_change_undisturbed_sink (case 2) | -0.18 % | -0.18 % | -0.18 % |
+| limit_loop_pm, the worst | 62.8 deg | 60.9 deg | 61.2 deg |
+| quiescent | 0.987 mA | | |
+
+Cost: the clamp carries the whole sink preload while both halves are idle, so the
+quiescent current at the 20 mA code rose by about 0.1 mA. With the source in limit the
+idle sink still collapses, so a step straight from a source overload into a sink overload
+starts the sink from the collapsed state (a reading by a reviewer found 1.89 us at ss,
+3.6 V, 125 C through 10 Ohm, set by the current's passage from source to sink). Each
+source entry or exit connects or cuts the clamp, psc moves about 0.25 V and kicks ya
+through XMPC's gate capacitance (about 0.16 V), so the source current in limit drifts for
+several microseconds: the ripple of the step bench rose from 0.04 to 0.32 % at typical and
+from 0.07 to 0.61 % at fast_hot. The worst case of case 1 moved from the first code step
+(-1.84 % at typical) to the second (+1.87 %), and the worst limit-loop margin at slow_cold
+from 61.8 to 60.9 degrees. The operating points of two decks needed more iterations with
+the clamp (`benches/tsd_off.sp`, the limit sweeps of `benches/trim.py`).

@@ -34,9 +34,7 @@ about 0.55 us, the ramp of GP from VDD, and the loop's late engagement does the 
 the extracted gd_tsd the recovery reads 2.029 us at slow_cold (`signoff sim
 signoff/guepard.toml tsd --corner slow_cold`).
 
-The comparison node held near its in-limit point while its half has no sensed current
-(the idle-half hold, "guepard-drive: architecture and budgets", section 11) is the fix
-that acts where the delay arises; the reviewer's estimate with the pull engaging at
-1.48 us is a peak of about 23 mA and 1.3 to 1.5 us. Until it is built the row stays in
-`signoff/pending` with its figure, and the overload rows above the rated 125 C are not
-judged anywhere.
+The idle hold of the comparator's lag node (`doc/notes/overload-settle-heavy.md`) brought
+the recovery to 1.45 us at typical and 1.77 us at slow_cold, and the row was met; the idle
+clamp of the DAC's psc (`doc/notes/sink-entry-collapse.md`) came after. The overload rows
+above the rated 125 C are not judged anywhere.
