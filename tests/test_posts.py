@@ -355,38 +355,40 @@ def test_step_hot_source_sign_is_not_a_peak(tmp_path):
     assert out["peak_k_ma"] < 0
 
 
-@pytest.mark.parametrize("missing", ["step_hot_wave.txt", "step_dc_snk.txt"])
-def test_step_hot_missing_file(tmp_path, missing):
-    _write_hot(tmp_path, HOT_K)
+def _write_default(run_dir):
+    _write_step(run_dir, CASES_A)
+
+
+def _write_hot_k(run_dir):
+    _write_hot(run_dir, HOT_K)
+
+
+DEFAULT = (_write_default, post_step.figures, None, DC_SNK)
+HOT = (_write_hot_k, post_step.figures_hot, "3", DC_HOT)
+
+
+@pytest.mark.parametrize("bench, missing", [(DEFAULT, "step_wave.txt"),
+                                            (DEFAULT, "step_dc_src.txt"),
+                                            (DEFAULT, "step_dc_snk.txt"),
+                                            (HOT, "step_hot_wave.txt"),
+                                            (HOT, "step_dc_snk.txt")])
+def test_step_missing_file(tmp_path, bench, missing):
+    write, figures, case, _ = bench
+    write(tmp_path)
     (tmp_path / missing).unlink()
     with pytest.raises(MeasError, match="no such file"):
-        post_step.figures_hot(tmp_path)
-    r = _run("post_step.py", tmp_path, case="3")
+        figures(tmp_path)
+    r = _run("post_step.py", tmp_path, case=case)
     assert r.returncode != 0 and "MeasError" in r.stderr and r.stdout == ""
 
 
-def test_step_hot_dc_with_two_points(tmp_path):
-    _write_hot(tmp_path, HOT_K)
-    _write_real(tmp_path / "step_dc_snk.txt", [0.0, 1.0], [DC_HOT, DC_HOT])
+@pytest.mark.parametrize("bench", [DEFAULT, HOT], ids=["default", "hot"])
+def test_step_dc_file_with_two_points(tmp_path, bench):
+    write, figures, _, dc = bench
+    write(tmp_path)
+    _write_real(tmp_path / "step_dc_snk.txt", [0.0, 1.0], [dc, dc])
     with pytest.raises(MeasError, match="one operating point"):
-        post_step.figures_hot(tmp_path)
-
-
-@pytest.mark.parametrize("missing", ["step_wave.txt", "step_dc_src.txt", "step_dc_snk.txt"])
-def test_step_missing_file(tmp_path, missing):
-    _write_step(tmp_path, CASES_A)
-    (tmp_path / missing).unlink()
-    with pytest.raises(MeasError, match="no such file"):
-        post_step.figures(tmp_path)
-    r = _run("post_step.py", tmp_path)
-    assert r.returncode != 0 and "MeasError" in r.stderr and r.stdout == ""
-
-
-def test_step_dc_file_with_two_points(tmp_path):
-    _write_step(tmp_path, CASES_A)
-    _write_real(tmp_path / "step_dc_snk.txt", [0.0, 1.0], [DC_SNK, DC_SNK])
-    with pytest.raises(MeasError, match="one operating point"):
-        post_step.figures(tmp_path)
+        figures(tmp_path)
 
 
 @pytest.mark.parametrize("garble", ["text", "nan", "two_vectors", "ragged", "empty"])
