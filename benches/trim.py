@@ -44,6 +44,8 @@ T_STEP = 50e-9           # print step (and largest time step) of the transient
 # One dc sweep of k from K_MAX down to 0 sets R = 10^(S_LOG u), u = k up to K_FINE and
 # COARSE a step beyond. Both read points fall on swept integers, so that neither is
 # interpolated across the limit's knee, and every point starts from the one before.
+# K_SUB: the finest grid of k, half steps on a second try (see TRIES)
+K_SUB = 2
 K_OVL = 106
 K_FINE = 150
 COARSE = 3
@@ -60,9 +62,11 @@ SPLIT = (("split_src_pct", "src", 7, 0, 40e-3),
          ("split_low_pct", "snk", 7, 0, 5e-3))
 
 SPICE_OPTIONS = ".option num_threads=1 method=gear reltol=1e-4"
-# A load sweep that stops where a half enters limit and the DAC's idle clamp lets go is run
-# once more with itl2 500. Given to every sweep, itl2 500 made them several times slower.
-RETRY_OPTIONS = SPICE_OPTIONS + " itl2=500"
+# (steps of k per unit, options) of each try of a load sweep, the next only when one stops.
+# Where a half enters limit and the DAC's idle clamp lets go, a point can find no operating
+# point from the one before, and the fall-back transient op can fail too; half steps take
+# another path across. Given to every sweep, itl2 500 made them several times slower.
+TRIES = ((1, SPICE_OPTIONS), (K_SUB, SPICE_OPTIONS), (K_SUB, SPICE_OPTIONS + " itl2=500"))
 
 
 class RunError(RuntimeError):
@@ -125,14 +129,15 @@ def _check_supply(v, want, what):
 
 
 def load_r(k):
-    """Load resistance (Ohm) at the sweep's points k (integers; see K_FINE, COARSE,
-    S_LOG). MeasError unless k are integers and R strictly decreases along the sweep."""
+    """Load resistance (Ohm) at the sweep's points k (multiples of 1/K_SUB; see K_FINE,
+    COARSE, S_LOG). MeasError unless k are on that grid and R strictly decreases along the
+    sweep."""
     k = np.asarray(k, dtype=float)
     if k.ndim != 1 or k.size < 2 or not np.all(np.isfinite(k)):
         raise MeasError("load sweep: need at least 2 finite points")
-    n = np.round(k)
+    n = np.round(k * K_SUB) / K_SUB
     if np.any(np.abs(k - n) > 1e-6):
-        raise MeasError("load sweep: the swept source is not on integers")
+        raise MeasError(f"load sweep: the swept source is not on steps of 1/{K_SUB}")
     u = np.minimum(n, K_FINE) + COARSE * np.maximum(n - K_FINE, 0)
     r = 10.0 ** (S_LOG * u)
     if not np.all(np.diff(r) < 0):
@@ -196,10 +201,10 @@ def _levels(lim_src, lim_snk, trim, test):
     return d
 
 
-def _common(title, header, netlist, override):
+def _common(title, header, netlist, override, options=SPICE_OPTIONS):
     lines = [f"* {title}", f".include {header}"]
     lines += override
-    lines += [f".include {netlist}", f".include {TOP}", SPICE_OPTIONS,
+    lines += [f".include {netlist}", f".include {TOP}", options,
               "Vdd vdd 0 {vdd}",
               "Vddd vddd 0 {vddd}",
               "* ibias source",
@@ -238,18 +243,21 @@ def trial_deck(prev, trial, header, netlist, data):
 
 
 def measure_deck(side, trim, header, netlist, data, rail=False, lim_src=LIM_CODE,
-                 lim_snk=LIM_CODE):
+                 lim_snk=LIM_CODE, sub=1, options=SPICE_OPTIONS):
     """Deck of the limit measurement at the corner, TEST 0, side 'src' or 'snk', at the
-    codes lim_src and lim_snk (LIM 3 each unless given).
+    codes lim_src and lim_snk (LIM 3 each unless given), k in steps of 1/sub.
 
     With rail, the sweep goes on past 1 Ohm while the load's far end moves to the far rail,
     so that the short is reached from the limit by continuation.
     """
     if side not in ("src", "snk"):
         raise MeasError(f"side must be src or snk, got {side!r}")
+    if sub not in (1, K_SUB):
+        raise MeasError(f"steps of k must be 1 or 1/{K_SUB}, got 1/{sub}")
     sign = "+" if side == "src" else "-"
     lines = _common(f"{'rail short' if rail else 'limit measurement'}: {side}, TRIM {trim}, "
-                    f"TEST = 0, LIM_SRC = {lim_src}, LIM_SNK = {lim_snk}", header, netlist, [])
+                    f"TEST = 0, LIM_SRC = {lim_src}, LIM_SNK = {lim_snk}", header, netlist, [],
+                    options)
     lines += [f"Vin vin 0 {{vdd/2 {sign} {DV_FOLLOW:g}}}",
               f"* load, {10 ** (S_LOG * _u(K_MAX)):.0f} Ohm at k = {K_MAX} down to 1 Ohm at k = 0",
               "Vam out ld 0",
@@ -269,7 +277,8 @@ def measure_deck(side, trim, header, netlist, data, rail=False, lim_src=LIM_CODE
         end = 0
     lv = _levels(lim_src, lim_snk, trim, 0)
     lines += _pin_sources(lv, lv, "vddd")
-    lines += [".control", f"dc Vk {K_MAX} {end} -1", f"wrdata {data} i(vam) v(vdd)",
+    lines += [".control", f"dc Vk {K_MAX} {end} {-1 / sub:g}",
+              f"wrdata {data} i(vam) v(vdd)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -372,13 +381,20 @@ def sweep(cfg, side, trim, rail, lim_src=LIM_CODE, lim_snk=LIM_CODE):
     if (lim_src, lim_snk) != (LIM_CODE, LIM_CODE):
         name += f"_s{lim_src}k{lim_snk}"
     data = f"{name}.txt"
-    text = measure_deck(side, trim, cfg.header, cfg.netlist, data, rail, lim_src, lim_snk)
-    try:
-        run_deck(cfg.dir, name, text, [data], cfg.temp)
-    except RunError as e:
-        print(f"trim: {e}; again with {RETRY_OPTIONS}", file=sys.stderr)
-        run_deck(cfg.dir, name, text.replace(SPICE_OPTIONS, RETRY_OPTIONS, 1), [data],
-                 cfg.temp)
+    for n, (sub, options) in enumerate(TRIES, start=1):
+        text = measure_deck(side, trim, cfg.header, cfg.netlist, data, rail, lim_src, lim_snk,
+                            sub, options)
+        try:
+            run_deck(cfg.dir, name, text, [data], cfg.temp)
+            break
+        except RunError as e:
+            if n == len(TRIES):
+                raise
+            log = cfg.dir / f"{name}.log"
+            if log.exists():
+                log.replace(cfg.dir / f"{name}.try{n}.log")
+            print(f"trim: {e}, kept as {name}.try{n}.log; try {n + 1}: k in steps of "
+                  f"1/{TRIES[n][0]}, {TRIES[n][1]}", file=sys.stderr)
     x, (i, vdd) = read_wrdata(cfg.dir / data, nvec=2)
     _check_supply(vdd, cfg.vdd, data)
     # source: current out of OUT (i(vam) > 0); sink: into OUT, its magnitude -i(vam)

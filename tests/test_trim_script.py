@@ -82,6 +82,18 @@ def test_load_r_known_answer():
     assert r[0] / r[1] == pytest.approx(1.0232 ** 3, abs=1e-3)
 
 
+def test_load_r_half_steps():
+    # the deck's half steps: k = 0.5 is half a fine step over 1 Ohm, k = 150.5 half a
+    # coarse one (1.5 fine steps) over k = 150
+    k = np.arange(trim.K_MAX, -0.5, -0.5)
+    r = trim.load_r(k)
+    assert r.size == 403
+    assert r[-2] == pytest.approx(1.0232 ** 0.5, abs=1e-4)
+    at = {float(a): b for a, b in zip(k, r)}
+    assert at[150.5] / at[150.0] == pytest.approx(1.0232 ** 1.5, abs=1e-4)
+    assert at[106.0] == pytest.approx(11.3636, abs=1e-4)                # 1.1 x, unchanged
+
+
 def test_reads_fall_on_sweep_points():
     # the current at the read points is the swept value itself, not an interpolation
     k = np.arange(trim.K_MAX, -1, -1.0)
@@ -96,7 +108,7 @@ def test_reads_fall_on_sweep_points():
 
 
 @pytest.mark.parametrize("k", [[3.0], [0.0, 1.0], [1.0, 1.0], [3.0, float("nan")],
-                               [3.0, 2.5]])
+                               [3.0, 2.75], [3.0, 2.4]])
 def test_load_r_bad(k):
     with pytest.raises(MeasError):
         trim.load_r(k)
@@ -397,13 +409,15 @@ def test_measure_deck_split_codes():
         assert f"Vlim_snk{b} lim_snk{b}_s 0 dc 0" in text
 
 
-@pytest.mark.parametrize("fails", [0, 1, 2])
-def test_sweep_runs_again_with_itl2_once(tmp_path, monkeypatch, fails):
-    """A sweep that stops is run once more with itl2 500; a second stop still fails."""
+@pytest.mark.parametrize("fails", [0, 1, 2, 3])
+def test_sweep_tries_half_steps_then_itl2(tmp_path, monkeypatch, fails):
+    """A sweep that stops is run again in half steps, then in half steps with itl2 500, each
+    stopped try's log kept; a third stop still fails."""
     texts = []
 
     def run(workdir, name, text, data_files, temp):
         texts.append(text)
+        (workdir / f"{name}.log").write_text(f"try {len(texts)}\n")
         if len(texts) <= fails:
             raise trim.RunError(f"{name}.sp: ngspice exit status 1")
         with open(workdir / data_files[0], "w") as f:
@@ -413,13 +427,28 @@ def test_sweep_runs_again_with_itl2_once(tmp_path, monkeypatch, fails):
     monkeypatch.setattr(trim, "run_deck", run)
     cfg = types.SimpleNamespace(dir=tmp_path, header="h.spice", netlist="n.spice", temp=27.0,
                                 vdd=3.3)
-    if fails == 2:
+    if fails == 3:
         with pytest.raises(trim.RunError):
             trim.sweep(cfg, "snk", 16, rail=False)
-        assert len(texts) == 2
+        assert len(texts) == 3
         return
     k, i = trim.sweep(cfg, "snk", 16, rail=False)
     assert len(texts) == fails + 1
-    assert ("itl2=500" in texts[-1]) == (fails == 1)
-    assert "itl2" not in texts[0]
+    steps = ["dc Vk 201 0 -1", "dc Vk 201 0 -0.5", "dc Vk 201 0 -0.5"]
+    for n, text in enumerate(texts):
+        assert steps[n] in text
+        assert ("itl2=500" in text) == (n == 2)
+    for n in range(1, fails + 1):
+        assert (tmp_path / f"lim_snk_t16.try{n}.log").read_text() == f"try {n}\n"
+    assert not (tmp_path / f"lim_snk_t16.try{fails + 1}.log").exists()
     assert list(i) == pytest.approx([0.02, 0.04, 0.06])
+
+
+def test_measure_deck_half_steps():
+    d = trim.measure_deck("src", 16, "h", "n", "a.txt", sub=2)
+    assert "dc Vk 201 0 -0.5" in d
+    r = trim.measure_deck("snk", 16, "h", "n", "a.txt", rail=True, sub=2)
+    assert "dc Vk 201 -50 -0.5" in r
+    for sub in (0, 3, 4):
+        with pytest.raises(MeasError):
+            trim.measure_deck("src", 16, "h", "n", "a.txt", sub=sub)

@@ -21,7 +21,9 @@ after the trial code's edge. The limit is measured at the corner's supply and te
 with TEST = 0 and both codes at 3, the follower at VDD/2 + 0.25 V for the source and
 VDD/2 - 0.25 V for the sink, and the load to VDD/2 swept by one DC sweep from 1 kOhm to
 1 Ohm. At the corners (not in the mismatch samples) four more sweeps at the trimmed code
-read each side with the two codes apart.
+read each side with the two codes apart. A sweep that stops is run again from 1 kOhm in
+half steps, and then in half steps with itl2 500; each stopped try's log is kept as
+NAME.tryN.log. The model bench's sweeps are the same.
 
 | figure | definition | rows |
 |---|---|---|

@@ -55,5 +55,17 @@ through XMPC's gate capacitance (about 0.16 V), so the source current in limit d
 several microseconds: the ripple of the step bench rose from 0.04 to 0.32 % at typical and
 from 0.07 to 0.61 % at fast_hot. The worst case of case 1 moved from the first code step
 (-1.84 % at typical) to the second (+1.87 %), and the worst limit-loop margin at slow_cold
-from 61.8 to 60.9 degrees. The operating points of two decks needed more iterations with
-the clamp (`benches/tsd_off.sp`, the limit sweeps of `benches/trim.py`).
+from 61.8 to 60.9 degrees. The operating point of the shutdown's off deck
+(`benches/tsd_off.sp`) needed more iterations with the clamp.
+
+Under the planted replica of two units, load sweeps of the model bench at typical stopped
+where a half enters limit, and the fall-back transient op failed there too. Once the clamp
+is cut, pk1 and pk2 sit between off switches with only the 1 TOhm shunt to ground; in one
+stopped sweep (sink, LIM 3, k 110.5 to 109.5 in quarter steps) their solved level jumped
+between 0.1 and 2.6 V from point to point. A sweep that stops now runs again in half steps,
+then in half steps with itl2 500 (`benches/trim.py`), and the model bench's time-out is
+15 minutes: under the fault at typical two sweeps ran again and the bench took 450 s alone
+(`signoff sim ... model --corner typical` on a patched copy). An ideal 50 nA into pk1 and
+pk2 held them near 2.7 V and let the LIM 3 sink and LIM 0 source sweeps through in whole
+steps, but the LIM 7 sink sweep still stopped at its limit entry, in whole and half steps,
+so the bleed is not in the circuit.
