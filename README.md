@@ -40,12 +40,13 @@ comparator's flag. A thermal shutdown, gd_tsd, turns the output stage off above 
 
 ## Results
 
-From the CI run of commit 95e692c (`.ci/run` in a fresh clone, run with `env -i
+From the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run with `env -i
 PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, so with Debian's
-python3 first on PATH and an empty HOME, 2026-12-23), about 44 minutes of wall time.
-`signoff/core.toml` and `signoff/sense_rc.toml` ended on `SIGNOFF PASS`;
-`signoff/guepard.toml` met every row and ended on `SIGNOFF FAIL` on one planted fault,
-now in `signoff/pending` (below). In `signoff/guepard.toml` every bench
+python3 first on PATH and an empty HOME, 2026-12-24), about 38 minutes of wall time.
+`signoff/guepard.toml`, `signoff/core.toml` and `signoff/sense_rc.toml` each ended on
+`SIGNOFF PASS`; every row's figures equal those of the CI run of 95e692c, whose
+circuit and benches it shares, save a second try of a load sweep that stops. In
+`signoff/guepard.toml` every bench
 simulates the five drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from
 their extracted netlists and the rest from its schematic with estimated wire loads
 ("extracted core" below); `signoff/core.toml` judges each drawn block alone on its
@@ -100,14 +101,14 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | DRC, LVS of the five drawn cells | clean, match | 0 errors, match | layout | met |
 | stretch: input offset sigma, 30 seeds | <= 3 mV | 2.2 mV | extracted core | met |
 
-Four of the five planted faults are caught: the Miller capacitors at a tenth
-(phase_margin, 16.4 deg), a replica of two units on limit_source (-43.1 %), the thermal
-shutdown's hysteresis switch with its gate on VSS (tsd_hysteresis, 0.0 C), a SAR that tries
-its bits LSB first (logic_bench, 7 failures), and a replica gate strapped to VDD in the
-layout (LVS). The replica of two units on the model's untrimmed limit is not: under it the
-model bench's load sweep at LIM_SRC 0 stops where the source enters limit, and its rerun
-with more iterations takes the bench past its 10 minutes. Open items, with their reasons,
-stand in `signoff/pending`, which CI prints; that fault is the only one. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Not built
+Every planted fault is caught: the Miller capacitors at a tenth (phase_margin, 16.4 deg),
+a replica of two units on limit_source (-43.1 %) and on the model's untrimmed source limit
+(model_untrimmed_source, -50.2 %), the thermal shutdown's hysteresis switch with its gate
+on VSS (tsd_hysteresis, 0.0 C), a SAR that tries its bits LSB first (logic_bench, 7
+failures), and a replica gate strapped to VDD in the layout (LVS). Under the replica of two
+units, two of the model bench's load sweeps at typical stop where a half enters limit and
+pass when run again in half steps. Open items, with their reasons, stand in
+`signoff/pending`, which CI prints; it holds none. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Not built
 yet: the layout of the amplifier, the slices, the bias, the power-on detector and the level
 shifters (the datasheet lists them).
 

@@ -120,9 +120,9 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 95e692c (`.ci/run` in a fresh clone, run
+The figures below come from the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run
 with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
-2026-12-23), unless a row names another run. The view "extracted
+2026-12-24), equal to those of the CI run of 95e692c, unless a row names another run. The view "extracted
 core" is the whole circuit with the five drawn cells simulated from their extracted,
 finger-merged netlists (capacitance only) and the rest from its schematic with estimated
 wire loads. "Extracted block" is one drawn cell alone, "extracted block, RC" the same with
@@ -281,7 +281,7 @@ these figures.
 | output current while tripped | 10 C above the trip | 0 | 0 | 0 | model |
 | output current after the release | 10 us at the release less 2 C, 1 Ohm | 20.44 mA | 20.12 mA | 20.66 mA | model |
 
-The figures come from the model bench at each corner in the CI run of commit 95e692c
+The figures come from the model bench at each corner in the CI run of commit be6f3e9
 (transistor_tsd_trip_c and transistor_tsd_release_c for the block, tsd_trip_c,
 tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
 
@@ -350,7 +350,7 @@ run of the CI run of commit 2d75bc3):
 ## Misses
 
 Every binding row, stretch row and project row is met in the CI run above.
-`signoff/pending` holds one row, a planted fault that the model's row no longer catches. The stretch rows with mismatch are read at 3.3 V only. What
+`signoff/pending` holds none. The stretch rows with mismatch are read at 3.3 V only. What
 stays outside a limit, or was only estimated, is listed here with its best figure.
 
 | item | best figure | limit | where it is recorded |

@@ -1,5 +1,15 @@
 # CPU time
 
+## Whole CI, commit be6f3e9
+
+`bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin
+HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, timed by `/usr/bin/time`: 10344 s user
+(172 CPU-minutes), 38:00.28 of wall time on the 8 cores. The circuit and the first try of
+every load sweep are those of 95e692c. Under the planted replica of two units the model
+bench at typical ran two load sweeps again in half steps, and took 7.6 minutes (02:16:48
+to 02:24:24 by its files), inside its 15; the five faults of signoff/guepard.toml took
+1134 s.
+
 ## Whole CI, commit 95e692c
 
 `bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin

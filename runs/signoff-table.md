@@ -2,17 +2,16 @@
 
 Copied from build/signoff/guepard/spec/table.md, build/signoff/core/spec/table.md and
 build/signoff/sense_rc/spec/table.md, which `signoff run` writes for each configuration;
-the run is the CI run of commit 95e692c (`.ci/run` in a fresh clone, run with `env -i
-PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, 2026-12-23). In
+the run is the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run with `env -i
+PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, 2026-12-24). In
 signoff/guepard.toml every bench simulates the five drawn cells (gd_sense_src,
 gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from their extracted, finger-merged netlists
 (capacitance only) and the rest of the IP from its schematic with estimated wire loads;
 signoff calls that mix "on the schematic". signoff/sense_rc.toml judges the two sense cells
 on Magic's extraction with wire resistance. The model rows judge model/gd_model.sv with its
 parameters from block runs at the same corner; the logic and flow rows run once. Every row
-is at typical, slow_cold and fast_hot unless it says otherwise. signoff/core.toml and
-signoff/sense_rc.toml ended on SIGNOFF PASS; signoff/guepard.toml met every row and ended on
-SIGNOFF FAIL on the planted fault replica_two_units_model, which signoff/pending now lists.
+is at typical, slow_cold and fast_hot unless it says otherwise. All three configurations
+ended on SIGNOFF PASS.
 
 ## signoff/guepard.toml
 
