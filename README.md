@@ -108,8 +108,8 @@ on VSS (tsd_hysteresis, 0.0 C), a SAR that tries its bits LSB first (logic_bench
 failures), and a replica gate strapped to VDD in the layout (LVS). Under the replica of two
 units, two of the model bench's load sweeps at typical stop where a half enters limit and
 pass when run again in half steps. Open items, with their reasons, stand in
-`signoff/pending`, which CI prints; it holds none. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Not built
-yet: the layout of the amplifier, the slices, the bias, the power-on detector and the level
+`signoff/pending`, which CI prints; it holds none. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. Not built yet: the layout of the amplifier, the slices, the bias, the power-on detector and the level
 shifters (the datasheet lists them).
 
 ## What you need

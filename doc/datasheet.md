@@ -122,8 +122,8 @@ more than that rating.
 
 The figures below come from the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run
 with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
-2026-12-24), equal to those of the CI run of 95e692c, unless a row names another run. The view "extracted
-core" is the whole circuit with the five drawn cells simulated from their extracted,
+2026-12-24), equal to those of the CI run of 95e692c, unless a row names another run. The
+view "extracted core" is the whole circuit with the five drawn cells simulated from their extracted,
 finger-merged netlists (capacitance only) and the rest from its schematic with estimated
 wire loads. "Extracted block" is one drawn cell alone, "extracted block, RC" the same with
 wire resistance. "Model" is

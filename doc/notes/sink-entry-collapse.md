@@ -65,7 +65,8 @@ stopped sweep (sink, LIM 3, k 110.5 to 109.5 in quarter steps) their solved leve
 between 0.1 and 2.6 V from point to point. A sweep that stops now runs again in half steps,
 then in half steps with itl2 500 (`benches/trim.py`), and the model bench's time-out is
 15 minutes: under the fault at typical two sweeps ran again and the bench took 450 s alone
-(`signoff sim ... model --corner typical` on a patched copy). An ideal 50 nA into pk1 and
+(`signoff sim ... model --corner typical` on a patched copy); in the CI run of be6f3e9 it
+took 7.6 minutes and read model_untrimmed_source at -49.5 % (-50.2 % at slow_cold). An ideal 50 nA into pk1 and
 pk2 held them near 2.7 V and let the LIM 3 sink and LIM 0 source sweeps through in whole
 steps, but the LIM 7 sink sweep still stopped at its limit entry, in whole and half steps,
 so the bleed is not in the circuit.
