@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/guepard.toml
 SIM_DIR := build/signoff/guepard.sim.function/spec/function/typical
 
-.PHONY: all setup sim test unit signoff gds layout model-sweep trim-logic datasheet-plots clean
+.PHONY: all setup sim test unit signoff gds layout latchup model-sweep trim-logic datasheet-plots clean
 
 # drawn cells: layout/CELL.tcl in Magic, EXTBlock added, extracted by signoff, fingers
 # merged into build/layout/CELL.merged.spice (the view that the benches simulate)
@@ -36,9 +36,9 @@ sim: setup layout
 	signoff sim $(CONFIG) function --corner typical
 	$(PYTHON) tools/plot_function.py $(SIM_DIR)/function_wave.txt doc/function_typical.png
 
-# The tests: the measurement code and the cells' own checks, the layout, then the
-# sign-off of every configuration, whole.
-test: unit layout signoff
+# The tests: the measurement code and the cells' own checks, the layout and its latch-up
+# ties, then the sign-off of every configuration, whole.
+test: unit layout latchup signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -66,6 +66,11 @@ layout: gds
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice \
 	    build/layout/$$cell.merged.spice || exit 1; \
 	done
+
+# LU.b read point by point: every part of N+Activ outside NWell within 20 um of a
+# substrate tie (the kit's deck passes a diffusion that reaches a tie anywhere)
+latchup: layout
+	$(PYTHON) -m meas.latchup $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # records too long for CI, committed under runs/ and doc/
 model-sweep: layout

@@ -286,8 +286,9 @@ proc single {side type w l nf x0 yedge nets} {
     put $def $xc $yc
     tap_rail $side [expr {$x0 - 0.2}] $xr $yt
     set rails $yt
-    # a tall pmos gets a second tie above it (LU.a: p+ within 20 um of a well tie)
-    if {$type eq "pmos" && $w > 15} {
+    # a tall device gets a second tie above it (LU.a, LU.b: every part of its diffusion
+    # within 20 um of a tie)
+    if {$w > 15} {
         lappend rails [expr {$yc + $w / 2.0 + 0.97}]
         tap_rail $side [expr {$x0 - 0.2}] $xr [lindex $rails end]
     }
@@ -432,9 +433,9 @@ set x [matched n nmos $ncas_w $ncas_l [expr {$x + $block_gap}] $yedge(n) {
 set x [single n nmos $fcas_w $fcas_l 1 [expr {$x + $block_gap}] $yedge(n) {FRF_SRC xa frfd}]
 set x [resistor n $res_w $rn_l [expr {$x + $block_gap}] $yedge(n) {xa xb}]
 
-# charge compensation on xb, and the code inverters' nmos
-foreach i {0 1 2} k {1 2 4} {
-    set x [single n nmos [expr {$ncomp_w * $k}] $ncomp_l 1 [expr {$x + $block_gap}] $yedge(n) [list srcb$i xb srcb$i]]
+# charge compensation on xb in fingers of the smallest, as on yb; and the code inverters' nmos
+foreach i {0 1 2} nf {1 2 4} {
+    set x [single n nmos $ncomp_w $ncomp_l $nf [expr {$x + $block_gap}] $yedge(n) [list srcb$i xb srcb$i]]
 }
 foreach half {src snk} code {LIM_SRC LIM_SNK} {
     foreach i {0 1 2} {

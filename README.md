@@ -99,6 +99,7 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | comparator sink against source trip | +-0.5 % | +0.24 % (fast_hot) | extracted block | met |
 | thermal shutdown trip, gd_tsd alone (project row) | <= 190 C | 184.7 C (slow_cold) | extracted block | met |
 | DRC, LVS of the five drawn cells | clean, match | 0 errors, match | layout | met |
+| LU.b, each part of N+Activ from a substrate tie, five drawn cells (own check, `make latchup`) | <= 20 um | 0 parts beyond | layout | met |
 | stretch: input offset sigma, 30 seeds | <= 3 mV | 2.2 mV | extracted core | met |
 
 Every planted fault is caught: the Miller capacitors at a tenth (phase_margin, 16.4 deg),
@@ -132,8 +133,10 @@ shifters (the datasheet lists them).
   typical (the whole circuit with gd_trim_ctrl through d_cosim, as a follower through a
   10 Ohm overload, source then sink), and plots OUT and the output current to
   `doc/function_typical.png`.
-- `make test`: the unit tests (`tests/`), `make layout`, and the whole sign-off run of
-  each configuration in `signoff/`; `.ci/run` calls it.
+- `make test`: the unit tests (`tests/`), `make layout`, the latch-up check of the drawn
+  cells (`make latchup`: LU.b for each part of their N+Activ, which the kit's deck reads
+  by shape), and the whole sign-off run of each configuration in `signoff/`; `.ci/run`
+  calls it.
 
 `make layout` draws the five drawn cells from their Magic scripts into `build/layout/`,
 extracts them (capacitance only) and merges each device's fingers back, which gives the
@@ -161,7 +164,7 @@ short near 20.2 mA each way.
 | `layout/` | one Magic Tcl script a drawn cell (`gd_sense_src`, `gd_sense_snk`, `gd_cmp`, `gd_dac`, `gd_tsd`) and the procedures they share (`common.tcl`) |
 | `tools/` | the finger merge, the EXTBlock step, the layout plots, the records' writers and the datasheet plots |
 | `benches/` | one ngspice deck a bench (names as in the limits), `harness.sp` (supplies, IBIAS) and `pins.sp` (register pins), post scripts and the command benches (`trim.py`, `model.py`, `tsd.py`, `logic.py`, `flow.py`) |
-| `meas/` | measurement code used by the benches |
+| `meas/` | measurement code used by the benches, and the latch-up check of the drawn cells |
 | `tests/` | pytest tests of the measurement code, the command benches' parsing and the cells; `tests/faults/` holds the planted faults |
 | `signoff/` | `guepard.toml` (the whole IP), `core.toml` (the drawn blocks), `sense_rc.toml` (the sense cells with wire resistance), the locked limits' copies, `pending` |
 | `doc/` | datasheet (`datasheet.md`), production trim (`tester.md`), block reference (`blocks.md`), bench reference (`benches.md`), review table (`design_review.rst`), design notes (`notes/`), plots |
