@@ -40,12 +40,11 @@ comparator's flag. A thermal shutdown, gd_tsd, turns the output stage off above 
 
 ## Results
 
-From the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run with `env -i
+From the CI run of commit 3e51b5e (`.ci/run` in a fresh clone, run with `env -i
 PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, so with Debian's
-python3 first on PATH and an empty HOME, 2026-12-24), about 38 minutes of wall time.
+python3 first on PATH and an empty HOME, 2026-12-25), about 45 minutes of wall time.
 `signoff/guepard.toml`, `signoff/core.toml` and `signoff/sense_rc.toml` each ended on
-`SIGNOFF PASS`; every row's figures equal those of the CI run of 95e692c, whose
-circuit and benches it shares, save a second try of a load sweep that stops. In
+`SIGNOFF PASS`, and `make latchup` passed on the five drawn cells. In
 `signoff/guepard.toml` every bench
 simulates the five drawn cells (gd_sense_src, gd_sense_snk, gd_cmp, gd_dac, gd_tsd) from
 their extracted netlists and the rest from its schematic with estimated wire loads
@@ -61,8 +60,8 @@ thermal shutdown's figures lie above 125 C, where the kit's models are extrapola
 | row | limit | worst (where) | view | status |
 |---|---|---|---|---|
 | limit after trim, source / sink | +-10 % | -1.97 / -2.01 % (slow_cold) | extracted core | met |
-| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.05 / -4.11 % | extracted core | met |
-| stretch: same within +-5 %, 12 seeds at 3.3 V, -40 and 125 C, source / sink | +-5 % | -2.05 / -4.11 % | extracted core | met |
+| same, 12 mismatch seeds at -40 and 125 C, source / sink | +-10 % | -2.34 / -4.78 % | extracted core | met |
+| stretch: same within +-5 %, 12 seeds at 3.3 V, -40 and 125 C, source / sink | +-5 % | -2.34 / -4.78 % | extracted core | met |
 | split codes after trim: source at LIM_SRC 7, LIM_SNK 0 / sink at LIM_SRC 0, LIM_SNK 7, against 40 mA (project rows) | +-10 % | +1.26 / +1.63 % (fast_hot) | extracted core | met |
 | split codes, the 5 mA side (project row) | +-10 % | -6.75 % (typical) | extracted core | met |
 | source in limit while LIM_SNK steps 0 -> 7 -> 0, and the mirror case (project rows) | +-5 % of 20 mA | +1.94 % (fast_hot) / -0.18 % (slow_cold) | extracted core | met |

@@ -120,9 +120,9 @@ more than that rating.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit be6f3e9 (`.ci/run` in a fresh clone, run
+The figures below come from the CI run of commit 3e51b5e (`.ci/run` in a fresh clone, run
 with `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`,
-2026-12-24), equal to those of the CI run of 95e692c, unless a row names another run. The
+2026-12-25), unless a row names another run. The
 view "extracted core" is the whole circuit with the five drawn cells simulated from their extracted,
 finger-merged netlists (capacitance only) and the rest from its schematic with estimated
 wire loads. "Extracted block" is one drawn cell alone, "extracted block, RC" the same with
@@ -144,7 +144,7 @@ limits and trims to higher codes than the rows below give.
 | untrimmed sink limit | as above | +2.42 % | -1.04 % | +3.79 % | | extracted core |
 | source limit after trim | LIM 3, 1 Ohm and 1.1 x the limit, the worse | -1.44 % | -1.97 % | +1.15 % | +-10 % | extracted core |
 | sink limit after trim | as above | -1.12 % | -2.01 % | +1.72 % | +-10 % | extracted core |
-| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at 3.3 V, -40 and 125 C, source / sink | -2.05 to +1.95 % / -4.11 to +3.71 % | | | +-10 % (stretch +-5 %) | extracted core |
+| limit after trim, 12 mismatch seeds | trimmed at 27 C, read at 3.3 V, -40 and 125 C, source / sink | -2.34 to +1.98 % / -4.78 to +3.25 % | | | +-10 % (stretch +-5 %) | extracted core |
 | source limit, split codes | LIM_SRC 7, LIM_SNK 0, after trim, against 40 mA | -0.56 % | -1.19 % | +1.26 % | +-10 % | extracted core |
 | sink limit, split codes | LIM_SRC 0, LIM_SNK 7, after trim, against 40 mA | -0.41 % | -1.27 % | +1.63 % | +-10 % | extracted core |
 | 5 mA side of the split codes | source at LIM_SRC 0 with LIM_SNK 7 and sink at LIM_SRC 7 with LIM_SNK 0, the worse, read at 1.1 x the limit | -6.75 % | -6.50 % | -6.36 % | +-10 % | extracted core |
@@ -281,7 +281,7 @@ these figures.
 | output current while tripped | 10 C above the trip | 0 | 0 | 0 | model |
 | output current after the release | 10 us at the release less 2 C, 1 Ohm | 20.44 mA | 20.12 mA | 20.66 mA | model |
 
-The figures come from the model bench at each corner in the CI run of commit be6f3e9
+The figures come from the model bench at each corner in the CI run of commit 3e51b5e
 (transistor_tsd_trip_c and transistor_tsd_release_c for the block, tsd_trip_c,
 tsd_release_c, tsd_off_ma and tsd_restart_ma for the model).
 
@@ -318,8 +318,11 @@ and its replica are single-finger units at one pitch in one guard ring, the repl
 middle and a dummy at each end, and the booster's OUT input and the replica's source are
 Kelvin taps at the pair's centroid; the comparator's diodes and their copies are drawn the
 same way; the DAC units sit in common-centroid groups; gd_tsd's PTAT pair is common
-centroid along one axis, with its rppd in equal units. Every bench simulates their
-extracted netlists. Their sizes, from the GDS that `make layout` writes (commit 95e692c):
+centroid along one axis, with its rppd in equal units. A device taller than 15 um has a
+tie on both sides, and every part of each cell's N+Activ outside NWell lies within 20 um of
+a substrate tie (LU.b, read part by part by `make latchup`; the kit's deck reads it shape
+by shape). Every bench simulates their extracted netlists. Their sizes, from the GDS that
+`make layout` writes (commit 3e51b5e):
 
 | cell | width x height | area |
 |---|---|---|
