@@ -318,11 +318,11 @@ and its replica are single-finger units at one pitch in one guard ring, the repl
 middle and a dummy at each end, and the booster's OUT input and the replica's source are
 Kelvin taps at the pair's centroid; the comparator's diodes and their copies are drawn the
 same way; the DAC units sit in common-centroid groups; gd_tsd's PTAT pair is common
-centroid along one axis, with its rppd in equal units. A device taller than 15 um has a
-tie on both sides, and every part of each cell's N+Activ outside NWell lies within 20 um of
-a substrate tie (LU.b, read part by part by `make latchup`; the kit's deck reads it shape
-by shape). Every bench simulates their extracted netlists. Their sizes, from the GDS that
-`make layout` writes (commit 3e51b5e):
+centroid along one axis, with its rppd in equal units. In gd_dac a device taller than
+15 um has a tie on both sides. In every cell each part of the N+Activ outside NWell lies
+within 20 um of a substrate tie (LU.b, read part by part by `make latchup`; the kit's deck
+reads it shape by shape). Every bench simulates their extracted netlists. Their sizes,
+from the GDS that `make layout` writes (commit 3e51b5e):
 
 | cell | width x height | area |
 |---|---|---|
