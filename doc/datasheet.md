@@ -320,8 +320,8 @@ Kelvin taps at the pair's centroid; the comparator's diodes and their copies are
 same way; the DAC units sit in common-centroid groups; gd_tsd's PTAT pair is common
 centroid along one axis, with its rppd in equal units. In gd_dac a device taller than
 15 um has a tie on both sides. In every cell each part of the N+Activ outside NWell lies
-within 20 um of a substrate tie (LU.b, read part by part by `make latchup`; the kit's deck
-reads it shape by shape). Every bench simulates their extracted netlists. Their sizes,
+within 20 um of a substrate tie (LU.b, read part by part by `make latchup` in the CI run of
+3e51b5e; the kit's deck reads it shape by shape). Every bench simulates their extracted netlists. Their sizes,
 from the GDS that `make layout` writes (commit 3e51b5e):
 
 | cell | width x height | area |

@@ -5,7 +5,7 @@
 `bash .ci/run` in a fresh clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin
 HOME=$(mktemp -d) PDK_ROOT=/opt/pdk`, timed by `/usr/bin/time`: 12347 s user
 (206 CPU-minutes), 45:12.27 of wall time on the 8 cores, 2694 s of it in `make test`.
-`make latchup` on the five drawn cells takes under a second; the five faults of
+`make latchup` on the five drawn cells took 0.7 s (in the work tree, timed alone); the five faults of
 signoff/guepard.toml took 1277 s, and of these the model bench at typical under the
 planted replica of two units 9.2 minutes (02:27:55 to 02:37:10 by its files), inside its
 15, with the same two load sweeps run again in half steps.

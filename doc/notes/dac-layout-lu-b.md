@@ -13,10 +13,11 @@ the upper part of XDN1, and XDN2 in two pieces on either side of the reach of XD
 
 Fix: each is drawn in fingers of 21.85 um (1, 2 and 4), with a tie above and below, as the
 pmos capacitors on yb already were for LU.a; every device of `single` over 15 um tall gets
-the second tie. The cell's outline, area and DRC and LVS results are unchanged.
+the second tie. The cell's outline and area are unchanged, and it passes DRC and LVS
+(`signoff run signoff/core.toml --only drc,lvs`, and the CI run of 3e51b5e).
 
 Check: `make latchup` (`python3 -m meas.latchup`, part of `make test`) reads LU.b point by
 point on every drawn cell: N+Activ outside NWell, less the substrate ties (pSD Activ
-outside NWell) grown by a 20 um disc drawn inside its circle, must be empty. On the
-layout before the fix it reports the same four parts; after it, none in any of the five
-cells.
+outside NWell) grown by a 20 um disc drawn inside its circle, must be empty. On gd_dac
+drawn again from commit 9fd23c6 it reports the same four parts; in the CI run of 3e51b5e,
+none in any of the five cells.
